@@ -1,0 +1,122 @@
+// idle-nadir: state-dependent leakage of sky130_fd_sc_hd cells
+#include "kit/kit.h"
+#include "leakage/corner.h"
+#include "report/pending.h"
+#include "sim/deck.h"
+#include "sim/ngspice.h"
+#include "standby/characterise.h"
+#include "standby/liberty_step.h"
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include <chrono>
+
+using namespace idle_nadir;
+
+namespace {
+
+struct Options {
+    std::string kit = "sky130";
+    std::string netlist = "plain";
+    std::string corners = "signoff/standby.limits.toml";
+    std::string cell_list = "config/cells.toml";
+    std::vector<std::string> cells;
+    unsigned workers = 2;
+};
+
+void add_common(CLI::App* command, Options& options) {
+    command->add_option("--kit", options.kit, "process kit")->capture_default_str();
+    command->add_option("--netlist", options.netlist, "netlist the cells are taken from")->capture_default_str();
+    command->add_option("--corners", options.corners, "TOML file with [[corner]] entries")->capture_default_str();
+    command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
+    command->add_option("--cell", options.cells, "cell to run instead of the default list");
+}
+
+int report(const std::vector<std::string>& errors) {
+    for (const auto& error : errors) fmt::print(stderr, "FAILED {}\n", error);
+    return errors.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    CLI::App app{"Idle-Nadir: state-dependent leakage of sky130_fd_sc_hd cells, measured in ngspice"};
+    app.require_subcommand(1);
+    Options options;
+
+    auto* standby = app.add_subcommand("standby", "characterise the cells and write their standby Liberty");
+    auto* characterise_command = app.add_subcommand("characterise", "measure every state at every corner into the store");
+    auto* write_command = app.add_subcommand("write-liberty", "write Liberty from the store");
+    for (auto* command : {standby, characterise_command, write_command}) add_common(command, options);
+    for (auto* command : {standby, characterise_command})
+        command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+
+    auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell and process");
+    std::string deck_cell, deck_process = "tt";
+    std::vector<unsigned> deck_states;
+    std::vector<double> deck_temperatures{25}, deck_voltages{1.8};
+    deck_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
+    deck_command->add_option("--cell", deck_cell, "cell")->required();
+    deck_command->add_option("--process", deck_process, "model section")->capture_default_str();
+    deck_command->add_option("--state", deck_states, "input states, bit i for input i in port order")->required();
+    deck_command->add_option("--temperature", deck_temperatures, "Celsius, one or more")->capture_default_str();
+    deck_command->add_option("--voltage", deck_voltages, "VPWR and VPB, one or more; every pair is run")->capture_default_str();
+
+    auto* pending_command = app.add_subcommand("check-pending", "fail when an accuracy gate stands on the pending list");
+    std::string pending_file = "signoff/pending";
+    pending_command->add_option("file", pending_file, "pending list")->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+
+    if (*pending_command) {
+        try {
+            auto rows = read_pending(pending_file);
+            auto standing = standing_accuracy_rows(rows);
+            for (const auto& row : standing) fmt::print(stderr, "FAILED {}: {}\n", pending_file, row);
+            fmt::print("{} rows, {} accuracy gates standing\n", rows.size(), standing.size());
+            return standing.empty() ? 0 : 1;
+        } catch (const std::exception& error) {
+            fmt::print(stderr, "idle-nadir: {}\n", error.what());
+            return 2;
+        }
+    }
+
+    try {
+        ProjectPaths paths;
+        auto kit = open_kit(options.kit);
+
+        if (*deck_command) {
+            auto plan = plan_session(kit, deck_cell, "plain", deck_process, {});
+            for (auto temperature : deck_temperatures)
+                for (auto voltage : deck_voltages)
+                    for (auto state : deck_states) plan.points.push_back({state, temperature, voltage});
+            fmt::print("{}", render_leakage_deck(read_text(paths.templates() / "leakage.sp"), plan));
+            return 0;
+        }
+
+        auto corners = read_corners(options.corners);
+        auto cells = options.cells.empty() ? read_cell_list(options.cell_list) : options.cells;
+        std::vector<std::string> errors;
+
+        if (*standby || *characterise_command) {
+            auto start = std::chrono::steady_clock::now();
+            auto result = characterise(paths, kit, cells, options.netlist, corners, options.workers);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            fmt::print("characterised {} cells at {} corners in {} sessions, {:.1f} s on {} workers\n", cells.size(),
+                       corners.size(), result.sessions, seconds, options.workers);
+            errors = result.errors;
+        }
+        if (*standby || *write_command) {
+            auto command = *standby ? "idle-nadir standby" : "idle-nadir write-liberty";
+            auto result = write_standby_liberty(paths, kit, cells, options.netlist, corners, command);
+            fmt::print("wrote {} Liberty files under {}\n", result.written.size(),
+                       (paths.libraries() / options.netlist).string());
+            errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+        }
+        return report(errors);
+    } catch (const std::exception& error) {
+        fmt::print(stderr, "idle-nadir: {}\n", error.what());
+        return 2;
+    }
+}

@@ -1,0 +1,35 @@
+// Acceptance checks of one operating point
+#pragma once
+
+#include <array>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+struct PointBounds {
+    double fraction = 0.01;        // of the largest supply current
+    double floor_ampere = 1e-14;   // numerical floor of the branch currents (design review B2)
+    double gmin_fraction = 0.01;   // a fifth of the 5% acceptance bound
+    double gmin_floor_ampere = 0.1e-12;  // a fifth of the 0.5 pA acceptance floor
+};
+
+// Power delivered by VPWR, VPB, VGND and VNB; i(V) is the current into each source's + terminal
+double leakage_power(const std::array<double, 4>& supply_current, double voltage);
+
+// The four supply currents sum to zero
+std::optional<std::string> check_current_sum(const std::array<double, 4>& supply_current,
+                                             const PointBounds& bounds = {});
+
+// No input source carries more than a leak's share
+std::optional<std::string> check_input_currents(const std::array<double, 4>& supply_current,
+                                                const std::vector<double>& input_current,
+                                                const std::vector<std::string>& inputs,
+                                                const PointBounds& bounds = {});
+
+// The change from gmin to ten times gmin, over nine, estimates the error that gmin leaves
+std::optional<std::string> check_gmin_sensitivity(double power, double power_at_ten_gmin, double voltage,
+                                                  const PointBounds& bounds = {});
+
+}  // namespace idle_nadir

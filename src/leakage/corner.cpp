@@ -1,0 +1,56 @@
+#include "leakage/corner.h"
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+std::vector<Corner> read_corners(const std::filesystem::path& limits_file) {
+    if (!std::filesystem::exists(limits_file))
+        throw std::runtime_error(fmt::format("{}: corner file not found", limits_file.string()));
+
+    toml::table table;
+    try {
+        table = toml::parse_file(limits_file.string());
+    } catch (const toml::parse_error& error) {
+        throw std::runtime_error(fmt::format("{}:{}: {}", limits_file.string(),
+                                             error.source().begin.line, error.description()));
+    }
+
+    auto* list = table["corner"].as_array();
+    if (!list || list->empty())
+        throw std::runtime_error(fmt::format("{}: no [[corner]] entries", limits_file.string()));
+
+    std::vector<Corner> corners;
+    for (auto& node : *list) {
+        auto* entry = node.as_table();
+        if (!entry) throw std::runtime_error(fmt::format("{}: a corner is not a table", limits_file.string()));
+        Corner corner;
+        auto name = (*entry)["name"].value<std::string>();
+        auto process = (*entry)["process"].value<std::string>();
+        auto voltage = (*entry)["vdd"].value<double>();
+        auto temperature = (*entry)["temp"].value<double>();
+        if (!name || !process || !voltage || !temperature)
+            throw std::runtime_error(fmt::format("{}: corner {} lacks name, process, vdd or temp",
+                                                 limits_file.string(), name.value_or("?")));
+        corner.name = *name;
+        corner.process = *process;
+        corner.voltage = *voltage;
+        corner.temperature = *temperature;
+        corners.push_back(corner);
+    }
+    return corners;
+}
+
+std::vector<std::string> processes_of(const std::vector<Corner>& corners) {
+    std::vector<std::string> processes;
+    for (const auto& corner : corners)
+        if (std::find(processes.begin(), processes.end(), corner.process) == processes.end())
+            processes.push_back(corner.process);
+    return processes;
+}
+
+}  // namespace idle_nadir

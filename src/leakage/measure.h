@@ -1,0 +1,64 @@
+// Leakage of every planned point, through the gmin ladder
+#pragma once
+
+#include "sim/deck.h"
+#include "sim/messages.h"
+
+#include <array>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+struct MeasuredPoint {
+    std::string cell;
+    std::string netlist;
+    std::string process;
+    double temperature = 0.0;
+    double voltage = 0.0;
+    unsigned state = 0;
+    std::string levels;                  // inputs in port order
+    std::array<double, 4> supply_current{};  // VPWR VPB VGND VNB, into the + terminal
+    std::vector<std::string> inputs;
+    std::vector<double> input_current;
+    std::vector<std::string> outputs;
+    std::vector<double> output_voltage;
+    double gmin = 0.0;
+    double power = 0.0;                  // delivered by the four supplies
+    double power_at_ten_gmin = 0.0;
+};
+
+// A point that no step of the ladder accepts, or a corner whose gmin check fails
+struct PointFailure {
+    std::string cell;
+    std::string netlist;
+    std::string process;
+    double temperature = 0.0;
+    double voltage = 0.0;
+    unsigned state = 0;
+    std::string levels;
+    std::vector<std::string> reasons;    // one per step tried
+
+    std::string describe() const;
+};
+
+struct Measurement {
+    std::vector<MeasuredPoint> points;   // plan order, accepted points only
+    std::vector<PointFailure> failures;
+    std::map<std::string, int> counted;  // counted messages over all sessions
+    int sessions = 0;
+};
+
+// Writes the deck into the worker's run folder, runs ngspice and returns the merged output
+using SessionRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
+
+const std::vector<double>& gmin_ladder();
+
+// A session error (unknown message, missing row, ngspice exit) throws; failed points are returned
+Measurement measure(const SessionPlan& plan, const std::string& template_text,
+                    const std::vector<MessagePattern>& patterns, const SessionRunner& runner,
+                    const std::vector<double>& ladder = gmin_ladder());
+
+}  // namespace idle_nadir

@@ -1,0 +1,97 @@
+#include "leakage/store.h"
+
+#include "sim/ngspice.h"
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+fs::path store_file(const fs::path& store, const std::string& netlist, const std::string& cell,
+                    const std::string& process) {
+    return store / netlist / cell / (process + ".json");
+}
+
+void save_measurement(const fs::path& file, const Measurement& measurement) {
+    json points = json::array();
+    for (const auto& point : measurement.points) {
+        json supplies = json::object();
+        for (std::size_t i = 0; i < 4; ++i) supplies[supply_names()[i]] = point.supply_current[i];
+        json inputs = json::object();
+        for (std::size_t i = 0; i < point.inputs.size(); ++i) inputs[point.inputs[i]] = point.input_current[i];
+        json outputs = json::object();
+        for (std::size_t i = 0; i < point.outputs.size(); ++i) outputs[point.outputs[i]] = point.output_voltage[i];
+        points.push_back({
+            {"cell", point.cell}, {"netlist", point.netlist}, {"process", point.process},
+            {"temperature", point.temperature}, {"voltage", point.voltage},
+            {"state", point.state}, {"levels", point.levels},
+            {"input_order", point.inputs}, {"output_order", point.outputs},
+            {"supply_current", supplies}, {"input_current", inputs}, {"output_voltage", outputs},
+            {"gmin", point.gmin}, {"power", point.power}, {"power_at_ten_gmin", point.power_at_ten_gmin},
+        });
+    }
+    json failures = json::array();
+    for (const auto& failure : measurement.failures)
+        failures.push_back({{"temperature", failure.temperature}, {"voltage", failure.voltage},
+                            {"state", failure.state}, {"levels", failure.levels}, {"reasons", failure.reasons},
+                            {"cell", failure.cell}, {"netlist", failure.netlist}, {"process", failure.process}});
+
+    json document = {{"points", points}, {"failures", failures}, {"counted_messages", measurement.counted},
+                     {"sessions", measurement.sessions}};
+    // write then rename, so a crash leaves no half file
+    auto temporary = file;
+    temporary += ".partial";
+    write_text(temporary, document.dump(1) + "\n");
+    fs::rename(temporary, file);
+}
+
+Measurement load_measurement(const fs::path& file) {
+    if (!fs::exists(file)) throw std::runtime_error(fmt::format("{}: no measurement stored", file.string()));
+    Measurement measurement;
+    try {
+        auto document = json::parse(read_text(file));
+        for (const auto& entry : document.at("points")) {
+            MeasuredPoint point;
+            point.cell = entry.at("cell");
+            point.netlist = entry.at("netlist");
+            point.process = entry.at("process");
+            point.temperature = entry.at("temperature");
+            point.voltage = entry.at("voltage");
+            point.state = entry.at("state");
+            point.levels = entry.at("levels");
+            point.inputs = entry.at("input_order").get<std::vector<std::string>>();
+            point.outputs = entry.at("output_order").get<std::vector<std::string>>();
+            for (std::size_t i = 0; i < 4; ++i) point.supply_current[i] = entry.at("supply_current").at(supply_names()[i]);
+            for (const auto& input : point.inputs) point.input_current.push_back(entry.at("input_current").at(input));
+            for (const auto& output : point.outputs) point.output_voltage.push_back(entry.at("output_voltage").at(output));
+            point.gmin = entry.at("gmin");
+            point.power = entry.at("power");
+            point.power_at_ten_gmin = entry.at("power_at_ten_gmin");
+            measurement.points.push_back(point);
+        }
+        for (const auto& entry : document.at("failures")) {
+            PointFailure failure;
+            failure.cell = entry.at("cell");
+            failure.netlist = entry.at("netlist");
+            failure.process = entry.at("process");
+            failure.temperature = entry.at("temperature");
+            failure.voltage = entry.at("voltage");
+            failure.state = entry.at("state");
+            failure.levels = entry.at("levels");
+            failure.reasons = entry.at("reasons").get<std::vector<std::string>>();
+            measurement.failures.push_back(failure);
+        }
+        measurement.counted = document.at("counted_messages").get<std::map<std::string, int>>();
+        measurement.sessions = document.at("sessions");
+    } catch (const json::exception& error) {
+        throw std::runtime_error(fmt::format("{}: garbled measurement: {}", file.string(), error.what()));
+    }
+    return measurement;
+}
+
+}  // namespace idle_nadir

@@ -1,0 +1,27 @@
+// SPICE subcircuit reader
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+struct Device {
+    std::string name;                // X0
+    std::string model;               // sky130_fd_pr__nfet_01v8
+    std::vector<std::string> nodes;  // drain gate source bulk
+    double width_um = 0.0;
+    double length_um = 0.0;
+};
+
+struct Subckt {
+    std::string name;
+    std::vector<std::string> ports;  // in the order of the .subckt line
+    std::vector<Device> devices;
+};
+
+// Reads one subcircuit by name; a missing file or cell is an error naming both
+Subckt read_subckt(const std::filesystem::path& netlist, const std::string& cell);
+
+}  // namespace idle_nadir

@@ -1,0 +1,30 @@
+#include "sim/ngspice.h"
+
+#include "sim/process.h"
+#include "sim/text.h"
+
+#include <fmt/format.h>
+
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+std::string run_ngspice(const fs::path& run_folder, const fs::path& spinit, const std::string& deck_name,
+                        const std::string& deck_text) {
+    fs::create_directories(run_folder);
+    fs::copy_file(spinit, run_folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    write_text(run_folder / deck_name, deck_text);
+
+    auto log = run_folder / (fs::path(deck_name).stem().string() + ".log");
+    auto result = run_process({"stdbuf", "-oL", "-eL", "ngspice", "-b", deck_name}, run_folder, log,
+                              {{"OMP_NUM_THREADS", "1"}});
+    // stdbuf reports a missing ngspice as exit 127
+    if (result.exit_code != 0)
+        throw std::runtime_error(fmt::format("ngspice exited with {} on {}; log kept in {}", result.exit_code,
+                                             (run_folder / deck_name).string(), log.string()));
+    return read_text(log);
+}
+
+}  // namespace idle_nadir

@@ -1,0 +1,19 @@
+// ngspice in batch mode, one merged stream
+#pragma once
+
+#include "sim/text.h"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// Writes the deck and the kit's spinit as .spiceinit into the run folder, runs
+// `stdbuf -oL -eL ngspice -b` on one thread, and returns the merged output.
+// A non-zero exit throws with the log kept.
+std::string run_ngspice(const std::filesystem::path& run_folder, const std::filesystem::path& spinit,
+                        const std::string& deck_name, const std::string& deck_text);
+
+
+}  // namespace idle_nadir

@@ -1,0 +1,144 @@
+#include "sim/session_output.h"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <sstream>
+
+namespace idle_nadir {
+
+namespace {
+
+std::vector<std::string> words(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> result;
+    for (std::string word; stream >> word;) result.push_back(word);
+    return result;
+}
+
+bool parse_number(const std::string& text, double& value) {
+    if (text.empty()) return false;
+    try {
+        std::size_t used = 0;
+        value = std::stod(text, &used);
+        return used == text.size() && std::isfinite(value);
+    } catch (const std::exception&) {
+        return false;
+    }
+}
+
+bool same(double printed, double planned) {
+    return std::fabs(printed - planned) <= 1e-5 * std::max(1.0, std::fabs(planned));
+}
+
+}  // namespace
+
+SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
+                                    const std::vector<MessagePattern>& patterns) {
+    SessionReading reading;
+    reading.points.resize(plan.points.size());
+
+    const std::size_t inputs = plan.inputs.size();
+    const std::size_t outputs = plan.outputs.size();
+    long current = -1;        // point whose markers are open
+    std::size_t next = 0;     // next planned point
+    bool done = false;
+    int line_number = 0;
+
+    auto fail = [&](const std::string& why, const std::string& line) {
+        throw SessionError(fmt::format("{} {} {} gmin {:g}, output line {}: {}: '{}'", plan.cell, plan.netlist,
+                                       plan.process, plan.gmin, line_number, why, line));
+    };
+
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) {
+        ++line_number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (done && !line.empty()) {
+            auto* known = classify(patterns, line);
+            if (!known || known->kind != MessageKind::Quiet) fail("line after the session's end", line);
+            continue;
+        }
+
+        if (line.rfind("@@", 0) == 0) {
+            auto fields = words(line);
+            const auto& marker = fields[0];
+            double index = -1;
+            if (fields.size() < 2 || !parse_number(fields[1], index)) fail("marker without a point number", line);
+
+            if (marker == "@@start") {
+                if (current >= 0) fail("start marker inside another point", line);
+                if (index != double(next) || next >= plan.points.size()) fail("start marker out of plan order", line);
+                current = static_cast<long>(next);
+                continue;
+            }
+            if (marker == "@@done") {
+                if (current >= 0) fail("end of session inside a point", line);
+                if (index != double(plan.points.size()) || next != plan.points.size())
+                    fail(fmt::format("session ended after {} of {} points", next, plan.points.size()), line);
+                done = true;
+                continue;
+            }
+            if (current < 0 || index != double(current)) fail("marker outside its point", line);
+            auto& point = reading.points[static_cast<std::size_t>(current)];
+            const auto& planned = plan.points[static_cast<std::size_t>(current)];
+
+            if (marker == "@@end") {
+                if (point.convergence.empty() && (!point.has_row || !point.has_check))
+                    fail("point ended without its rows", line);
+                current = -1;
+                ++next;
+                continue;
+            }
+            if (marker == "@@row" || marker == "@@check") {
+                // A failed op leaves its vectors empty; the convergence message already fails the point.
+                if (!point.convergence.empty()) continue;
+                if ((marker == "@@row" && point.has_row) || (marker == "@@check" && point.has_check))
+                    fail("extra row", line);
+
+                std::vector<double> values;
+                for (std::size_t i = 2; i < fields.size(); ++i) {
+                    double value = 0;
+                    if (!parse_number(fields[i], value)) fail("value that does not parse", line);
+                    values.push_back(value);
+                }
+                if (marker == "@@check") {
+                    if (values.size() != 4) fail("check row with the wrong count of values", line);
+                    std::copy(values.begin(), values.end(), point.supply_check.begin());
+                    point.has_check = true;
+                    continue;
+                }
+                if (values.size() != 3 + 4 + inputs + outputs) fail("row with the wrong count of values", line);
+                if (values[0] != double(planned.state) || !same(values[1], planned.temperature) ||
+                    !same(values[2], planned.voltage))
+                    fail(fmt::format("row is not state {} at {:g} C and {:g} V", planned.state,
+                                     planned.temperature, planned.voltage), line);
+                std::copy(values.begin() + 3, values.begin() + 7, point.supply.begin());
+                point.input_current.assign(values.begin() + 7, values.begin() + 7 + static_cast<long>(inputs));
+                point.output_voltage.assign(values.begin() + 7 + static_cast<long>(inputs), values.end());
+                point.has_row = true;
+                continue;
+            }
+            fail("unknown marker", line);
+        }
+
+        auto* known = classify(patterns, line);
+        if (current >= 0 && !reading.points[static_cast<std::size_t>(current)].convergence.empty()) {
+            // the dump that follows a failed op belongs to the failed point
+            continue;
+        }
+        if (!known) fail("message that no known pattern matches", line);
+        if (known->kind == MessageKind::Convergence) {
+            if (current < 0) fail("convergence message that cannot be tied to a point", line);
+            reading.points[static_cast<std::size_t>(current)].convergence = line;
+            continue;
+        }
+        if (known->kind == MessageKind::Counted) ++reading.counted[known->text];
+    }
+
+    if (current >= 0) fail("output ends inside a point", "");
+    if (!done) fail(fmt::format("output ends after {} of {} points, without its end marker", next, plan.points.size()), "");
+    return reading;
+}
+
+}  // namespace idle_nadir

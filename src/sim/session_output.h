@@ -1,0 +1,39 @@
+// Parser of a leakage session's merged output stream
+#pragma once
+
+#include "sim/deck.h"
+#include "sim/messages.h"
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// The session as a whole cannot be trusted; no point of it is used
+struct SessionError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct PointReading {
+    std::string convergence;            // first convergence message inside the point, if any
+    bool has_row = false;
+    std::array<double, 4> supply{};      // i(V) of VPWR VPB VGND VNB, current into the + terminal
+    std::vector<double> input_current;
+    std::vector<double> output_voltage;
+    bool has_check = false;
+    std::array<double, 4> supply_check{};  // the same at ten times gmin
+};
+
+struct SessionReading {
+    std::vector<PointReading> points;          // one per planned point, in plan order
+    std::map<std::string, int> counted;        // counted message pattern, times seen
+};
+
+// Every line must be a marker, a row, or a known message; rows come in the planned order
+SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
+                                    const std::vector<MessagePattern>& patterns);
+
+}  // namespace idle_nadir

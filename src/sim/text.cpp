@@ -1,0 +1,50 @@
+#include "sim/text.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+std::string read_text(const fs::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    if (!in) throw std::runtime_error(fmt::format("{}: cannot read", file.string()));
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& file, const std::string& text) {
+    if (file.has_parent_path()) fs::create_directories(file.parent_path());
+    std::ofstream out(file, std::ios::binary);
+    out << text;
+    if (!out) throw std::runtime_error(fmt::format("{}: cannot write", file.string()));
+}
+
+std::string fill_template(const std::string& text, const std::vector<std::pair<std::string, std::string>>& values) {
+    std::string result;
+    std::size_t position = 0;
+    std::vector<bool> used(values.size(), false);
+    while (true) {
+        auto open = text.find("{{", position);
+        if (open == std::string::npos) break;
+        auto close = text.find("}}", open);
+        if (close == std::string::npos) throw std::runtime_error("template: unclosed placeholder");
+        auto key = text.substr(open + 2, close - open - 2);
+        auto found = std::find_if(values.begin(), values.end(), [&](const auto& entry) { return entry.first == key; });
+        if (found == values.end()) throw std::runtime_error(fmt::format("template: no value for {{{{{}}}}}", key));
+        used[static_cast<std::size_t>(found - values.begin())] = true;
+        result += text.substr(position, open - position) + found->second;
+        position = close + 2;
+    }
+    for (std::size_t i = 0; i < values.size(); ++i)
+        if (!used[i]) throw std::runtime_error(fmt::format("template: no place for {{{{{}}}}}", values[i].first));
+    return result + text.substr(position);
+}
+
+}  // namespace idle_nadir

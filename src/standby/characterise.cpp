@@ -1,0 +1,110 @@
+#include "standby/characterise.h"
+
+#include "kit/lef.h"
+#include "leakage/store.h"
+#include "netlist/subckt.h"
+#include "sim/ngspice.h"
+#include "sim/pool.h"
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <mutex>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+std::vector<std::string> read_cell_list(const fs::path& file, const std::string& table_name) {
+    toml::table table;
+    try {
+        table = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw std::runtime_error(fmt::format("{}:{}: {}", file.string(), error.source().begin.line, error.description()));
+    }
+    auto* list = table[table_name]["cells"].as_array();
+    if (!list || list->empty()) throw std::runtime_error(fmt::format("{}: [{}] has no cells", file.string(), table_name));
+    std::vector<std::string> cells;
+    for (auto& node : *list) {
+        auto cell = node.value<std::string>();
+        if (!cell) throw std::runtime_error(fmt::format("{}: a cell name is not a string", file.string()));
+        cells.push_back(*cell);
+    }
+    return cells;
+}
+
+SessionPlan plan_session(const Kit& kit, const std::string& cell, const std::string& netlist,
+                         const std::string& process, const std::vector<Corner>& corners) {
+    if (netlist != "plain") throw std::runtime_error(fmt::format("netlist '{}' is not built yet; only plain is", netlist));
+
+    auto subckt = read_subckt(kit.hd_netlist(), cell);
+    auto macro = read_lef_macro(kit.hd_lef(), cell);
+
+    SessionPlan plan;
+    plan.cell = cell;
+    plan.netlist = netlist;
+    plan.process = process;
+    plan.models = kit.deck_path(kit.models());
+    plan.netlist_file = kit.deck_path(kit.hd_netlist());
+    plan.ports = subckt.ports;
+
+    for (const auto& supply : supply_names())
+        if (std::find(plan.ports.begin(), plan.ports.end(), supply) == plan.ports.end())
+            throw std::runtime_error(fmt::format("{}: no {} port", cell, supply));
+
+    for (const auto& port : plan.ports) {
+        if (std::find(supply_names().begin(), supply_names().end(), port) != supply_names().end()) continue;
+        auto pin = std::find_if(macro.pins.begin(), macro.pins.end(), [&](const LefPin& p) { return p.name == port; });
+        if (pin == macro.pins.end())
+            throw std::runtime_error(fmt::format("{}: port {} is not a pin of the LEF macro", cell, port));
+        if (pin->direction == "INPUT") plan.inputs.push_back(port);
+        else if (pin->direction == "OUTPUT") plan.outputs.push_back(port);
+        else throw std::runtime_error(fmt::format("{}: pin {} has direction {}", cell, port, pin->direction));
+    }
+    if (plan.inputs.empty() || plan.outputs.empty())
+        throw std::runtime_error(fmt::format("{}: no input or no output pin", cell));
+
+    std::vector<std::pair<double, double>> points;
+    for (const auto& corner : corners)
+        if (corner.process == process) points.emplace_back(corner.temperature, corner.voltage);
+    plan.points = full_plan(plan.inputs.size(), points);
+    return plan;
+}
+
+CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
+                                const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
+    auto template_text = read_text(paths.templates() / "leakage.sp");
+    auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
+
+    CharacteriseResult result;
+    std::mutex lock;
+    std::vector<Job> jobs;
+    for (const auto& cell : cells) {
+        for (const auto& process : processes_of(corners)) {
+            auto plan = plan_session(kit, cell, netlist, process, corners);
+            auto name = fmt::format("{} {} {}", cell, netlist, process);
+            jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &result, &lock](const fs::path& folder) {
+                auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
+                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                };
+                auto measurement = measure(plan, template_text, patterns, runner);
+                save_measurement(store_file(paths.store(), netlist, cell, process), measurement);
+
+                std::lock_guard<std::mutex> guard(lock);
+                result.sessions += measurement.sessions;
+                for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
+            }});
+        }
+    }
+
+    // clear old results, so a failed job leaves no stale file behind
+    for (const auto& cell : cells) fs::remove_all(paths.store() / netlist / cell);
+
+    for (const auto& error : run_pool(jobs, paths.runs(), workers))
+        result.errors.push_back(fmt::format("{}: {}", error.job, error.message));
+    return result;
+}
+
+}  // namespace idle_nadir

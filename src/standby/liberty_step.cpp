@@ -1,0 +1,130 @@
+#include "standby/liberty_step.h"
+
+#include "kit/lef.h"
+#include "kit/verilog.h"
+#include "leakage/store.h"
+#include "liberty/function.h"
+#include "liberty/writer.h"
+#include "sim/ngspice.h"
+
+#include <fmt/format.h>
+
+#include <fstream>
+#include <sstream>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+char logic_level(double volts, double supply) {
+    if (std::fabs(volts) <= 0.1 * supply) return '0';
+    if (std::fabs(volts - supply) <= 0.1 * supply) return '1';
+    return '?';
+}
+
+namespace {
+
+// Levels and power of every state at one corner, or the reason there are none
+struct CornerStates {
+    std::vector<const MeasuredPoint*> by_state;
+    std::string error;
+};
+
+CornerStates states_at(const Measurement& measurement, const Corner& corner, std::size_t input_count) {
+    CornerStates result;
+    for (const auto& failure : measurement.failures)
+        if (failure.temperature == corner.temperature && failure.voltage == corner.voltage) {
+            result.error = "failed point " + failure.describe();
+            return result;
+        }
+    result.by_state.assign(std::size_t(1) << input_count, nullptr);
+    for (const auto& point : measurement.points) {
+        if (point.temperature != corner.temperature || point.voltage != corner.voltage) continue;
+        if (point.state >= result.by_state.size() || result.by_state[point.state]) {
+            result.error = fmt::format("state {} out of range or stored twice", point.state);
+            return result;
+        }
+        result.by_state[point.state] = &point;
+    }
+    for (std::size_t state = 0; state < result.by_state.size(); ++state)
+        if (!result.by_state[state]) {
+            result.error = fmt::format("state {} was not measured", state);
+            return result;
+        }
+    return result;
+}
+
+}  // namespace
+
+WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
+                                  const std::string& netlist, const std::vector<Corner>& corners,
+                                  const std::string& command) {
+    WriteResult result;
+    for (const auto& cell : cells) {
+        for (const auto& corner : corners) fs::remove(paths.libraries() / netlist / corner.name / (cell + ".lib"));
+
+        try {
+            auto macro = read_lef_macro(kit.hd_lef(), cell);
+            std::map<std::string, Measurement> by_process;
+            for (const auto& process : processes_of(corners))
+                by_process[process] = load_measurement(store_file(paths.store(), netlist, cell, process));
+
+            const auto& first = by_process.begin()->second;
+            if (first.points.empty()) throw std::runtime_error("no point stored");
+            auto inputs = first.points.front().inputs;
+            auto outputs = first.points.front().outputs;
+            auto model = verilog_truth_table(kit, cell, inputs, outputs, paths.templates(),
+                                             paths.runs() / "verilog" / cell);
+
+            for (const auto& corner : corners) {
+                auto states = states_at(by_process[corner.process], corner, inputs.size());
+                if (!states.error.empty()) {
+                    result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, states.error));
+                    continue;
+                }
+
+                // output levels, then the function they show
+                liberty::CellView view;
+                view.name = cell;
+                view.area_um2 = macro.area_um2();
+                view.inputs = inputs;
+                std::string problem;
+                for (std::size_t o = 0; o < outputs.size() && problem.empty(); ++o) {
+                    std::string truth;
+                    for (const auto* point : states.by_state) {
+                        char level = logic_level(point->output_voltage[o], corner.voltage);
+                        if (level == '?') {
+                            problem = fmt::format("{} is {:.4g} V in state {} ({}), not within 10% of a rail",
+                                                  outputs[o], point->output_voltage[o], point->state, point->levels);
+                            break;
+                        }
+                        truth += level;
+                    }
+                    if (!problem.empty()) break;
+                    if (truth != model[o]) {
+                        problem = fmt::format("{} measured as {} but the kit's Verilog model gives {}", outputs[o],
+                                              truth, model[o]);
+                        break;
+                    }
+                    view.outputs.push_back({outputs[o], liberty::derive_function(inputs, truth)});
+                }
+                if (!problem.empty()) {
+                    result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, problem));
+                    continue;
+                }
+                for (const auto* point : states.by_state) view.states.push_back({point->levels, point->power});
+
+                std::ostringstream text;
+                liberty::write_library(text, {netlist, corner, command}, view);
+                auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
+                write_text(file, text.str());
+                result.written.push_back(file.string());
+            }
+        } catch (const std::exception& error) {
+            result.errors.push_back(fmt::format("{} {}: {}", cell, netlist, error.what()));
+        }
+    }
+    return result;
+}
+
+}  // namespace idle_nadir

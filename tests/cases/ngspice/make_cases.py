@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Renews the canned session outputs of this folder.
+
+Run from the project's root after a build: python3 tests/cases/ngspice/make_cases.py
+It renders two decks with `idle-nadir deck`, runs them in ngspice, and derives the
+faulty outputs from the tt one. README.md says what each file is.
+"""
+import os
+import pathlib
+import shutil
+import subprocess
+import tempfile
+
+here = pathlib.Path(__file__).resolve().parent
+root = here.parents[2]
+tool = root / "build" / "idle-nadir"
+cell = "sky130_fd_sc_hd__a2111oi_1"
+
+
+def session(process):
+    deck = subprocess.run([str(tool), "deck", "--cell", cell, "--process", process, "--state", "0", "1", "2",
+                           "--temperature", "125", "--voltage", "1.6"],
+                          cwd=root, check=True, capture_output=True, text=True).stdout
+    (here / f"session_{process}.sp").write_text(deck)
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/spinit",
+                    pathlib.Path(folder) / ".spiceinit")
+        (pathlib.Path(folder) / "deck.sp").write_text(deck)
+        run = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, check=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return run.stdout
+
+
+def save(name, lines):
+    (here / name).write_text("\n".join(lines))
+
+
+tt = session("tt")
+(here / "session_tt.out").write_text(tt)
+lines = tt.split("\n")
+row1 = next(line for line in lines if line.startswith("@@row 1 "))
+value = row1.split()[5]
+
+save("garbled_value.out", [line.replace(value, value[:-1] + "l") if line == row1 else line for line in lines])
+save("missing_row.out", [line for line in lines if line != row1])
+save("extra_row.out", [x for line in lines for x in ([line, line] if line == row1 else [line])])
+save("untied_message.out", [x for line in lines
+                            for x in (["Warning: source stepping failed", line] if line == "@@start 0" else [line])])
+save("unknown_message.out", [x for line in lines
+                             for x in ([line, "Error: unknown parameter (fake)"] if line == "@@start 2" else [line])])
+(here / "truncated.out").write_text(tt[:tt.index("@@start 2")])
+
+# point 1 as a failed op prints it
+failed_op = """Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+
+
+DC solution failed -
+
+Last Node Voltages
+------------------
+
+Node                                   Last Voltage        Previous Iter
+----                                   ------------        -------------
+y                                               1.6                  1.6
+
+doAnalyses: OP:  Timestep too small; trouble with node "y"
+
+
+op simulation(s) aborted
+@@row 1 1 125 1.6              1.6
+@@check 1    """.split("\n")
+start, end = lines.index("@@start 1"), lines.index("@@end 1")
+save("convergence_in_point.out", lines[:start + 1] + failed_op + lines[end:])
+
+# the fallback printed a solution that breaks KCL by nanoamperes
+fields = row1.split()
+fields[6] = "2.70863E-08"
+save("transient_op.out", [x for line in lines for x in (
+    ["@@start 1", "Note: Transient op started", "Note: Transient op finished successfully"] if line == "@@start 1"
+    else [" ".join(fields)] if line == row1 else [line])])
+
+# BSIM4's parameter check, in the form it prints it; the kit's spinit turns that check off
+ff = session("ff").split("\n")
+first = ff.index("@@start 0")
+save("eta0_ff.out", ff[:first] + ["Warning: Eta0 = -0.0328 is negative."] * 6 + ff[first:])

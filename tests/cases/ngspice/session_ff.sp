@@ -1,0 +1,78 @@
+* Idle-Nadir leakage session: sky130_fd_sc_hd__a2111oi_1, plain netlist, ff, gmin 1e-18
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ff
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.option gmin=1e-18 itl1=500
+
+* supplies, set per point
+VVPWR vpwr 0 0
+VVPB vpb 0 0
+VVGND vgnd 0 0
+VVNB vnb 0 0
+
+* inputs, set per state
+VA1 a1 0 0
+VA2 a2 0 0
+VB1 b1 0 0
+VC1 c1 0 0
+VD1 d1 0 0
+
+
+Xdut a1 a2 b1 c1 d1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a2111oi_1
+
+.control
+set num_threads=1
+setplot const
+
+* Each list ends with one spare entry: compose of a single value gives a scalar, which cannot be indexed.
+compose run_temp values (125) (125)
+compose run_vdd values (1.6) (1.6)
+compose run_first values (0) (0)
+compose run_last values (2) (2)
+let runs = 1
+let point_limit = 3
+
+let point = 0
+let run = 0
+while run < runs
+  let t = run_temp[run]
+  let vdd = run_vdd[run]
+  set temp = $&t
+  alter VVPWR dc = $&vdd
+  alter VVPB dc = $&vdd
+  let s = run_first[run]
+  while s <= run_last[run]
+    if point >= point_limit
+      echo "@@limit $&point"
+      quit 1
+    end
+    let level = floor(s / 1) % 2 * vdd
+    alter VA1 dc = $&level
+    let level = floor(s / 2) % 2 * vdd
+    alter VA2 dc = $&level
+    let level = floor(s / 4) % 2 * vdd
+    alter VB1 dc = $&level
+    let level = floor(s / 8) % 2 * vdd
+    alter VC1 dc = $&level
+    let level = floor(s / 16) % 2 * vdd
+    alter VD1 dc = $&level
+    echo "@@start $&point"
+    option gmin=1e-18
+    op
+    echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&v(y)"
+    option gmin=1e-17
+    op
+    echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"
+    echo "@@end $&point"
+    destroy all
+    setplot const
+    let point = point + 1
+    let s = s + 1
+  end
+  let run = run + 1
+end
+echo "@@done $&point"
+
+* Leave here, or ngspice exits 1 when every op of the session failed, as if no analysis ran.
+quit 0
+.endc
+.end

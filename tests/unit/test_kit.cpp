@@ -1,0 +1,59 @@
+#include "kit/kit.h"
+#include "netlist/subckt.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+using namespace idle_nadir;
+using namespace idle_nadir::testing;
+
+TEST(Kit, UnknownKitIsAClearError) {
+    try {
+        open_kit("nokit");
+        FAIL() << "nokit opened";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("nokit"), std::string::npos);
+    }
+}
+
+TEST(Kit, DeckPathsGoThroughPdkRoot) {
+    auto kit = open_kit("sky130");
+    EXPECT_EQ(kit.deck_path(kit.models()), "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
+    EXPECT_THROW(kit.deck_path(source_dir() / "templates/leakage.sp"), std::runtime_error);
+}
+
+TEST(Subckt, ReadsPortsAndDevicesOfTheKitNetlist) {
+    auto kit = open_kit("sky130");
+    auto cell = read_subckt(kit.hd_netlist(), "sky130_fd_sc_hd__a2111oi_1");
+    EXPECT_EQ(cell.ports, (std::vector<std::string>{"A1", "A2", "B1", "C1", "D1", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+    ASSERT_EQ(cell.devices.size(), 10u);
+    EXPECT_EQ(cell.devices[0].model, "sky130_fd_pr__nfet_01v8");
+    EXPECT_NEAR(cell.devices[0].width_um, 0.65, 1e-9);
+    EXPECT_NEAR(cell.devices[0].length_um, 0.15, 1e-9);
+    EXPECT_EQ(cell.devices[2].nodes, (std::vector<std::string>{"a_316_297#", "B1", "a_420_297#", "VPB"}));
+}
+
+TEST(Subckt, MissingNetlistIsAClearError) {
+    try {
+        read_subckt(cases() / "netlists/none.spice", "sky130_fd_sc_hd__a2111oi_1");
+        FAIL();
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("netlist not found"), std::string::npos);
+    }
+}
+
+TEST(Subckt, CellTheNetlistLacksIsAClearError) {
+    auto kit = open_kit("sky130");
+    try {
+        read_subckt(kit.hd_netlist(), "sky130_fd_sc_hd__a2111oi_7");
+        FAIL();
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("no subcircuit sky130_fd_sc_hd__a2111oi_7"), std::string::npos);
+    }
+}
+
+TEST(Subckt, SubcktWithoutEndsFails) {
+    auto file = run_folder("subckt") / "open.spice";
+    write_text(file, ".subckt open_cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
+    EXPECT_THROW(read_subckt(file, "open_cell"), std::runtime_error);
+}

@@ -1,0 +1,46 @@
+// Shared helpers of the unit tests
+#pragma once
+
+#include "sim/deck.h"
+#include "sim/messages.h"
+#include "sim/ngspice.h"
+
+#include <filesystem>
+#include <string>
+
+namespace idle_nadir::testing {
+
+inline std::filesystem::path source_dir() { return IDLE_NADIR_SOURCE_DIR; }
+inline std::filesystem::path cases() { return source_dir() / "tests/cases"; }
+
+inline const std::vector<MessagePattern>& patterns() {
+    static auto loaded = read_message_patterns(source_dir() / "config/ngspice_messages.toml");
+    return loaded;
+}
+
+inline std::string leakage_template() { return read_text(source_dir() / "templates/leakage.sp"); }
+
+// The plan of the canned sessions in tests/cases/ngspice
+inline SessionPlan canned_plan(const std::string& process = "tt") {
+    SessionPlan plan;
+    plan.cell = "sky130_fd_sc_hd__a2111oi_1";
+    plan.netlist = "plain";
+    plan.process = process;
+    plan.models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+    plan.netlist_file = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    plan.ports = {"A1", "A2", "B1", "C1", "D1", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    plan.inputs = {"A1", "A2", "B1", "C1", "D1"};
+    plan.outputs = {"Y"};
+    plan.points = {{0, 125, 1.6}, {1, 125, 1.6}, {2, 125, 1.6}};
+    return plan;
+}
+
+// A fresh run folder for one test
+inline std::filesystem::path run_folder(const std::string& name) {
+    auto folder = source_dir() / "build/test-runs" / name;
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+}  // namespace idle_nadir::testing

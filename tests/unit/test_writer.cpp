@@ -1,0 +1,306 @@
+#include "kit/kit.h"
+#include "kit/lef.h"
+#include "kit/verilog.h"
+#include "liberty/function.h"
+#include "liberty/writer.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+using namespace idle_nadir;
+using namespace idle_nadir::liberty;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+LibraryHeader typical_header() {
+    return {"plain", Corner{"tt_025C_1v80", "tt", 25.0, 1.8}, "idle-nadir standby --cell sky130_fd_sc_hd__nand2_1"};
+}
+
+// Made-up powers, unequal in every state
+CellView two_input_cell() {
+    CellView cell;
+    cell.name = "sky130_fd_sc_hd__nand2_1";
+    cell.area_um2 = 3.75360;
+    cell.inputs = {"A", "B"};
+    cell.outputs = {{"Y", "!A|!B"}};
+    cell.states = {{"00", 1e-12}, {"10", 2e-12}, {"01", 3e-12}, {"11", 6e-12}};
+    return cell;
+}
+
+std::string written(const LibraryHeader& header, const CellView& cell) {
+    std::ostringstream out;
+    write_library(out, header, cell);
+    return out.str();
+}
+
+std::size_t occurrences(const std::string& text, const std::string& part) {
+    std::size_t count = 0;
+    for (auto position = text.find(part); position != std::string::npos; position = text.find(part, position + 1))
+        ++count;
+    return count;
+}
+
+std::string read_all(const fs::path& file) {
+    std::ifstream in(file);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+fs::path tool_folder(const std::string& name) {
+    auto folder = fs::temp_directory_path() / "idle-nadir-tests" / "writer" / name;
+    fs::create_directories(folder);
+    return folder;
+}
+
+// Lines of a tool log that mention a warning or an error, whatever the case
+std::string complaints(const std::string& log) {
+    std::istringstream in(log);
+    std::string found;
+    for (std::string line; std::getline(in, line);) {
+        std::string lower = line;
+        std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+        if (lower.find("warning") != std::string::npos || lower.find("error") != std::string::npos)
+            found += line + "\n";
+    }
+    return found;
+}
+
+// Reads the library with OpenSTA and prints how many cells of that name it holds
+std::string opensta_log(const fs::path& folder, const std::string& library_text, const std::string& cell) {
+    auto library = folder / "cell.lib";
+    std::ofstream(library) << library_text;
+    std::ofstream(folder / "read.tcl") << "read_liberty " << library.string() << "\n"
+                                       << "puts \"cells [llength [get_lib_cells */" << cell << "]]\"\n";
+    auto log = folder / "sta.log";
+    auto command = "sta -no_init -exit " + (folder / "read.tcl").string() + " > " + log.string() + " 2>&1";
+    EXPECT_EQ(std::system(command.c_str()), 0) << read_all(log);
+    return read_all(log);
+}
+
+std::string yosys_log(const fs::path& folder, const std::string& library_text) {
+    auto library = folder / "cell.lib";
+    std::ofstream(library) << library_text;
+    auto log = folder / "yosys.log";
+    auto command = "yosys -p \"read_liberty -lib " + library.string() + "\" > " + log.string() + " 2>&1";
+    EXPECT_EQ(std::system(command.c_str()), 0) << read_all(log);
+    return read_all(log);
+}
+
+}  // namespace
+
+TEST(Writer, WhenStringFollowsInputOrder) {
+    EXPECT_EQ(when_string({"A1", "A2"}, "10"), "A1&!A2");
+    EXPECT_EQ(when_string({"A1", "A2"}, "01"), "!A1&A2");
+    EXPECT_EQ(when_string({"A1", "A2", "B1", "C1", "D1"}, "01000"), "!A1&A2&!B1&!C1&!D1");
+    EXPECT_EQ(when_string({}, ""), "");
+}
+
+TEST(Writer, WhenStringRejectsGarbledLevels) {
+    EXPECT_THROW(when_string({"A1", "A2"}, "1"), std::runtime_error);
+    EXPECT_THROW(when_string({"A1", "A2"}, "101"), std::runtime_error);
+    EXPECT_THROW(when_string({"A1", "A2"}, "1x"), std::runtime_error);
+}
+
+TEST(Writer, PicowattKeepsFourSignificantDigits) {
+    EXPECT_EQ(format_picowatt(4.13e-14), "0.04130");
+    EXPECT_EQ(format_picowatt(1.23456e-9), "1234.5600");
+    EXPECT_EQ(format_picowatt(2.5e-6), "2500000.0000");
+    EXPECT_EQ(format_picowatt(7e-21), "0.000000007000");
+    EXPECT_EQ(format_picowatt(9.99996e-14), "0.10000");
+    EXPECT_NE(format_picowatt(std::numeric_limits<double>::denorm_min()).find_first_not_of("0."), std::string::npos);
+}
+
+TEST(Writer, PicowattRejectsZeroNegativeAndNonFinite) {
+    EXPECT_THROW(format_picowatt(0.0), std::runtime_error);
+    EXPECT_THROW(format_picowatt(-4.13e-14), std::runtime_error);
+    EXPECT_THROW(format_picowatt(std::nan("")), std::runtime_error);
+    EXPECT_THROW(format_picowatt(std::numeric_limits<double>::infinity()), std::runtime_error);
+    EXPECT_THROW(format_picowatt(std::numeric_limits<double>::max()), std::runtime_error);
+}
+
+TEST(Writer, TwoInputCell) {
+    auto text = written(typical_header(), two_input_cell());
+
+    EXPECT_EQ(text.rfind("/* Generated by Idle-Nadir's \"idle-nadir standby --cell sky130_fd_sc_hd__nand2_1\"", 0), 0u)
+        << text;
+    EXPECT_NE(text.find("library (\"sky130_fd_sc_hd__nand2_1__plain__tt_025C_1v80\") {"), std::string::npos);
+    EXPECT_NE(text.find("    leakage_power_unit : \"1pW\";\n"), std::string::npos);
+    EXPECT_NE(text.find("    capacitive_load_unit (1, \"pf\");\n"), std::string::npos);
+    EXPECT_NE(text.find("        area : 3.7536;\n"), std::string::npos);
+    EXPECT_NE(text.find("        cell_leakage_power : 3.0000;\n"), std::string::npos);
+    EXPECT_NE(text.find("    voltage_map (\"VPB\", 1.8000);\n"), std::string::npos);
+    EXPECT_NE(text.find("    voltage_map (\"VNB\", 0);\n"), std::string::npos);
+    EXPECT_NE(text.find("    default_operating_conditions : \"tt_025C_1v80\";\n"), std::string::npos);
+
+    // Supply pins
+    EXPECT_EQ(occurrences(text, "pg_pin ("), 4u);
+    for (const auto* group : {"pg_pin (\"VPWR\") {\n            pg_type : \"primary_power\";\n"
+                              "            related_bias_pin : \"VPB\";\n            voltage_name : \"VPWR\";\n",
+                              "pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n"
+                              "            related_bias_pin : \"VNB\";\n            voltage_name : \"VGND\";\n",
+                              "pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n"
+                              "            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n",
+                              "pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n"
+                              "            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n"})
+        EXPECT_EQ(occurrences(text, group), 1u) << group;
+
+    // Every state once, in the given order, with its own value
+    EXPECT_EQ(occurrences(text, "leakage_power () {"), 4u);
+    EXPECT_EQ(occurrences(text, "related_pg_pin : \"VPWR\";"), 4u);
+    std::size_t previous = 0;
+    for (const auto* state : {"when : \"!A&!B\";\n            value : 1.0000;",
+                              "when : \"A&!B\";\n            value : 2.0000;",
+                              "when : \"!A&B\";\n            value : 3.0000;",
+                              "when : \"A&B\";\n            value : 6.0000;"}) {
+        EXPECT_EQ(occurrences(text, state), 1u) << state;
+        auto position = text.find(state);
+        EXPECT_GT(position, previous) << state;
+        previous = position;
+    }
+
+    EXPECT_EQ(occurrences(text, "direction : \"input\";"), 2u);
+    EXPECT_EQ(occurrences(text, "function : \"!A|!B\";"), 1u);
+    EXPECT_EQ(occurrences(text, "related_power_pin : \"VPWR\";"), 3u);
+    EXPECT_EQ(occurrences(text, "related_ground_pin : \"VGND\";"), 3u);
+    EXPECT_EQ(text.find("capacitance :"), std::string::npos);
+    EXPECT_EQ(text.find("timing"), std::string::npos);
+}
+
+TEST(Writer, StatesKeepTheirOrderWhenReversed) {
+    auto cell = two_input_cell();
+    std::reverse(cell.states.begin(), cell.states.end());
+    auto text = written(typical_header(), cell);
+    EXPECT_LT(text.find("when : \"A&B\""), text.find("when : \"!A&!B\""));
+    EXPECT_NE(text.find("cell_leakage_power : 3.0000;"), std::string::npos);
+}
+
+TEST(Writer, DuplicatedOrMissingStateFails) {
+    auto duplicated = two_input_cell();
+    duplicated.states[3].levels = "00";
+    EXPECT_THROW(written(typical_header(), duplicated), std::runtime_error);
+
+    auto missing = two_input_cell();
+    missing.states.pop_back();
+    EXPECT_THROW(written(typical_header(), missing), std::runtime_error);
+
+    auto extra = two_input_cell();
+    extra.states.push_back({"01", 5e-12});
+    EXPECT_THROW(written(typical_header(), extra), std::runtime_error);
+
+    auto short_levels = two_input_cell();
+    short_levels.states[1].levels = "1";
+    EXPECT_THROW(written(typical_header(), short_levels), std::runtime_error);
+
+    auto garbled = two_input_cell();
+    garbled.states[1].levels = "1x";
+    EXPECT_THROW(written(typical_header(), garbled), std::runtime_error);
+}
+
+TEST(Writer, BadPowerFailsWithoutWritingAnything) {
+    for (double power : {0.0, -1e-12, std::nan(""), std::numeric_limits<double>::infinity()}) {
+        auto cell = two_input_cell();
+        cell.states[2].power_watt = power;
+        std::ostringstream out;
+        EXPECT_THROW(write_library(out, typical_header(), cell), std::runtime_error) << power;
+        EXPECT_TRUE(out.str().empty()) << power;
+    }
+}
+
+TEST(Writer, GarbledHeaderOrPinsFail) {
+    auto header = typical_header();
+    header.netlist = "spice";
+    EXPECT_THROW(written(header, two_input_cell()), std::runtime_error);
+
+    header = typical_header();
+    header.command = "idle-nadir */ standby";
+    EXPECT_THROW(written(header, two_input_cell()), std::runtime_error);
+
+    header = typical_header();
+    header.corner.voltage = 0.0;
+    EXPECT_THROW(written(header, two_input_cell()), std::runtime_error);
+
+    auto cell = two_input_cell();
+    cell.area_um2 = 0.0;
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+
+    cell = two_input_cell();
+    cell.outputs[0].function = "!A|!C";
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+
+    cell = two_input_cell();
+    cell.outputs[0].name = "A";
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+
+    cell = two_input_cell();
+    cell.outputs.clear();
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+}
+
+TEST(Writer, InputsJustPastTheLimitFail) {
+    CellView cell = two_input_cell();
+    cell.inputs.clear();
+    for (std::size_t i = 0; i <= max_cell_inputs; ++i) cell.inputs.push_back("A" + std::to_string(i));
+    cell.outputs = {{"Y", "A0"}};
+    cell.states = {{std::string(cell.inputs.size(), '0'), 1e-12}};
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+}
+
+TEST(Writer, OpenStaReadsTheLibraryWithoutWarning) {
+    auto text = opensta_log(tool_folder("opensta"), written(typical_header(), two_input_cell()),
+                            "sky130_fd_sc_hd__nand2_1");
+    EXPECT_NE(text.find("cells 1"), std::string::npos) << text;
+    EXPECT_EQ(complaints(text), "") << text;
+}
+
+TEST(Writer, YosysReadsTheLibraryWithoutWarning) {
+    auto text = yosys_log(tool_folder("yosys"), written(typical_header(), two_input_cell()));
+    EXPECT_NE(text.find("Imported 1 cell types from liberty file."), std::string::npos) << text;
+    EXPECT_EQ(complaints(text), "") << text;
+}
+
+TEST(Writer, KitCellFromLefAndVerilogReadsCleanly) {
+    auto kit = open_kit("sky130");
+    const std::string name = "sky130_fd_sc_hd__a2111oi_1";
+    auto macro = read_lef_macro(kit.hd_lef(), name);
+
+    CellView cell;
+    cell.name = name;
+    cell.area_um2 = macro.area_um2();
+    for (const auto& pin : macro.pins)
+        if (pin.use == "SIGNAL" && pin.direction == "INPUT") cell.inputs.push_back(pin.name);
+    auto table = verilog_truth_table(kit, name, cell.inputs, {"Y"}, fs::path(IDLE_NADIR_SOURCE_DIR) / "templates",
+                                     tool_folder("kit_cell"));
+    cell.outputs = {{"Y", derive_function(cell.inputs, table[0])}};
+
+    // Made-up powers, a picowatt apart
+    for (std::size_t state = 0; state < table[0].size(); ++state) {
+        std::string levels;
+        for (std::size_t i = 0; i < cell.inputs.size(); ++i) levels += (state >> i & 1) ? '1' : '0';
+        cell.states.push_back({levels, 1e-12 * static_cast<double>(state + 1)});
+    }
+
+    auto library = written(typical_header(), cell);
+    EXPECT_NE(library.find("area : 10.0096;"), std::string::npos);
+    EXPECT_NE(library.find("cell_leakage_power : 16.5000;"), std::string::npos);
+    EXPECT_NE(library.find("function : \"!((A1&A2)|B1|C1|D1)\";"), std::string::npos);
+    EXPECT_EQ(occurrences(library, "leakage_power () {"), 32u);
+
+    auto sta = opensta_log(tool_folder("kit_cell_opensta"), library, name);
+    EXPECT_NE(sta.find("cells 1"), std::string::npos) << sta;
+    EXPECT_EQ(complaints(sta), "") << sta;
+    auto yosys = yosys_log(tool_folder("kit_cell_yosys"), library);
+    EXPECT_NE(yosys.find("Imported 1 cell types from liberty file."), std::string::npos) << yosys;
+    EXPECT_EQ(complaints(yosys), "") << yosys;
+}

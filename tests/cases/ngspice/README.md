@@ -1,0 +1,18 @@
+# ngspice session outputs
+
+These files feed the parser tests of the leakage session. `make_cases.py` generates all of them but `failing_cell.sp`: it renders the two decks with `idle-nadir deck`, runs them in ngspice and derives the faulty outputs from the tt one. Run it from the project's root after a change to the deck template.
+
+| File | What it is |
+|---|---|
+| `session_tt.sp`, `session_tt.out` | A real session of a2111oi_1 at tt, 125 C and 1.60 V, states 0 to 2, rendered from `templates/leakage.sp`, and its merged output stream |
+| `session_ff.sp` | The same session at ff |
+| `eta0_ff.out` | The ff session's real output with six lines of BSIM4's model-card warning `Warning: Eta0 = -0.0328 is negative.` added before the first point. Our sessions do not print it, because the kit's spinit sets `ng_nomodcheck`, so the lines were added in the form that ngspice's parameter check prints them. |
+| `garbled_value.out` | `session_tt.out` with one value of point 1 spoilt |
+| `missing_row.out` | `session_tt.out` without the row of point 1 |
+| `extra_row.out` | `session_tt.out` with the row of point 1 twice |
+| `convergence_in_point.out` | `session_tt.out` with point 1 replaced by the messages of a failed op, in the order ngspice prints them |
+| `transient_op.out` | `session_tt.out` where point 1 went through ngspice's "Transient op" fallback and printed currents that break KCL |
+| `untied_message.out` | `session_tt.out` with a convergence message before the first point |
+| `unknown_message.out` | `session_tt.out` with an error line that no known pattern matches, inside point 2 |
+| `truncated.out` | `session_tt.out` cut off before point 2 |
+| `failing_cell.sp` | A subcircuit whose operating point has no solution while its input A is high, for a real session that fails one point |
