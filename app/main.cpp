@@ -1,6 +1,7 @@
 // idle-nadir: state-dependent leakage of sky130_fd_sc_hd cells
 #include "kit/kit.h"
 #include "leakage/corner.h"
+#include "report/leakage_report.h"
 #include "report/pending.h"
 #include "sim/deck.h"
 #include "sim/ngspice.h"
@@ -52,6 +53,11 @@ int main(int argc, char** argv) {
     for (auto* command : {standby, characterise_command})
         command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
 
+    auto* report_command = app.add_subcommand("report-leakage", "write the standby values and supply shares as Markdown");
+    add_common(report_command, options);
+    std::string report_file = "doc/leakage.md";
+    report_command->add_option("--out", report_file, "Markdown file")->capture_default_str();
+
     auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell and process");
     std::string deck_cell, deck_process = "tt";
     std::vector<unsigned> deck_states;
@@ -98,6 +104,13 @@ int main(int argc, char** argv) {
         auto corners = read_corners(options.corners);
         auto cells = options.cells.empty() ? read_cell_list(options.cell_list) : options.cells;
         std::vector<std::string> errors;
+
+        if (*report_command) {
+            write_text(report_file, leakage_report(paths, cells, options.netlist, corners,
+                                                   "idle-nadir report-leakage --out " + report_file));
+            fmt::print("wrote {}\n", report_file);
+            return 0;
+        }
 
         if (*standby || *characterise_command) {
             auto start = std::chrono::steady_clock::now();

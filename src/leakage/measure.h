@@ -49,6 +49,8 @@ struct Measurement {
     std::vector<PointFailure> failures;
     std::map<std::string, int> counted;  // counted messages over all sessions
     int sessions = 0;
+    std::string simulator;               // as `ngspice --version` names itself
+    std::string finished_utc;            // when the store file was written
 };
 
 // Writes the deck into the worker's run folder, runs ngspice and returns the merged output

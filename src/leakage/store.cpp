@@ -42,7 +42,8 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
                             {"cell", failure.cell}, {"netlist", failure.netlist}, {"process", failure.process}});
 
     json document = {{"points", points}, {"failures", failures}, {"counted_messages", measurement.counted},
-                     {"sessions", measurement.sessions}};
+                     {"sessions", measurement.sessions}, {"simulator", measurement.simulator},
+                     {"finished_utc", measurement.finished_utc}};
     // write then rename, so a crash leaves no half file
     auto temporary = file;
     temporary += ".partial";
@@ -88,6 +89,8 @@ Measurement load_measurement(const fs::path& file) {
         }
         measurement.counted = document.at("counted_messages").get<std::map<std::string, int>>();
         measurement.sessions = document.at("sessions");
+        measurement.simulator = document.at("simulator");
+        measurement.finished_utc = document.at("finished_utc");
     } catch (const json::exception& error) {
         throw std::runtime_error(fmt::format("{}: garbled measurement: {}", file.string(), error.what()));
     }

@@ -11,6 +11,18 @@ namespace idle_nadir {
 
 namespace fs = std::filesystem;
 
+std::string ngspice_version(const fs::path& run_folder) {
+    fs::create_directories(run_folder);
+    auto log = run_folder / "ngspice_version.log";
+    auto result = run_process({"ngspice", "--version"}, run_folder, log);
+    auto text = read_text(log);
+    auto start = text.find("ngspice-");
+    if (result.exit_code != 0 || start == std::string::npos)
+        throw std::runtime_error(fmt::format("ngspice --version gave no version; log kept in {}", log.string()));
+    auto end = text.find_first_of(" \n", start);
+    return text.substr(start, end - start);
+}
+
 std::string run_ngspice(const fs::path& run_folder, const fs::path& spinit, const std::string& deck_name,
                         const std::string& deck_text) {
     fs::create_directories(run_folder);

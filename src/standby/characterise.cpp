@@ -10,12 +10,27 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <chrono>
+#include <ctime>
 #include <mutex>
 #include <stdexcept>
 
 namespace idle_nadir {
 
 namespace fs = std::filesystem;
+
+namespace {
+
+std::string utc_now() {
+    auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
+    std::tm parts{};
+    gmtime_r(&now, &parts);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &parts);
+    return text;
+}
+
+}  // namespace
 
 std::vector<std::string> read_cell_list(const fs::path& file, const std::string& table_name) {
     toml::table table;
@@ -78,6 +93,9 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     auto template_text = read_text(paths.templates() / "leakage.sp");
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
 
+    fs::remove_all(paths.runs());
+    auto simulator = ngspice_version(paths.runs());
+
     CharacteriseResult result;
     std::mutex lock;
     std::vector<Job> jobs;
@@ -90,6 +108,8 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure(plan, template_text, patterns, runner);
+                measurement.simulator = simulator;
+                measurement.finished_utc = utc_now();
                 save_measurement(store_file(paths.store(), netlist, cell, process), measurement);
 
                 std::lock_guard<std::mutex> guard(lock);

@@ -1,6 +1,7 @@
 #include "kit/kit.h"
 #include "leakage/checks.h"
 #include "leakage/measure.h"
+#include "report/leakage_report.h"
 #include "sim/session_output.h"
 #include "test_support.h"
 
@@ -229,4 +230,12 @@ TEST(RealSession, StateAgreesWithASecondSimulation) {
     EXPECT_NEAR(ours, second, bound);
     // the design review quotes 136.5 pW for this state
     EXPECT_NEAR(ours, 136.5e-12, 0.1e-12);
+
+    // the report's share of the return current through VNB, against the second run's currents
+    const auto& supply = measurement.points[0].supply_current;
+    EXPECT_EQ(share_text(supply[3], supply[2] + supply[3]),
+              share_text(current["vsub"], current["vgnd"] + current["vsub"]));
+    double substrate_share = current["vsub"] / (current["vgnd"] + current["vsub"]);
+    EXPECT_GT(substrate_share, 0.0);
+    EXPECT_LT(substrate_share, 0.01);
 }

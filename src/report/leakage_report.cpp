@@ -1,0 +1,130 @@
+#include "report/leakage_report.h"
+
+#include "leakage/store.h"
+#include "liberty/writer.h"
+#include "sim/deck.h"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace {
+
+constexpr double floor_ampere = 1e-14;
+
+struct Table {
+    std::string title;
+    std::vector<std::string> header;
+    std::vector<std::vector<std::string>> rows;
+};
+
+std::string markdown(const Table& table) {
+    std::string text = "### " + table.title + "\n\n|";
+    for (const auto& column : table.header) text += " " + column + " |";
+    text += "\n|";
+    for (std::size_t i = 0; i < table.header.size(); ++i) text += i ? "---:|" : "---|";
+    text += "\n";
+    for (const auto& row : table.rows) {
+        text += "|";
+        for (const auto& entry : row) text += " " + entry + " |";
+        text += "\n";
+    }
+    return text + "\n";
+}
+
+}  // namespace
+
+std::string share_text(double part_current, double total_current) {
+    if (!std::isfinite(part_current) || !std::isfinite(total_current) || total_current <= 0)
+        throw std::runtime_error("a supply share of a current that is not finite and positive");
+    if (std::fabs(part_current) < floor_ampere) {
+        double bound = 100.0 * floor_ampere / total_current;
+        return bound >= 100.0 ? "under the floor" : fmt::format("< {:.2g}%", bound);
+    }
+    return fmt::format("{:.1f}%", 100.0 * part_current / total_current);
+}
+
+std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
+                           const std::string& netlist, const std::vector<Corner>& corners,
+                           const std::string& command) {
+    std::set<std::string> simulators, finished;
+    std::string body;
+
+    for (const auto& cell : cells) {
+        std::map<std::string, Measurement> by_process;
+        for (const auto& process : processes_of(corners)) {
+            by_process[process] = load_measurement(store_file(paths.store(), netlist, cell, process));
+            simulators.insert(by_process[process].simulator);
+            finished.insert(by_process[process].finished_utc);
+        }
+
+        // point of every state at every corner
+        std::map<std::pair<std::string, unsigned>, const MeasuredPoint*> points;
+        std::vector<std::string> inputs;
+        for (const auto& corner : corners)
+            for (const auto& point : by_process[corner.process].points)
+                if (point.temperature == corner.temperature && point.voltage == corner.voltage) {
+                    points[{corner.name, point.state}] = &point;
+                    inputs = point.inputs;
+                }
+        if (inputs.empty()) throw std::runtime_error(fmt::format("{}: nothing stored for {}", cell, netlist));
+
+        Table power{"Leakage power, pW", {"State"}, {}};
+        Table well{"Share of the power delivered through VPB", {"State"}, {}};
+        Table substrate{"Share of the return current through VNB", {"State"}, {}};
+        for (const auto& corner : corners)
+            for (auto* table : {&power, &well, &substrate}) table->header.push_back(corner.name);
+
+        std::vector<double> sums(corners.size(), 0.0);
+        unsigned states = 1u << inputs.size();
+        for (unsigned state = 0; state < states; ++state) {
+            auto label = "`" + liberty::when_string(inputs, state_levels(state, inputs.size())) + "`";
+            std::vector<std::string> power_row{label}, well_row{label}, substrate_row{label};
+            for (std::size_t c = 0; c < corners.size(); ++c) {
+                auto found = points.find({corners[c].name, state});
+                if (found == points.end()) {
+                    for (auto* row : {&power_row, &well_row, &substrate_row}) row->push_back("not measured");
+                    continue;
+                }
+                const auto& point = *found->second;
+                const auto& current = point.supply_current;
+                sums[c] += point.power;
+                power_row.push_back(liberty::format_picowatt(point.power));
+                well_row.push_back(share_text(-current[1], point.power / point.voltage));
+                substrate_row.push_back(share_text(current[3], current[2] + current[3]));
+            }
+            power.rows.push_back(power_row);
+            well.rows.push_back(well_row);
+            substrate.rows.push_back(substrate_row);
+        }
+        std::vector<std::string> mean_row{"mean (`cell_leakage_power`)"};
+        for (double sum : sums) mean_row.push_back(liberty::format_picowatt(sum / states));
+        power.rows.push_back(mean_row);
+
+        body += fmt::format("## {}\n\n", cell) + markdown(power) + markdown(well) + markdown(substrate);
+    }
+
+    auto join = [](const std::set<std::string>& items) {
+        std::string text;
+        for (const auto& item : items) text += (text.empty() ? "" : ", ") + item;
+        return text;
+    };
+    std::string head = fmt::format(
+        "# Standby leakage, {} netlist\n\n"
+        "Generated by `{}` from the measurement store. Do not edit; run the command again. "
+        "The store was written by `idle-nadir standby` with {} at {}.\n\n"
+        "Each value is the leakage power that VPWR, VPB, VGND and VNB deliver together in one input state, "
+        "as the Liberty files under `build/lib/{}` carry it. A state is named by its `when` condition. "
+        "VGND and VNB sit at 0 V and deliver no power, so the power comes from VPWR and VPB, and the current "
+        "returns through VGND and VNB. The two share tables split each total that way. A supply current under "
+        "1e-14 A is at the numerical floor of the point checks, so its share is given only as a bound.\n\n",
+        netlist, command, join(simulators), join(finished), netlist);
+    return head + body;
+}
+
+}  // namespace idle_nadir

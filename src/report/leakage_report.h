@@ -1,0 +1,21 @@
+// Report of the written standby values with each supply's share
+#pragma once
+
+#include "leakage/corner.h"
+#include "standby/characterise.h"
+
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// Markdown tables from the store, per cell: the power of every state at each corner, the share of
+// that power delivered through VPB, and the share of the return current through VNB
+std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
+                           const std::string& netlist, const std::vector<Corner>& corners,
+                           const std::string& command);
+
+// A supply's share in percent, or a bound where its current lies under the 1e-14 A floor
+std::string share_text(double part_current, double total_current);
+
+}  // namespace idle_nadir

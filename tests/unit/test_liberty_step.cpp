@@ -1,0 +1,123 @@
+#include "kit/kit.h"
+#include "leakage/store.h"
+#include "standby/liberty_step.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+using namespace idle_nadir;
+using namespace idle_nadir::testing;
+
+namespace {
+
+const std::string cell = "sky130_fd_sc_hd__a2111oi_1";
+
+// A stored tt measurement of a2111oi_1 at both tt standby corners, Y = !((A1&A2)|B1|C1|D1)
+Measurement stored_measurement(const std::vector<Corner>& corners) {
+    Measurement measurement;
+    for (const auto& corner : corners) {
+        for (unsigned state = 0; state < 32; ++state) {
+            MeasuredPoint point;
+            point.cell = cell;
+            point.netlist = "plain";
+            point.process = "tt";
+            point.temperature = corner.temperature;
+            point.voltage = corner.voltage;
+            point.state = state;
+            point.levels = state_levels(state, 5);
+            point.inputs = {"A1", "A2", "B1", "C1", "D1"};
+            point.input_current.assign(5, 0.0);
+            point.outputs = {"Y"};
+            bool high = !(((state & 3u) == 3u) || (state & 4u) || (state & 8u) || (state & 16u));
+            point.output_voltage = {high ? corner.voltage : 0.0};
+            double current = 1e-12 * (1 + state);
+            point.supply_current = {-current, 0.0, current, 0.0};
+            point.gmin = 1e-18;
+            point.power = current * corner.voltage;
+            point.power_at_ten_gmin = point.power;
+            measurement.points.push_back(point);
+        }
+    }
+    measurement.simulator = "ngspice-45";
+    measurement.finished_utc = "canned";
+    return measurement;
+}
+
+struct Fixture {
+    ProjectPaths paths;
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
+    Kit kit = open_kit("sky130");
+
+    explicit Fixture(const std::string& name) {
+        paths.root = run_folder(name);
+        std::filesystem::create_directories(paths.templates());
+        std::filesystem::copy_file(source_dir() / "templates/truth_table.v", paths.templates() / "truth_table.v");
+    }
+
+    WriteResult write(const Measurement& measurement) {
+        save_measurement(store_file(paths.store(), "plain", cell, "tt"), measurement);
+        return write_standby_liberty(paths, kit, {cell}, "plain", corners, "idle-nadir test");
+    }
+};
+
+}  // namespace
+
+TEST(LibertyStep, LogicLevelJustInsideAndPastTenPercent) {
+    EXPECT_EQ(logic_level(0.099 * 1.6, 1.6), '0');
+    EXPECT_EQ(logic_level(0.101 * 1.6, 1.6), '?');
+    EXPECT_EQ(logic_level(0.901 * 1.6, 1.6), '1');
+    EXPECT_EQ(logic_level(0.899 * 1.6, 1.6), '?');
+    EXPECT_EQ(logic_level(-0.05, 1.6), '0');
+}
+
+TEST(LibertyStep, WritesEveryCornerOfAGoodStore) {
+    Fixture fixture("liberty_step_good");
+    auto result = fixture.write(stored_measurement(fixture.corners));
+    ASSERT_TRUE(result.errors.empty()) << result.errors[0];
+    ASSERT_EQ(result.written.size(), 2u);
+    auto text = read_text(result.written[0]);
+    EXPECT_NE(text.find("function : \"!((A1&A2)|B1|C1|D1)\""), std::string::npos);
+    EXPECT_NE(text.find("area : 10.0096"), std::string::npos);
+}
+
+TEST(LibertyStep, FunctionDifferentFromTheVerilogModelLeavesTheCornerOut) {
+    Fixture fixture("liberty_step_verilog");
+    auto measurement = stored_measurement(fixture.corners);
+    // state 3 has A1 and A2 high, so Y is low; write it high at the cold corner only
+    measurement.points[32 + 3].output_voltage = {1.95};
+    auto result = fixture.write(measurement);
+    ASSERT_EQ(result.written.size(), 1u);
+    ASSERT_EQ(result.errors.size(), 1u);
+    EXPECT_NE(result.errors[0].find("tt_n40C_1v95 left out"), std::string::npos);
+    EXPECT_NE(result.errors[0].find("Verilog model"), std::string::npos);
+}
+
+TEST(LibertyStep, OutputAwayFromTheRailsLeavesTheCornerOut) {
+    Fixture fixture("liberty_step_level");
+    auto measurement = stored_measurement(fixture.corners);
+    measurement.points[5].output_voltage = {0.8};
+    auto result = fixture.write(measurement);
+    ASSERT_EQ(result.errors.size(), 1u);
+    EXPECT_NE(result.errors[0].find("state 5"), std::string::npos);
+    EXPECT_NE(result.errors[0].find("tt_125C_1v60 left out"), std::string::npos);
+}
+
+TEST(LibertyStep, FailedOrMissingPointLeavesTheCornerOut) {
+    Fixture fixture("liberty_step_failed");
+    auto measurement = stored_measurement(fixture.corners);
+    measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", {"gmin 1e-18: no convergence"}});
+    measurement.points.erase(measurement.points.begin() + 32 + 7);
+    measurement.points.erase(measurement.points.begin() + 9);
+    auto result = fixture.write(measurement);
+    EXPECT_TRUE(result.written.empty());
+    ASSERT_EQ(result.errors.size(), 2u);
+    EXPECT_NE(result.errors[0].find("state 9 was not measured"), std::string::npos);
+    EXPECT_NE(result.errors[1].find("failed point"), std::string::npos);
+}
+
+TEST(LibertyStep, MissingStoreFails) {
+    Fixture fixture("liberty_step_missing");
+    auto result = write_standby_liberty(fixture.paths, fixture.kit, {cell}, "plain", fixture.corners, "idle-nadir test");
+    ASSERT_EQ(result.errors.size(), 1u);
+    EXPECT_NE(result.errors[0].find("no measurement stored"), std::string::npos);
+}

@@ -1,0 +1,64 @@
+# Idle-Nadir
+
+Idle-Nadir measures the state-dependent leakage of sky130_fd_sc_hd cells in ngspice and writes it as Liberty for two standby corners, hot (125 C at 1.60 V) and cold (-40 C at 1.95 V), at the tt, ss and ff sections of the kit's model library. Boards that sit in standby for years spend their power budget on leakage, so every value we write comes from our own ngspice runs with the kit's own device models. No value is copied from a shipped Liberty file. The method follows the subthreshold separation model of Helms, Ehmen and Nebel, "Analysis and Modeling of Subthreshold Leakage of RT-Components under PTV and State Variation" (ISLPED 2006, sections 4 and 5).
+
+## Running it
+
+On a fresh machine, from the project's root, two commands do all of the set-up and the work.
+
+| Command | What it does |
+|---|---|
+| `make standby` | installs the Debian packages, builds, characterises the default cells at the six standby corners and writes their Liberty under `build/lib/plain/CORNER/CELL.lib` |
+| `make test` | installs the Debian packages, builds, and runs the unit tests with ctest |
+
+Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`), OpenSTA (`sta`) and Yosys on PATH, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+
+## How a cell is measured
+
+For each cell and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
+
+The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point that fails is solved again in a fresh session at `gmin` 1e-17, 1e-16 and then 1e-15 S. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
+
+Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
+
+The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states.
+
+## Commands
+
+| Command | Purpose |
+|---|---|
+| `idle-nadir standby` | `characterise`, then `write-liberty` |
+| `idle-nadir characterise` | measure every state at every corner into the store |
+| `idle-nadir write-liberty` | write Liberty from the store |
+| `idle-nadir report-leakage` | write `doc/leakage.md` from the store |
+| `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell and process |
+| `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
+
+The default cells are in `config/cells.toml` and the corners in `signoff/standby.limits.toml`. `--cell` runs other cells.
+
+## Sign-off
+
+The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, including the planted faults listed in that file. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+`signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
+
+`.ci/run` runs the tests, the standby job, every signoff configuration whole and the pending check, and prints the pending list.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| `app/` | the `idle-nadir` command |
+| `src/kit/` | kit paths, LEF macros, truth tables of the kit's Verilog models |
+| `src/netlist/` | SPICE subcircuit reader |
+| `src/sim/` | deck rendering, ngspice runner, output parser, job pool |
+| `src/leakage/` | corners, point checks, the `gmin` ladder, the store |
+| `src/liberty/` | functions from truth tables, the Liberty writer |
+| `src/standby/` | the standby use case |
+| `src/report/` | the leakage report and the pending list |
+| `templates/` | the leakage deck and the truth table bench |
+| `config/` | cells and known ngspice messages |
+| `signoff/` | signoff configurations, the locked limits and the pending list |
+| `lib/plain/` | a committed sample of the written library |
+| `tests/` | unit tests, `cases/` written here, `faults/` |
+| `doc/` | the design review table, performance, the leakage report |
