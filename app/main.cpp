@@ -65,7 +65,11 @@ int main(int argc, char** argv) {
     deck_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
     deck_command->add_option("--cell", deck_cell, "cell")->required();
     deck_command->add_option("--process", deck_process, "model section")->capture_default_str();
-    deck_command->add_option("--state", deck_states, "input states, bit i for input i in port order")->required();
+    std::string deck_corners;
+    deck_command->add_option("--state", deck_states, "input states, bit i for input i in port order");
+    deck_command->add_option("--corners", deck_corners,
+                             "TOML file with [[corner]] entries: every state at each corner of the process, "
+                             "as characterise runs it");
     deck_command->add_option("--temperature", deck_temperatures, "Celsius, one or more")->capture_default_str();
     deck_command->add_option("--voltage", deck_voltages, "VPWR and VPB, one or more; every pair is run")->capture_default_str();
 
@@ -93,7 +97,10 @@ int main(int argc, char** argv) {
         auto kit = open_kit(options.kit);
 
         if (*deck_command) {
-            auto plan = plan_session(kit, deck_cell, "plain", deck_process, {});
+            if (deck_corners.empty() == deck_states.empty())
+                throw std::runtime_error("deck: give either --state or --corners");
+            auto plan = plan_session(kit, deck_cell, "plain", deck_process,
+                                     deck_corners.empty() ? std::vector<Corner>{} : read_corners(deck_corners));
             for (auto temperature : deck_temperatures)
                 for (auto voltage : deck_voltages)
                     for (auto state : deck_states) plan.points.push_back({state, temperature, voltage});

@@ -37,13 +37,13 @@ run_session() {
     OMP_NUM_THREADS=1 stdbuf -oL -eL ngspice -b "$name.sp" > "$name.log" 2>&1 &
     pid=$!
 
-    # Stamp each point as its @@end line reaches the log, and sample the memory every second.
+    # Stamp each point as its @@end line reaches the log, and sample the memory now and then.
     # stdbuf execs ngspice, so the pid is the simulator's own.
     tail -n +1 -F --pid="$pid" "$name.log" 2> /dev/null | grep --line-buffered '^@@end' |
         while read -r _ point; do echo "$EPOCHREALTIME $point"; done > "$name.points" &
     while kill -0 "$pid" 2> /dev/null; do
         echo "$EPOCHREALTIME $(awk '/^VmRSS/ { print $2 }' "/proc/$pid/status" 2> /dev/null || true)"
-        sleep 1
+        sleep $sample_seconds
     done > "$name.memory" &
 
     status=0
@@ -75,7 +75,7 @@ build/idle-nadir deck --cell "$cell" --process "$process" --state $(seq -s ' ' 0
 grep -v '^[[:space:]]*destroy all[[:space:]]*$' "$scratch/destroy.sp" > "$scratch/keep.sp"
 removed=$(( $(wc -l < "$scratch/destroy.sp") - $(wc -l < "$scratch/keep.sp") ))
 if [ "$removed" -eq 0 ] || ! grep -q "^let point_limit = $points\$" "$scratch/destroy.sp"; then
-    echo "destroy_all: the deck is not the expected one; see $scratch/destroy.sp" >&2
+    echo "destroy_all: the deck is not the expected one, see $scratch/destroy.sp" >&2
     exit 1
 fi
 
@@ -84,7 +84,7 @@ echo "started $(date -u '+%Y-%m-%d %H:%M:%S UTC'), nproc $(nproc), $(ngspice --v
 echo "removed $removed destroy all line(s) for keep.sp"
 
 # Both sessions side by side, one thread each.
-# The run without destroy all can take most of an hour; we wait for it without a timeout.
+# Wait for both without a timeout, because the run without destroy all takes most of an hour.
 run_session destroy &
 destroy_job=$!
 run_session keep &

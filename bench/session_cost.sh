@@ -26,17 +26,27 @@ median() {
     printf '%s\n' "$@" | sort -g | awk '{ value[NR] = $1 } END { print (NR % 2) ? value[(NR + 1) / 2] : (value[NR / 2] + value[NR / 2 + 1]) / 2 }'
 }
 
-# Run one deck in the scratch folder and print its wall seconds
+# Run one deck in the scratch folder and print its wall seconds.
+# We also stamp each @@end line as it reaches the log, because the model load varies by more than a
+# whole 64-point session costs on top of it.
 run_session() {
     local deck=$1 points=$2 log=$3
-    local start end last
+    local start end last pid status=0
+    cd "$scratch"
     start=$EPOCHREALTIME
-    if ! (cd "$scratch" && OMP_NUM_THREADS=1 stdbuf -oL -eL ngspice -b "$deck" > "$log" 2>&1); then
-        echo "session_cost: ngspice failed on $deck; log in $scratch/$log" >&2
+    OMP_NUM_THREADS=1 stdbuf -oL -eL ngspice -b "$deck" > "$log" 2>&1 &
+    pid=$!
+    tail -n +1 -F --pid="$pid" "$log" 2> /dev/null | grep --line-buffered '^@@end' |
+        while read -r _ point; do echo "$EPOCHREALTIME $point"; done > "${log%.log}.points" &
+    wait "$pid" || status=$?
+    end=$EPOCHREALTIME
+    wait
+    cd "$root"
+
+    if [ $status -ne 0 ]; then
+        echo "session_cost: ngspice exited with $status on $deck, log in $scratch/$log" >&2
         return 1
     fi
-    end=$EPOCHREALTIME
-
     last=$(grep '^@@' "$scratch/$log" | tail -n 1 || true)
     if [ "$last" != "@@done $points" ]; then
         echo "session_cost: $scratch/$log ends with '$last', not '@@done $points'" >&2
@@ -45,34 +55,15 @@ run_session() {
     arithmetic "$end - $start"
 }
 
-# Append the runs of the second deck to the first.
-# The deck command runs every (T, V) pair, so we render each standby corner alone and join them into the
-# session that characterise runs.
-join_decks() {
-    awk '
-        NR == FNR {
-            if ($1 == "compose") { tail[$2] = ""; for (i = 4; i <= NF; i++) tail[$2] = tail[$2] " " $i }
-            if ($1 == "let" && ($2 == "runs" || $2 == "point_limit")) extra[$2] = $4
-            next
-        }
-        $1 == "compose" {
-            line = $1 " " $2 " " $3
-            for (i = 4; i < NF; i++) line = line " " $i
-            print line tail[$2]
-            next
-        }
-        $1 == "let" && ($2 == "runs" || $2 == "point_limit") { print "let " $2 " = " $4 + extra[$2]; next }
-        { print }
-    ' "$2" "$1"
+# Seconds per point between the first and the last @@end line of a session
+stamped_cost() {
+    awk 'NR == 1 { first = $1; low = $2 } { last = $1; high = $2 } END { printf "%.5f", (last - first) / (high - low) }' "$1"
 }
 
 # Decks
-states=$(seq -s ' ' 0 31)
 build/idle-nadir deck --cell "$cell" --process "$process" --state 0 --temperature 125 --voltage 1.60 > "$scratch/one_point.sp"
-build/idle-nadir deck --cell "$cell" --process "$process" --state $states --temperature 125 --voltage 1.60 > "$scratch/hot.sp"
-build/idle-nadir deck --cell "$cell" --process "$process" --state $states --temperature -40 --voltage 1.95 > "$scratch/cold.sp"
-join_decks "$scratch/hot.sp" "$scratch/cold.sp" > "$scratch/standby_corners.sp"
-grep -q '^let point_limit = 64$' "$scratch/standby_corners.sp" || { echo "session_cost: the joined deck does not hold 64 points" >&2; exit 1; }
+build/idle-nadir deck --cell "$cell" --process "$process" --corners signoff/standby.limits.toml > "$scratch/standby_corners.sp"
+grep -q '^let point_limit = 64$' "$scratch/standby_corners.sp" || { echo "session_cost: the standby deck does not hold 64 points" >&2; exit 1; }
 
 echo "scratch $scratch"
 echo "started $(date -u '+%Y-%m-%d %H:%M:%S UTC'), nproc $(nproc), $(ngspice --version | sed -n 2p | sed 's/^\** *//'), load $(cut -d ' ' -f 1-3 /proc/loadavg)"
@@ -80,24 +71,28 @@ echo "started $(date -u '+%Y-%m-%d %H:%M:%S UTC'), nproc $(nproc), $(ngspice --v
 # Single sessions
 one_point=()
 standby_corners=()
+stamped=()
 for repeat in $(seq 1 $repeats); do
     one_point+=("$(run_session one_point.sp 1 "one_point_$repeat.log")")
     standby_corners+=("$(run_session standby_corners.sp 64 "standby_corners_$repeat.log")")
-    echo "repeat $repeat: 1 point ${one_point[-1]} s, 64 points ${standby_corners[-1]} s"
+    stamped+=("$(stamped_cost "$scratch/standby_corners_$repeat.points")")
+    echo "repeat $repeat: 1 point ${one_point[-1]} s, 64 points ${standby_corners[-1]} s, ${stamped[-1]} s a point between the @@end stamps"
 done
 one_point_median=$(median "${one_point[@]}")
 standby_corners_median=$(median "${standby_corners[@]}")
+stamped_median=$(median "${stamped[@]}")
 
 # Model load and cost per point
 per_point=$(arithmetic "($standby_corners_median - $one_point_median) / 63")
 model_load=$(arithmetic "$one_point_median - $per_point")
+stamped_load=$(arithmetic "$one_point_median - $stamped_median")
 
 # Characterise wall time
 characterise_wall=()
 for run in $(seq 1 $characterise_runs); do
     start=$EPOCHREALTIME
-    if ! (cd "$root" && build/idle-nadir characterise > "$scratch/characterise_$run.log" 2>&1); then
-        echo "session_cost: characterise failed; log in $scratch/characterise_$run.log" >&2
+    if ! build/idle-nadir characterise > "$scratch/characterise_$run.log" 2>&1; then
+        echo "session_cost: characterise failed, log in $scratch/characterise_$run.log" >&2
         exit 1
     fi
     end=$EPOCHREALTIME
@@ -107,19 +102,21 @@ done
 
 # Floor
 floor=$(arithmetic "($standby_sessions * $model_load + $standby_points * $per_point) / $workers")
+stamped_floor=$(arithmetic "($standby_sessions * $stamped_load + $standby_points * $stamped_median) / $workers")
 
 echo "finished $(date -u '+%Y-%m-%d %H:%M:%S UTC'), load $(cut -d ' ' -f 1-3 /proc/loadavg)"
 echo
-printf '%-40s %10s\n' "quantity" "seconds"
-printf '%-40s %10s\n' "session of 1 point, median of $repeats" "$one_point_median"
-printf '%-40s %10s\n' "session of 64 points, median of $repeats" "$standby_corners_median"
-printf '%-40s %10s\n' "model load" "$model_load"
-printf '%-40s %10s\n' "one point (two ops)" "$per_point"
-printf '%-40s %10s\n' "floor of characterise on $workers workers" "$floor"
+printf '%-52s %10s %10s\n' "quantity" "medians" "stamps"
+printf '%-52s %10s\n' "session of 1 point, median of $repeats" "$one_point_median"
+printf '%-52s %10s\n' "session of 64 points, median of $repeats" "$standby_corners_median"
+printf '%-52s %10s %10s\n' "model load (s)" "$model_load" "$stamped_load"
+printf '%-52s %10s %10s\n' "one point, two ops (s)" "$per_point" "$stamped_median"
+printf '%-52s %10s %10s\n' "floor of characterise on $workers workers (s)" "$floor" "$stamped_floor"
 for run in $(seq 1 $characterise_runs); do
     wall=${characterise_wall[$((run - 1))]}
-    printf '%-40s %10s   %s x floor\n' "characterise run $run" "$wall" "$(arithmetic "$wall / $floor")"
+    printf '%-52s %10s\n' "characterise run $run (s)" "$wall"
+    printf '%-52s %10s %10s\n' "characterise run $run over the floor" "$(arithmetic "$wall / $floor")" "$(arithmetic "$wall / $stamped_floor")"
 done
 echo
-echo "model_load_s $model_load"
-echo "per_point_s $per_point"
+echo "model_load_s $model_load $stamped_load"
+echo "per_point_s $per_point $stamped_median"

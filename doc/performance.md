@@ -1,0 +1,47 @@
+# Performance
+
+A leakage session costs one model load plus two `op` solves per point, one at the point's `gmin` and one at ten times that for the `gmin` check. Every point frees its plot with `destroy all`, so the cost of a point stays flat along the session. The standby job runs six sessions, one per cell and process, on two workers. These figures are benchmarks, not tests, and nothing in CI depends on them.
+
+## Characterisation against its floor
+
+`bench/session_cost.sh` times a one-point and a 64-point session of a2111oi_1 at tt, three times each, and stamps every point's end marker as ngspice writes it. The model load is the one-point session less one point. The floor of the standby job is six model loads plus 384 points times the cost of a point, divided by two workers. It then runs `idle-nadir characterise` twice.
+
+Run D: `TMPDIR=/tmp/sc bench/session_cost.sh` on 2026-12-22 at 18:27 UTC, 8 cores (`nproc`), ngspice-45, on an otherwise quiet machine.
+
+| Quantity | Value |
+|---|---:|
+| session of 1 point, median of 3 | 3.43 s |
+| session of 64 points, median of 3 | 3.84 s |
+| model load | 3.43 s |
+| one point, two solves, from the end markers | 2.03 ms |
+| floor of the standby job on two workers | 10.68 s |
+| `idle-nadir characterise`, first run | 14.13 s, 1.32 times the floor |
+| `idle-nadir characterise`, second run | 11.96 s, 1.12 times the floor |
+
+The floor is almost all model load, and the load of the same deck varies from run to run by more than a whole 64-point session costs on top of it (3.9 to 7.6 s for one point in the runs of that day). The points themselves add under a second. The plan's target is 1.2 times the floor, which the second run meets and the first misses. Earlier runs the same day, with a previous form of the script that built the same 64-point deck by joining two, gave 1.00 to 1.27 times the floor.
+
+## One long session with and without `destroy all`
+
+`bench/destroy_all.sh` renders the 3,072-point deck of mux4_1 at tt (64 states at the 48 (T, V) points of the grid), removes the `destroy all` line from a second copy, and runs both side by side, one thread each. Design review B1 describes the effect.
+
+Run C: `bench/destroy_all.sh 5.1504 0.00213` from 17:27 to 18:17 UTC on 2026-12-22, 8 cores, ngspice-45.
+
+| Session | Wall time | Points per second | `@@done 3072` | Peak memory |
+|---|---:|---:|---|---:|
+| with `destroy all` | 18.1 s | 170.2 | yes | 78 MiB |
+| without `destroy all` | 2,988 s | 1.03 | yes | 295 MiB |
+
+Without `destroy all` the cost of a point grows about linearly with the points already run, from 84 ms in the first temperature block to 1.85 s in the last. With it, a point costs 3.7 to 4.5 ms all along. The script's own floor for the first session used a2111oi_1's cost of a point (2.13 ms) and came out at 11.7 s. mux4_1 is a larger cell and measured 4.19 ms a point over the whole session, so its floor is about 5.2 + 3,072 times 4.19 ms, or 18.0 s, which the session meets.
+
+## CI
+
+The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main with an empty HOME.
+
+| Step | Time | Plan's budget |
+|---|---:|---:|
+| packages, build and unit tests (`make test`) | 87 s | 8 min |
+| characterisation and Liberty of the two cells (`make standby`) | 18 s | 6 min |
+| `signoff run signoff/standby_plain.toml`, with its one planted fault | 47 s | 35 min for all runs and faults |
+| whole run | 152 s | 60 min |
+
+The planted fault builds the tool afresh in signoff's copy of the project, which takes about 40 s of the 47. The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
