@@ -61,4 +61,5 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/` | a committed sample of the written library |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
+| `bench/` | benchmarks of a session and of `destroy all`, reported in `doc/performance.md` |
 | `doc/` | the design review table, performance, the leakage report |
