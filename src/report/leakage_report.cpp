@@ -1,5 +1,6 @@
 #include "report/leakage_report.h"
 
+#include "leakage/checks.h"
 #include "leakage/store.h"
 #include "liberty/writer.h"
 #include "sim/deck.h"
@@ -14,8 +15,6 @@
 namespace idle_nadir {
 
 namespace {
-
-constexpr double floor_ampere = 1e-14;
 
 struct Table {
     std::string title;
@@ -40,6 +39,7 @@ std::string markdown(const Table& table) {
 }  // namespace
 
 std::string share_text(double part_current, double total_current) {
+    const double floor_ampere = PointBounds{}.floor_ampere;
     if (!std::isfinite(part_current) || !std::isfinite(total_current) || total_current <= 0)
         throw std::runtime_error("a supply share of a current that is not finite and positive");
     if (std::fabs(part_current) < floor_ampere) {
@@ -81,6 +81,7 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             for (auto* table : {&power, &well, &substrate}) table->header.push_back(corner.name);
 
         std::vector<double> sums(corners.size(), 0.0);
+        std::vector<bool> complete(corners.size(), true);
         unsigned states = 1u << inputs.size();
         for (unsigned state = 0; state < states; ++state) {
             auto label = "`" + liberty::when_string(inputs, state_levels(state, inputs.size())) + "`";
@@ -88,6 +89,7 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             for (std::size_t c = 0; c < corners.size(); ++c) {
                 auto found = points.find({corners[c].name, state});
                 if (found == points.end()) {
+                    complete[c] = false;
                     for (auto* row : {&power_row, &well_row, &substrate_row}) row->push_back("not measured");
                     continue;
                 }
@@ -103,7 +105,9 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             substrate.rows.push_back(substrate_row);
         }
         std::vector<std::string> mean_row{"mean (`cell_leakage_power`)"};
-        for (double sum : sums) mean_row.push_back(liberty::format_picowatt(sum / states));
+        // a corner with a state missing is not written, so it has no mean either
+        for (std::size_t c = 0; c < corners.size(); ++c)
+            mean_row.push_back(complete[c] ? liberty::format_picowatt(sums[c] / states) : "left out");
         power.rows.push_back(mean_row);
 
         body += fmt::format("## {}\n\n", cell) + markdown(power) + markdown(well) + markdown(substrate);

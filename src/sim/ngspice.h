@@ -9,12 +9,12 @@
 
 namespace idle_nadir {
 
-// Writes the deck and the kit's spinit as .spiceinit into the run folder, runs
-// `stdbuf -oL -eL ngspice -b` on one thread, and returns the merged output.
-// A non-zero exit throws with the log kept.
 // "ngspice-45", from the banner of `ngspice --version`; a banner without it is an error
 std::string ngspice_version(const std::filesystem::path& run_folder);
 
+// Writes the deck and the kit's spinit as .spiceinit into the run folder, runs
+// `stdbuf -oL -eL ngspice -b` on one thread, and returns the merged output.
+// A non-zero exit throws with the log kept.
 std::string run_ngspice(const std::filesystem::path& run_folder, const std::filesystem::path& spinit,
                         const std::string& deck_name, const std::string& deck_text);
 

@@ -1,4 +1,6 @@
+#include "leakage/store.h"
 #include "report/leakage_report.h"
+#include "test_support.h"
 
 #include <gtest/gtest.h>
 
@@ -23,4 +25,42 @@ TEST(LeakageReport, ShareOfNothingFails) {
     EXPECT_THROW(share_text(1e-12, 0.0), std::runtime_error);
     EXPECT_THROW(share_text(1e-12, -1e-12), std::runtime_error);
     EXPECT_THROW(share_text(NAN, 1e-12), std::runtime_error);
+}
+
+TEST(LeakageReport, CornerWithAMissingStateHasNoMean) {
+    ProjectPaths paths;
+    paths.root = idle_nadir::testing::run_folder("report_missing");
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
+
+    // a one-input cell, both states at the hot corner and only state 0 at the cold one
+    Measurement measurement;
+    auto add = [&](unsigned state, double temperature, double voltage, double power) {
+        MeasuredPoint point;
+        point.cell = "canned_inv";
+        point.netlist = "plain";
+        point.process = "tt";
+        point.temperature = temperature;
+        point.voltage = voltage;
+        point.state = state;
+        point.levels = state_levels(state, 1);
+        point.inputs = {"A"};
+        point.input_current = {0.0};
+        point.outputs = {"Y"};
+        point.output_voltage = {state ? 0.0 : voltage};
+        point.supply_current = {-power / voltage, 0.0, power / voltage, 0.0};
+        point.power = power;
+        point.power_at_ten_gmin = power;
+        point.gmin = 1e-18;
+        measurement.points.push_back(point);
+    };
+    add(0, 125, 1.6, 10e-12);
+    add(1, 125, 1.6, 30e-12);
+    add(0, -40, 1.95, 1e-12);
+    auto file = store_file(paths.store(), "plain", "canned_inv", "tt");
+    std::filesystem::create_directories(file.parent_path());
+    save_measurement(file, measurement);
+
+    auto report = leakage_report(paths, {"canned_inv"}, "plain", corners, "idle-nadir test");
+    EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 20.0000 | left out |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| `A` | 30.0000 | not measured |"), std::string::npos) << report;
 }
