@@ -1,6 +1,8 @@
 # Idle-Nadir: set-up, build, the standby job and the tests
 BUILD ?= build
 JOBS ?= 2
+# one test process per core, so that tests sharing a file clash at once
+TEST_JOBS ?= $(shell nproc)
 
 .PHONY: packages build standby test
 
@@ -15,4 +17,4 @@ standby: build
 	$(BUILD)/idle-nadir standby
 
 test: build
-	ctest --test-dir $(BUILD) --output-on-failure -j$(JOBS)
+	ctest --test-dir $(BUILD) --output-on-failure -j$(TEST_JOBS)

@@ -1,5 +1,6 @@
 #include "leakage/corner.h"
 #include "sim/ngspice.h"
+#include "test_support.h"
 
 #include <gtest/gtest.h>
 
@@ -16,7 +17,7 @@ TEST(Corner, ReadsTheLockedStandbyCorners) {
 
 TEST(Corner, MissingOrGarbledFileFails) {
     EXPECT_THROW(read_corners("tests/cases/corners/none.toml"), std::runtime_error);
-    auto file = std::filesystem::temp_directory_path() / "idle-nadir-garbled-corners.toml";
+    auto file = idle_nadir::testing::run_folder() / "garbled.toml";
     write_text(file, "[[corner]]\nname = \"tt_125C_1v60\"\nprocess = \"tt\"\nvdd = \n");
     EXPECT_THROW(read_corners(file), std::runtime_error);
     write_text(file, "[[corner]]\nname = \"tt_125C_1v60\"\nprocess = \"tt\"\nvdd = 1.6\n");

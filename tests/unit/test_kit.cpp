@@ -53,7 +53,7 @@ TEST(Subckt, CellTheNetlistLacksIsAClearError) {
 }
 
 TEST(Subckt, SubcktWithoutEndsFails) {
-    auto file = run_folder("subckt") / "open.spice";
+    auto file = run_folder() / "open.spice";
     write_text(file, ".subckt open_cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
     EXPECT_THROW(read_subckt(file, "open_cell"), std::runtime_error);
 }

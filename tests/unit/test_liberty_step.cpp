@@ -48,8 +48,8 @@ struct Fixture {
     std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
     Kit kit = open_kit("sky130");
 
-    explicit Fixture(const std::string& name) {
-        paths.root = run_folder(name);
+    Fixture() {
+        paths.root = run_folder();
         std::filesystem::create_directories(paths.templates());
         std::filesystem::copy_file(source_dir() / "templates/truth_table.v", paths.templates() / "truth_table.v");
     }
@@ -71,7 +71,7 @@ TEST(LibertyStep, LogicLevelJustInsideAndPastTenPercent) {
 }
 
 TEST(LibertyStep, WritesEveryCornerOfAGoodStore) {
-    Fixture fixture("liberty_step_good");
+    Fixture fixture;
     auto result = fixture.write(stored_measurement(fixture.corners));
     ASSERT_TRUE(result.errors.empty()) << result.errors[0];
     ASSERT_EQ(result.written.size(), 2u);
@@ -81,7 +81,7 @@ TEST(LibertyStep, WritesEveryCornerOfAGoodStore) {
 }
 
 TEST(LibertyStep, FunctionDifferentFromTheVerilogModelLeavesTheCornerOut) {
-    Fixture fixture("liberty_step_verilog");
+    Fixture fixture;
     auto measurement = stored_measurement(fixture.corners);
     // state 3 has A1 and A2 high, so Y is low; write it high at the cold corner only
     measurement.points[32 + 3].output_voltage = {1.95};
@@ -93,7 +93,7 @@ TEST(LibertyStep, FunctionDifferentFromTheVerilogModelLeavesTheCornerOut) {
 }
 
 TEST(LibertyStep, OutputAwayFromTheRailsLeavesTheCornerOut) {
-    Fixture fixture("liberty_step_level");
+    Fixture fixture;
     auto measurement = stored_measurement(fixture.corners);
     measurement.points[5].output_voltage = {0.8};
     auto result = fixture.write(measurement);
@@ -103,7 +103,7 @@ TEST(LibertyStep, OutputAwayFromTheRailsLeavesTheCornerOut) {
 }
 
 TEST(LibertyStep, FailedOrMissingPointLeavesTheCornerOut) {
-    Fixture fixture("liberty_step_failed");
+    Fixture fixture;
     auto measurement = stored_measurement(fixture.corners);
     measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", {"gmin 1e-18: no convergence"}});
     measurement.points.erase(measurement.points.begin() + 32 + 7);
@@ -116,7 +116,7 @@ TEST(LibertyStep, FailedOrMissingPointLeavesTheCornerOut) {
 }
 
 TEST(LibertyStep, MissingStoreFails) {
-    Fixture fixture("liberty_step_missing");
+    Fixture fixture;
     auto result = write_standby_liberty(fixture.paths, fixture.kit, {cell}, "plain", fixture.corners, "idle-nadir test");
     ASSERT_EQ(result.errors.size(), 1u);
     EXPECT_NE(result.errors[0].find("no measurement stored"), std::string::npos);

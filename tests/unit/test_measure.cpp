@@ -138,7 +138,7 @@ TEST(GminLadder, SessionErrorIsNotLaddered) {
 
 TEST(RealSession, FailingOperatingPointIsTiedToItsPoint) {
     auto kit = open_kit("sky130");
-    auto folder = run_folder("failing_op");
+    auto folder = run_folder();
     std::filesystem::copy_file(cases() / "ngspice/failing_cell.sp", folder / "failing_cell.sp");
 
     auto plan = one_input_plan({{0, 25, 1.8}, {1, 25, 1.8}, {0, 125, 1.6}});
@@ -169,7 +169,7 @@ TEST(RealSession, FailingOperatingPointIsTiedToItsPoint) {
 TEST(RealSession, NoiseFloorCaseOfO32ai4Passes) {
     // ss, -40 C, 1.80 V, only A3 high: VPB reads a few fA with no path to it (design review B2)
     auto kit = open_kit("sky130");
-    auto folder = run_folder("o32ai_4_floor");
+    auto folder = run_folder();
     SessionPlan plan;
     plan.cell = "sky130_fd_sc_hd__o32ai_4";
     plan.netlist = "plain";
@@ -202,7 +202,7 @@ TEST(RealSession, NoiseFloorCaseOfO32ai4Passes) {
 
 TEST(RealSession, StateAgreesWithASecondSimulation) {
     auto kit = open_kit("sky130");
-    auto folder = run_folder("second_simulation");
+    auto folder = run_folder();
 
     // A2 high is state 2 in port order A1 A2 B1 C1 D1
     auto plan = canned_plan();

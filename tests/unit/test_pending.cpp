@@ -9,7 +9,7 @@ using namespace idle_nadir::testing;
 namespace {
 
 std::vector<PendingRow> rows_of(const std::string& text) {
-    auto file = run_folder("pending") / "pending";
+    auto file = run_folder() / "pending";
     write_text(file, text);
     return read_pending(file);
 }

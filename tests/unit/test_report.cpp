@@ -29,7 +29,7 @@ TEST(LeakageReport, ShareOfNothingFails) {
 
 TEST(LeakageReport, CornerWithAMissingStateHasNoMean) {
     ProjectPaths paths;
-    paths.root = idle_nadir::testing::run_folder("report_missing");
+    paths.root = idle_nadir::testing::run_folder();
     std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
 
     // a one-input cell, both states at the hot corner and only state 0 at the cold one

@@ -80,7 +80,7 @@ TEST(SessionOutput, WrongPointCountFails) {
 }
 
 TEST(Messages, GarbledPatternFileFails) {
-    auto file = run_folder("messages") / "messages.toml";
+    auto file = run_folder() / "messages.toml";
     write_text(file, "[[message]]\npattern = '(unclosed'\nkind = \"quiet\"\nreason = \"x\"\n");
     EXPECT_THROW(read_message_patterns(file), std::runtime_error);
     write_text(file, "[[message]]\npattern = 'x'\nkind = \"harmless\"\nreason = \"x\"\n");

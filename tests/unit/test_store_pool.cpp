@@ -34,7 +34,7 @@ TEST(Store, KeepsEveryCurrentOfAPoint) {
     measurement.simulator = "ngspice-45";
     measurement.finished_utc = "2026-12-22 00:00 UTC";
 
-    auto file = store_file(run_folder("store"), "plain", point.cell, "ss");
+    auto file = store_file(run_folder(), "plain", point.cell, "ss");
     std::filesystem::create_directories(file.parent_path());
     save_measurement(file, measurement);
     auto loaded = load_measurement(file);
@@ -49,7 +49,7 @@ TEST(Store, KeepsEveryCurrentOfAPoint) {
 }
 
 TEST(Store, MissingOrGarbledFileFails) {
-    auto folder = run_folder("store_garbled");
+    auto folder = run_folder();
     EXPECT_THROW(load_measurement(folder / "none.json"), std::runtime_error);
     write_text(folder / "cut.json", "{\"points\": [ {\"cell\": \"x\"");
     EXPECT_THROW(load_measurement(folder / "cut.json"), std::runtime_error);
@@ -58,7 +58,7 @@ TEST(Store, MissingOrGarbledFileFails) {
 }
 
 TEST(Pool, EachWorkerHasItsOwnFolderAndEveryJobRuns) {
-    auto root = run_folder("pool");
+    auto root = run_folder();
     std::mutex lock;
     std::set<std::string> folders;
     std::vector<Job> jobs;
@@ -85,7 +85,7 @@ TEST(RealSession, DeckPastItsPointLimitFails) {
     ASSERT_NE(limit, std::string::npos);
     deck.replace(limit, 19, "let point_limit = 2");
     try {
-        run_ngspice(run_folder("point_limit"), kit.spinit(), "limit.sp", deck);
+        run_ngspice(run_folder(), kit.spinit(), "limit.sp", deck);
         FAIL() << "a deck past its limit passed";
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("exited with 1"), std::string::npos) << error.what();

@@ -5,7 +5,10 @@
 #include "sim/messages.h"
 #include "sim/ngspice.h"
 
+#include <gtest/gtest.h>
+
 #include <filesystem>
+#include <stdexcept>
 #include <string>
 
 namespace idle_nadir::testing {
@@ -35,9 +38,14 @@ inline SessionPlan canned_plan(const std::string& process = "tt") {
     return plan;
 }
 
-// A fresh run folder for one test
-inline std::filesystem::path run_folder(const std::string& name) {
-    auto folder = source_dir() / "build/test-runs" / name;
+// A fresh folder of the running test under build/test-runs, named from its suite and name.
+// ctest runs the tests as separate processes side by side, so no two tests may share a folder.
+inline std::filesystem::path run_folder(const std::string& part = "") {
+    const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+    if (test == nullptr) throw std::logic_error("run_folder called outside a running test");
+
+    auto folder = std::filesystem::path(IDLE_NADIR_BINARY_DIR) / "test-runs" / test->test_suite_name() / test->name();
+    if (!part.empty()) folder /= part;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;

@@ -1,5 +1,6 @@
 #include "kit/kit.h"
 #include "kit/verilog.h"
+#include "test_support.h"
 
 #include <gtest/gtest.h>
 
@@ -8,16 +9,13 @@
 #include <string>
 
 using namespace idle_nadir;
+using idle_nadir::testing::run_folder;
 
 namespace {
 
 namespace fs = std::filesystem;
 
 const fs::path templates_dir = fs::path(IDLE_NADIR_SOURCE_DIR) / "templates";
-
-fs::path run_folder(const std::string& name) {
-    return fs::temp_directory_path() / "idle-nadir-tests" / "verilog" / name;
-}
 
 template <typename Call>
 std::string error_of(Call call) {
@@ -36,7 +34,7 @@ TEST(Verilog, A2111oiMatchesItsFunction) {
     auto kit = open_kit("sky130");
     std::vector<std::string> inputs{"A1", "A2", "B1", "C1", "D1"};
     auto table = verilog_truth_table(kit, "sky130_fd_sc_hd__a2111oi_1", inputs, {"Y"}, templates_dir,
-                                     run_folder("a2111oi_1"));
+                                     run_folder());
     ASSERT_EQ(table.size(), 1u);
     ASSERT_EQ(table[0].size(), 32u);
 
@@ -58,7 +56,7 @@ TEST(Verilog, Mux4FollowsTheSelectedInput) {
     auto kit = open_kit("sky130");
     std::vector<std::string> inputs{"A0", "A1", "A2", "A3", "S0", "S1"};
     auto table = verilog_truth_table(kit, "sky130_fd_sc_hd__mux4_1", inputs, {"X"}, templates_dir,
-                                     run_folder("mux4_1"));
+                                     run_folder());
     ASSERT_EQ(table.size(), 1u);
     ASSERT_EQ(table[0].size(), 64u);
 
@@ -89,7 +87,7 @@ TEST(Verilog, CellWithoutInputsAndTristateOutput) {
 TEST(Verilog, CellTheKitLacksFailsWithItsLog) {
     auto kit = open_kit("sky130");
     auto message = error_of([&] {
-        verilog_truth_table(kit, "sky130_fd_sc_hd__nocell_1", {"A"}, {"Y"}, templates_dir, run_folder("nocell"));
+        verilog_truth_table(kit, "sky130_fd_sc_hd__nocell_1", {"A"}, {"Y"}, templates_dir, run_folder());
     });
     EXPECT_NE(message.find("iverilog exited"), std::string::npos) << message;
     EXPECT_NE(message.find("_iverilog.log"), std::string::npos) << message;
@@ -98,7 +96,6 @@ TEST(Verilog, CellTheKitLacksFailsWithItsLog) {
 TEST(Verilog, MissingToolFailsWithItsLog) {
     auto kit = open_kit("sky130");
     auto empty_folder = run_folder("empty_path");
-    fs::create_directories(empty_folder);
     std::string saved_path = std::getenv("PATH") ? std::getenv("PATH") : "";
 
     setenv("PATH", empty_folder.c_str(), 1);
@@ -116,7 +113,7 @@ TEST(Verilog, InputsJustPastTheLimitFail) {
     std::vector<std::string> inputs;
     for (std::size_t i = 0; i <= max_truth_table_inputs; ++i) inputs.push_back("A" + std::to_string(i));
     auto message = error_of([&] {
-        verilog_truth_table(kit, "sky130_fd_sc_hd__inv_1", inputs, {"Y"}, templates_dir, run_folder("too_wide"));
+        verilog_truth_table(kit, "sky130_fd_sc_hd__inv_1", inputs, {"Y"}, templates_dir, run_folder());
     });
     EXPECT_NE(message.find("at most 16"), std::string::npos) << message;
 }
