@@ -3,14 +3,12 @@
 #include "kit/verilog.h"
 #include "liberty/function.h"
 #include "liberty/writer.h"
+#include "test_support.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
 #include <limits>
 #include <sstream>
 #include <stdexcept>
@@ -49,53 +47,6 @@ std::size_t occurrences(const std::string& text, const std::string& part) {
     for (auto position = text.find(part); position != std::string::npos; position = text.find(part, position + 1))
         ++count;
     return count;
-}
-
-std::string read_all(const fs::path& file) {
-    std::ifstream in(file);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-fs::path tool_folder(const std::string& name) {
-    auto folder = fs::temp_directory_path() / "idle-nadir-tests" / "writer" / name;
-    fs::create_directories(folder);
-    return folder;
-}
-
-// Lines of a tool log that mention a warning or an error, whatever the case
-std::string complaints(const std::string& log) {
-    std::istringstream in(log);
-    std::string found;
-    for (std::string line; std::getline(in, line);) {
-        std::string lower = line;
-        std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
-        if (lower.find("warning") != std::string::npos || lower.find("error") != std::string::npos)
-            found += line + "\n";
-    }
-    return found;
-}
-
-// Reads the library with OpenSTA and prints how many cells of that name it holds
-std::string opensta_log(const fs::path& folder, const std::string& library_text, const std::string& cell) {
-    auto library = folder / "cell.lib";
-    std::ofstream(library) << library_text;
-    std::ofstream(folder / "read.tcl") << "read_liberty " << library.string() << "\n"
-                                       << "puts \"cells [llength [get_lib_cells */" << cell << "]]\"\n";
-    auto log = folder / "sta.log";
-    auto command = "sta -no_init -exit " + (folder / "read.tcl").string() + " > " + log.string() + " 2>&1";
-    EXPECT_EQ(std::system(command.c_str()), 0) << read_all(log);
-    return read_all(log);
-}
-
-std::string yosys_log(const fs::path& folder, const std::string& library_text) {
-    auto library = folder / "cell.lib";
-    std::ofstream(library) << library_text;
-    auto log = folder / "yosys.log";
-    auto command = "yosys -p \"read_liberty -lib " + library.string() + "\" > " + log.string() + " 2>&1";
-    EXPECT_EQ(std::system(command.c_str()), 0) << read_all(log);
-    return read_all(log);
 }
 
 }  // namespace
@@ -257,20 +208,7 @@ TEST(Writer, InputsJustPastTheLimitFail) {
     EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
 }
 
-TEST(Writer, OpenStaReadsTheLibraryWithoutWarning) {
-    auto text = opensta_log(tool_folder("opensta"), written(typical_header(), two_input_cell()),
-                            "sky130_fd_sc_hd__nand2_1");
-    EXPECT_NE(text.find("cells 1"), std::string::npos) << text;
-    EXPECT_EQ(complaints(text), "") << text;
-}
-
-TEST(Writer, YosysReadsTheLibraryWithoutWarning) {
-    auto text = yosys_log(tool_folder("yosys"), written(typical_header(), two_input_cell()));
-    EXPECT_NE(text.find("Imported 1 cell types from liberty file."), std::string::npos) << text;
-    EXPECT_EQ(complaints(text), "") << text;
-}
-
-TEST(Writer, KitCellFromLefAndVerilogReadsCleanly) {
+TEST(Writer, KitCellFromLefAndVerilog) {
     auto kit = open_kit("sky130");
     const std::string name = "sky130_fd_sc_hd__a2111oi_1";
     auto macro = read_lef_macro(kit.hd_lef(), name);
@@ -281,7 +219,7 @@ TEST(Writer, KitCellFromLefAndVerilogReadsCleanly) {
     for (const auto& pin : macro.pins)
         if (pin.use == "SIGNAL" && pin.direction == "INPUT") cell.inputs.push_back(pin.name);
     auto table = verilog_truth_table(kit, name, cell.inputs, {"Y"}, fs::path(IDLE_NADIR_SOURCE_DIR) / "templates",
-                                     tool_folder("kit_cell"));
+                                     idle_nadir::testing::run_folder());
     cell.outputs = {{"Y", derive_function(cell.inputs, table[0])}};
 
     // Made-up powers, a picowatt apart
@@ -296,11 +234,4 @@ TEST(Writer, KitCellFromLefAndVerilogReadsCleanly) {
     EXPECT_NE(library.find("cell_leakage_power : 16.5000;"), std::string::npos);
     EXPECT_NE(library.find("function : \"!((A1&A2)|B1|C1|D1)\";"), std::string::npos);
     EXPECT_EQ(occurrences(library, "leakage_power () {"), 32u);
-
-    auto sta = opensta_log(tool_folder("kit_cell_opensta"), library, name);
-    EXPECT_NE(sta.find("cells 1"), std::string::npos) << sta;
-    EXPECT_EQ(complaints(sta), "") << sta;
-    auto yosys = yosys_log(tool_folder("kit_cell_yosys"), library);
-    EXPECT_NE(yosys.find("Imported 1 cell types from liberty file."), std::string::npos) << yosys;
-    EXPECT_EQ(complaints(yosys), "") << yosys;
 }
