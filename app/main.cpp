@@ -12,6 +12,7 @@
 #include <fmt/format.h>
 
 #include <chrono>
+#include <filesystem>
 
 using namespace idle_nadir;
 
@@ -113,8 +114,11 @@ int main(int argc, char** argv) {
         std::vector<std::string> errors;
 
         if (*report_command) {
-            write_text(report_file, leakage_report(paths, cells, options.netlist, corners,
-                                                   "idle-nadir report-leakage --out " + report_file));
+            auto generated = leakage_report(paths, cells, options.netlist, corners,
+                                            "idle-nadir report-leakage --out " + report_file);
+            if (std::filesystem::exists(report_file))
+                generated = with_kept_section(generated, read_text(report_file), three_state_heading);
+            write_text(report_file, generated);
             fmt::print("wrote {}\n", report_file);
             return 0;
         }

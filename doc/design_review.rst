@@ -1,127 +1,238 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-This file records the cases from the second review of our plan that held
-when we simulated them. All three held. They are about the disabled
-three-state output of ``sky130_fd_sc_hd__ebufn_8``, which we have not built
-yet. That work belongs to the later issue "The other four cells, pin
-capacitance, the three-state output and playback", and nothing below
-describes code that exists today.
+The plan ("Idle-Nadir architecture") went through three reviews. The first
+looked for faults in ordinary operation (O1 to O5), in limits, errors and mode
+changes (L1 to L5), and in budgets (B1 to B5). The second looked at the
+disabled three-state output (S1 to S3), and the third at the device fits and
+the corners written from the model (F1 to F3). This table gives one row per
+finding: the failing case, its severity, the fix or the reason for none, and
+the test or run that shows the fix. A part that is not built yet names its
+row in ``signoff/pending``, whose reason carries the rule that the fix sets.
 
-How we measured
----------------
+Test names are GoogleTest names under ``tests/unit/``.
 
-The cell is disabled with TE_B on VPWR, and A sits on VPWR or on VGND. Both
-inputs connect straight to the bench's own rails, so their pin currents land
-in the supply sources. Every bench has its own VPWR, VPB, VGND and VNB
-sources, and we take leakage power as the power those sources deliver, which
-is minus V times i(V) for each one. When an ideal source holds Z, we add the
-power that source delivers as well.
+Severity
+--------
 
-For each corner and state of A we solve six benches side by side. Z floats,
-goes through 1e15 ohm to VGND or to VPWR, is held by an ideal source at 0 V
-or at the supply, or is forced to the level that the floating bench solved.
-The forced benches run in a second op, after we copy the floating levels into
-their sources.
+========  ==============================================================
+Severity  Meaning
+========  ==============================================================
+high      Left as planned, a written value would be wrong, or a wrong
+          value would pass a check.
+medium    A gate or CI could never pass, or a check could not run, but
+          no wrong value would be written.
+low       A planted fault or a figure would not show what it is meant to.
+========  ==============================================================
 
-All numbers come from ``tests/cases/three_state/ebufn_8_disabled.sp`` run in
-ngspice-45 at tt, with ``gmin=1e-18``, ``itl1=500`` and the default
-tolerances. The hot corner is 125 C at 1.60 V and the cold corner is -40 C at
-1.95 V. No op reported a failure. The sum of all source currents of a bench
-stayed within 1.7 fA of zero, so we treat power differences below about
-0.003 pW as unresolved. The floating and forced benches are the same circuit
-at the same Z level, and they agree to within 0.001 pW, which fits that
-bound.
+Findings
+--------
 
-To repeat the run, start from the repository root.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
 
-.. code-block:: sh
-
-   deck="$PWD/tests/cases/three_state/ebufn_8_disabled.sp"
-   cd "$(mktemp -d)"
-   cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit
-   OMP_NUM_THREADS=1 stdbuf -oL -eL ngspice -b "$deck" 2>&1 | grep '@@row'
-
-Case 1. A 1e15 ohm tie leaves Z floating
-----------------------------------------
-
-The reviewer noted that a 1e15 ohm tie carries at most 1.6 fA at 1.60 V, far
-less than the off networks leak. Both tied runs should then sit at the
-floating level, so they cannot stand in for a bus that holds Z.
-
-=======  =====  ============  ==========  ==========  ==========  ==========  ==========
-Corner   A      Z floating    Z tied      Z tied      P floating  P tied      P tied
-                (V)           VGND (V)    VPWR (V)    (pW)        VGND (pW)   VPWR (pW)
-=======  =====  ============  ==========  ==========  ==========  ==========  ==========
-hot      high   1.57682       1.57682     1.57682     176.995     176.997     176.995
-hot      low    0.282941      0.282937    0.282957    177.478     177.478     177.480
-cold     high   1.93937       1.93904     1.93936     22.3316     22.3373     22.3303
-cold     low    0.640794      0.640451    0.641478    7.9014      7.9023      7.9019
-=======  =====  ============  ==========  ==========  ==========  ==========  ==========
-
-The ties move Z by less than 0.7 mV and the power by less than 0.006 pW, which
-is on the order of the tie's own current times the supply. For A high in the hot
-corner our floating bench draws 110.62 pA from VPWR and VPB, and so does the
-bench tied to VGND. The plan's 270 pA with Z at 0 V matches our bench with an
-ideal source at 0 V, which draws 269.95 pA. The plan's check that the floating
-value lies between the two tied values compares three numbers that differ
-only at our resolution. It would even fail in the cold corner with A low,
-where the floating value comes out below both tied values.
-
-The case held.
-
-Case 2. The library understates a disabled buffer on a driven bus
------------------------------------------------------------------
-
-On a shared bus another driver holds Z at a rail, so the disabled buffer
-leaks as in the held benches, not as in the floating one. The power at the
-supply includes what the holding source delivers.
-
-=======  =====  ==========  ==========  ============  ================  ==============
-Corner   A      P floating  P Z at      P Z at        of which the Z    worst held
-                (pW)        0 V (pW)    supply (pW)   source (pW)       over floating
-=======  =====  ==========  ==========  ============  ================  ==============
-hot      high   176.995     431.921     177.114       38.068            2.44
-hot      low    177.478     184.356     331.801       217.222           1.87
-cold     high   22.3316     23.2890     22.3324       0.161             1.04
-cold     low    7.9014      66.5504     7.9044        0.472             8.42
-=======  =====  ==========  ==========  ============  ================  ==============
-
-A value written from the floating bench understates the buffer by up to a
-factor of 2.4 in the hot corner and 8.4 in the cold one, depending on A and
-on the bus level. In the cold corner with A low nearly all of the extra
-current comes out of VPB. The Z source matters when it holds Z at the supply.
-In the hot corner with A low it delivers 217.2 pW of the 331.8 pW, and
-without it the total would read 114.6 pW, below the floating value.
-
-The case held.
-
-Case 3. The floating value lies below both held values
-------------------------------------------------------
-
-Holding Z at a rail puts the whole supply across one of the two off networks,
-while a floating Z shares it between them. The floating power should
-therefore come out below both rail-held values, not between them. The last
-three columns check the floating solution itself. We force Z to the floating
-level, read the current in the forcing source, and compare the power.
-
-=======  =====  ==========  ==================  ==========  ==============  ==========  ===========
-Corner   A      P floating  lower held value    margin      forcing source  P forced    largest
-                (pW)        (pW)                (pW)        current (fA)    (pW)        sum (fA)
-=======  =====  ==========  ==================  ==========  ==============  ==========  ===========
-hot      high   176.995     177.114 (supply)    0.119       0.027           176.994     0.88
-hot      low    177.478     184.356 (0 V)       6.878       -0.017          177.478     1.09
-cold     high   22.3316     22.3324 (supply)    0.0008      -0.062          22.3308     1.65
-cold     low    7.9014      7.9044 (supply)     0.0030      0.024           7.9007      1.49
-=======  =====  ==========  ==================  ==========  ==============  ==========  ===========
-
-The floating value never comes out above either held value. In the hot
-corner it lies clearly below both. In the cold corner the value with Z at the
-supply equals the floating one within our resolution. With A high, Z floats
-only 11 mV under VPWR. With A low, the pull-down leakage hardly depends on
-its drain voltage, so moving Z from 0.64 V to 1.95 V changes little. The
-forcing sources carry less than 0.07 fA against leakage in the pA range, and
-the forced power matches the floating power within 0.001 pW, so the floating
-solutions are sound.
-
-The case held, with "below" read as "no higher than".
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Shown by, or still to build
+   * - O1
+     - One Liberty file under ``build/lib/CORNER`` was judged against both
+       netlists, whose values differ by 1.26 to 10.7 times at
+       tt_125C_1v60.
+     - high
+     - Write each file under ``build/lib/NETLIST/CORNER/CELL.lib``, and let
+       each configuration read only its own netlist.
+     - Fixed for the plain netlist. ``LibertyStep.WritesEveryCornerOfAGoodStore``
+       and ``signoff/standby_plain.toml``, which reads only
+       ``build/lib/plain``. The extracted configuration is
+       ``idle-nadir:unbuilt:standby_extracted``.
+   * - O2
+     - a2111oi_1 extracted, at -40 C and 1.95 V, converges in five states
+       only at ``gmin`` 1e-15 S, and ngspice's "Transient op" fallback
+       prints currents that break KCL by 27 nA.
+     - high
+     - A ``gmin`` ladder from 1e-18 to 1e-15 S in fresh sessions, recorded
+       per point. The fallback counts as a failure, and each point's
+       sensitivity to ``gmin`` is checked.
+     - The ladder is built: ``GminLadder.PointSolvedAtThirdStepKeepsThatGmin``,
+       ``GminLadder.PointFailingAtEveryStepFailsByName``,
+       ``GminLadder.SensitivityIsJudgedOnTheLeastLeakingState``,
+       ``SessionOutput.TransientOpFallbackFailsItsPoint`` and
+       ``PointChecks.GminSensitivityJustInsideAndPast``. The extracted case
+       is ``idle-nadir:unbuilt:standby_extracted``.
+   * - O3
+     - OpenSTA propagates activity only along timing arcs, so every internal
+       net of a block took a duty of 0.5. A ripple adder read 106.4 pW
+       against 96.0 pW in ngspice, 10.8%.
+     - high
+     - Evaluate the mapped netlist's logic for each state and set every
+       net's duty with ``set_power_activity -pins``, with a case of two
+       chained cells.
+     - ``idle-nadir:unbuilt:block-standby``
+   * - O4
+     - The audit's median gate dropped a missing corner from its set, so an
+       empty set passed, while a listed miss failed CI at every run.
+     - medium
+     - A fixed set of 16 corners on both netlists. A missed median judges
+       the kit and stands in ``signoff/pending`` with a reason that starts
+       with 'kit:'. The audit's own accuracy is a gate.
+     - The pending rule is built: ``Pending.AuditMedianNeedsAKitFinding``
+       and ``Pending.MissedAccuracyGatesMayNotStand``. The audit is
+       ``idle-nadir:unbuilt:audit`` and ``idle-nadir:unbuilt:audit/medians``.
+   * - O5
+     - signoff skips states whose output floats, and the disabled states
+       are ebufn_8's least leaking ones, so nothing judges them.
+     - high
+     - Our own check on the disabled states. The first fix, a bracket
+       between values with Z tied through 1e15 ohm, was wrong (S1 to S3).
+     - ``idle-nadir:unbuilt:three-state``
+   * - L1
+     - a2111oi_1 at tt, -40 C and 1.95 V prints exactly 0 A for VPWR in
+       four states, so a per-supply ln I fit gives NaN, and
+       ``error > bound`` is false for NaN.
+     - high
+     - Fit the total leakage power, which is tens of femtowatts at least,
+       and fail a cell on any value that is not finite.
+     - Partly built. ``PointChecks.CurrentSumNotFiniteFails`` and
+       ``Writer.PicowattRejectsZeroNegativeAndNonFinite``. The fit is
+       ``idle-nadir:unbuilt:fits``.
+   * - L2
+     - Every shipped header says ``process : 1.0``, and the two
+       ``_ccsnoise`` files repeat two corners, so the audit's process and
+       corner list could not be read as planned.
+     - medium
+     - Take the process from the ``operating_conditions`` name, check the
+       duplicates equal and count them once, and audit a fixed set of 16
+       corners.
+     - ``idle-nadir:unbuilt:audit``
+   * - L3
+     - Doubling one NMOS length in o32ai_4 (one of eight parallel B
+       fingers) moves leakage by under 2%, below every leakage bound.
+     - low
+     - Plant the fault in our extraction's post-processing, where the
+       extraction check compares every device with the plain netlist.
+     - ``idle-nadir:unbuilt:fault/nmos-length``
+   * - L4
+     - The planted Celsius fault changed no written value, because the
+       standby corners lie on the grid and the cold unseen points sit under
+       the 0.5 pA floor.
+     - low
+     - Compare n and the doubling temperature with hand calculations from
+       the 25 C subthreshold slope.
+     - ``idle-nadir:unbuilt:fits/hand-check`` and
+       ``idle-nadir:unbuilt:fault/celsius-vt``
+   * - L5
+     - ngspice writes warnings to standard error and values to standard
+       output, so the messages of three failing points all came before the
+       first marker, and it exits 0 after an error has dropped a row.
+     - high
+     - Run under ``stdbuf -oL -eL`` with one merged stream, expect an exact
+       row count, and fail the session on a message tied to no point.
+     - Fixed. ``RealSession.FailingOperatingPointIsTiedToItsPoint``,
+       ``SessionOutput.UntiedMessageFails``,
+       ``SessionOutput.MissingRowFails``, ``SessionOutput.ExtraRowFails``,
+       ``SessionOutput.TruncatedOutputFails`` and
+       ``SessionOutput.WrongPointCountFails``.
+   * - B1
+     - ngspice keeps a plot per ``op``, so mux4_1's 3,072-point session
+       took 618 s, about 47 of CI's 60 minutes.
+     - medium
+     - ``destroy all`` after each point.
+     - Fixed. ``templates/leakage.sp`` and the benchmark of
+       ``bench/destroy_all.sh`` in ``doc/performance.md``.
+   * - B2
+     - o32ai_4 at ss, -40 C and 1.80 V with only A3 high sums its supplies
+       to 2.43 fA, 3% of the largest, and no setting moves it. The KCL
+       bound failed 54, 73 and 25 of 1,536 grid points at tt, ss and ff,
+       so the cell could never be written.
+     - medium
+     - An absolute floor of 1e-14 A in the point checks, four times the
+       largest such error seen, and no current under it reported as more
+       than a bound.
+     - Fixed. ``RealSession.NoiseFloorCaseOfO32ai4Passes``,
+       ``PointChecks.CurrentSumFloorOfTenFemtoamperes``,
+       ``PointChecks.InputCurrentFloor`` and
+       ``LeakageReport.ShareUnderTheFloorIsABound``.
+   * - B3
+     - On a2111oi_1's tt grid VPWR has the wrong sign at 135 of 1,536
+       points and VPB at 57, so a per-supply ln I fit breaks.
+     - medium
+     - As for L1, fit the total leakage power, at least 56 fW there.
+     - ``idle-nadir:unbuilt:fits``. The store keeps the total power of
+       every point.
+   * - B4
+     - One Monte Carlo deck per sample costs 100 model loads, about 2,400 s
+       per netlist.
+     - medium
+     - One deck of 100 instances, each with its own supplies. The kit draws
+       mismatch per instance.
+     - ``idle-nadir:unbuilt:monte-carlo``
+   * - B5
+     - CI had no time budget, and the planted faults alone could take 25 to
+       50 minutes, because absolute paths defeat the cache in a fault's
+       copy.
+     - medium
+     - Decks with relative paths and cache keys from contents only, each
+       fault in one configuration, and a CI time table.
+     - Partly built. ``Deck.RunsAreMergedAndNegativeValuesBracketed`` shows
+       the kit named through ``$PDK_ROOT``, and the one planted fault sits
+       in one configuration. The cache is
+       ``idle-nadir:unbuilt:result-cache``.
+   * - S1
+     - A 1e15 ohm tie carries at most 1.6 fA at 1.60 V, so both tied runs
+       of disabled ebufn_8 sit at the floating level, within 0.7 mV and
+       0.006 pW, and the bracket compares three equal numbers.
+     - high
+     - Hold Z with an ideal source at 0 V and at the supply, and count that
+       source's current in the current sum and its power in the total.
+     - The case held in the bench run of the leakage report's section
+       "Three-state outputs". The fix is ``idle-nadir:unbuilt:three-state``.
+   * - S2
+     - On a driven bus a disabled ebufn_8 leaks up to 2.44 times (hot) and
+       8.42 times (cold, A low) its floating value, which the library would
+       carry.
+     - high
+     - Write the larger of the two held values for each disabled state and
+       play back that same condition. Keep the floating value in the
+       report.
+     - The same bench run, and ``idle-nadir:unbuilt:three-state``.
+   * - S3
+     - A floating Z shares the supply between the two off networks, so a
+       correct floating value lies below both held values, and the planned
+       bracket would reject it.
+     - high
+     - Require the floating value to be no higher than either held value
+       within 1e-14 A times the supply, and confirm it by forcing Z to its
+       level and finding no current in the forcing source.
+     - The same bench run (forcing sources under 0.07 fA), and
+       ``idle-nadir:unbuilt:three-state``.
+   * - F1
+     - The kit draws mismatch when the deck is parsed, so ``setseed`` in the
+       control script does not fix it. Two runs with ``setseed 7`` gave
+       5.961e-13 and 5.429e-13 A for one instance.
+     - high
+     - ``.option seed=N`` in the deck text, so that the seed is part of the
+       cache key, and a test that runs the deck twice and requires equal
+       values.
+     - ``idle-nadir:unbuilt:monte-carlo``
+   * - F2
+     - The device off current was the drain current, which for
+       ``pfet_01v8_hvt`` at tt, 25 C and 1.80 V is 1.509 of 1.514 pA
+       drain-to-well current, so its doubling temperature came out 402 K.
+     - high
+     - Take every device figure from the source (channel) current with each
+       terminal on its own source, report the bulk current as its own term,
+       and fit only points where the channel current exceeds 100 times
+       ``gmin`` times the supply.
+     - ``idle-nadir:unbuilt:fits``
+   * - F3
+     - A corner written from the model off the grid misses a 0.5% playback
+       (ebufn_8 at tt, 56 C and 1.60 V: -2.86%) while it meets the model's
+       own bound.
+     - medium
+     - Play grid corners back at 0.5%, and corners written from the model
+       against the model's bound, with a ``comment`` saying so.
+     - ``idle-nadir:unbuilt:model-corners`` and
+       ``idle-nadir:unbuilt:playback``

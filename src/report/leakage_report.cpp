@@ -49,6 +49,26 @@ std::string share_text(double part_current, double total_current) {
     return fmt::format("{:.1f}%", 100.0 * part_current / total_current);
 }
 
+std::string with_kept_section(const std::string& generated, const std::string& previous,
+                              const std::string& heading) {
+    auto heading_at = [&heading](const std::string& text) -> std::size_t {
+        if (text.rfind(heading + "\n", 0) == 0) return 0;
+        auto position = text.find("\n" + heading + "\n");
+        return position == std::string::npos ? position : position + 1;
+    };
+
+    if (heading_at(generated) != std::string::npos)
+        throw std::runtime_error(fmt::format("the generated report has its own '{}' section", heading));
+    auto start = heading_at(previous);
+    if (start == std::string::npos)
+        throw std::runtime_error(fmt::format("the previous report has no '{}' section to keep", heading));
+
+    auto end = previous.find("\n## ", start + heading.size());
+    auto section = previous.substr(start, end == std::string::npos ? std::string::npos : end + 1 - start);
+    while (section.size() > 1 && section.compare(section.size() - 2, 2, "\n\n") == 0) section.pop_back();
+    return generated + (section.back() == '\n' ? section : section + "\n");
+}
+
 std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
                            const std::string& netlist, const std::vector<Corner>& corners,
                            const std::string& command) {
@@ -126,7 +146,9 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         "as the Liberty files under `build/lib/{}` carry it. A state is named by its `when` condition. "
         "VGND and VNB sit at 0 V and deliver no power, so the power comes from VPWR and VPB, and the current "
         "returns through VGND and VNB. The two share tables split each total that way. A supply current under "
-        "1e-14 A is at the numerical floor of the point checks, so its share is given only as a bound.\n\n",
+        "1e-14 A is at the numerical floor of the point checks, so its share is given only as a bound. "
+        "The section on three-state outputs comes from a bench run of its own, which it names, and this "
+        "command carries it over unchanged.\n\n",
         netlist, command, join(simulators), join(finished), netlist);
     return head + body;
 }

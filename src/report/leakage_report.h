@@ -15,6 +15,16 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
                            const std::string& netlist, const std::vector<Corner>& corners,
                            const std::string& command);
 
+// Heading of the three-state section. Until ebufn_8 is characterised, its figures come from a bench
+// run of their own, and report-leakage carries the section over from the report it replaces.
+inline const std::string three_state_heading = "## Three-state outputs";
+
+// The generated report followed by the section under `heading` in the previous report, up to the
+// next second-level heading. A previous report without that section, or a generated one that
+// already has it, is an error.
+std::string with_kept_section(const std::string& generated, const std::string& previous,
+                              const std::string& heading);
+
 // A supply's share in percent, or a bound where its current lies under the 1e-14 A floor
 std::string share_text(double part_current, double total_current);
 

@@ -64,3 +64,26 @@ TEST(LeakageReport, CornerWithAMissingStateHasNoMean) {
     EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 20.0000 | left out |"), std::string::npos) << report;
     EXPECT_NE(report.find("| `A` | 30.0000 | not measured |"), std::string::npos) << report;
 }
+
+TEST(LeakageReport, ThreeStateSectionIsCarriedOver) {
+    const std::string generated = "# Standby leakage\n\n## cell\n\n| a |\n\n";
+    const std::string previous = "# Old\n\n## cell\n\nold\n\n## Three-state outputs\n\nbench\n\n"
+                                 "### Case 1\n\nheld\n\n\n## Later\n\nnot kept\n";
+    EXPECT_EQ(with_kept_section(generated, previous, three_state_heading),
+              generated + "## Three-state outputs\n\nbench\n\n### Case 1\n\nheld\n");
+
+    // the section at the end, without a last newline
+    EXPECT_EQ(with_kept_section(generated, "## Three-state outputs\n\nbench", three_state_heading),
+              generated + "## Three-state outputs\n\nbench\n");
+}
+
+TEST(LeakageReport, MissingOrDoubledThreeStateSectionFails) {
+    const std::string generated = "# Standby leakage\n\n## cell\n\n";
+    EXPECT_THROW(with_kept_section(generated, "# Old\n\n## cell\n", three_state_heading), std::runtime_error);
+    EXPECT_THROW(with_kept_section(generated, "", three_state_heading), std::runtime_error);
+    EXPECT_THROW(with_kept_section(generated, "## Three-state outputs and more\n\nx\n", three_state_heading),
+                 std::runtime_error);
+    EXPECT_THROW(with_kept_section(generated + "## Three-state outputs\n\nnew\n", "## Three-state outputs\n\nold\n",
+                                   three_state_heading),
+                 std::runtime_error);
+}

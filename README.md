@@ -9,9 +9,9 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 | Command | What it does |
 |---|---|
 | `make standby` | installs the Debian packages, builds, characterises the default cells at the six standby corners and writes their Liberty under `build/lib/plain/CORNER/CELL.lib` |
-| `make test` | installs the Debian packages, builds, and runs the unit tests with ctest |
+| `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`), OpenSTA (`sta`) and Yosys on PATH, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+Both expect ngspice and Icarus Verilog (`iverilog`, `vvp`) on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
@@ -30,7 +30,7 @@ The Liberty writer reads only the store. Each output's `function` comes from its
 | `idle-nadir standby` | `characterise`, then `write-liberty` |
 | `idle-nadir characterise` | measure every state at every corner into the store |
 | `idle-nadir write-liberty` | write Liberty from the store |
-| `idle-nadir report-leakage` | write `doc/leakage.md` from the store |
+| `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
 | `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
@@ -40,7 +40,7 @@ The default cells are in `config/cells.toml` and the corners in `signoff/standby
 
 The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, including the planted faults listed in that file. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-`signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
+`signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
 `.ci/run` runs the tests, the standby job, every signoff configuration whole and the pending check, and prints the pending list.
 
@@ -62,4 +62,4 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `lib/plain/` | a committed sample of the written library |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
 | `bench/` | benchmarks of a session and of `destroy all`, reported in `doc/performance.md` |
-| `doc/` | the design review table, performance, the leakage report |
+| `doc/` | the design review table (`design_review.rst`), performance, the leakage report |
