@@ -35,13 +35,13 @@ Without `destroy all` the cost of a point grows about linearly with the points a
 
 ## CI
 
-The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main at the commit "README names the benchmarks", with an empty HOME, on 2026-12-22 at about 18:30 UTC.
+The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main at the commit "One design review table, the three-state bench in the leakage report", with an empty HOME, on 2026-12-22 at about 20:35 UTC. The unit tests ran with one ctest job per core, on 8 cores.
 
 | Step | Time | Plan's budget |
 |---|---:|---:|
-| packages, build and unit tests (`make test`) | 74 s | 8 min |
-| characterisation and Liberty of the two cells (`make standby`) | 15 s | 6 min |
-| `signoff run signoff/standby_plain.toml`, with its one planted fault | 42 s | 35 min for all runs and faults |
-| whole run | 131 s | 60 min |
+| packages, build and unit tests (`make test`) | 66 s | 8 min |
+| characterisation and Liberty of the two cells (`make standby`) | 13 s | 6 min |
+| `signoff run signoff/standby_plain.toml`, with its one planted fault | 38 s | 35 min for all runs and faults |
+| whole run | 117 s | 60 min |
 
-The planted fault builds the tool afresh in signoff's copy of the project, which takes 35 s of the 42. The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
+The planted fault builds the tool afresh in signoff's copy of the project, which took 30 s of the 38 (from the times of its build log). The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
