@@ -137,7 +137,8 @@ Findings
        ``SessionOutput.WrongPointCountFails``.
    * - B1
      - ngspice keeps a plot per ``op``, so mux4_1's 3,072-point session
-       took 618 s, about 47 of CI's 60 minutes.
+       took 618 s, and the grid alone would have taken about 47 of CI's
+       60 minutes.
      - medium
      - ``destroy all`` after each point.
      - Fixed. ``templates/leakage.sp`` and the benchmark of
