@@ -11,6 +11,7 @@ VVNB vnb 0 0
 
 * inputs, set per state
 {{input_sources}}
+{{hold_source}}
 
 {{instance}}
 
@@ -23,7 +24,7 @@ compose run_temp values {{run_temp}}
 compose run_vdd values {{run_vdd}}
 compose run_first values {{run_first}}
 compose run_last values {{run_last}}
-let runs = {{run_count}}
+{{hold_list}}let runs = {{run_count}}
 let point_limit = {{point_count}}
 
 let point = 0
@@ -34,7 +35,7 @@ while run < runs
   set temp = $&t
   alter VVPWR dc = $&vdd
   alter VVPB dc = $&vdd
-  let s = run_first[run]
+{{hold_alter}}  let s = run_first[run]
   while s <= run_last[run]
     if point >= point_limit
       echo "@@limit $&point"
@@ -44,6 +45,7 @@ while run < runs
     echo "@@start $&point"
     option gmin={{gmin}}
     op
+{{level_lets}}
     echo "@@row $&point $&s $&t $&vdd {{row_vectors}}"
     option gmin={{gmin_check}}
     op

@@ -15,15 +15,17 @@ struct PointBounds {
     double gmin_floor_ampere = 0.1e-12;  // a fifth of the 0.5 pA acceptance floor
 };
 
-// Power delivered by VPWR, VPB, VGND and VNB; i(V) is the current into each source's + terminal
-double leakage_power(const std::array<double, 4>& supply_current, double voltage);
+// Power delivered by VPWR, VPB, VGND and VNB, and by the source that holds an output where there is one.
+// i(V) is the current into each source's + terminal.
+double leakage_power(const std::array<double, 4>& supply_current, double voltage, double held_current = 0.0,
+                     double hold_voltage = 0.0);
 
-// The four supply currents sum to zero
-std::optional<std::string> check_current_sum(const std::array<double, 4>& supply_current,
+// The supply currents, with a holding source's, sum to zero
+std::optional<std::string> check_current_sum(const std::vector<double>& supply_current,
                                              const PointBounds& bounds = {});
 
 // No input source carries more than a leak's share
-std::optional<std::string> check_input_currents(const std::array<double, 4>& supply_current,
+std::optional<std::string> check_input_currents(const std::vector<double>& supply_current,
                                                 const std::vector<double>& input_current,
                                                 const std::vector<std::string>& inputs,
                                                 const PointBounds& bounds = {});

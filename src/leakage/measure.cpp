@@ -17,8 +17,16 @@ const std::vector<double>& gmin_ladder() {
 std::string PointFailure::describe() const {
     std::string text = fmt::format("{} {} {} at {:g} C and {:g} V, state {} ({})", cell, netlist, process,
                                    temperature, voltage, state, levels);
+    if (!held.empty()) text += fmt::format(" with {} held at {:.9g} V", held, hold_voltage);
     for (const auto& reason : reasons) text += "\n    " + reason;
     return text;
+}
+
+void append_measurement(Measurement& into, const Measurement& more) {
+    into.points.insert(into.points.end(), more.points.begin(), more.points.end());
+    into.failures.insert(into.failures.end(), more.failures.begin(), more.failures.end());
+    for (const auto& [pattern, count] : more.counted) into.counted[pattern] += count;
+    into.sessions += more.sessions;
 }
 
 Measurement measure(const SessionPlan& plan, const std::string& template_text,
@@ -39,7 +47,8 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
         step.points.clear();
         for (auto index : pending) step.points.push_back(plan.points[index]);
 
-        auto deck_name = fmt::format("{}_{}_{}_gmin{:g}.sp", plan.cell, plan.netlist, plan.process, gmin);
+        auto deck_name = fmt::format("{}_{}_{}{}_gmin{:g}.sp", plan.cell, plan.netlist, plan.process,
+                                     plan.label.empty() ? "" : "_" + plan.label, gmin);
         auto output = runner(deck_name, render_leakage_deck(template_text, step));
         auto reading = parse_session_output(output, step, patterns);
         ++measurement.sessions;
@@ -51,9 +60,15 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             const auto& point = reading.points[k];
             std::optional<std::string> failure;
             if (!point.convergence.empty()) failure = "no convergence: " + point.convergence;
-            if (!failure) failure = check_current_sum(point.supply);
-            if (!failure) failure = check_current_sum(point.supply_check);
-            if (!failure) failure = check_input_currents(point.supply, point.input_current, plan.inputs);
+            std::vector<double> sources(point.supply.begin(), point.supply.end());
+            std::vector<double> sources_check(point.supply_check.begin(), point.supply_check.end());
+            if (!plan.held.empty()) {
+                sources.push_back(point.held);
+                sources_check.push_back(point.held_check);
+            }
+            if (!failure) failure = check_current_sum(sources);
+            if (!failure) failure = check_current_sum(sources_check);
+            if (!failure) failure = check_input_currents(sources, point.input_current, plan.inputs);
             if (failure) {
                 reasons[index].push_back(fmt::format("gmin {:g}: {}", gmin, *failure));
                 still_open.push_back(index);
@@ -74,9 +89,16 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             measured.input_current = point.input_current;
             measured.outputs = plan.outputs;
             measured.output_voltage = point.output_voltage;
+            measured.held = plan.held;
+            measured.condition = plan.label;
+            if (!plan.held.empty()) {
+                measured.hold_voltage = planned.hold_voltage;
+                measured.held_current = point.held;
+            }
             measured.gmin = gmin;
-            measured.power = leakage_power(point.supply, planned.voltage);
-            measured.power_at_ten_gmin = leakage_power(point.supply_check, planned.voltage);
+            measured.power = leakage_power(point.supply, planned.voltage, measured.held_current, measured.hold_voltage);
+            measured.power_at_ten_gmin =
+                leakage_power(point.supply_check, planned.voltage, point.held_check, measured.hold_voltage);
             accepted[index] = measured;
         }
         pending = still_open;
@@ -84,7 +106,8 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
 
     auto failure_of = [&](const PlannedPoint& planned, std::vector<std::string> why) {
         return PointFailure{plan.cell, plan.netlist, plan.process, planned.temperature, planned.voltage,
-                            planned.state, state_levels(planned.state, plan.inputs.size()), std::move(why)};
+                            planned.state, state_levels(planned.state, plan.inputs.size()), plan.held,
+                            plan.held.empty() ? 0.0 : planned.hold_voltage, std::move(why)};
     };
     for (auto index : pending) measurement.failures.push_back(failure_of(plan.points[index], reasons[index]));
 

@@ -25,8 +25,12 @@ struct MeasuredPoint {
     std::vector<double> input_current;
     std::vector<std::string> outputs;
     std::vector<double> output_voltage;
+    std::string held;                    // output held by an ideal source, or empty where it is free
+    std::string condition;               // the plan's label: empty, "held" at a rail or "forced" to a level
+    double hold_voltage = 0.0;
+    double held_current = 0.0;           // into the holding source's + terminal
     double gmin = 0.0;
-    double power = 0.0;                  // delivered by the four supplies
+    double power = 0.0;                  // delivered by the four supplies and the holding source
     double power_at_ten_gmin = 0.0;
 };
 
@@ -39,6 +43,8 @@ struct PointFailure {
     double voltage = 0.0;
     unsigned state = 0;
     std::string levels;
+    std::string held;                    // as in MeasuredPoint
+    double hold_voltage = 0.0;
     std::vector<std::string> reasons;    // one per step tried
 
     std::string describe() const;
@@ -52,6 +58,9 @@ struct Measurement {
     std::string simulator;               // as `ngspice --version` names itself
     std::string finished_utc;            // when the store file was written
 };
+
+// Points, failures, messages and sessions of `more` added to `into`
+void append_measurement(Measurement& into, const Measurement& more);
 
 // Writes the deck into the worker's run folder, runs ngspice and returns the merged output
 using SessionRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;

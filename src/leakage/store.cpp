@@ -32,6 +32,7 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
             {"state", point.state}, {"levels", point.levels},
             {"input_order", point.inputs}, {"output_order", point.outputs},
             {"supply_current", supplies}, {"input_current", inputs}, {"output_voltage", outputs},
+            {"held", point.held}, {"condition", point.condition}, {"hold_voltage", point.hold_voltage}, {"held_current", point.held_current},
             {"gmin", point.gmin}, {"power", point.power}, {"power_at_ten_gmin", point.power_at_ten_gmin},
         });
     }
@@ -39,6 +40,7 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
     for (const auto& failure : measurement.failures)
         failures.push_back({{"temperature", failure.temperature}, {"voltage", failure.voltage},
                             {"state", failure.state}, {"levels", failure.levels}, {"reasons", failure.reasons},
+                            {"held", failure.held}, {"hold_voltage", failure.hold_voltage},
                             {"cell", failure.cell}, {"netlist", failure.netlist}, {"process", failure.process}});
 
     json document = {{"points", points}, {"failures", failures}, {"counted_messages", measurement.counted},
@@ -70,6 +72,10 @@ Measurement load_measurement(const fs::path& file) {
             for (std::size_t i = 0; i < 4; ++i) point.supply_current[i] = entry.at("supply_current").at(supply_names()[i]);
             for (const auto& input : point.inputs) point.input_current.push_back(entry.at("input_current").at(input));
             for (const auto& output : point.outputs) point.output_voltage.push_back(entry.at("output_voltage").at(output));
+            point.held = entry.at("held");
+            point.condition = entry.at("condition");
+            point.hold_voltage = entry.at("hold_voltage");
+            point.held_current = entry.at("held_current");
             point.gmin = entry.at("gmin");
             point.power = entry.at("power");
             point.power_at_ten_gmin = entry.at("power_at_ten_gmin");
@@ -84,6 +90,8 @@ Measurement load_measurement(const fs::path& file) {
             failure.voltage = entry.at("voltage");
             failure.state = entry.at("state");
             failure.levels = entry.at("levels");
+            failure.held = entry.at("held");
+            failure.hold_voltage = entry.at("hold_voltage");
             failure.reasons = entry.at("reasons").get<std::vector<std::string>>();
             measurement.failures.push_back(failure);
         }

@@ -138,14 +138,14 @@ private:
     int best_literals_ = 1 << 30;
 };
 
+// Primes grow over the don't-care states, and only the states at `level` need a cover
 SumOfProducts minimal_sum(const std::string& truth, char level, std::size_t input_count) {
     std::vector<unsigned> minterms;
     std::uint64_t states = 0;
-    for (unsigned state = 0; state < truth.size(); ++state)
-        if (truth[state] == level) {
-            minterms.push_back(state);
-            states |= std::uint64_t{1} << state;
-        }
+    for (unsigned state = 0; state < truth.size(); ++state) {
+        if (truth[state] == level || truth[state] == '-') minterms.push_back(state);
+        if (truth[state] == level) states |= std::uint64_t{1} << state;
+    }
     return CoverSearch(prime_implicants(minterms, input_count), input_count).run(states);
 }
 
@@ -197,9 +197,11 @@ std::string derive_function(const std::vector<std::string>& inputs, const std::s
     if (truth.size() != state_count)
         throw std::runtime_error(fmt::format("derive_function: truth table '{}' has {} states, {} inputs need {}",
                                              truth, truth.size(), inputs.size(), state_count));
-    if (auto bad = truth.find_first_not_of("01"); bad != std::string::npos)
+    if (auto bad = truth.find_first_not_of("01-"); bad != std::string::npos)
         throw std::runtime_error(fmt::format("derive_function: truth table '{}' has '{}' at state {}", truth,
                                              truth[bad], bad));
+    if (truth.find_first_not_of('-') == std::string::npos)
+        throw std::runtime_error(fmt::format("derive_function: truth table '{}' holds no level", truth));
 
     if (truth.find('1') == std::string::npos) return "0";
     if (truth.find('0') == std::string::npos) return "1";

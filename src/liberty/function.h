@@ -10,7 +10,7 @@ namespace idle_nadir::liberty {
 // The exact cover search is cheap up to here, and the widest cell of the kit has 6 inputs
 constexpr std::size_t max_function_inputs = 6;
 
-// truth holds one '0' or '1' per state, where state s sets inputs[i] to bit i of s.
+// truth holds one '0', '1' or '-' (don't care) per state, where state s sets inputs[i] to bit i of s.
 // We take the minimal sum of products of the on-set and the negated minimal sum of products
 // of the off-set, and return the one with fewer literals, the on-set on a tie. Products list
 // their literals in input order. A sum is sorted input by input, with products holding the input

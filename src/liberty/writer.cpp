@@ -31,11 +31,11 @@ std::string decimal(double value, const std::string& what) {
 }
 
 // Every identifier of a function must be one of the cell's inputs
-void check_function(const OutputPin& output, const std::vector<std::string>& inputs) {
-    const auto& text = output.function;
+void check_function(const std::string& text, const std::string& pin, const std::vector<std::string>& inputs) {
+    auto output_name = pin;
     auto fail = [&](const std::string& problem) {
         return std::runtime_error(
-            fmt::format("Liberty writer: function '{}' of pin {} {}", text, output.name, problem));
+            fmt::format("Liberty writer: function '{}' of pin {} {}", text, output_name, problem));
     };
     if (text.empty()) throw fail("is empty");
 
@@ -85,7 +85,8 @@ void check_cell(const LibraryHeader& header, const CellView& cell) {
     for (const auto& input : cell.inputs) add_pin(input);
     for (const auto& output : cell.outputs) {
         add_pin(output.name);
-        check_function(output, cell.inputs);
+        check_function(output.function, output.name, cell.inputs);
+        if (!output.three_state.empty()) check_function(output.three_state, output.name, cell.inputs);
     }
 }
 
@@ -116,10 +117,12 @@ void check_states(const CellView& cell) {
         }
 }
 
-void write_pin(std::ostream& out, const std::string& name, const std::string& direction, const std::string& function) {
+void write_pin(std::ostream& out, const std::string& name, const std::string& direction, const std::string& function,
+               const std::string& three_state = "") {
     fmt::print(out, "        pin (\"{}\") {{\n", name);
     fmt::print(out, "            direction : \"{}\";\n", direction);
     if (!function.empty()) fmt::print(out, "            function : \"{}\";\n", function);
+    if (!three_state.empty()) fmt::print(out, "            three_state : \"{}\";\n", three_state);
     fmt::print(out, "            related_power_pin : \"VPWR\";\n");
     fmt::print(out, "            related_ground_pin : \"VGND\";\n");
     fmt::print(out, "        }}\n");
@@ -233,7 +236,8 @@ void write_library(std::ostream& out, const LibraryHeader& header, const CellVie
 
     // Signal pins
     for (const auto& input : cell.inputs) write_pin(out, input, "input", "");
-    for (const auto& output : cell.outputs) write_pin(out, output.name, "output", output.function);
+    for (const auto& output : cell.outputs)
+        write_pin(out, output.name, "output", output.function, output.three_state);
 
     fmt::print(out, "    }}\n");
     fmt::print(out, "}}\n");

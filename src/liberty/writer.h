@@ -15,7 +15,8 @@ constexpr std::size_t max_cell_inputs = 16;
 
 struct OutputPin {
     std::string name;
-    std::string function;  // Liberty syntax, as derive_function writes it
+    std::string function;     // Liberty syntax, as derive_function writes it
+    std::string three_state;  // the condition that disables the pin, or empty
 };
 
 struct StatePower {

@@ -21,6 +21,7 @@ std::string number(double value) { return fmt::format("{:.12g}", value); }
 struct Run {
     double temperature;
     double voltage;
+    double hold_voltage;
     unsigned first;
     unsigned last;
 };
@@ -31,12 +32,13 @@ std::vector<Run> runs_of(const std::vector<PlannedPoint>& points) {
     for (const auto& point : points) {
         if (!runs.empty()) {
             auto& run = runs.back();
-            if (run.temperature == point.temperature && run.voltage == point.voltage && point.state == run.last + 1) {
+            if (run.temperature == point.temperature && run.voltage == point.voltage &&
+                run.hold_voltage == point.hold_voltage && point.state == run.last + 1) {
                 run.last = point.state;
                 continue;
             }
         }
-        runs.push_back({point.temperature, point.voltage, point.state, point.state});
+        runs.push_back({point.temperature, point.voltage, point.hold_voltage, point.state, point.state});
     }
     return runs;
 }
@@ -50,6 +52,8 @@ std::string padded_list(const std::vector<Run>& runs, Field field) {
 }
 
 }  // namespace
+
+std::size_t source_count(const SessionPlan& plan) { return supply_names().size() + (plan.held.empty() ? 0 : 1); }
 
 std::string state_levels(unsigned state, std::size_t input_count) {
     std::string levels;
@@ -88,11 +92,31 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     for (const auto& port : plan.ports) instance += " " + node_name(port);
     instance += " " + plan.cell;
 
+    // held output
+    std::string hold_source, hold_list, hold_alter;
+    if (!plan.held.empty()) {
+        if (std::find(plan.outputs.begin(), plan.outputs.end(), plan.held) == plan.outputs.end())
+            throw std::runtime_error(fmt::format("{}: held pin {} is not an output", plan.cell, plan.held));
+        hold_source = fmt::format("* held output, set per run\n{} {} 0 0\n", hold_source_name(), node_name(plan.held));
+        hold_list = "compose run_hold values " + padded_list(runs, [](const Run& run) { return run.hold_voltage; }) + "\n";
+        // alter from the vector, not from $&, which would round the level to six digits
+        hold_alter = fmt::format("  let hold = run_hold[run]\n  alter {} dc = hold\n", hold_source_name());
+    }
+
     std::string supply_vectors, row_vectors;
     for (const auto& supply : supply_names()) supply_vectors += fmt::format("$&i(V{}) ", supply);
+    if (!plan.held.empty()) supply_vectors += fmt::format("$&i({}) ", hold_source_name());
     row_vectors = supply_vectors;
     for (const auto& input : plan.inputs) row_vectors += fmt::format("$&i(V{}) ", input);
-    for (const auto& output : plan.outputs) row_vectors += fmt::format("$&v({}) ", node_name(output));
+
+    // echo prints six digits, so each output level goes out as whole millivolts and the rest
+    std::string level_lets;
+    for (std::size_t i = 0; i < plan.outputs.size(); ++i) {
+        level_lets += fmt::format("    let level_mv{} = floor(v({}) * 1000)\n", i, node_name(plan.outputs[i]));
+        level_lets += fmt::format("    let level_rest{} = v({}) * 1000 - level_mv{}\n", i, node_name(plan.outputs[i]), i);
+        row_vectors += fmt::format("$&level_mv{} $&level_rest{} ", i, i);
+    }
+    if (!level_lets.empty()) level_lets.pop_back();
     supply_vectors.pop_back();
     row_vectors.pop_back();
 
@@ -105,6 +129,10 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         {"models", plan.models},
         {"netlist_file", plan.netlist_file},
         {"input_sources", input_sources},
+        {"hold_source", hold_source},
+        {"hold_list", hold_list},
+        {"hold_alter", hold_alter},
+        {"level_lets", level_lets},
         {"instance", instance},
         {"run_temp", padded_list(runs, [](const Run& run) { return run.temperature; })},
         {"run_vdd", padded_list(runs, [](const Run& run) { return run.voltage; })},

@@ -40,6 +40,7 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
 
     const std::size_t inputs = plan.inputs.size();
     const std::size_t outputs = plan.outputs.size();
+    const std::size_t sources = source_count(plan);
     long current = -1;        // point whose markers are open
     std::size_t next = 0;     // next planned point
     bool done = false;
@@ -103,19 +104,31 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
                     values.push_back(value);
                 }
                 if (marker == "@@check") {
-                    if (values.size() != 4) fail("check row with the wrong count of values", line);
-                    std::copy(values.begin(), values.end(), point.supply_check.begin());
+                    if (values.size() != sources) fail("check row with the wrong count of values", line);
+                    std::copy(values.begin(), values.begin() + 4, point.supply_check.begin());
+                    if (sources > 4) point.held_check = values[4];
                     point.has_check = true;
                     continue;
                 }
-                if (values.size() != 3 + 4 + inputs + outputs) fail("row with the wrong count of values", line);
+
+                // state, T, V, the sources, the inputs, then each output as whole millivolts and the rest
+                if (values.size() != 3 + sources + inputs + 2 * outputs) fail("row with the wrong count of values", line);
                 if (values[0] != double(planned.state) || !same(values[1], planned.temperature) ||
                     !same(values[2], planned.voltage))
                     fail(fmt::format("row is not state {} at {:g} C and {:g} V", planned.state,
                                      planned.temperature, planned.voltage), line);
-                std::copy(values.begin() + 3, values.begin() + 7, point.supply.begin());
-                point.input_current.assign(values.begin() + 7, values.begin() + 7 + static_cast<long>(inputs));
-                point.output_voltage.assign(values.begin() + 7 + static_cast<long>(inputs), values.end());
+                auto at = values.begin() + 3;
+                std::copy(at, at + 4, point.supply.begin());
+                if (sources > 4) point.held = at[4];
+                at += static_cast<long>(sources);
+                point.input_current.assign(at, at + static_cast<long>(inputs));
+                at += static_cast<long>(inputs);
+                point.output_voltage.clear();
+                for (std::size_t o = 0; o < outputs; ++o, at += 2) {
+                    if (at[0] != std::floor(at[0]) || at[1] < 0.0 || at[1] > 1.0)
+                        fail("output level that is not whole millivolts and a rest", line);
+                    point.output_voltage.push_back((at[0] + at[1]) / 1000.0);
+                }
                 point.has_row = true;
                 continue;
             }

@@ -21,10 +21,12 @@ struct PointReading {
     std::string convergence;            // first convergence message inside the point, if any
     bool has_row = false;
     std::array<double, 4> supply{};      // i(V) of VPWR VPB VGND VNB, current into the + terminal
+    double held = 0.0;                   // i(VHOLD), where the plan holds an output
     std::vector<double> input_current;
     std::vector<double> output_voltage;
     bool has_check = false;
     std::array<double, 4> supply_check{};  // the same at ten times gmin
+    double held_check = 0.0;
 };
 
 struct SessionReading {

@@ -1,7 +1,9 @@
 #include "standby/characterise.h"
 
 #include "kit/lef.h"
+#include "kit/verilog.h"
 #include "leakage/store.h"
+#include "leakage/three_state.h"
 #include "netlist/subckt.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
@@ -100,6 +102,18 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     std::mutex lock;
     std::vector<Job> jobs;
     for (const auto& cell : cells) {
+        // three-state outputs, from the kit's Verilog model
+        std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
+        {
+            auto plan = plan_session(kit, cell, netlist, processes_of(corners).front(), corners);
+            auto truth = verilog_truth_table(kit, cell, plan.inputs, plan.outputs, paths.templates(),
+                                             paths.runs() / "verilog" / cell);
+            for (std::size_t o = 0; o < plan.outputs.size(); ++o) {
+                auto disabled = disabled_states(truth[o]);
+                if (!disabled.empty()) three_state.emplace_back(plan.outputs[o], disabled);
+            }
+        }
+
         for (const auto& process : processes_of(corners)) {
             auto plan = plan_session(kit, cell, netlist, process, corners);
             auto name = fmt::format("{} {} {}", cell, netlist, process);
@@ -108,6 +122,15 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure(plan, template_text, patterns, runner);
+
+                // disabled states held at each rail, then forced to the level they floated at
+                for (const auto& [output, disabled] : three_state) {
+                    auto held = measure(held_plan(plan, output, disabled), template_text, patterns, runner);
+                    auto forced_points = forced_plan(plan, output, disabled, measurement);
+                    append_measurement(measurement, held);
+                    if (!forced_points.points.empty())
+                        append_measurement(measurement, measure(forced_points, template_text, patterns, runner));
+                }
                 measurement.simulator = simulator;
                 measurement.finished_utc = utc_now();
                 save_measurement(store_file(paths.store(), netlist, cell, process), measurement);

@@ -3,6 +3,7 @@
 #include "kit/lef.h"
 #include "kit/verilog.h"
 #include "leakage/store.h"
+#include "leakage/three_state.h"
 #include "liberty/function.h"
 #include "liberty/writer.h"
 #include "sim/ngspice.h"
@@ -40,6 +41,7 @@ CornerStates states_at(const Measurement& measurement, const Corner& corner, std
     result.by_state.assign(std::size_t(1) << input_count, nullptr);
     for (const auto& point : measurement.points) {
         if (point.temperature != corner.temperature || point.voltage != corner.voltage) continue;
+        if (!point.held.empty()) continue;
         if (point.state >= result.by_state.size() || result.by_state[point.state]) {
             result.error = fmt::format("state {} out of range or stored twice", point.state);
             return result;
@@ -89,9 +91,29 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                 view.area_um2 = macro.area_um2();
                 view.inputs = inputs;
                 std::string problem;
+                std::string disabling_output;
+                std::vector<unsigned> disabled;
                 for (std::size_t o = 0; o < outputs.size() && problem.empty(); ++o) {
-                    std::string truth;
+                    auto off = disabled_states(model[o]);
+                    if (!off.empty()) {
+                        if (!disabling_output.empty()) {
+                            problem = fmt::format("{} and {} are both three-state, and only one is built",
+                                                  disabling_output, outputs[o]);
+                            break;
+                        }
+                        disabling_output = outputs[o];
+                        disabled = off;
+                    }
+
+                    // a disabled output floats, so its level there is no care
+                    std::string truth, expected;
                     for (const auto* point : states.by_state) {
+                        if (model[o][point->state] == 'z') {
+                            truth += '-';
+                            expected += '-';
+                            continue;
+                        }
+                        expected += model[o][point->state];
                         char level = logic_level(point->output_voltage[o], corner.voltage);
                         if (level == '?') {
                             problem = fmt::format("{} is {:.4g} V in state {} ({}), not within 10% of a rail",
@@ -101,18 +123,42 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                         truth += level;
                     }
                     if (!problem.empty()) break;
-                    if (truth != model[o]) {
+                    if (truth != expected) {
                         problem = fmt::format("{} measured as {} but the kit's Verilog model gives {}", outputs[o],
                                               truth, model[o]);
                         break;
                     }
-                    view.outputs.push_back({outputs[o], liberty::derive_function(inputs, truth)});
+                    std::string three_state;
+                    if (!off.empty()) {
+                        std::string enable;
+                        for (char level : model[o]) enable += level == 'z' ? '1' : '0';
+                        three_state = liberty::derive_function(inputs, enable);
+                    }
+                    view.outputs.push_back({outputs[o], liberty::derive_function(inputs, truth), three_state});
+                }
+
+                // disabled states carry the larger held value, once the floating one checks out
+                std::map<unsigned, double> held_power;
+                if (problem.empty() && !disabling_output.empty()) {
+                    auto found = disabled_at(by_process[corner.process], corner.temperature, corner.voltage,
+                                             disabling_output, disabled);
+                    problem = found.error;
+                    for (const auto& state : found.states) {
+                        if (auto failure = check_disabled_state(state, corner.voltage)) {
+                            problem = *failure;
+                            break;
+                        }
+                        held_power[state.state] = state.written_power();
+                    }
                 }
                 if (!problem.empty()) {
                     result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, problem));
                     continue;
                 }
-                for (const auto* point : states.by_state) view.states.push_back({point->levels, point->power});
+                for (const auto* point : states.by_state) {
+                    auto held = held_power.find(point->state);
+                    view.states.push_back({point->levels, held == held_power.end() ? point->power : held->second});
+                }
 
                 std::ostringstream text;
                 liberty::write_library(text, {netlist, corner, command}, view);

@@ -25,7 +25,7 @@ TEST(PointChecks, CurrentSumNotFiniteFails) {
 }
 
 TEST(PointChecks, InputCurrentJustInsideAndPast) {
-    std::array<double, 4> supplies{-1e-10, 0.0, 1e-10, 0.0};
+    std::vector<double> supplies{-1e-10, 0.0, 1e-10, 0.0};
     std::vector<std::string> inputs{"A", "B"};
     EXPECT_FALSE(check_input_currents(supplies, {0.99e-12, -0.99e-12}, inputs));
     auto failure = check_input_currents(supplies, {0.0, -1.01e-12}, inputs);
@@ -35,7 +35,7 @@ TEST(PointChecks, InputCurrentJustInsideAndPast) {
 }
 
 TEST(PointChecks, InputCurrentFloor) {
-    std::array<double, 4> supplies{-1e-13, 0.0, 1e-13, 0.0};
+    std::vector<double> supplies{-1e-13, 0.0, 1e-13, 0.0};
     EXPECT_FALSE(check_input_currents(supplies, {0.99e-14}, {"A"}));
     EXPECT_TRUE(check_input_currents(supplies, {1.01e-14}, {"A"}));
     EXPECT_TRUE(check_input_currents(supplies, {}, {"A"}));

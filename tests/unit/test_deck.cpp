@@ -47,3 +47,33 @@ TEST(Deck, EmptyPlanFails) {
     plan.points.clear();
     EXPECT_THROW(render_leakage_deck(leakage_template(), plan), std::runtime_error);
 }
+
+TEST(Deck, HeldOutputHasItsSourceInEveryRow) {
+    auto plan = canned_plan();
+    plan.held = "Y";
+    plan.label = "held";
+    plan.points = {{0, 125, 1.6, 0.0}, {1, 125, 1.6, 0.0}, {1, 125, 1.6, 1.6}, {2, 125, 1.6, 0.282919345214}};
+    auto deck = render_leakage_deck(leakage_template(), plan);
+    EXPECT_NE(deck.find("\nVHOLD y 0 0\n"), std::string::npos) << deck;
+
+    // a change of hold voltage starts a run, and the level keeps its twelve digits
+    EXPECT_NE(deck.find("compose run_hold values (0) (1.6) (0.282919345214) (0.282919345214)"), std::string::npos);
+    EXPECT_NE(deck.find("compose run_first values (0) (1) (2) (2)"), std::string::npos);
+    EXPECT_NE(deck.find("alter VHOLD dc = hold\n"), std::string::npos);
+    EXPECT_NE(deck.find("$&i(VVNB) $&i(VHOLD) $&i(VA1)"), std::string::npos);
+    EXPECT_NE(deck.find("echo \"@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD)\""),
+              std::string::npos);
+}
+
+TEST(Deck, FreeOutputHasNoHoldingSource) {
+    auto deck = render_leakage_deck(leakage_template(), canned_plan());
+    EXPECT_EQ(deck.find("VHOLD"), std::string::npos);
+    EXPECT_NE(deck.find("let level_mv0 = floor(v(y) * 1000)"), std::string::npos);
+    EXPECT_NE(deck.find("$&i(VD1) $&level_mv0 $&level_rest0\""), std::string::npos);
+}
+
+TEST(Deck, HeldPinThatIsNoOutputFails) {
+    auto plan = canned_plan();
+    plan.held = "A1";
+    EXPECT_THROW(render_leakage_deck(leakage_template(), plan), std::runtime_error);
+}

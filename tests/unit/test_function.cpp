@@ -79,6 +79,16 @@ TEST(Function, Constants) {
     EXPECT_EQ(derive_function({}, "1"), "1");
 }
 
+TEST(Function, DontCareStatesWidenTheProducts) {
+    // ebufn_8's Z over (A, TE_B): the states with TE_B high are disabled
+    EXPECT_EQ(derive_function({"A", "TE_B"}, "01--"), "A");
+    EXPECT_EQ(derive_function({"A", "TE_B"}, "10--"), "!A");
+    // the same enabled states with TE_B low taken as levels give a longer function
+    EXPECT_EQ(derive_function({"A", "TE_B"}, "0100"), "A&!TE_B");
+    EXPECT_EQ(derive_function({"A", "B"}, "1-1-"), "1");
+    EXPECT_THROW(derive_function({"A", "B"}, "----"), std::runtime_error);
+}
+
 TEST(Function, GarbledTruthFails) {
     EXPECT_THROW(derive_function({"A", "B"}, "01x0"), std::runtime_error);
     EXPECT_THROW(derive_function({"A", "B"}, "01z0"), std::runtime_error);

@@ -105,7 +105,7 @@ TEST(LibertyStep, OutputAwayFromTheRailsLeavesTheCornerOut) {
 TEST(LibertyStep, FailedOrMissingPointLeavesTheCornerOut) {
     Fixture fixture;
     auto measurement = stored_measurement(fixture.corners);
-    measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", {"gmin 1e-18: no convergence"}});
+    measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", "", 0.0, {"gmin 1e-18: no convergence"}});
     measurement.points.erase(measurement.points.begin() + 32 + 7);
     measurement.points.erase(measurement.points.begin() + 9);
     auto result = fixture.write(measurement);
@@ -120,4 +120,76 @@ TEST(LibertyStep, MissingStoreFails) {
     auto result = write_standby_liberty(fixture.paths, fixture.kit, {cell}, "plain", fixture.corners, "idle-nadir test");
     ASSERT_EQ(result.errors.size(), 1u);
     EXPECT_NE(result.errors[0].find("no measurement stored"), std::string::npos);
+}
+
+namespace {
+
+// ebufn_8 at both tt standby corners: Z = A while TE_B is low, and each disabled state floating,
+// held at 0 V, held at the supply and forced to its floating level
+Measurement stored_three_state(const std::vector<Corner>& corners, double floating_scale) {
+    Measurement measurement;
+    auto add = [&](const Corner& corner, unsigned state, const std::string& condition, double hold, double level,
+                   double power, double held_current) {
+        MeasuredPoint point;
+        point.cell = "sky130_fd_sc_hd__ebufn_8";
+        point.netlist = "plain";
+        point.process = "tt";
+        point.temperature = corner.temperature;
+        point.voltage = corner.voltage;
+        point.state = state;
+        point.levels = state_levels(state, 2);
+        point.inputs = {"A", "TE_B"};
+        point.input_current.assign(2, 0.0);
+        point.outputs = {"Z"};
+        point.output_voltage = {level};
+        point.held = condition.empty() ? "" : "Z";
+        point.condition = condition;
+        point.hold_voltage = hold;
+        point.held_current = held_current;
+        point.gmin = 1e-18;
+        point.power = power;
+        point.power_at_ten_gmin = power;
+        measurement.points.push_back(point);
+    };
+    for (const auto& corner : corners) {
+        add(corner, 0, "", 0, 0.0, 400e-12, 0);
+        add(corner, 1, "", 0, corner.voltage, 300e-12, 0);
+        for (unsigned state : {2u, 3u}) {
+            double floating = floating_scale * 100e-12 * state;
+            add(corner, state, "", 0, 0.3, floating, 0);
+            add(corner, state, "held", 0, 0, 150e-12 * state, 1e-10);
+            add(corner, state, "held", corner.voltage, corner.voltage, 120e-12 * state, -1e-10);
+            add(corner, state, "forced", 0.3, 0.3, floating, 2e-17);
+        }
+    }
+    measurement.simulator = "ngspice-45";
+    measurement.finished_utc = "canned";
+    return measurement;
+}
+
+}  // namespace
+
+TEST(LibertyStep, DisabledStatesCarryTheLargerHeldValue) {
+    Fixture fixture;
+    const std::string buffer = "sky130_fd_sc_hd__ebufn_8";
+    save_measurement(store_file(fixture.paths.store(), "plain", buffer, "tt"), stored_three_state(fixture.corners, 1.0));
+    auto result = write_standby_liberty(fixture.paths, fixture.kit, {buffer}, "plain", fixture.corners, "idle-nadir test");
+    ASSERT_TRUE(result.errors.empty()) << result.errors[0];
+    ASSERT_EQ(result.written.size(), 2u);
+    auto library = read_text(result.written[0]);
+    EXPECT_NE(library.find("function : \"A\";\n            three_state : \"TE_B\";"), std::string::npos) << library;
+    EXPECT_NE(library.find("when : \"!A&TE_B\";\n            value : 300.0000;"), std::string::npos);
+    EXPECT_NE(library.find("when : \"A&TE_B\";\n            value : 450.0000;"), std::string::npos);
+    EXPECT_NE(library.find("when : \"!A&!TE_B\";\n            value : 400.0000;"), std::string::npos);
+}
+
+TEST(LibertyStep, FloatingValueAboveAHeldOneLeavesTheCornerOut) {
+    // 2.5 times puts state 3 at 750 pW floating, above both held values
+    Fixture fixture;
+    const std::string buffer = "sky130_fd_sc_hd__ebufn_8";
+    save_measurement(store_file(fixture.paths.store(), "plain", buffer, "tt"), stored_three_state(fixture.corners, 2.5));
+    auto result = write_standby_liberty(fixture.paths, fixture.kit, {buffer}, "plain", fixture.corners, "idle-nadir test");
+    EXPECT_TRUE(result.written.empty());
+    ASSERT_EQ(result.errors.size(), 2u);
+    EXPECT_NE(result.errors[0].find("above the lower held value"), std::string::npos) << result.errors[0];
 }

@@ -29,9 +29,9 @@ std::string canned_output(const SessionPlan& plan, const std::vector<CannedPoint
         text += fmt::format("@@start {}\nDoing analysis at TEMP = {:f} and TNOM = 27.000000\n\n"
                             "Using SPARSE 1.3 as Direct Linear Solver\n\nNo. of Data Rows : 1\n",
                             i, point.temperature);
-        text += fmt::format("@@row {} {} {:g} {:g} {:g} {:g} {:g} {:g} 0 {:g}\n", i, point.state, point.temperature,
+        text += fmt::format("@@row {} {} {:g} {:g} {:g} {:g} {:g} {:g} 0 {:g} 0\n", i, point.state, point.temperature,
                             point.voltage, value.supply[0], value.supply[1], value.supply[2], value.supply[3],
-                            point.voltage);
+                            point.voltage * 1000);
         text += fmt::format("@@check {} {:g} {:g} {:g} {:g}\n@@end {}\n", i, value.supply_check[0],
                             value.supply_check[1], value.supply_check[2], value.supply_check[3], i);
     }

@@ -24,7 +24,8 @@ TEST(SessionOutput, RealSessionParses) {
     }
     EXPECT_DOUBLE_EQ(reading.points[1].supply[0], -8.09367e-11);
     EXPECT_DOUBLE_EQ(reading.points[1].supply[2], 8.08628e-11);
-    EXPECT_DOUBLE_EQ(reading.points[2].output_voltage[0], 1.6);
+    // Y prints as 1599 mV and a rest of 0.9984 mV
+    EXPECT_DOUBLE_EQ(reading.points[2].output_voltage[0], 1.5999984);
     EXPECT_EQ(reading.points[0].input_current.size(), 5u);
 }
 
@@ -76,6 +77,27 @@ TEST(SessionOutput, WrongPointCountFails) {
     plan.points.push_back({3, 125, 1.6});
     EXPECT_THROW(parse_case("session_tt.out", plan), SessionError);
     plan.points.resize(2);
+    EXPECT_THROW(parse_case("session_tt.out", plan), SessionError);
+}
+
+TEST(SessionOutput, OutputLevelOutOfItsFormFails) {
+    auto text = read_text(cases() / "ngspice/session_tt.out");
+    for (const auto& [good, bad] : {std::pair<std::string, std::string>{"1599 0.9984\n", "1599 1.0016\n"},
+                                    {"1599 0.9984\n", "1599 -0.0016\n"},
+                                    {"1599 0.9984\n", "1599.5 0.4984\n"},
+                                    {"1599 0.9984\n", "1599\n"}}) {
+        auto spoilt = text;
+        auto at = spoilt.find(good);
+        ASSERT_NE(at, std::string::npos);
+        spoilt.replace(at, good.size(), bad);
+        EXPECT_THROW(parse_session_output(spoilt, canned_plan(), patterns()), SessionError) << bad;
+    }
+}
+
+TEST(SessionOutput, HeldPlanWantsTheHoldingSourceInEachRow) {
+    // the canned rows carry four source currents, one short of a plan that holds Y
+    auto plan = canned_plan();
+    plan.held = "Y";
     EXPECT_THROW(parse_case("session_tt.out", plan), SessionError);
 }
 

@@ -17,6 +17,7 @@ VC1 c1 0 0
 VD1 d1 0 0
 
 
+
 Xdut a1 a2 b1 c1 d1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a2111oi_1
 
 .control
@@ -58,7 +59,9 @@ while run < runs
     echo "@@start $&point"
     option gmin=1e-18
     op
-    echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&v(y)"
+    let level_mv0 = floor(v(y) * 1000)
+    let level_rest0 = v(y) * 1000 - level_mv0
+    echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
     option gmin=1e-17
     op
     echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"

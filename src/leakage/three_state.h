@@ -1,0 +1,50 @@
+// Disabled states of a three-state output: held, floating and forced runs
+#pragma once
+
+#include "leakage/checks.h"
+#include "leakage/measure.h"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// States whose truth table entry is 'z'
+std::vector<unsigned> disabled_states(const std::string& truth);
+
+// Each disabled state at each (T, V) of the free plan, with `output` held at 0 V and then at the supply
+SessionPlan held_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled);
+
+// Each disabled state that the free plan measured, with `output` forced to the level it floated at
+SessionPlan forced_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled,
+                        const Measurement& floating);
+
+// One disabled state at one corner, from the store
+struct DisabledState {
+    unsigned state = 0;
+    std::string levels;
+    double floating_power = 0.0;
+    double floating_level = 0.0;
+    double held_low_power = 0.0;      // output at 0 V
+    double held_high_power = 0.0;     // output at the supply
+    double forced_current = 0.0;      // of the source forcing the floating level
+
+    // A bus holds the wire at a rail, so the library carries the larger held value (design review S2)
+    double written_power() const;
+};
+
+struct DisabledStates {
+    std::vector<DisabledState> states;
+    std::string error;  // a point missing, or stored twice
+};
+
+DisabledStates disabled_at(const Measurement& measurement, double temperature, double voltage,
+                           const std::string& output, const std::vector<unsigned>& disabled);
+
+// The floating value lies no higher than either held value, and forcing the floating level draws
+// no current, each within the floor of the point checks (design review S3)
+std::optional<std::string> check_disabled_state(const DisabledState& state, double voltage,
+                                                const PointBounds& bounds = {});
+
+}  // namespace idle_nadir
