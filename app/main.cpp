@@ -7,10 +7,12 @@
 #include "sim/ngspice.h"
 #include "standby/characterise.h"
 #include "standby/liberty_step.h"
+#include "standby/playback_step.h"
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 
@@ -58,6 +60,13 @@ int main(int argc, char** argv) {
     add_common(report_command, options);
     std::string report_file = "doc/leakage.md";
     report_command->add_option("--out", report_file, "Markdown file")->capture_default_str();
+
+    auto* playback_command =
+        app.add_subcommand("playback", "play every written leakage value back against a direct ngspice run");
+    add_common(playback_command, options);
+    playback_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+    std::vector<std::string> playback_corners;
+    playback_command->add_option("--corner", playback_corners, "corner to play back instead of every standby corner");
 
     auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell and process");
     std::string deck_cell, deck_process = "tt";
@@ -121,6 +130,32 @@ int main(int argc, char** argv) {
             write_text(report_file, generated);
             fmt::print("wrote {}\n", report_file);
             return 0;
+        }
+
+        if (*playback_command) {
+            if (!playback_corners.empty()) {
+                std::vector<Corner> chosen;
+                for (const auto& name : playback_corners) {
+                    auto found = std::find_if(corners.begin(), corners.end(), [&](const Corner& c) { return c.name == name; });
+                    if (found == corners.end()) throw std::runtime_error(fmt::format("playback: no corner {} in {}", name, options.corners));
+                    chosen.push_back(*found);
+                }
+                corners = chosen;
+            }
+            auto result = play_back_library(paths, kit, cells, options.netlist, corners, options.workers);
+            std::size_t values = 0, misses = 0;
+            for (const auto& file : result.files) {
+                values += file.values;
+                misses += file.misses.size();
+                fmt::print("{}: {} values, worst {:.3f}% at {}, worst {:.3f} of its bound at {}\n", file.file,
+                           file.values, 100 * file.worst_fraction, file.worst_what, file.worst_share,
+                           file.worst_share_what);
+                for (const auto& miss : file.misses) errors.push_back("playback " + miss);
+            }
+            errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+            fmt::print("playback: {} files, {} values, {} misses, {} files not played back\n", result.files.size(),
+                       values, misses, result.errors.size());
+            return report(errors);
         }
 
         if (*standby || *characterise_command) {

@@ -1,0 +1,45 @@
+#include "standby/playback_step.h"
+
+#include "sim/ngspice.h"
+#include "sim/pool.h"
+
+#include <fmt/format.h>
+
+#include <mutex>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
+                                     const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
+    auto template_text = read_text(paths.templates() / "playback.sp");
+    auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
+    auto runs = paths.runs() / "playback";
+    fs::remove_all(runs);
+
+    PlaybackStepResult result;
+    std::mutex lock;
+    std::vector<Job> jobs;
+    for (const auto& cell : cells)
+        for (const auto& corner : corners) {
+            auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
+            jobs.push_back({fmt::format("playback {} {} {}", cell, netlist, corner.name),
+                            [=, &kit, &template_text, &patterns, &result, &lock](const fs::path& folder) {
+                                auto runner = [&](const std::string& name, const std::string& text) {
+                                    return run_ngspice(folder, kit.spinit(), name, text);
+                                };
+                                auto played = play_back(file, kit, netlist, corner, template_text, patterns, runner);
+                                std::lock_guard<std::mutex> guard(lock);
+                                result.files.push_back(played);
+                            }});
+        }
+
+    for (const auto& error : run_pool(jobs, runs, workers))
+        result.errors.push_back(fmt::format("{}: {}", error.job, error.message));
+    std::sort(result.files.begin(), result.files.end(),
+              [](const PlaybackResult& a, const PlaybackResult& b) { return a.file < b.file; });
+    return result;
+}
+
+}  // namespace idle_nadir

@@ -1,0 +1,24 @@
+// Playback of the written standby library
+#pragma once
+
+#include "kit/kit.h"
+#include "leakage/corner.h"
+#include "playback/playback.h"
+#include "standby/characterise.h"
+
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+struct PlaybackStepResult {
+    std::vector<PlaybackResult> files;
+    std::vector<std::string> errors;   // files that could not be read or played back
+};
+
+// Every file build/lib/NETLIST/CORNER/CELL.lib of the given cells and corners, one job per file
+PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
+                                     const std::string& netlist, const std::vector<Corner>& corners,
+                                     unsigned workers = 2);
+
+}  // namespace idle_nadir

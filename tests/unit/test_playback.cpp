@@ -1,0 +1,200 @@
+#include "kit/kit.h"
+#include "liberty/writer.h"
+#include "playback/playback.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+using namespace idle_nadir;
+using namespace idle_nadir::testing;
+
+namespace {
+
+const Corner hot{"tt_125C_1v60", "tt", 125, 1.6};
+
+// ebufn_8 as the writer writes it, with values unequal in every state, near those of tt_125C_1v60 times scale
+std::string written_buffer(double scale = 1.0) {
+    liberty::CellView cell;
+    cell.name = "sky130_fd_sc_hd__ebufn_8";
+    cell.area_um2 = 26.2752;
+    cell.inputs = {"A", "TE_B"};
+    cell.outputs = {{"Z", "A", "TE_B"}};
+    cell.states = {{"00", scale * 473e-12}, {"10", scale * 399e-12}, {"01", scale * 331e-12}, {"11", scale * 431e-12}};
+    std::ostringstream out;
+    liberty::write_library(out, {"plain", hot, "idle-nadir test"}, cell);
+    return out.str();
+}
+
+std::filesystem::path written_file(const std::string& text) {
+    auto file = run_folder() / "sky130_fd_sc_hd__ebufn_8.lib";
+    write_text(file, text);
+    return file;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    auto at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the written file");
+    return text.replace(at, from.size(), to);
+}
+
+// Line of the first occurrence of part, counting from 1
+int line_of(const std::string& text, const std::string& part) {
+    auto at = text.find(part);
+    return 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<long>(at), '\n'));
+}
+
+PlaybackDeck buffer_deck(const std::string& held) {
+    PlaybackDeck deck;
+    deck.cell = "sky130_fd_sc_hd__ebufn_8";
+    deck.netlist = "plain";
+    deck.corner = hot;
+    deck.models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+    deck.netlist_file = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    deck.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    deck.inputs = {"A", "TE_B"};
+    deck.held = held;
+    deck.cases = held.empty() ? std::vector<PlaybackCase>{{0, 0.0}, {1, 0.0}}
+                              : std::vector<PlaybackCase>{{3, 0.0}, {3, 1.6}};
+    return deck;
+}
+
+std::string playback_template() { return read_text(source_dir() / "templates/playback.sp"); }
+
+}  // namespace
+
+TEST(Playback, JustInsideAndPastHalfAPercent) {
+    // 100 pW played back: 0.5 pW allowed, far above the 16 fW floor at 1.6 V
+    EXPECT_FALSE(check_playback(100.49e-12, 100e-12, 1.6));
+    EXPECT_FALSE(check_playback(99.51e-12, 100e-12, 1.6));
+    EXPECT_TRUE(check_playback(100.51e-12, 100e-12, 1.6));
+    EXPECT_TRUE(check_playback(99.49e-12, 100e-12, 1.6));
+}
+
+TEST(Playback, JustInsideAndPastTheFloor) {
+    // 50 fW played back: 0.5% is 0.25 fW, so the floor of 1e-14 A times 1.95 V, 19.5 fW, holds
+    EXPECT_FALSE(check_playback(50e-15 + 19.4e-15, 50e-15, 1.95));
+    EXPECT_FALSE(check_playback(50e-15 - 19.4e-15, 50e-15, 1.95));
+    EXPECT_TRUE(check_playback(50e-15 + 19.6e-15, 50e-15, 1.95));
+    EXPECT_TRUE(check_playback(50e-15 - 19.6e-15, 50e-15, 1.95));
+    EXPECT_TRUE(check_playback(NAN, 50e-15, 1.95));
+}
+
+TEST(Playback, ReadsWhatTheWriterWrote) {
+    auto text = written_buffer();
+    auto written = read_written_leakage(written_file(text));
+    EXPECT_EQ(written.cell, "sky130_fd_sc_hd__ebufn_8");
+    EXPECT_EQ(written.inputs, (std::vector<std::string>{"A", "TE_B"}));
+    EXPECT_EQ(written.three_state_output, "Z");
+    ASSERT_EQ(written.states.size(), 4u);
+    EXPECT_NEAR(written.states[1].written_watt, 399e-12, 1e-18);
+    EXPECT_EQ(written.states[1].when, "A&!TE_B");
+    EXPECT_EQ(written.states[1].line, line_of(text, "when : \"A&!TE_B\""));
+    EXPECT_FALSE(written.states[1].disabled);
+    EXPECT_TRUE(written.states[2].disabled);
+    EXPECT_TRUE(written.states[3].disabled);
+    EXPECT_NEAR(written.cell_leakage_watt, 408.5e-12, 1e-18);
+}
+
+TEST(Playback, UnitScalesEveryValue) {
+    auto text = replaced(written_buffer(), "leakage_power_unit : \"1pW\"", "leakage_power_unit : \"1nW\"");
+    auto written = read_written_leakage(written_file(text));
+    EXPECT_NEAR(written.states[1].written_watt, 399e-9, 1e-15);
+    EXPECT_THROW(read_written_leakage(written_file(replaced(written_buffer(), "\"1pW\"", "\"1pA\""))), std::runtime_error);
+}
+
+TEST(Playback, StateCoveredTwiceOrNotAtAllFailsWithItsLine) {
+    auto text = replaced(written_buffer(), "when : \"A&!TE_B\"", "when : \"!A&!TE_B\"");
+    try {
+        read_written_leakage(written_file(text));
+        FAIL() << "a state covered twice was read";
+    } catch (const std::runtime_error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find(fmt::format(".lib:{}:", line_of(text, "when : \"!A&!TE_B\"") + 5)), std::string::npos)
+            << message;
+        EXPECT_NE(message.find("covered by"), std::string::npos) << message;
+    }
+    // the same swap leaves state 1 without a group once the first copy goes
+    auto uncovered = replaced(text, "when : \"!A&!TE_B\"", "when : \"!A&TE_B&!A\"");
+    EXPECT_THROW(read_written_leakage(written_file(uncovered)), std::runtime_error);
+}
+
+TEST(Playback, GarbledWhenFailsWithItsLine) {
+    auto text = replaced(written_buffer(), "when : \"A&TE_B\"", "when : \"A&&TE_B\"");
+    try {
+        read_written_leakage(written_file(text));
+        FAIL() << "a garbled when was read";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(fmt::format(".lib:{}:", line_of(text, "A&&TE_B"))), std::string::npos)
+            << error.what();
+    }
+    EXPECT_THROW(read_written_leakage(written_file(replaced(written_buffer(), "when : \"A&TE_B\"", "when : \"A&OE\""))),
+                 std::runtime_error);
+}
+
+TEST(Playback, MissingFileAndMissingValueFail) {
+    EXPECT_THROW(read_written_leakage(run_folder() / "none.lib"), std::runtime_error);
+    EXPECT_THROW(read_written_leakage(written_file(replaced(written_buffer(), "value : 399.0000;", "value : 0;"))),
+                 std::runtime_error);
+    EXPECT_THROW(read_written_leakage(written_file(replaced(written_buffer(), "cell_leakage_power", "cell_footprint"))),
+                 std::runtime_error);
+}
+
+TEST(Playback, DeckSetsEachCaseAndCountsTheHoldingSource) {
+    auto free = render_playback_deck(playback_template(), buffer_deck(""));
+    EXPECT_NE(free.find("Xplay a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_8"), std::string::npos) << free;
+    EXPECT_NE(free.find("* case 1, state 1\nalter VA dc = 1.6\nalter VTE_B dc = 0\nop\n"), std::string::npos);
+    EXPECT_NE(free.find(".temp 125\n"), std::string::npos);
+    EXPECT_EQ(free.find("VHOLD"), std::string::npos);
+
+    auto held = render_playback_deck(playback_template(), buffer_deck("Z"));
+    EXPECT_NE(held.find("\nVHOLD z 0 0\n"), std::string::npos);
+    EXPECT_NE(held.find("alter VHOLD dc = 1.6\nop\nlet power = -(1.6 * (i(VVPWR) + i(VVPB)) + 1.6 * i(VHOLD))"),
+              std::string::npos) << held;
+    EXPECT_EQ(held.find("\"/"), std::string::npos);
+}
+
+TEST(Playback, OutputMissingACaseOrWithAnUnknownLineFails) {
+    auto deck = buffer_deck("");
+    std::string good = "\nCircuit: * Idle-Nadir playback\n\n@@case 0 4.73e-10\n@@case 1 3.99e-10\n@@done 2\n";
+    auto powers = parse_playback_output(good, deck, patterns());
+    ASSERT_EQ(powers.size(), 2u);
+    EXPECT_DOUBLE_EQ(powers[1], 3.99e-10);
+    EXPECT_THROW(parse_playback_output(replaced(good, "@@case 1 3.99e-10\n", ""), deck, patterns()), std::runtime_error);
+    EXPECT_THROW(parse_playback_output(replaced(good, "3.99e-10", "3.99e-1O"), deck, patterns()), std::runtime_error);
+    EXPECT_THROW(parse_playback_output(replaced(good, "@@done 2\n", ""), deck, patterns()), std::runtime_error);
+    EXPECT_THROW(parse_playback_output(replaced(good, "@@done", "Error: unknown thing\n@@done"), deck, patterns()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_playback_output(replaced(good, "@@done", "Warning: singular matrix:  check node z\n@@done"),
+                                       deck, patterns()),
+                 std::runtime_error);
+}
+
+// A real playback of ebufn_8 at tt, 125 C and 1.60 V. Values within 0.25% of the measured ones pass, and
+// the same values 2% low all miss. The disabled state with A high plays back at the larger held value,
+// 431.921 pW with Z at 0 V.
+TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    auto file = folder / "sky130_fd_sc_hd__ebufn_8.lib";
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        return run_ngspice(folder, kit.spinit(), name, deck);
+    };
+    write_text(file, written_buffer());
+    auto near = play_back(file, kit, "plain", hot, playback_template(), patterns(), runner);
+    EXPECT_TRUE(near.misses.empty()) << near.misses[0];
+
+    write_text(file, written_buffer(0.98));
+    auto result = play_back(file, kit, "plain", hot, playback_template(), patterns(), runner);
+    EXPECT_EQ(result.values, 5u);
+    ASSERT_EQ(result.misses.size(), 5u);
+    EXPECT_NE(result.misses[3].find("when \"A&TE_B\", held: written 422.38 pW, played back 431.9"), std::string::npos)
+        << result.misses[3];
+    EXPECT_NE(result.misses[4].find("cell_leakage_power"), std::string::npos);
+    EXPECT_THROW(play_back(file, kit, "extracted", hot, playback_template(), patterns(), runner), std::runtime_error);
+}
