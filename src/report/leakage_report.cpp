@@ -2,6 +2,7 @@
 
 #include "leakage/checks.h"
 #include "leakage/store.h"
+#include "leakage/three_state.h"
 #include "liberty/writer.h"
 #include "sim/deck.h"
 
@@ -83,16 +84,32 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             finished.insert(by_process[process].finished_utc);
         }
 
-        // point of every state at every corner
+        // point of every state at every corner, the larger held one where an output is disabled
         std::map<std::pair<std::string, unsigned>, const MeasuredPoint*> points;
         std::vector<std::string> inputs;
+        std::string held_output;
+        std::set<unsigned> disabled;
         for (const auto& corner : corners)
-            for (const auto& point : by_process[corner.process].points)
-                if (point.temperature == corner.temperature && point.voltage == corner.voltage) {
-                    points[{corner.name, point.state}] = &point;
-                    inputs = point.inputs;
+            for (const auto& point : by_process[corner.process].points) {
+                if (point.temperature != corner.temperature || point.voltage != corner.voltage) continue;
+                inputs = point.inputs;
+                if (point.held.empty()) {
+                    points.emplace(std::make_pair(corner.name, point.state), &point);
+                    continue;
                 }
+                held_output = point.held;
+                disabled.insert(point.state);
+            }
         if (inputs.empty()) throw std::runtime_error(fmt::format("{}: nothing stored for {}", cell, netlist));
+        for (const auto& corner : corners)
+            for (const auto& point : by_process[corner.process].points) {
+                if (point.temperature != corner.temperature || point.voltage != corner.voltage) continue;
+                if (point.condition != "held") continue;
+                auto key = std::make_pair(corner.name, point.state);
+                auto found = points.find(key);
+                if (found == points.end() || found->second->held.empty() || point.power > found->second->power)
+                    points[key] = &point;
+            }
 
         Table power{"Leakage power, pW", {"State"}, {}};
         Table well{"Share of the power delivered through VPB", {"State"}, {}};
@@ -116,9 +133,11 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
                 const auto& point = *found->second;
                 const auto& current = point.supply_current;
                 sums[c] += point.power;
-                power_row.push_back(liberty::format_picowatt(point.power));
+                power_row.push_back(liberty::format_picowatt(point.power) +
+                                    (point.held.empty() ? "" : point.hold_voltage == 0.0 ? " (0 V)" : " (VPWR)"));
                 well_row.push_back(share_text(-current[1], point.power / point.voltage));
-                substrate_row.push_back(share_text(current[3], current[2] + current[3]));
+                // a holding source that sinks current returns it too
+                substrate_row.push_back(share_text(current[3], current[2] + current[3] + std::max(0.0, point.held_current)));
             }
             power.rows.push_back(power_row);
             well.rows.push_back(well_row);
@@ -130,7 +149,39 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             mean_row.push_back(complete[c] ? liberty::format_picowatt(sums[c] / states) : "left out");
         power.rows.push_back(mean_row);
 
-        body += fmt::format("## {}\n\n", cell) + markdown(power) + markdown(well) + markdown(substrate);
+        std::string finished_text;
+        for (const auto& [process, measurement] : by_process)
+            finished_text += fmt::format("{}{} at {}", finished_text.empty() ? "" : ", ", process, measurement.finished_utc);
+        body += fmt::format("## {}\n\nFrom the store that `idle-nadir standby` wrote ({}).\n\n", cell, finished_text) +
+                markdown(power) + markdown(well) + markdown(substrate);
+
+        // disabled states, floating, held and forced
+        if (!held_output.empty()) {
+            Table off{fmt::format("Disabled states of {}, pW", held_output),
+                      {"Corner", "State", held_output + " floating (V)", "floating", "held at 0 V", "held at VPWR",
+                       "written", "forcing current (fA)", "check"},
+                      {}};
+            for (const auto& corner : corners) {
+                auto found = disabled_at(by_process[corner.process], corner.temperature, corner.voltage, held_output,
+                                         std::vector<unsigned>(disabled.begin(), disabled.end()));
+                if (!found.error.empty()) {
+                    off.rows.push_back({corner.name, "all", found.error, "", "", "", "", "", "not made"});
+                    continue;
+                }
+                for (const auto& state : found.states) {
+                    auto failure = check_disabled_state(state, corner.voltage);
+                    off.rows.push_back({corner.name, "`" + liberty::when_string(inputs, state.levels) + "`",
+                                        fmt::format("{:.6f}", state.floating_level),
+                                        liberty::format_picowatt(state.floating_power),
+                                        liberty::format_picowatt(state.held_low_power),
+                                        liberty::format_picowatt(state.held_high_power),
+                                        liberty::format_picowatt(state.written_power()),
+                                        fmt::format("{:.3f}", state.forced_current * 1e15),
+                                        failure ? "fails" : "passes"});
+                }
+            }
+            body += markdown(off);
+        }
     }
 
     auto join = [](const std::set<std::string>& items) {
@@ -147,8 +198,13 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         "VGND and VNB sit at 0 V and deliver no power, so the power comes from VPWR and VPB, and the current "
         "returns through VGND and VNB. The two share tables split each total that way. A supply current under "
         "1e-14 A is at the numerical floor of the point checks, so its share is given only as a bound. "
-        "The section on three-state outputs comes from a bench run of its own, which it names, and this "
-        "command carries it over unchanged.\n\n",
+        "A disabled three-state output is held by an ideal source at 0 V and at VPWR, and a state value "
+        "marked (0 V) or (VPWR) is the larger of the two, which the library carries. That source's power "
+        "counts in the total, and a source that sinks current counts among the returns. The table of "
+        "disabled states gives the floating value too, and the check that it lies no higher than either "
+        "held value within 1e-14 A times the supply, with Z forced to its floating level drawing under "
+        "1e-14 A. The closing section on three-state outputs comes from a bench run of its own, which it "
+        "names, and this command carries it over unchanged.\n\n",
         netlist, command, join(simulators), join(finished), netlist);
     return head + body;
 }
