@@ -85,9 +85,14 @@ Findings
      - signoff skips states whose output floats, and the disabled states
        are ebufn_8's least leaking ones, so nothing judges them.
      - high
-     - Our own check on the disabled states. The first fix, a bracket
-       between values with Z tied through 1e15 ohm, was wrong (S1 to S3).
-     - ``idle-nadir:unbuilt:three-state``
+     - Our own check on the disabled states, and playback of the held
+       condition. The first fix, a bracket between values with Z tied
+       through 1e15 ohm, was wrong (S1 to S3).
+     - Fixed. ``ThreeState.FloatingValueJustUnderAndPastTheLowerHeldOne``,
+       ``ThreeState.ForcedCurrentJustUnderAndPastTheFloorOnEachSide``,
+       ``LibertyStep.FloatingValueAboveAHeldOneLeavesTheCornerOut`` and
+       ``RealSession.PlaybackOfWrongValuesMissesEveryOne``. The standby job
+       checks every disabled state of ebufn_8 at the six standby corners.
    * - L1
      - a2111oi_1 at tt, -40 C and 1.95 V prints exactly 0 A for VPWR in
        four states, so a per-supply ln I fit gives NaN, and
@@ -188,8 +193,10 @@ Findings
      - high
      - Hold Z with an ideal source at 0 V and at the supply, and count that
        source's current in the current sum and its power in the total.
-     - The case held in the bench run of the leakage report's section
-       "Three-state outputs". The fix is ``idle-nadir:unbuilt:three-state``.
+     - Fixed. ``Deck.HeldOutputHasItsSourceInEveryRow`` and
+       ``RealSession.DisabledStateAgreesWithTheBenchDeck``, which compares
+       the held values with the bench run of the leakage report's section
+       "Three-state outputs".
    * - S2
      - On a driven bus a disabled ebufn_8 leaks up to 2.44 times (hot) and
        8.42 times (cold, A low) its floating value, which the library would
@@ -198,7 +205,10 @@ Findings
      - Write the larger of the two held values for each disabled state and
        play back that same condition. Keep the floating value in the
        report.
-     - The same bench run, and ``idle-nadir:unbuilt:three-state``.
+     - Fixed. ``ThreeState.WrittenValueIsTheLargerHeldOneInBothOrders``,
+       ``LibertyStep.DisabledStatesCarryTheLargerHeldValue`` and
+       ``RealSession.PlaybackOfWrongValuesMissesEveryOne``. The leakage
+       report gives the floating value beside the held ones.
    * - S3
      - A floating Z shares the supply between the two off networks, so a
        correct floating value lies below both held values, and the planned
@@ -207,8 +217,10 @@ Findings
      - Require the floating value to be no higher than either held value
        within 1e-14 A times the supply, and confirm it by forcing Z to its
        level and finding no current in the forcing source.
-     - The same bench run (forcing sources under 0.07 fA), and
-       ``idle-nadir:unbuilt:three-state``.
+     - Fixed. ``ThreeState.FloatingValueJustUnderAndPastTheLowerHeldOne``
+       and ``ThreeState.ForcedCurrentJustUnderAndPastTheFloorOnEachSide``.
+       In the standby job of this change the forcing sources drew 4.8 fA at
+       most (ff_125C_1v60), and under 0.25 fA elsewhere.
    * - F1
      - The kit draws mismatch when the deck is parsed, so ``setseed`` in the
        control script does not fix it. Two runs with ``setseed 7`` gave
@@ -235,5 +247,6 @@ Findings
      - medium
      - Play grid corners back at 0.5%, and corners written from the model
        against the model's bound, with a ``comment`` saying so.
-     - ``idle-nadir:unbuilt:model-corners`` and
-       ``idle-nadir:unbuilt:playback``
+     - Partly built. Playback of the grid corners at 0.5% is built
+       (``Playback.JustInsideAndPastHalfAPercent``). Corners written from the
+       model are ``idle-nadir:unbuilt:model-corners``.

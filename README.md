@@ -17,11 +17,17 @@ Both expect ngspice and Icarus Verilog (`iverilog`, `vvp`) on PATH for our own r
 
 For each cell and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
 
-The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point that fails is solved again in a fresh session at `gmin` 1e-17, 1e-16 and then 1e-15 S. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
+Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the forced solve below needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point that fails is solved again in a fresh session at `gmin` 1e-17, 1e-16 and then 1e-15 S. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
+
+A cell whose output floats in some states, by the kit's Verilog model, gets two more sessions per process. The first holds the output in each disabled state with an ideal source, at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. The second forces the output to the level it floated at. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
 
 Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
 
-The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states.
+The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states.
+
+## Playback
+
+`idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. This is an accuracy gate, and CI fails on a miss.
 
 ## Commands
 
@@ -30,6 +36,7 @@ The Liberty writer reads only the store. Each output's `function` comes from its
 | `idle-nadir standby` | `characterise`, then `write-liberty` |
 | `idle-nadir characterise` | measure every state at every corner into the store |
 | `idle-nadir write-liberty` | write Liberty from the store |
+| `idle-nadir playback` | play every written value back against a direct run, one job per file |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
 | `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
@@ -42,7 +49,7 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
-`.ci/run` runs the tests, the standby job, every signoff configuration whole and the pending check, and prints the pending list.
+`.ci/run` runs the tests, the standby job, playback, every signoff configuration whole and the pending check, and prints the pending list.
 
 ## Layout
 
@@ -52,11 +59,12 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/kit/` | kit paths, LEF macros, truth tables of the kit's Verilog models |
 | `src/netlist/` | SPICE subcircuit reader |
 | `src/sim/` | deck rendering, ngspice runner, output parser, job pool |
-| `src/leakage/` | corners, point checks, the `gmin` ladder, the store |
-| `src/liberty/` | functions from truth tables, the Liberty writer |
+| `src/leakage/` | corners, point checks, the `gmin` ladder, three-state outputs, the store |
+| `src/liberty/` | functions from truth tables, the Liberty writer, the Liberty reader and the boolean parser |
+| `src/playback/` | playback decks, their output and the comparison |
 | `src/standby/` | the standby use case |
 | `src/report/` | the leakage report and the pending list |
-| `templates/` | the leakage deck and the truth table bench |
+| `templates/` | the leakage and playback decks and the truth table bench |
 | `config/` | cells and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/` | a committed sample of the written library |
