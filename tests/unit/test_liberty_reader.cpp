@@ -123,26 +123,28 @@ TEST(LibertyReader, SmallLibraryTree) {
     EXPECT_EQ(attribute_of(*leakage[1], "value").line, 29);
     EXPECT_EQ(attribute_of(*leakage[1], "when").values, Words{"A B"});
     EXPECT_EQ(attribute_of(cell, "max_fanout").values, Words{"2 * 5"});
-    EXPECT_EQ(attribute_of(cell, "max_fanout").line, 45);
+    EXPECT_EQ(attribute_of(cell, "max_fanout").line, 46);
 
     // Continuation lines
     const auto& comment = attribute_of(cell, "comment");
     EXPECT_EQ(comment.values, Words{"one line and the next"});
-    EXPECT_EQ(comment.line, 46);
+    EXPECT_EQ(comment.line, 47);
     auto pins = cell.groups_of("pin");
-    ASSERT_EQ(pins.size(), 2u);
+    ASSERT_EQ(pins.size(), 3u);
     const auto& rise = only_group(only_group(*pins[0], "timing"), "cell_rise");
     EXPECT_EQ(rise.line, 37);
     EXPECT_EQ(attribute_of(rise, "values").values, (Words{"0.1, 0.2", "0.3, 0.4"}));
     EXPECT_EQ(attribute_of(rise, "values").line, 39);
 
-    // Pins, one of them on a single line
+    // Pins, two of them on a single line each
     EXPECT_EQ(pins[0]->names, Words{"Y"});
     EXPECT_EQ(attribute_of(*pins[0], "function").values, Words{"(!A) | (!B)"});
     EXPECT_EQ(pins[1]->names, Words{"A"});
     EXPECT_EQ(pins[1]->line, 44);
     EXPECT_EQ(attribute_of(*pins[1], "capacitance").values, Words{"0.0017"});
     EXPECT_EQ(attribute_of(*pins[1], "capacitance").line, 44);
+    EXPECT_EQ(pins[2]->names, Words{"B"});
+    EXPECT_EQ(pins[2]->line, 45);
 
     EXPECT_EQ(check_expressions(library), 3u);
 }

@@ -42,6 +42,7 @@ library ("reader_small") {
             }
         }
         pin (A) { direction : input; capacitance : 0.0017 ; }
+        pin (B) { direction : input; capacitance : 0.0016 ; }
         max_fanout : 2 * 5;
         comment : "one line \
 and the next";
