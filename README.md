@@ -53,7 +53,7 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/netlist/` | SPICE subcircuit reader |
 | `src/sim/` | deck rendering, ngspice runner, output parser, job pool |
 | `src/leakage/` | corners, point checks, the `gmin` ladder, the store |
-| `src/liberty/` | functions from truth tables, the Liberty writer |
+| `src/liberty/` | functions from truth tables, the Liberty writer and reader, the parser of function and when strings |
 | `src/standby/` | the standby use case |
 | `src/report/` | the leakage report and the pending list |
 | `templates/` | the leakage deck and the truth table bench |
@@ -61,5 +61,5 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/` | a committed sample of the written library |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
-| `bench/` | benchmarks of a session and of `destroy all`, reported in `doc/performance.md` |
+| `bench/` | benchmarks of a session, of `destroy all` and of reading the kit's Liberty, reported in `doc/performance.md` |
 | `doc/` | the design review table (`design_review.rst`), performance, the leakage report |

@@ -45,3 +45,19 @@ The plan's budget for CI is 60 minutes. The step times below come from `.ci/run`
 | whole run | 117 s | 60 min |
 
 The planted fault builds the tool afresh in signoff's copy of the project, which took 30 s of the 38 (from the times of its build log). The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
+
+## Reading the kit's Liberty
+
+`bench/read_liberty.sh` times our Liberty reader and OpenSTA's `read_liberty` on the same hd file of the kit, taking turns, three times each, and prints the medians. Our side is `read-liberty-bench`, which reads the file into the tree of groups and attributes, prints the counts of groups and cells, and also times the `read_liberty` call alone. OpenSTA's side is `sta -no_init -no_splash -exit` on a one-line script holding `read_liberty`, and once more on an empty script, which gives its start and exit. Before the timed runs the script checks that both readers find the same cells. Every run is a whole process, from start to exit, with the file already in the page cache.
+
+The two sides do not do the same work. We build only the syntax tree, while OpenSTA also builds its model of the cells, pins, arcs and tables. So the comparison tells us that reading a file will not be where our checks spend their time, not that our reader would be faster at OpenSTA's task.
+
+Runs: `bench/read_liberty.sh`, `bench/read_liberty.sh sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib` and `bench/read_liberty.sh sky130_fd_sc_hd__ff_n40C_1v95.lib`, one after the other from 21:17 to 21:18 UTC on 2026-12-22, 8 cores (`nproc`), OpenSTA 3.1.0. The load average stood at about 2.9 from other work on the machine.
+
+| File | Size | Groups | Our process | Our `read_liberty` call | OpenSTA process | OpenSTA, empty script |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 12.8 MB | 25,874 | 0.091 s | 0.080 s | 0.524 s | 0.041 s |
+| ff_n40C_1v95 | 12.9 MB | 25,876 | 0.113 s | 0.091 s | 0.404 s | 0.050 s |
+| ss_n40C_1v60_ccsnoise | 67.9 MB | 87,789 | 0.354 s | 0.314 s | 1.271 s | 0.049 s |
+
+Every figure is the median of three runs, and both readers found 428 cells in each file. The plan asks for well under a second on a 13 MB file, and we read one in under a tenth of a second. The two ccsnoise files are five times larger and take about a third of a second. The fastest and slowest of the three runs of one file differed by up to 29% for us and 37% for OpenSTA.
