@@ -53,13 +53,14 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/netlist/` | SPICE subcircuit reader |
 | `src/sim/` | deck rendering, ngspice runner, output parser, job pool |
 | `src/leakage/` | corners, point checks, the `gmin` ladder, the store |
+| `src/capacitance/` | pin capacitance as charge over swing, its session, parser and store (`doc/capacitance.md`) |
 | `src/liberty/` | functions from truth tables, the Liberty writer |
 | `src/standby/` | the standby use case |
 | `src/report/` | the leakage report and the pending list |
-| `templates/` | the leakage deck and the truth table bench |
+| `templates/` | the leakage and capacitance decks and the truth table bench |
 | `config/` | cells and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/` | a committed sample of the written library |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
 | `bench/` | benchmarks of a session and of `destroy all`, reported in `doc/performance.md` |
-| `doc/` | the design review table (`design_review.rst`), performance, the leakage report |
+| `doc/` | the design review table (`design_review.rst`), performance, the leakage report, pin capacitance |
