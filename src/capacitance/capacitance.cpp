@@ -155,6 +155,8 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         sources += fmt::format("V{} {} 0 pulse(0 0 0 1n 1n 1n 1)\n", name, node);
     };
     // A measured pin is held at the supply for the op, then ramped; any other source holds its level.
+    // Name every source in the alter text: ngspice reads @$name[pulse] as an index into a list
+    // variable and then alters the source's DC value instead of its pulse.
     auto high_or_hold = [&](long pin, const std::string& source, const std::string& hold) {
         std::string text;
         text += fmt::format("    if pin = {}\n", pin);
