@@ -88,6 +88,24 @@ void check_cell(const LibraryHeader& header, const CellView& cell) {
         check_function(output.function, output.name, cell.inputs);
         if (!output.three_state.empty()) check_function(output.three_state, output.name, cell.inputs);
     }
+
+    // pin capacitance, with no default
+    std::set<std::string> loaded(cell.inputs.begin(), cell.inputs.end());
+    for (const auto& output : cell.outputs)
+        if (!output.three_state.empty()) loaded.insert(output.name);
+    for (const auto& pin : loaded) {
+        auto found = cell.loads.find(pin);
+        if (found == cell.loads.end())
+            throw std::runtime_error(fmt::format("Liberty writer: {} has no capacitance for pin {}", cell.name, pin));
+        for (double farad : {found->second.rise_farad, found->second.fall_farad})
+            if (!std::isfinite(farad) || farad <= 0.0 || farad > 1e-9)
+                throw std::runtime_error(
+                    fmt::format("Liberty writer: {} pin {} has capacitance {} F", cell.name, pin, farad));
+    }
+    for (const auto& [pin, load] : cell.loads)
+        if (!loaded.count(pin))
+            throw std::runtime_error(fmt::format("Liberty writer: {} has a capacitance for pin {}, which is neither "
+                                                 "an input nor a three-state output", cell.name, pin));
 }
 
 // Every input state once, each with finite positive power
@@ -117,12 +135,22 @@ void check_states(const CellView& cell) {
         }
 }
 
+std::string picofarad(double farad) { return fmt::format("{:.7f}", farad * 1e12); }
+
 void write_pin(std::ostream& out, const std::string& name, const std::string& direction, const std::string& function,
-               const std::string& three_state = "") {
+               const std::string& three_state, const CellView& cell) {
     fmt::print(out, "        pin (\"{}\") {{\n", name);
     fmt::print(out, "            direction : \"{}\";\n", direction);
     if (!function.empty()) fmt::print(out, "            function : \"{}\";\n", function);
     if (!three_state.empty()) fmt::print(out, "            three_state : \"{}\";\n", three_state);
+    if (auto load = cell.loads.find(name); load != cell.loads.end()) {
+        const auto& [rise, fall] = load->second;
+        fmt::print(out, "            capacitance : {};\n", picofarad((rise + fall) / 2));
+        if (std::fabs(rise - fall) > rise_fall_split * std::min(rise, fall)) {
+            fmt::print(out, "            rise_capacitance : {};\n", picofarad(rise));
+            fmt::print(out, "            fall_capacitance : {};\n", picofarad(fall));
+        }
+    }
     fmt::print(out, "            related_power_pin : \"VPWR\";\n");
     fmt::print(out, "            related_ground_pin : \"VGND\";\n");
     fmt::print(out, "        }}\n");
@@ -235,9 +263,9 @@ void write_library(std::ostream& out, const LibraryHeader& header, const CellVie
     }
 
     // Signal pins
-    for (const auto& input : cell.inputs) write_pin(out, input, "input", "");
+    for (const auto& input : cell.inputs) write_pin(out, input, "input", "", "", cell);
     for (const auto& output : cell.outputs)
-        write_pin(out, output.name, "output", output.function, output.three_state);
+        write_pin(out, output.name, "output", output.function, output.three_state, cell);
 
     fmt::print(out, "    }}\n");
     fmt::print(out, "}}\n");

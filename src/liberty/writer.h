@@ -4,6 +4,7 @@
 #include "leakage/corner.h"
 
 #include <cstddef>
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -24,12 +25,22 @@ struct StatePower {
     double power_watt = 0.0;
 };
 
+// Charge over swing of a pin, for a rising and a falling ramp
+struct PinLoad {
+    double rise_farad = 0.0;
+    double fall_farad = 0.0;
+};
+
+// Rise and fall are written apart where they differ by more than this share of the smaller
+constexpr double rise_fall_split = 0.01;
+
 struct CellView {
     std::string name;
     double area_um2 = 0.0;
     std::vector<std::string> inputs;
     std::vector<OutputPin> outputs;
     std::vector<StatePower> states;  // every input state once, written in this order
+    std::map<std::string, PinLoad> loads;  // every input and three-state output, and no other pin
 };
 
 struct LibraryHeader {

@@ -1,6 +1,7 @@
 #include "standby/characterise.h"
 
 #include "kit/lef.h"
+#include "capacitance/capacitance.h"
 #include "kit/verilog.h"
 #include "leakage/store.h"
 #include "leakage/three_state.h"
@@ -93,6 +94,7 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const std::str
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
     auto template_text = read_text(paths.templates() / "leakage.sp");
+    auto capacitance_template = read_text(paths.templates() / "capacitance.sp");
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
 
     fs::remove_all(paths.runs());
@@ -138,6 +140,35 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                 std::lock_guard<std::mutex> guard(lock);
                 result.sessions += measurement.sessions;
                 for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
+            }});
+
+            // every input over every side state, and a three-state output with its driver off
+            CapacitancePlan capacitance;
+            capacitance.cell = cell;
+            capacitance.netlist = netlist;
+            capacitance.process = process;
+            capacitance.models = plan.models;
+            capacitance.netlist_file = plan.netlist_file;
+            capacitance.ports = plan.ports;
+            capacitance.inputs = plan.inputs;
+            capacitance.outputs = plan.outputs;
+            for (std::size_t i = 0; i < plan.inputs.size(); ++i)
+                capacitance.pins.push_back({plan.inputs[i], every_side_state(plan.inputs.size(), i)});
+            for (const auto& [output, disabled] : three_state) capacitance.pins.push_back({output, disabled});
+            for (const auto& corner : corners)
+                if (corner.process == process) capacitance.corners.emplace_back(corner.temperature, corner.voltage);
+            jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &result,
+                                                    &lock](const fs::path& folder) {
+                auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
+                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                };
+                auto measurement = measure_capacitance(capacitance, capacitance_template, patterns, runner);
+                measurement.simulator = simulator;
+                save_capacitance(capacitance_file(paths.store(), netlist, cell, process), measurement);
+
+                std::lock_guard<std::mutex> guard(lock);
+                result.sessions += measurement.sessions;
+                for (const auto& failure : measurement.failures) result.errors.push_back(failure);
             }});
         }
     }

@@ -1,5 +1,6 @@
 #include "standby/liberty_step.h"
 
+#include "capacitance/capacitance.h"
 #include "kit/lef.h"
 #include "kit/verilog.h"
 #include "leakage/store.h"
@@ -68,8 +69,11 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
         try {
             auto macro = read_lef_macro(kit.hd_lef(), cell);
             std::map<std::string, Measurement> by_process;
-            for (const auto& process : processes_of(corners))
+            std::map<std::string, CapacitanceMeasurement> loads_by_process;
+            for (const auto& process : processes_of(corners)) {
                 by_process[process] = load_measurement(store_file(paths.store(), netlist, cell, process));
+                loads_by_process[process] = load_capacitance(capacitance_file(paths.store(), netlist, cell, process));
+            }
 
             const auto& first = by_process.begin()->second;
             if (first.points.empty()) throw std::runtime_error("no point stored");
@@ -150,6 +154,20 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                         }
                         held_power[state.state] = state.written_power();
                     }
+                }
+                // capacitance of every input and three-state output at this corner
+                std::vector<std::string> loaded = inputs;
+                if (!disabling_output.empty()) loaded.push_back(disabling_output);
+                for (const auto& pin : loaded) {
+                    if (!problem.empty()) break;
+                    const PinCapacitance* found = nullptr;
+                    for (const auto& entry : loads_by_process[corner.process].pins)
+                        if (entry.pin == pin && entry.temperature == corner.temperature && entry.voltage == corner.voltage) {
+                            if (found) problem = fmt::format("capacitance of {} stored twice", pin);
+                            found = &entry;
+                        }
+                    if (!found && problem.empty()) problem = fmt::format("no capacitance of {} was measured", pin);
+                    if (found) view.loads[pin] = {found->rise_farad, found->fall_farad};
                 }
                 if (!problem.empty()) {
                     result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, problem));

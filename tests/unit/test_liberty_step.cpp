@@ -1,3 +1,4 @@
+#include "capacitance/capacitance.h"
 #include "kit/kit.h"
 #include "leakage/store.h"
 #include "standby/liberty_step.h"
@@ -43,6 +44,24 @@ Measurement stored_measurement(const std::vector<Corner>& corners) {
     return measurement;
 }
 
+// Made-up pin capacitance of each pin at each corner
+CapacitanceMeasurement stored_loads(const std::vector<Corner>& corners, const std::vector<std::string>& pins) {
+    CapacitanceMeasurement loads;
+    for (const auto& corner : corners)
+        for (std::size_t i = 0; i < pins.size(); ++i) {
+            PinCapacitance pin;
+            pin.pin = pins[i];
+            pin.temperature = corner.temperature;
+            pin.voltage = corner.voltage;
+            pin.rise_farad = 1e-15 * static_cast<double>(i + 1);
+            pin.fall_farad = pin.rise_farad;
+            pin.sides = {{0, pin.rise_farad, pin.fall_farad}};
+            loads.pins.push_back(pin);
+        }
+    loads.simulator = "ngspice-45";
+    return loads;
+}
+
 struct Fixture {
     ProjectPaths paths;
     std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
@@ -56,6 +75,8 @@ struct Fixture {
 
     WriteResult write(const Measurement& measurement) {
         save_measurement(store_file(paths.store(), "plain", cell, "tt"), measurement);
+        save_capacitance(capacitance_file(paths.store(), "plain", cell, "tt"),
+                         stored_loads(corners, {"A1", "A2", "B1", "C1", "D1"}));
         return write_standby_liberty(paths, kit, {cell}, "plain", corners, "idle-nadir test");
     }
 };
@@ -173,6 +194,8 @@ TEST(LibertyStep, DisabledStatesCarryTheLargerHeldValue) {
     Fixture fixture;
     const std::string buffer = "sky130_fd_sc_hd__ebufn_8";
     save_measurement(store_file(fixture.paths.store(), "plain", buffer, "tt"), stored_three_state(fixture.corners, 1.0));
+    save_capacitance(capacitance_file(fixture.paths.store(), "plain", buffer, "tt"),
+                     stored_loads(fixture.corners, {"A", "TE_B", "Z"}));
     auto result = write_standby_liberty(fixture.paths, fixture.kit, {buffer}, "plain", fixture.corners, "idle-nadir test");
     ASSERT_TRUE(result.errors.empty()) << result.errors[0];
     ASSERT_EQ(result.written.size(), 2u);
@@ -181,6 +204,21 @@ TEST(LibertyStep, DisabledStatesCarryTheLargerHeldValue) {
     EXPECT_NE(library.find("when : \"!A&TE_B\";\n            value : 300.0000;"), std::string::npos);
     EXPECT_NE(library.find("when : \"A&TE_B\";\n            value : 450.0000;"), std::string::npos);
     EXPECT_NE(library.find("when : \"!A&!TE_B\";\n            value : 400.0000;"), std::string::npos);
+    EXPECT_NE(library.find("three_state : \"TE_B\";\n            capacitance : 0.0030000;"), std::string::npos);
+}
+
+TEST(LibertyStep, PinWithoutCapacitanceLeavesItsCornerOut) {
+    // Z was never measured with its driver off at -40 C
+    Fixture fixture;
+    const std::string buffer = "sky130_fd_sc_hd__ebufn_8";
+    save_measurement(store_file(fixture.paths.store(), "plain", buffer, "tt"), stored_three_state(fixture.corners, 1.0));
+    auto loads = stored_loads(fixture.corners, {"A", "TE_B", "Z"});
+    loads.pins.pop_back();
+    save_capacitance(capacitance_file(fixture.paths.store(), "plain", buffer, "tt"), loads);
+    auto result = write_standby_liberty(fixture.paths, fixture.kit, {buffer}, "plain", fixture.corners, "idle-nadir test");
+    ASSERT_EQ(result.written.size(), 1u);
+    ASSERT_EQ(result.errors.size(), 1u);
+    EXPECT_NE(result.errors[0].find("tt_n40C_1v95 left out: no capacitance of Z"), std::string::npos) << result.errors[0];
 }
 
 TEST(LibertyStep, FloatingValueAboveAHeldOneLeavesTheCornerOut) {
@@ -188,6 +226,8 @@ TEST(LibertyStep, FloatingValueAboveAHeldOneLeavesTheCornerOut) {
     Fixture fixture;
     const std::string buffer = "sky130_fd_sc_hd__ebufn_8";
     save_measurement(store_file(fixture.paths.store(), "plain", buffer, "tt"), stored_three_state(fixture.corners, 2.5));
+    save_capacitance(capacitance_file(fixture.paths.store(), "plain", buffer, "tt"),
+                     stored_loads(fixture.corners, {"A", "TE_B", "Z"}));
     auto result = write_standby_liberty(fixture.paths, fixture.kit, {buffer}, "plain", fixture.corners, "idle-nadir test");
     EXPECT_TRUE(result.written.empty());
     ASSERT_EQ(result.errors.size(), 2u);

@@ -25,6 +25,7 @@ std::string written_buffer(double scale = 1.0) {
     cell.area_um2 = 26.2752;
     cell.inputs = {"A", "TE_B"};
     cell.outputs = {{"Z", "A", "TE_B"}};
+    cell.loads = {{"A", {4.2e-15, 4.2e-15}}, {"TE_B", {9.9e-15, 9.9e-15}}, {"Z", {12.1e-15, 11.8e-15}}};
     cell.states = {{"00", scale * 473e-12}, {"10", scale * 399e-12}, {"01", scale * 331e-12}, {"11", scale * 431e-12}};
     std::ostringstream out;
     liberty::write_library(out, {"plain", hot, "idle-nadir test"}, cell);

@@ -5,6 +5,7 @@
 #include "liberty/writer.h"
 #include "test_support.h"
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -33,6 +34,7 @@ CellView two_input_cell() {
     cell.inputs = {"A", "B"};
     cell.outputs = {{"Y", "!A|!B"}};
     cell.states = {{"00", 1e-12}, {"10", 2e-12}, {"01", 3e-12}, {"11", 6e-12}};
+    cell.loads = {{"A", {1.5e-15, 1.5e-15}}, {"B", {1.6e-15, 1.7e-15}}};
     return cell;
 }
 
@@ -125,7 +127,9 @@ TEST(Writer, TwoInputCell) {
     EXPECT_EQ(occurrences(text, "function : \"!A|!B\";"), 1u);
     EXPECT_EQ(occurrences(text, "related_power_pin : \"VPWR\";"), 3u);
     EXPECT_EQ(occurrences(text, "related_ground_pin : \"VGND\";"), 3u);
-    EXPECT_EQ(text.find("capacitance :"), std::string::npos);
+    // A and B carry a capacitance, and B's rise and fall differ by 6%
+    EXPECT_EQ(occurrences(text, "            capacitance : "), 2u);
+    EXPECT_EQ(occurrences(text, "rise_capacitance : 0.0016000;"), 1u);
     EXPECT_EQ(text.find("timing"), std::string::npos);
 }
 
@@ -199,6 +203,41 @@ TEST(Writer, GarbledHeaderOrPinsFail) {
     EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
 }
 
+TEST(Writer, RiseAndFallCapacitanceJustInsideAndPastOnePercent) {
+    // A is the same both ways, B differs by 0.98% and then by 1.01% of the smaller
+    auto cell = two_input_cell();
+    cell.loads["B"] = {1e-15, 1.0098e-15};
+    auto text = written(typical_header(), cell);
+    EXPECT_NE(text.find("pin (\"A\") {\n            direction : \"input\";\n            capacitance : 0.0015000;\n"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("capacitance : 0.0010049;\n            related_power_pin"), std::string::npos) << text;
+    EXPECT_EQ(text.find("rise_capacitance"), std::string::npos);
+
+    for (auto [rise, fall] : {std::pair<double, double>{1e-15, 1.0101e-15}, {1.0101e-15, 1e-15}}) {
+        cell.loads["B"] = {rise, fall};
+        text = written(typical_header(), cell);
+        EXPECT_NE(text.find(fmt::format("rise_capacitance : {:.7f};\n            fall_capacitance : {:.7f};",
+                                        rise * 1e12, fall * 1e12)),
+                  std::string::npos) << text;
+    }
+}
+
+TEST(Writer, MissingStrayOrBadCapacitanceFails) {
+    auto cell = two_input_cell();
+    cell.loads.erase("B");
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+
+    cell = two_input_cell();
+    cell.loads["Y"] = {1e-15, 1e-15};
+    EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
+
+    for (double bad : {0.0, -1e-15, std::nan(""), 2e-9}) {
+        cell = two_input_cell();
+        cell.loads["A"].fall_farad = bad;
+        EXPECT_THROW(written(typical_header(), cell), std::runtime_error) << bad;
+    }
+}
+
 TEST(Writer, InputsJustPastTheLimitFail) {
     CellView cell = two_input_cell();
     cell.inputs.clear();
@@ -221,6 +260,7 @@ TEST(Writer, KitCellFromLefAndVerilog) {
     auto table = verilog_truth_table(kit, name, cell.inputs, {"Y"}, fs::path(IDLE_NADIR_SOURCE_DIR) / "templates",
                                      idle_nadir::testing::run_folder());
     cell.outputs = {{"Y", derive_function(cell.inputs, table[0])}};
+    for (const auto& input : cell.inputs) cell.loads[input] = {2e-15, 2e-15};
 
     // Made-up powers, a picowatt apart
     for (std::size_t state = 0; state < table[0].size(); ++state) {
