@@ -1,5 +1,6 @@
 #include "playback/playback.h"
 
+#include "capacitance/capacitance.h"
 #include "liberty/boolean.h"
 #include "liberty/reader.h"
 #include "netlist/subckt.h"
@@ -163,6 +164,41 @@ WrittenLeakage read_written_leakage(const fs::path& file) {
     auto* mean = cell.attribute("cell_leakage_power");
     written.cell_leakage_watt = watt * positive_value(file, mean, "cell_leakage_power", cell.line);
     written.cell_leakage_line = mean->line;
+
+    // pin capacitance of every input and the three-state output
+    auto* load_unit = library.attribute("capacitive_load_unit");
+    if (!load_unit || load_unit->values.size() != 2) fail_at(file, library.line, "the library has no capacitive_load_unit");
+    double farad = 0.0;
+    if (load_unit->values[1] == "pf") farad = 1e-12;
+    else if (load_unit->values[1] == "ff") farad = 1e-15;
+    else fail_at(file, load_unit->line, fmt::format("capacitive_load_unit in '{}'", load_unit->values[1]));
+    try {
+        farad *= std::stod(load_unit->values[0]);
+    } catch (const std::exception&) {
+        fail_at(file, load_unit->line, fmt::format("capacitive_load_unit of '{}'", load_unit->values[0]));
+    }
+
+    std::vector<std::string> loaded = written.inputs;
+    if (!written.three_state_output.empty()) loaded.push_back(written.three_state_output);
+    for (const auto& name : loaded) {
+        const liberty::Group* pin = nullptr;
+        for (const auto* candidate : cell.groups_of("pin"))
+            if (candidate->names[0] == name) pin = candidate;
+        WrittenLoad load;
+        load.pin = name;
+        load.line = pin->line;
+        load.output = name == written.three_state_output;
+        load.farad = farad * positive_value(file, pin->attribute("capacitance"), "capacitance of " + name, pin->line);
+        auto* rise = pin->attribute("rise_capacitance");
+        auto* fall = pin->attribute("fall_capacitance");
+        if ((rise == nullptr) != (fall == nullptr))
+            fail_at(file, pin->line, fmt::format("pin {} has only one of rise_capacitance and fall_capacitance", name));
+        if (rise) {
+            load.rise_farad = farad * positive_value(file, rise, "rise_capacitance of " + name, pin->line);
+            load.fall_farad = farad * positive_value(file, fall, "fall_capacitance of " + name, pin->line);
+        }
+        written.loads.push_back(load);
+    }
     return written;
 }
 
@@ -253,9 +289,109 @@ std::vector<double> parse_playback_output(const std::string& text, const Playbac
     return powers;
 }
 
+std::string render_capacitance_playback(const std::string& template_text, const CapacitanceDeck& deck) {
+    const auto& base = deck.base;
+    if (deck.cases.empty()) throw std::runtime_error(fmt::format("{}: a capacitance playback with no case", base.cell));
+
+    RampTiming timing;
+    double rise_end = timing.lead + timing.ramp + timing.settle;
+    double fall_end = rise_end + timing.ramp + timing.settle;
+    auto supply = number(base.corner.voltage);
+    auto pulse = [&](const std::string& low, const std::string& high) {
+        return fmt::format("[ {} {} {} {} {} {} {} ]", low, high, number(timing.lead), number(timing.ramp),
+                           number(timing.ramp), number(timing.settle), number(2 * fall_end));
+    };
+
+    std::string sources;
+    std::vector<std::string> driven = base.inputs;
+    if (!deck.driven_output.empty()) driven.push_back(deck.driven_output);
+    for (const auto& pin : driven) sources += fmt::format("V{} {} 0 pulse(0 0 0 1n 1n 1n 1)\n", pin, node(pin));
+    std::string instance = "Xplay";
+    for (const auto& port : base.ports) instance += " " + node(port);
+    instance += " " + base.cell;
+
+    std::string cases;
+    for (std::size_t i = 0; i < deck.cases.size(); ++i) {
+        const auto& entry = deck.cases[i];
+        cases += fmt::format("* case {}, {} at side state {}\n", i, entry.pin, entry.side_state);
+        for (std::size_t bit = 0; bit < base.inputs.size(); ++bit) {
+            if (base.inputs[bit] == entry.pin) continue;
+            auto level = (entry.side_state >> bit & 1) ? supply : "0";
+            cases += fmt::format("alter @V{}[pulse] = {}\n", base.inputs[bit], pulse(level, level));
+        }
+        cases += fmt::format("alter @V{}[pulse] = {}\n", entry.pin, pulse("0", supply));
+        cases += fmt::format("tran {} {} 0 {}\n", number(timing.step), number(fall_end), number(timing.step));
+        cases += fmt::format("meas tran q_rise integ i(V{}) from={} to={}\n", entry.pin, number(timing.lead), number(rise_end));
+        cases += fmt::format("meas tran q_fall integ i(V{}) from={} to={}\n", entry.pin, number(rise_end), number(fall_end));
+        cases += fmt::format("echo \"@@case {} $&q_rise $&q_fall\"\n", i);
+        cases += "destroy all\n";
+    }
+
+    return fill_template(template_text, {
+        {"cell", base.cell},
+        {"netlist", base.netlist},
+        {"corner", base.corner.name},
+        {"mode", deck.driven_output.empty() ? "input" : "output"},
+        {"models", base.models},
+        {"process", base.corner.process},
+        {"netlist_file", base.netlist_file},
+        {"temperature", number(base.corner.temperature)},
+        {"voltage", supply},
+        {"sources", sources},
+        {"instance", instance},
+        {"cases", cases},
+        {"case_count", std::to_string(deck.cases.size())},
+    });
+}
+
+std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
+                                                                  const std::vector<MessagePattern>& patterns) {
+    std::vector<std::pair<double, double>> farads;
+    bool done = false;
+    int line_number = 0;
+    double voltage = deck.base.corner.voltage;
+    auto fail = [&](const std::string& why, const std::string& line) {
+        throw std::runtime_error(fmt::format("capacitance playback of {} at {}, output line {}: {}: '{}'", deck.base.cell,
+                                             deck.base.corner.name, line_number, why, line));
+    };
+
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) {
+        ++line_number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        std::istringstream words(line);
+        std::string marker;
+        words >> marker;
+        if (marker == "@@case") {
+            double index = -1, rise = 0, fall = 0;
+            std::string rest;
+            if (done || !(words >> index >> rise >> fall) || (words >> rest) || index != double(farads.size()) ||
+                farads.size() >= deck.cases.size())
+                fail("case row out of order or garbled", line);
+            // charge flows out of the source's + terminal on the rise and back on the fall
+            if (!std::isfinite(rise) || !std::isfinite(fall) || rise >= 0 || fall <= 0)
+                fail("charge that is not finite or has the wrong sign", line);
+            farads.emplace_back(-rise / voltage, fall / voltage);
+            continue;
+        }
+        if (marker == "@@done") {
+            if (done || farads.size() != deck.cases.size())
+                fail(fmt::format("{} of {} cases before the end", farads.size(), deck.cases.size()), line);
+            done = true;
+            continue;
+        }
+        auto* known = classify(patterns, line);
+        if (!known) fail("message that no known pattern matches", line);
+        if (known->kind == MessageKind::Convergence) fail("no convergence", line);
+    }
+    if (!done) fail(fmt::format("output ends after {} of {} cases", farads.size(), deck.cases.size()), "");
+    return farads;
+}
+
 PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string& netlist, const Corner& corner,
-                         const std::string& template_text, const std::vector<MessagePattern>& patterns,
+                         const PlaybackTemplates& templates, const std::vector<MessagePattern>& patterns,
                          const DeckRunner& runner) {
+    const auto& template_text = templates.leakage;
     if (netlist != "plain") throw std::runtime_error(fmt::format("playback of netlist '{}' is not built yet", netlist));
     auto written = read_written_leakage(file);
     auto subckt = read_subckt(kit.hd_netlist(), written.cell);
@@ -325,6 +461,61 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string
     }
     compare(written.cell_leakage_watt, sum / static_cast<double>(written.states.size()), "cell_leakage_power",
             written.cell_leakage_line);
+
+    // pin capacitance: each input over every side state, the three-state output in its disabled states
+    CapacitanceDeck inputs_deck{free, "", {}}, output_deck{free, written.three_state_output, {}};
+    inputs_deck.base.cases.clear();
+    output_deck.base.cases.clear();
+    for (const auto& load : written.loads) {
+        auto& deck = load.output ? output_deck : inputs_deck;
+        auto bit = std::find(written.inputs.begin(), written.inputs.end(), load.pin) - written.inputs.begin();
+        for (const auto& state : written.states) {
+            if (load.output ? !state.disabled : (state.state >> bit & 1) != 0) continue;
+            deck.cases.push_back({load.pin, state.state});
+        }
+    }
+    std::map<std::string, std::pair<double, double>> sums;
+    std::map<std::string, int> counts;
+    for (const auto* deck : {&inputs_deck, &output_deck}) {
+        if (deck->cases.empty()) continue;
+        auto name = stem + (deck->driven_output.empty() ? "_inputs.sp" : "_output.sp");
+        auto farads = parse_capacitance_playback(runner(name, render_capacitance_playback(templates.capacitance, *deck)),
+                                                 *deck, patterns);
+        for (std::size_t i = 0; i < farads.size(); ++i) {
+            auto& sum = sums[deck->cases[i].pin];
+            sum.first += farads[i].first;
+            sum.second += farads[i].second;
+            ++counts[deck->cases[i].pin];
+        }
+    }
+
+    // compared at 0.5% with no floor: a fF is far above any numerical floor of the charge
+    auto compare_load = [&](double written_farad, double played_farad, const std::string& what, int line) {
+        ++result.values;
+        double fraction = std::fabs(written_farad - played_farad) / played_farad;
+        if (fraction >= result.worst_fraction) {
+            result.worst_fraction = fraction;
+            result.worst_what = what;
+        }
+        double share = fraction / PlaybackBound{}.fraction;
+        if (share >= result.worst_share) {
+            result.worst_share = share;
+            result.worst_share_what = what;
+        }
+        if (share > 1.0)
+            result.misses.push_back(fmt::format("{}:{}: {}: written {:.6g} fF, played back {:.6g} fF, off by {:.3f}%",
+                                                file.string(), line, what, written_farad * 1e15, played_farad * 1e15,
+                                                100 * fraction));
+    };
+    for (const auto& load : written.loads) {
+        if (!counts[load.pin]) throw std::runtime_error(fmt::format("{}: no side state of pin {}", file.string(), load.pin));
+        double rise = sums[load.pin].first / counts[load.pin], fall = sums[load.pin].second / counts[load.pin];
+        compare_load(load.farad, (rise + fall) / 2, "capacitance of " + load.pin, load.line);
+        if (load.rise_farad > 0) {
+            compare_load(load.rise_farad, rise, "rise_capacitance of " + load.pin, load.line);
+            compare_load(load.fall_farad, fall, "fall_capacitance of " + load.pin, load.line);
+        }
+    }
     return result;
 }
 

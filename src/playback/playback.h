@@ -33,6 +33,16 @@ struct WrittenState {
     bool disabled = false;       // a three-state output is off here, so the state is played back held
 };
 
+// A pin's written capacitance; rise and fall are 0 where the file gives only capacitance
+struct WrittenLoad {
+    std::string pin;
+    int line = 0;
+    bool output = false;        // a three-state output, measured with its driver off
+    double farad = 0.0;
+    double rise_farad = 0.0;
+    double fall_farad = 0.0;
+};
+
 struct WrittenLeakage {
     std::string cell;
     std::vector<std::string> inputs;    // the file's input pins, in its order
@@ -40,6 +50,7 @@ struct WrittenLeakage {
     std::vector<WrittenState> states;   // every input state once, in state order
     double cell_leakage_watt = 0.0;
     int cell_leakage_line = 0;
+    std::vector<WrittenLoad> loads;     // every input, then the three-state output
 };
 
 // Throws naming file and line on a syntax error, a unit it does not know, a state that no group or
@@ -72,6 +83,24 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
 std::vector<double> parse_playback_output(const std::string& text, const PlaybackDeck& deck,
                                           const std::vector<MessagePattern>& patterns);
 
+// Capacitance of one pin at one side state, as charge over swing on the measurement's ramp
+struct CapacitanceCase {
+    std::string pin;
+    unsigned side_state = 0;    // full input state; the pin's own bit is ignored for an input
+};
+
+struct CapacitanceDeck {
+    PlaybackDeck base;          // cell, corner, files, ports and inputs; no cases, no held pin
+    std::string driven_output;  // the three-state output that every case ramps, or empty for inputs
+    std::vector<CapacitanceCase> cases;
+};
+
+std::string render_capacitance_playback(const std::string& template_text, const CapacitanceDeck& deck);
+
+// Rise and fall capacitance per case, in case order
+std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
+                                                                  const std::vector<MessagePattern>& patterns);
+
 struct PlaybackResult {
     std::string file;
     std::size_t values = 0;            // values compared
@@ -84,9 +113,14 @@ struct PlaybackResult {
 
 using DeckRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
 
-// Every leakage group and cell_leakage_power of one file against direct runs at its corner
+struct PlaybackTemplates {
+    std::string leakage;
+    std::string capacitance;
+};
+
+// Every leakage group, cell_leakage_power and pin capacitance of one file against direct runs at its corner
 PlaybackResult play_back(const std::filesystem::path& file, const Kit& kit, const std::string& netlist,
-                         const Corner& corner, const std::string& template_text,
+                         const Corner& corner, const PlaybackTemplates& templates,
                          const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
 
 }  // namespace idle_nadir

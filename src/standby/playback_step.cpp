@@ -13,7 +13,8 @@ namespace fs = std::filesystem;
 
 PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                      const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
-    auto template_text = read_text(paths.templates() / "playback.sp");
+    PlaybackTemplates templates{read_text(paths.templates() / "playback.sp"),
+                                read_text(paths.templates() / "playback_capacitance.sp")};
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
     auto runs = paths.runs() / "playback";
     fs::remove_all(runs);
@@ -25,11 +26,11 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
         for (const auto& corner : corners) {
             auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
             jobs.push_back({fmt::format("playback {} {} {}", cell, netlist, corner.name),
-                            [=, &kit, &template_text, &patterns, &result, &lock](const fs::path& folder) {
+                            [=, &kit, &templates, &patterns, &result, &lock](const fs::path& folder) {
                                 auto runner = [&](const std::string& name, const std::string& text) {
                                     return run_ngspice(folder, kit.spinit(), name, text);
                                 };
-                                auto played = play_back(file, kit, netlist, corner, template_text, patterns, runner);
+                                auto played = play_back(file, kit, netlist, corner, templates, patterns, runner);
                                 std::lock_guard<std::mutex> guard(lock);
                                 result.files.push_back(played);
                             }});

@@ -25,7 +25,9 @@ std::string written_buffer(double scale = 1.0) {
     cell.area_um2 = 26.2752;
     cell.inputs = {"A", "TE_B"};
     cell.outputs = {{"Z", "A", "TE_B"}};
-    cell.loads = {{"A", {4.2e-15, 4.2e-15}}, {"TE_B", {9.9e-15, 9.9e-15}}, {"Z", {12.1e-15, 11.8e-15}}};
+    cell.loads = {{"A", {scale * 4.185e-15, scale * 4.185e-15}},
+                  {"TE_B", {scale * 9.916e-15, scale * 9.914e-15}},
+                  {"Z", {scale * 12.085e-15, scale * 11.754e-15}}};
     cell.states = {{"00", scale * 473e-12}, {"10", scale * 399e-12}, {"01", scale * 331e-12}, {"11", scale * 431e-12}};
     std::ostringstream out;
     liberty::write_library(out, {"plain", hot, "idle-nadir test"}, cell);
@@ -66,6 +68,10 @@ PlaybackDeck buffer_deck(const std::string& held) {
 }
 
 std::string playback_template() { return read_text(source_dir() / "templates/playback.sp"); }
+
+PlaybackTemplates playback_templates() {
+    return {playback_template(), read_text(source_dir() / "templates/playback_capacitance.sp")};
+}
 
 }  // namespace
 
@@ -176,9 +182,9 @@ TEST(Playback, OutputMissingACaseOrWithAnUnknownLineFails) {
                  std::runtime_error);
 }
 
-// A real playback of ebufn_8 at tt, 125 C and 1.60 V. Values within 0.25% of the measured ones pass, and
-// the same values 2% low all miss. The disabled state with A high plays back at the larger held value,
-// 431.921 pW with Z at 0 V.
+// A real playback of ebufn_8 at tt, 125 C and 1.60 V. Leakage within 0.25% of the measured values and
+// the capacitance measured in the standby job pass, and the same values 2% low all miss. The disabled state
+// with A high plays back at the larger held value, 431.921 pW with Z at 0 V.
 TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
     auto kit = open_kit("sky130");
     auto folder = run_folder();
@@ -187,15 +193,18 @@ TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
         return run_ngspice(folder, kit.spinit(), name, deck);
     };
     write_text(file, written_buffer());
-    auto near = play_back(file, kit, "plain", hot, playback_template(), patterns(), runner);
+    auto near = play_back(file, kit, "plain", hot, playback_templates(), patterns(), runner);
     EXPECT_TRUE(near.misses.empty()) << near.misses[0];
 
     write_text(file, written_buffer(0.98));
-    auto result = play_back(file, kit, "plain", hot, playback_template(), patterns(), runner);
-    EXPECT_EQ(result.values, 5u);
-    ASSERT_EQ(result.misses.size(), 5u);
+    auto result = play_back(file, kit, "plain", hot, playback_templates(), patterns(), runner);
+    // four states, the mean, three capacitances, and Z's rise and fall
+    EXPECT_EQ(result.values, 10u);
+    ASSERT_EQ(result.misses.size(), 10u);
     EXPECT_NE(result.misses[3].find("when \"A&TE_B\", held: written 422.38 pW, played back 431.9"), std::string::npos)
         << result.misses[3];
     EXPECT_NE(result.misses[4].find("cell_leakage_power"), std::string::npos);
-    EXPECT_THROW(play_back(file, kit, "extracted", hot, playback_template(), patterns(), runner), std::runtime_error);
+    EXPECT_NE(result.misses[9].find("fall_capacitance of Z: written 11.5189 fF, played back 11.7"), std::string::npos)
+        << result.misses[9];
+    EXPECT_THROW(play_back(file, kit, "extracted", hot, playback_templates(), patterns(), runner), std::runtime_error);
 }
