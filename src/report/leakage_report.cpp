@@ -1,5 +1,6 @@
 #include "report/leakage_report.h"
 
+#include "capacitance/capacitance.h"
 #include "leakage/checks.h"
 #include "leakage/store.h"
 #include "leakage/three_state.h"
@@ -8,6 +9,7 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <set>
@@ -155,6 +157,28 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         body += fmt::format("## {}\n\nFrom the store that `idle-nadir standby` wrote ({}).\n\n", cell, finished_text) +
                 markdown(power) + markdown(well) + markdown(substrate);
 
+        // pin capacitance, rise and fall
+        Table loads{"Pin capacitance, fF, rise / fall", {"Pin"}, {}};
+        for (const auto& corner : corners) loads.header.push_back(corner.name);
+        std::map<std::string, CapacitanceMeasurement> loads_by_process;
+        for (const auto& process : processes_of(corners))
+            loads_by_process[process] = load_capacitance(capacitance_file(paths.store(), netlist, cell, process));
+        std::vector<std::string> pins;
+        for (const auto& entry : loads_by_process.begin()->second.pins)
+            if (std::find(pins.begin(), pins.end(), entry.pin) == pins.end()) pins.push_back(entry.pin);
+        for (const auto& pin : pins) {
+            std::vector<std::string> row{pin == held_output ? pin + " (driver off)" : pin};
+            for (const auto& corner : corners) {
+                std::string text = "not measured";
+                for (const auto& entry : loads_by_process[corner.process].pins)
+                    if (entry.pin == pin && entry.temperature == corner.temperature && entry.voltage == corner.voltage)
+                        text = fmt::format("{:.3f} / {:.3f}", entry.rise_farad * 1e15, entry.fall_farad * 1e15);
+                row.push_back(text);
+            }
+            loads.rows.push_back(row);
+        }
+        body += markdown(loads);
+
         // disabled states, floating, held and forced
         if (!held_output.empty()) {
             Table off{fmt::format("Disabled states of {}, pW", held_output),
@@ -203,7 +227,8 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         "counts in the total, and a source that sinks current counts among the returns. The table of "
         "disabled states gives the floating value too, and the check that it lies no higher than either "
         "held value within 1e-14 A times the supply, with Z forced to its floating level drawing under "
-        "1e-14 A. The closing section on three-state outputs comes from a bench run of its own, which it "
+        "1e-14 A. Pin capacitance is the mean over the side states of the charge over swing on a 2 ns ramp "
+        "(`doc/capacitance.md`), and the library writes the mean of rise and fall. The closing section on three-state outputs comes from a bench run of its own, which it "
         "names, and this command carries it over unchanged.\n\n",
         netlist, command, join(simulators), join(finished), netlist);
     return head + body;

@@ -1,3 +1,4 @@
+#include "capacitance/capacitance.h"
 #include "leakage/store.h"
 #include "report/leakage_report.h"
 #include "test_support.h"
@@ -60,9 +61,22 @@ TEST(LeakageReport, CornerWithAMissingStateHasNoMean) {
     std::filesystem::create_directories(file.parent_path());
     save_measurement(file, measurement);
 
+    // A's capacitance at the hot corner only
+    CapacitanceMeasurement loads;
+    PinCapacitance pin;
+    pin.pin = "A";
+    pin.temperature = 125;
+    pin.voltage = 1.6;
+    pin.rise_farad = 2.25e-15;
+    pin.fall_farad = 2.5e-15;
+    pin.sides = {{0, 2.25e-15, 2.5e-15}};
+    loads.pins = {pin};
+    save_capacitance(capacitance_file(paths.store(), "plain", "canned_inv", "tt"), loads);
+
     auto report = leakage_report(paths, {"canned_inv"}, "plain", corners, "idle-nadir test");
     EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 20.0000 | left out |"), std::string::npos) << report;
     EXPECT_NE(report.find("| `A` | 30.0000 | not measured |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| A | 2.250 / 2.500 | not measured |"), std::string::npos) << report;
 }
 
 TEST(LeakageReport, ThreeStateSectionIsCarriedOver) {
