@@ -57,3 +57,22 @@ A fault outside every measurement, an output that ends early, or an ngspice exit
 | `Capacitance.RealA1OfA2111oiAgreesWithItsGateArea` | The mean rise and fall capacitance of A1 of a2111oi_1 at tt, 25 C and 1.80 V lies between 0.7 and 1.35 times the gate area of the devices A1 drives times eps_ox / toxe of their model cards. Overlap and fringe add about a quarter to that area's capacitance and Miller charge more, while the channel holds less than Cox W L over a full swing. |
 | `Capacitance.RealRiseAndFallAgreeWithASecondDeck` | Rise and fall of the same pin, with the other inputs low, agree within 1% with the hand-written deck in `tests/cases/capacitance`. They differ by 3.4% in this state, so swapped rise and fall would fail. |
 | `Capacitance.RealHalvingTheStepMovesNoSideStateByMoreThanAPerMil` | Every side state of A1 at both tt standby corners moves by less than 0.1% when the step is halved. |
+
+## Hand check
+
+We ran `Capacitance.RealA1OfA2111oiAgreesWithItsGateArea` on 2026-12-22 at 21:55 UTC with ngspice-45, and it printed the figures below. A1 of a2111oi_1 drives the gates of X3 and X5 in the kit's netlist, and the hand value is eps_ox / toxe of each device's model card times its W times L, summed, with eps_ox = 3.9 eps_0.
+
+| Quantity | Value |
+|---|---:|
+| X3, nfet_01v8, W 0.65 um, L 0.15 um, toxe 4.148 nm | 0.8117 fF |
+| X5, pfet_01v8_hvt, W 1.00 um, L 0.15 um, toxe 4.23 nm | 1.2245 fF |
+| hand value, the sum | 2.0362 fF |
+| measured mean rise, tt, 25 C, 1.80 V | 1.8059 fF |
+| measured mean fall | 1.8003 fF |
+| measured over hand value, rise | 0.887 |
+
+The test accepts 0.7 to 1.35, so a capacitance written at half or twice its value fails.
+
+## In the written library
+
+The standby job runs one capacitance session per cell and process beside the leakage session. Every input is measured over every side state of the other inputs, and ebufn_8's Z over the states with TE_B high. The library writes `capacitance` as the mean of rise and fall, and `rise_capacitance` and `fall_capacitance` as well where the two differ by more than 1% of the smaller. `idle-nadir playback` measures every written capacitance again in a transient deck of its own, `templates/playback_capacitance.sp`, and requires each within 0.5%. The leakage report gives every pin's rise and fall at the six standby corners.
