@@ -101,3 +101,66 @@ TEST(LeakageReport, MissingOrDoubledThreeStateSectionFails) {
                                    three_state_heading),
                  std::runtime_error);
 }
+
+TEST(LeakageReport, DisabledStateShowsTheLargerHeldValue) {
+    ProjectPaths paths;
+    paths.root = idle_nadir::testing::run_folder();
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}};
+
+    // a buffer with enable TE_B, disabled in states 2 and 3, each floating, held and forced.
+    // State 3 floats at 30 pW, above its 20 pW held at 0 V, so its check fails.
+    Measurement measurement;
+    auto add = [&](unsigned state, const std::string& condition, double hold, double power, double held_current) {
+        MeasuredPoint point;
+        point.cell = "canned_buffer";
+        point.netlist = "plain";
+        point.process = "tt";
+        point.temperature = 125;
+        point.voltage = 1.6;
+        point.state = state;
+        point.levels = state_levels(state, 2);
+        point.inputs = {"A", "TE_B"};
+        point.input_current = {0.0, 0.0};
+        point.outputs = {"Z"};
+        point.output_voltage = {condition.empty() ? 0.5 : hold};
+        point.held = condition.empty() ? "" : "Z";
+        point.condition = condition;
+        point.hold_voltage = hold;
+        point.held_current = held_current;
+        point.supply_current = {-power / 1.6, 0.0, power / 1.6, 0.0};
+        point.power = power;
+        point.power_at_ten_gmin = power;
+        point.gmin = 1e-18;
+        measurement.points.push_back(point);
+    };
+    add(0, "", 0, 40e-12, 0);
+    add(1, "", 0, 50e-12, 0);
+    for (unsigned state : {2u, 3u}) {
+        add(state, "", 0, 10e-12 * state, 0);
+        add(state, "held", 0, state == 2 ? 70e-12 : 20e-12, 2e-11);
+        add(state, "held", 1.6, state == 2 ? 60e-12 : 90e-12, -2e-11);
+        add(state, "forced", 0.5, 10e-12 * state, 1e-17);
+    }
+    save_measurement(store_file(paths.store(), "plain", "canned_buffer", "tt"), measurement);
+    CapacitanceMeasurement loads;
+    for (const char* name : {"A", "TE_B", "Z"}) {
+        PinCapacitance pin;
+        pin.pin = name;
+        pin.temperature = 125;
+        pin.voltage = 1.6;
+        pin.rise_farad = pin.fall_farad = 2e-15;
+        pin.sides = {{0, 2e-15, 2e-15}};
+        loads.pins.push_back(pin);
+    }
+    save_capacitance(capacitance_file(paths.store(), "plain", "canned_buffer", "tt"), loads);
+
+    auto report = leakage_report(paths, {"canned_buffer"}, "plain", corners, "idle-nadir test");
+    EXPECT_NE(report.find("| `!A&TE_B` | 70.0000 (0 V) |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| `A&TE_B` | 90.0000 (VPWR) |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 62.5000 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| tt_125C_1v60 | `A&TE_B` | 0.500000 | 30.0000 | 20.0000 | 90.0000 | 90.0000 | 0.010 | fails |"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("| tt_125C_1v60 | `!A&TE_B` | 0.500000 | 20.0000 | 70.0000 | 60.0000 | 70.0000 | 0.010 | passes |"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("| Z (driver off) | 2.000 / 2.000 |"), std::string::npos) << report;
+}
