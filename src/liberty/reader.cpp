@@ -102,7 +102,8 @@ TreeBuilder& builder_of(const Context& context) {
 
 // A quoted string on one line, or on several joined by backslash-newline. A backslash before any other
 // character keeps both, as OpenSTA does, so \" does not close the string.
-// Scanning by hand is much faster than a character rule, and lets an open string fail at its own line.
+// Scan strings and comments with a plain loop: it is much faster than a character rule, and lets an open
+// string fail at its own line.
 struct QuotedString : x3::parser<QuotedString> {
     using attribute_type = std::string;
     static bool const has_attribute = true;

@@ -1,4 +1,4 @@
-/* Reader test library, written by hand with made-up values.
+/* Reader test library, written for these tests with made-up values.
    Each statement sits on the line the tests expect. */
 library ("reader_small") {
     define (def_sim_opt, library, string);

@@ -55,7 +55,7 @@ A fault outside every measurement, an output that ends early, or an ngspice exit
 | Test | What it checks |
 |---|---|
 | `Capacitance.RealA1OfA2111oiAgreesWithItsGateArea` | The mean rise and fall capacitance of A1 of a2111oi_1 at tt, 25 C and 1.80 V lies between 0.7 and 1.35 times the gate area of the devices A1 drives times eps_ox / toxe of their model cards. Overlap and fringe add about a quarter to that area's capacitance and Miller charge more, while the channel holds less than Cox W L over a full swing. |
-| `Capacitance.RealRiseAndFallAgreeWithASecondDeck` | Rise and fall of the same pin, with the other inputs low, agree within 1% with the hand-written deck in `tests/cases/capacitance`. They differ by 3.4% in this state, so swapped rise and fall would fail. |
+| `Capacitance.RealRiseAndFallAgreeWithASecondDeck` | Rise and fall of the same pin, with the other inputs low, agree within 1% with the second deck in `tests/cases/capacitance`, which is written out in full rather than rendered from our template. They differ by 3.4% in this state, so swapped rise and fall would fail. |
 | `Capacitance.RealHalvingTheStepMovesNoSideStateByMoreThanAPerMil` | Every side state of A1 at both tt standby corners moves by less than 0.1% when the step is halved. |
 
 ## Hand check

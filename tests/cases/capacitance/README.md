@@ -14,4 +14,4 @@ The canned plan measures a2111oi_1 at tt, at 125 C and 1.60 V and then at -40 C 
 | `non_positive_charge.out` | `session_tt.out` with the sign of point 5's fall charge flipped |
 | `timestep_too_small.out` | `session_tt.out` where the transient of point 3 stops on a time step that became too small, in the lines that ngspice prints for the failing cell of `tests/cases/ngspice` with a node of a2111oi_1 named instead, and the row that follows kept |
 | `truncated.out` | `session_tt.out` cut off before point 4 |
-| `a2111oi_1_A1_tt_25C_1v80.sp` | A second deck, written by hand, for A1 of a2111oi_1 with the other inputs low. It ramps A1 with a PWL source on the trapezoidal rule and integrates the pin current on a 1 F capacitor through a current-controlled current source. |
+| `a2111oi_1_A1_tt_25C_1v80.sp` | A second deck, written out in full rather than rendered from `templates/capacitance.sp`, for A1 of a2111oi_1 with the other inputs low. It ramps A1 with a PWL source on the trapezoidal rule and integrates the pin current on a 1 F capacitor through a current-controlled current source. |
