@@ -83,6 +83,50 @@ liberty::BooleanExpression expression(const fs::path& file, const liberty::Attri
     }
 }
 
+// Rows "@@case N VALUE..." for N from 0, then "@@done"; every other line a known message that is no
+// convergence failure
+std::vector<std::vector<double>> case_rows(const std::string& text, std::size_t count, std::size_t values,
+                                           const std::vector<MessagePattern>& patterns, const std::string& what) {
+    std::vector<std::vector<double>> rows;
+    bool done = false;
+    int line_number = 0;
+    auto fail = [&](const std::string& why, const std::string& line) {
+        throw std::runtime_error(fmt::format("{}, output line {}: {}: '{}'", what, line_number, why, line));
+    };
+
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) {
+        ++line_number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        std::istringstream words(line);
+        std::string marker;
+        words >> marker;
+        if (marker == "@@case") {
+            double index = -1;
+            std::vector<double> row(values);
+            std::string rest;
+            bool read = static_cast<bool>(words >> index);
+            for (auto& value : row) read = read && static_cast<bool>(words >> value);
+            if (done || !read || (words >> rest) || index != double(rows.size()) || rows.size() >= count)
+                fail("case row out of order or garbled", line);
+            for (double value : row)
+                if (!std::isfinite(value)) fail("value that is not finite", line);
+            rows.push_back(row);
+            continue;
+        }
+        if (marker == "@@done") {
+            if (done || rows.size() != count) fail(fmt::format("{} of {} cases before the end", rows.size(), count), line);
+            done = true;
+            continue;
+        }
+        auto* known = classify(patterns, line);
+        if (!known) fail("message that no known pattern matches", line);
+        if (known->kind == MessageKind::Convergence) fail("no convergence", line);
+    }
+    if (!done) fail(fmt::format("output ends after {} of {} cases", rows.size(), count), "");
+    return rows;
+}
+
 }  // namespace
 
 std::optional<std::string> check_playback(double written_watt, double played_watt, double voltage,
@@ -251,41 +295,9 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
 
 std::vector<double> parse_playback_output(const std::string& text, const PlaybackDeck& deck,
                                           const std::vector<MessagePattern>& patterns) {
+    auto what = fmt::format("playback of {} at {} ({})", deck.cell, deck.corner.name, deck.held.empty() ? "free" : "held");
     std::vector<double> powers;
-    bool done = false;
-    int line_number = 0;
-    auto fail = [&](const std::string& why, const std::string& line) {
-        throw std::runtime_error(fmt::format("playback of {} at {} ({}), output line {}: {}: '{}'", deck.cell,
-                                             deck.corner.name, deck.held.empty() ? "free" : "held", line_number, why,
-                                             line));
-    };
-
-    std::istringstream stream(text);
-    for (std::string line; std::getline(stream, line);) {
-        ++line_number;
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        std::istringstream words(line);
-        std::string marker;
-        words >> marker;
-        if (marker == "@@case") {
-            double index = -1, power = 0;
-            std::string rest;
-            if (done || !(words >> index >> power) || (words >> rest) || index != double(powers.size()) ||
-                powers.size() >= deck.cases.size() || !std::isfinite(power))
-                fail("case row out of order or garbled", line);
-            powers.push_back(power);
-            continue;
-        }
-        if (marker == "@@done") {
-            if (done || powers.size() != deck.cases.size()) fail(fmt::format("{} of {} cases before the end", powers.size(), deck.cases.size()), line);
-            done = true;
-            continue;
-        }
-        auto* known = classify(patterns, line);
-        if (!known) fail("message that no known pattern matches", line);
-        if (known->kind == MessageKind::Convergence) fail("no convergence", line);
-    }
-    if (!done) fail(fmt::format("output ends after {} of {} cases", powers.size(), deck.cases.size()), "");
+    for (const auto& row : case_rows(text, deck.cases.size(), 1, patterns, what)) powers.push_back(row[0]);
     return powers;
 }
 
@@ -346,45 +358,14 @@ std::string render_capacitance_playback(const std::string& template_text, const 
 
 std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
                                                                   const std::vector<MessagePattern>& patterns) {
+    auto what = fmt::format("capacitance playback of {} at {}", deck.base.cell, deck.base.corner.name);
     std::vector<std::pair<double, double>> farads;
-    bool done = false;
-    int line_number = 0;
-    double voltage = deck.base.corner.voltage;
-    auto fail = [&](const std::string& why, const std::string& line) {
-        throw std::runtime_error(fmt::format("capacitance playback of {} at {}, output line {}: {}: '{}'", deck.base.cell,
-                                             deck.base.corner.name, line_number, why, line));
-    };
-
-    std::istringstream stream(text);
-    for (std::string line; std::getline(stream, line);) {
-        ++line_number;
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        std::istringstream words(line);
-        std::string marker;
-        words >> marker;
-        if (marker == "@@case") {
-            double index = -1, rise = 0, fall = 0;
-            std::string rest;
-            if (done || !(words >> index >> rise >> fall) || (words >> rest) || index != double(farads.size()) ||
-                farads.size() >= deck.cases.size())
-                fail("case row out of order or garbled", line);
-            // charge flows out of the source's + terminal on the rise and back on the fall
-            if (!std::isfinite(rise) || !std::isfinite(fall) || rise >= 0 || fall <= 0)
-                fail("charge that is not finite or has the wrong sign", line);
-            farads.emplace_back(-rise / voltage, fall / voltage);
-            continue;
-        }
-        if (marker == "@@done") {
-            if (done || farads.size() != deck.cases.size())
-                fail(fmt::format("{} of {} cases before the end", farads.size(), deck.cases.size()), line);
-            done = true;
-            continue;
-        }
-        auto* known = classify(patterns, line);
-        if (!known) fail("message that no known pattern matches", line);
-        if (known->kind == MessageKind::Convergence) fail("no convergence", line);
+    for (const auto& row : case_rows(text, deck.cases.size(), 2, patterns, what)) {
+        // charge flows out of the source's + terminal on the rise and back on the fall
+        if (row[0] >= 0 || row[1] <= 0)
+            throw std::runtime_error(fmt::format("{}: case {} has a charge of the wrong sign", what, farads.size()));
+        farads.emplace_back(-row[0] / deck.base.corner.voltage, row[1] / deck.base.corner.voltage);
     }
-    if (!done) fail(fmt::format("output ends after {} of {} cases", farads.size(), deck.cases.size()), "");
     return farads;
 }
 

@@ -208,3 +208,37 @@ TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
         << result.misses[9];
     EXPECT_THROW(play_back(file, kit, "extracted", hot, playback_templates(), patterns(), runner), std::runtime_error);
 }
+
+TEST(Playback, CapacitanceDeckRampsOnePinAndHoldsTheOthers) {
+    CapacitanceDeck deck{buffer_deck(""), "", {{"A", 2}, {"TE_B", 1}}};
+    deck.base.cases.clear();
+    auto text = render_capacitance_playback(read_text(source_dir() / "templates/playback_capacitance.sp"), deck);
+    EXPECT_NE(text.find("* case 0, A at side state 2\nalter @VTE_B[pulse] = [ 1.6 1.6 "), std::string::npos) << text;
+    EXPECT_NE(text.find("alter @VA[pulse] = [ 0 1.6 2e-10 2e-09 2e-09 2e-09 1.64e-08 ]\ntran 1e-11 8.2e-09 0 1e-11\n"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("meas tran q_fall integ i(VTE_B) from=4.2e-09 to=8.2e-09"), std::string::npos);
+    EXPECT_EQ(text.find("VZ "), std::string::npos);
+
+    deck.driven_output = "Z";
+    deck.cases = {{"Z", 3}};
+    text = render_capacitance_playback(read_text(source_dir() / "templates/playback_capacitance.sp"), deck);
+    EXPECT_NE(text.find("\nVZ z 0 pulse(0 0 0 1n 1n 1n 1)\n"), std::string::npos) << text;
+}
+
+TEST(Playback, CapacitanceOutputOfTheWrongSignOrShortFails) {
+    CapacitanceDeck deck{buffer_deck(""), "", {{"A", 0}, {"A", 2}}};
+    std::string good = "\nq_rise              =  -6.4e-15 from=  2.0e-10 to=  4.2e-09\n@@case 0 -6.4e-15 6.4e-15\n"
+                       "@@case 1 -8e-15 8.16e-15\n@@done 2\n";
+    auto farads = parse_capacitance_playback(good, deck, patterns());
+    ASSERT_EQ(farads.size(), 2u);
+    EXPECT_DOUBLE_EQ(farads[1].first, 5e-15);
+    EXPECT_DOUBLE_EQ(farads[1].second, 5.1e-15);
+    EXPECT_THROW(parse_capacitance_playback(replaced(good, "-8e-15 8.16e-15", "8e-15 8.16e-15"), deck, patterns()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_capacitance_playback(replaced(good, "-8e-15 8.16e-15", "-8e-15 -8.16e-15"), deck, patterns()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_capacitance_playback(replaced(good, "-8e-15 8.16e-15", "-8e-15"), deck, patterns()),
+                 std::runtime_error);
+    EXPECT_THROW(parse_capacitance_playback(replaced(good, "@@case 1 -8e-15 8.16e-15\n", ""), deck, patterns()),
+                 std::runtime_error);
+}
