@@ -21,13 +21,15 @@ Each row gives an output's level as whole millivolts and the rest, because `echo
 
 A cell whose output floats in some states, by the kit's Verilog model, gets two more sessions per process. The first holds the output in each disabled state with an ideal source, at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. The second forces the output to the level it floated at. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
 
+Beside each leakage session runs a capacitance session from `templates/capacitance.sp`. It measures every input over every side state of the other inputs, and a three-state output with its driver off, as the charge over swing on a 2 ns ramp, and `doc/capacitance.md` describes it.
+
 Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
 
-The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states.
+The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
 
 ## Playback
 
-`idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. This is an accuracy gate, and CI fails on a miss.
+`idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states in a transient deck of its own, `templates/playback_capacitance.sp`, and must lie within 0.5%. This is an accuracy gate, and CI fails on a miss.
 
 ## Commands
 
