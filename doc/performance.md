@@ -35,16 +35,17 @@ Without `destroy all` the cost of a point grows about linearly with the points a
 
 ## CI
 
-The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main at the commit "One design review table, the three-state bench in the leakage report", with an empty HOME, on 2026-12-22 at about 20:35 UTC. The unit tests ran with one ctest job per core, on 8 cores.
+The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main at the commit "Pending: pin capacitance is built", with an empty HOME, from 21:56 to 22:10 UTC on 2026-12-22. The unit tests ran with one ctest job per core, on 8 cores, and the simulations on the standby job's two workers.
 
 | Step | Time | Plan's budget |
 |---|---:|---:|
-| packages, build and unit tests (`make test`) | 66 s | 8 min |
-| characterisation and Liberty of the two cells (`make standby`) | 13 s | 6 min |
-| `signoff run signoff/standby_plain.toml`, with its one planted fault | 38 s | 35 min for all runs and faults |
-| whole run | 117 s | 60 min |
+| packages, build and unit tests (`make test`) | 128 s | 8 min |
+| characterisation and Liberty of the six cells (`make standby`), 42 sessions | 256 s | 6 min |
+| playback of the 36 written files, 1,202 values | 313 s | none set |
+| `signoff run signoff/standby_plain.toml`, with its two planted faults | 116 s | 35 min for all runs and faults |
+| whole run | 813 s | 60 min |
 
-The planted fault builds the tool afresh in signoff's copy of the project, which took 30 s of the 38 (from the times of its build log). The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
+The standby job runs three leakage and three capacitance sessions per cell, and two more leakage sessions per process for ebufn_8's held and forced states. The capacitance sessions cost the most, because each measurement is a transient (mux4_1 takes 192 of them per corner). Playback costs about as much again, since it measures every value afresh in decks of its own, one to four decks and so one to four model loads per file. The plan's table has no line for playback, and we count it against the margin for now. The two planted faults build the tool afresh in signoff's copies of the project, which took most of the 103 s that signoff gave its faults check. The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
 
 ## Reading the kit's Liberty
 
