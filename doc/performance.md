@@ -1,10 +1,10 @@
 # Performance
 
-A leakage session costs one model load plus two `op` solves per point, one at the point's `gmin` and one at ten times that for the `gmin` check. Every point frees its plot with `destroy all`, so the cost of a point stays flat along the session. The standby job runs six sessions, one per cell and process, on two workers. These figures are benchmarks, not tests, and nothing in CI depends on them.
+A leakage session costs one model load plus two `op` solves per point, one at the point's `gmin` and one at ten times that for the `gmin` check. Every point frees its plot with `destroy all`, so the cost of a point stays flat along the session. These figures are benchmarks, not tests, and nothing in CI depends on them.
 
 ## Characterisation against its floor
 
-`bench/session_cost.sh` times a one-point and a 64-point session of a2111oi_1 at tt, three times each, and stamps every point's end marker as ngspice writes it. The model load is the one-point session less one point. The floor of the standby job is six model loads plus 384 points times the cost of a point, divided by two workers. It then runs `idle-nadir characterise` twice.
+`bench/session_cost.sh` times a one-point and a 64-point session of a2111oi_1 at tt, three times each, and stamps every point's end marker as ngspice writes it. The model load is the one-point session less one point. The floor is that of the standby job as it stood at run D, with two cells and no capacitance sessions: six model loads plus 384 points times the cost of a point, divided by two workers. The script then runs `idle-nadir characterise` twice. Since run D the default cells have grown to six and each has capacitance sessions, so the script's floor no longer describes what `characterise` runs, and its last two rows would compare unlike things until the script is renewed. We have not run it since.
 
 Run D: `TMPDIR=/tmp/sc bench/session_cost.sh` on 2026-12-22 at 18:27 UTC, 8 cores (`nproc`), ngspice-45, on an otherwise quiet machine.
 
