@@ -129,11 +129,15 @@ std::vector<std::vector<double>> case_rows(const std::string& text, std::size_t 
 
 }  // namespace
 
+double playback_allowance(double played_watt, double voltage, const PlaybackBound& bound) {
+    return std::max(bound.fraction * std::fabs(played_watt), bound.floor_ampere * voltage);
+}
+
 std::optional<std::string> check_playback(double written_watt, double played_watt, double voltage,
                                           const PlaybackBound& bound) {
     if (!std::isfinite(written_watt) || !std::isfinite(played_watt))
         return fmt::format("a value is not finite (written {} W, played back {} W)", written_watt, played_watt);
-    double allowed = std::max(bound.fraction * std::fabs(played_watt), bound.floor_ampere * voltage);
+    double allowed = playback_allowance(played_watt, voltage, bound);
     double miss = std::fabs(written_watt - played_watt);
     if (miss <= allowed) return std::nullopt;
     return fmt::format("written {:.6g} pW, played back {:.6g} pW, off by {:.4g} pW against {:.4g} pW allowed",
@@ -424,9 +428,7 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string
             result.worst_fraction = fraction;
             result.worst_what = what;
         }
-        PlaybackBound bound;
-        double share = std::fabs(written_watt - played_watt) /
-                       std::max(bound.fraction * std::fabs(played_watt), bound.floor_ampere * corner.voltage);
+        double share = std::fabs(written_watt - played_watt) / playback_allowance(played_watt, corner.voltage);
         if (share >= result.worst_share) {
             result.worst_share = share;
             result.worst_share_what = what;

@@ -20,6 +20,9 @@ struct PlaybackBound {
     double floor_ampere = 1e-14;
 };
 
+// The larger of the share and the floor, in watts
+double playback_allowance(double played_watt, double voltage, const PlaybackBound& bound = {});
+
 // The miss of one played back value, or nothing when it lies within the bound
 std::optional<std::string> check_playback(double written_watt, double played_watt, double voltage,
                                           const PlaybackBound& bound = {});

@@ -155,6 +155,7 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                         held_power[state.state] = state.written_power();
                     }
                 }
+
                 // capacitance of every input and three-state output at this corner
                 std::vector<std::string> loaded = inputs;
                 if (!disabling_output.empty()) loaded.push_back(disabling_output);
