@@ -17,41 +17,12 @@ namespace idle_nadir {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::string number(double value) { return fmt::format("{:.12g}", value); }
-
 bool contains(const std::vector<std::string>& list, const std::string& name) {
     return std::find(list.begin(), list.end(), name) != list.end();
 }
 
 std::size_t index_of(const std::vector<std::string>& list, const std::string& name) {
     return static_cast<std::size_t>(std::find(list.begin(), list.end(), name) - list.begin());
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    for (std::string word; stream >> word;) result.push_back(word);
-    return result;
-}
-
-bool parse_number(const std::string& text, double& value) {
-    if (text.empty()) return false;
-    try {
-        std::size_t used = 0;
-        value = std::stod(text, &used);
-        return used == text.size() && std::isfinite(value);
-    } catch (const std::exception&) {
-        return false;
-    }
-}
-
-bool same(double printed, double planned) {
-    return std::fabs(printed - planned) <= 1e-5 * std::max(1.0, std::fabs(planned));
 }
 
 bool is_input(const CapacitancePlan& plan, const CapacitancePin& pin) { return contains(plan.inputs, pin.pin); }
@@ -107,7 +78,7 @@ std::vector<Bench> benches_of(const CapacitancePlan& plan) {
     for (std::size_t k = 0; k < plan.pins.size(); ++k) {
         const auto& pin = plan.pins[k];
         if (is_input(plan, pin)) continue;
-        benches.push_back({"Xdut_" + lower(pin.pin), pin.pin + "_", static_cast<long>(k), pin.side_states.front()});
+        benches.push_back({"Xdut_" + node_name(pin.pin), pin.pin + "_", static_cast<long>(k), pin.side_states.front()});
     }
     return benches;
 }
@@ -150,7 +121,7 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
     std::set<std::string> source_names;
 
     auto add_source = [&](const std::string& name, const std::string& node) {
-        if (!source_names.insert(lower(name)).second)
+        if (!source_names.insert(node_name(name)).second)
             throw std::runtime_error(fmt::format("{}: two sources named {}", plan.cell, name));
         sources += fmt::format("V{} {} 0 pulse(0 0 0 1n 1n 1n 1)\n", name, node);
     };
@@ -175,7 +146,7 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         std::string instance = bench.instance;
         for (const auto& port : plan.ports) {
             bool supply = contains(supply_names(), port);
-            instance += " " + lower(supply ? port : bench.prefix + port);
+            instance += " " + node_name(supply ? port : bench.prefix + port);
         }
         instances += instance + " " + plan.cell + "\n";
 
@@ -190,7 +161,7 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
             const auto& input = plan.inputs[i];
             auto source = bench.prefix + input;
-            add_source(source, lower(source));
+            add_source(source, node_name(source));
             alters += fmt::format("    let level = floor(bench_state / {}) % 2 * vdd\n", 1u << i);
             auto measured = std::find_if(plan.pins.begin(), plan.pins.end(), [&](const CapacitancePin& pin) { return pin.pin == input; });
             if (bench.pin < 0 && measured != plan.pins.end())
@@ -200,7 +171,7 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         }
         if (bench.pin >= 0) {
             auto source = bench.prefix + plan.pins[static_cast<std::size_t>(bench.pin)].pin;
-            add_source(source, lower(source));
+            add_source(source, node_name(source));
             alters += high_or_hold(bench.pin, source, "0");
         }
     }
@@ -212,8 +183,8 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
     // compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
     auto padded = [](const std::vector<double>& values) {
         std::string text;
-        for (double value : values) text += "(" + number(value) + ") ";
-        return text + "(" + number(values.back()) + ")";
+        for (double value : values) text += "(" + deck_number(value) + ") ";
+        return text + "(" + deck_number(values.back()) + ")";
     };
     std::vector<double> temperatures, voltages, measure_pins, measure_sides;
     for (const auto& [temperature, voltage] : plan.corners) {
@@ -241,10 +212,10 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         {"run_count", std::to_string(plan.corners.size())},
         {"measure_count", std::to_string(measures)},
         {"point_count", std::to_string(points.size())},
-        {"lead", number(plan.timing.lead)},
-        {"ramp", number(plan.timing.ramp)},
-        {"settle", number(plan.timing.settle)},
-        {"step", number(plan.timing.step)},
+        {"lead", deck_number(plan.timing.lead)},
+        {"ramp", deck_number(plan.timing.ramp)},
+        {"settle", deck_number(plan.timing.settle)},
+        {"step", deck_number(plan.timing.step)},
         {"side_alters", alters},
         {"ramp_alters", ramps},
     });
@@ -277,7 +248,7 @@ CapacitanceSessionReading parse_capacitance_output(const std::string& text, cons
         }
 
         if (line.rfind("@@", 0) == 0) {
-            auto fields = words(line);
+            auto fields = split_words(line);
             const auto& marker = fields[0];
             double index = -1;
             if (fields.size() < 2 || !parse_number(fields[1], index)) fail("marker without a point number", line);
@@ -317,7 +288,7 @@ CapacitanceSessionReading parse_capacitance_output(const std::string& text, cons
                 for (std::size_t i = 0; i < 4; ++i)
                     if (!parse_number(fields[i + 2], values[i])) fail("row without its measurement", line);
                 if (values[0] != double(plan_point.pin) || values[1] != double(plan_point.side_state) ||
-                    !same(values[2], plan_point.temperature) || !same(values[3], plan_point.voltage))
+                    !printed_equal(values[2], plan_point.temperature) || !printed_equal(values[3], plan_point.voltage))
                     fail(fmt::format("row is not pin {} side state {} at {:g} C and {:g} V",
                                      plan.pins[plan_point.pin].pin, plan_point.side_state,
                                      plan_point.temperature, plan_point.voltage), line);

@@ -1,5 +1,7 @@
 #include "netlist/subckt.h"
 
+#include "sim/text.h"
+
 #include <fmt/format.h>
 
 #include <algorithm>
@@ -37,13 +39,6 @@ double spice_number(const std::string& text) {
     }
 }
 
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    for (std::string word; stream >> word;) result.push_back(word);
-    return result;
-}
-
 }  // namespace
 
 Subckt read_subckt(const std::filesystem::path& netlist, const std::string& cell) {
@@ -63,7 +58,7 @@ Subckt read_subckt(const std::filesystem::path& netlist, const std::string& cell
     Subckt subckt;
     bool inside = false;
     for (const auto& line : lines) {
-        auto fields = words(line);
+        auto fields = split_words(line);
         if (fields.empty() || fields[0][0] == '*') continue;
         auto keyword = lower(fields[0]);
         if (!inside) {

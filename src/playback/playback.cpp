@@ -22,14 +22,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string node(const std::string& port) {
-    std::string name = port;
-    std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
-    return name;
-}
-
-std::string number(double value) { return fmt::format("{:.12g}", value); }
-
 [[noreturn]] void fail_at(const fs::path& file, int line, const std::string& problem) {
     throw std::runtime_error(fmt::format("{}:{}: {}", file.string(), line, problem));
 }
@@ -254,15 +246,15 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
     if (deck.cases.empty()) throw std::runtime_error(fmt::format("{}: a playback deck with no case", deck.cell));
 
     std::string input_sources;
-    for (const auto& input : deck.inputs) input_sources += fmt::format("V{} {} 0 0\n", input, node(input));
+    for (const auto& input : deck.inputs) input_sources += fmt::format("V{} {} 0 0\n", input, node_name(input));
     std::string hold_source;
-    if (!deck.held.empty()) hold_source = fmt::format("* held output\nVHOLD {} 0 0\n", node(deck.held));
+    if (!deck.held.empty()) hold_source = fmt::format("* held output\nVHOLD {} 0 0\n", node_name(deck.held));
     std::string instance = "Xplay";
-    for (const auto& port : deck.ports) instance += " " + node(port);
+    for (const auto& port : deck.ports) instance += " " + node_name(port);
     instance += " " + deck.cell;
 
     std::string cases;
-    auto supply = number(deck.corner.voltage);
+    auto supply = deck_number(deck.corner.voltage);
     for (std::size_t i = 0; i < deck.cases.size(); ++i) {
         const auto& entry = deck.cases[i];
         cases += fmt::format("* case {}, state {}\n", i, entry.state);
@@ -270,8 +262,8 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
             cases += fmt::format("alter V{} dc = {}\n", deck.inputs[bit], (entry.state >> bit & 1) ? supply : "0");
         std::string held_power;
         if (!deck.held.empty()) {
-            cases += fmt::format("alter VHOLD dc = {}\n", number(entry.hold_voltage));
-            held_power = fmt::format(" + {} * i(VHOLD)", number(entry.hold_voltage));
+            cases += fmt::format("alter VHOLD dc = {}\n", deck_number(entry.hold_voltage));
+            held_power = fmt::format(" + {} * i(VHOLD)", deck_number(entry.hold_voltage));
         }
         cases += "op\n";
         cases += fmt::format("let power = -({} * (i(VVPWR) + i(VVPB)){})\n", supply, held_power);
@@ -287,7 +279,7 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
         {"models", deck.models},
         {"process", deck.corner.process},
         {"netlist_file", deck.netlist_file},
-        {"temperature", number(deck.corner.temperature)},
+        {"temperature", deck_number(deck.corner.temperature)},
         {"voltage", supply},
         {"input_sources", input_sources},
         {"hold_source", hold_source},
@@ -312,18 +304,18 @@ std::string render_capacitance_playback(const std::string& template_text, const 
     RampTiming timing;
     double rise_end = timing.lead + timing.ramp + timing.settle;
     double fall_end = rise_end + timing.ramp + timing.settle;
-    auto supply = number(base.corner.voltage);
+    auto supply = deck_number(base.corner.voltage);
     auto pulse = [&](const std::string& low, const std::string& high) {
-        return fmt::format("[ {} {} {} {} {} {} {} ]", low, high, number(timing.lead), number(timing.ramp),
-                           number(timing.ramp), number(timing.settle), number(2 * fall_end));
+        return fmt::format("[ {} {} {} {} {} {} {} ]", low, high, deck_number(timing.lead), deck_number(timing.ramp),
+                           deck_number(timing.ramp), deck_number(timing.settle), deck_number(2 * fall_end));
     };
 
     std::string sources;
     std::vector<std::string> driven = base.inputs;
     if (!deck.driven_output.empty()) driven.push_back(deck.driven_output);
-    for (const auto& pin : driven) sources += fmt::format("V{} {} 0 pulse(0 0 0 1n 1n 1n 1)\n", pin, node(pin));
+    for (const auto& pin : driven) sources += fmt::format("V{} {} 0 pulse(0 0 0 1n 1n 1n 1)\n", pin, node_name(pin));
     std::string instance = "Xplay";
-    for (const auto& port : base.ports) instance += " " + node(port);
+    for (const auto& port : base.ports) instance += " " + node_name(port);
     instance += " " + base.cell;
 
     std::string cases;
@@ -336,9 +328,9 @@ std::string render_capacitance_playback(const std::string& template_text, const 
             cases += fmt::format("alter @V{}[pulse] = {}\n", base.inputs[bit], pulse(level, level));
         }
         cases += fmt::format("alter @V{}[pulse] = {}\n", entry.pin, pulse("0", supply));
-        cases += fmt::format("tran {} {} 0 {}\n", number(timing.step), number(fall_end), number(timing.step));
-        cases += fmt::format("meas tran q_rise integ i(V{}) from={} to={}\n", entry.pin, number(timing.lead), number(rise_end));
-        cases += fmt::format("meas tran q_fall integ i(V{}) from={} to={}\n", entry.pin, number(rise_end), number(fall_end));
+        cases += fmt::format("tran {} {} 0 {}\n", deck_number(timing.step), deck_number(fall_end), deck_number(timing.step));
+        cases += fmt::format("meas tran q_rise integ i(V{}) from={} to={}\n", entry.pin, deck_number(timing.lead), deck_number(rise_end));
+        cases += fmt::format("meas tran q_fall integ i(V{}) from={} to={}\n", entry.pin, deck_number(rise_end), deck_number(fall_end));
         cases += fmt::format("echo \"@@case {} $&q_rise $&q_fall\"\n", i);
         cases += "destroy all\n";
     }
@@ -351,7 +343,7 @@ std::string render_capacitance_playback(const std::string& template_text, const 
         {"models", base.models},
         {"process", base.corner.process},
         {"netlist_file", base.netlist_file},
-        {"temperature", number(base.corner.temperature)},
+        {"temperature", deck_number(base.corner.temperature)},
         {"voltage", supply},
         {"sources", sources},
         {"instance", instance},

@@ -10,14 +10,6 @@ namespace idle_nadir {
 
 namespace {
 
-std::string node_name(const std::string& port) {
-    std::string node = port;
-    std::transform(node.begin(), node.end(), node.begin(), [](unsigned char c) { return std::tolower(c); });
-    return node;
-}
-
-std::string number(double value) { return fmt::format("{:.12g}", value); }
-
 struct Run {
     double temperature;
     double voltage;
@@ -47,8 +39,8 @@ std::vector<Run> runs_of(const std::vector<PlannedPoint>& points) {
 template <typename Field>
 std::string padded_list(const std::vector<Run>& runs, Field field) {
     std::string text;
-    for (const auto& run : runs) text += "(" + number(field(run)) + ") ";
-    return text + "(" + number(field(runs.back())) + ")";
+    for (const auto& run : runs) text += "(" + deck_number(field(run)) + ") ";
+    return text + "(" + deck_number(field(runs.back())) + ")";
 }
 
 }  // namespace

@@ -9,27 +9,6 @@ namespace idle_nadir {
 
 namespace {
 
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    for (std::string word; stream >> word;) result.push_back(word);
-    return result;
-}
-
-bool parse_number(const std::string& text, double& value) {
-    if (text.empty()) return false;
-    try {
-        std::size_t used = 0;
-        value = std::stod(text, &used);
-        return used == text.size() && std::isfinite(value);
-    } catch (const std::exception&) {
-        return false;
-    }
-}
-
-bool same(double printed, double planned) {
-    return std::fabs(printed - planned) <= 1e-5 * std::max(1.0, std::fabs(planned));
-}
 
 }  // namespace
 
@@ -62,7 +41,7 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
         }
 
         if (line.rfind("@@", 0) == 0) {
-            auto fields = words(line);
+            auto fields = split_words(line);
             const auto& marker = fields[0];
             double index = -1;
             if (fields.size() < 2 || !parse_number(fields[1], index)) fail("marker without a point number", line);
@@ -113,8 +92,8 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
 
                 // state, T, V, the sources, the inputs, then each output as whole millivolts and the rest
                 if (values.size() != 3 + sources + inputs + 2 * outputs) fail("row with the wrong count of values", line);
-                if (values[0] != double(planned.state) || !same(values[1], planned.temperature) ||
-                    !same(values[2], planned.voltage))
+                if (values[0] != double(planned.state) || !printed_equal(values[1], planned.temperature) ||
+                    !printed_equal(values[2], planned.voltage))
                     fail(fmt::format("row is not state {} at {:g} C and {:g} V", planned.state,
                                      planned.temperature, planned.voltage), line);
                 auto at = values.begin() + 3;

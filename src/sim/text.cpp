@@ -3,6 +3,8 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cctype>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -45,6 +47,36 @@ std::string fill_template(const std::string& text, const std::vector<std::pair<s
     for (std::size_t i = 0; i < values.size(); ++i)
         if (!used[i]) throw std::runtime_error(fmt::format("template: no place for {{{{{}}}}}", values[i].first));
     return result + text.substr(position);
+}
+
+std::string deck_number(double value) { return fmt::format("{:.12g}", value); }
+
+std::string node_name(const std::string& port) {
+    std::string node = port;
+    std::transform(node.begin(), node.end(), node.begin(), [](unsigned char c) { return std::tolower(c); });
+    return node;
+}
+
+std::vector<std::string> split_words(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> result;
+    for (std::string word; stream >> word;) result.push_back(word);
+    return result;
+}
+
+bool parse_number(const std::string& text, double& value) {
+    if (text.empty()) return false;
+    try {
+        std::size_t used = 0;
+        value = std::stod(text, &used);
+        return used == text.size() && std::isfinite(value);
+    } catch (const std::exception&) {
+        return false;
+    }
+}
+
+bool printed_equal(double printed, double planned) {
+    return std::fabs(printed - planned) <= 1e-5 * std::max(1.0, std::fabs(planned));
 }
 
 }  // namespace idle_nadir

@@ -1,7 +1,7 @@
 #include "standby/characterise.h"
 
-#include "kit/lef.h"
 #include "capacitance/capacitance.h"
+#include "kit/lef.h"
 #include "kit/verilog.h"
 #include "leakage/store.h"
 #include "leakage/three_state.h"
@@ -104,20 +104,21 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     std::mutex lock;
     std::vector<Job> jobs;
     for (const auto& cell : cells) {
+        std::vector<SessionPlan> plans;
+        for (const auto& process : processes_of(corners)) plans.push_back(plan_session(kit, cell, netlist, process, corners));
+
         // three-state outputs, from the kit's Verilog model
         std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
-        {
-            auto plan = plan_session(kit, cell, netlist, processes_of(corners).front(), corners);
-            auto truth = verilog_truth_table(kit, cell, plan.inputs, plan.outputs, paths.templates(),
-                                             paths.runs() / "verilog" / cell);
-            for (std::size_t o = 0; o < plan.outputs.size(); ++o) {
-                auto disabled = disabled_states(truth[o]);
-                if (!disabled.empty()) three_state.emplace_back(plan.outputs[o], disabled);
-            }
+        const auto& first = plans.front();
+        auto truth = verilog_truth_table(kit, cell, first.inputs, first.outputs, paths.templates(),
+                                         paths.runs() / "verilog" / cell);
+        for (std::size_t o = 0; o < first.outputs.size(); ++o) {
+            auto disabled = disabled_states(truth[o]);
+            if (!disabled.empty()) three_state.emplace_back(first.outputs[o], disabled);
         }
 
-        for (const auto& process : processes_of(corners)) {
-            auto plan = plan_session(kit, cell, netlist, process, corners);
+        for (const auto& plan : plans) {
+            const auto& process = plan.process;
             auto name = fmt::format("{} {} {}", cell, netlist, process);
             jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &result, &lock](const fs::path& folder) {
                 auto runner = [&](const std::string& deck_name, const std::string& deck_text) {

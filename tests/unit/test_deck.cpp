@@ -77,3 +77,15 @@ TEST(Deck, HeldPinThatIsNoOutputFails) {
     plan.held = "A1";
     EXPECT_THROW(render_leakage_deck(leakage_template(), plan), std::runtime_error);
 }
+
+TEST(Deck, NumbersParseWholeAndFinite) {
+    double value = 0;
+    EXPECT_TRUE(parse_number("-6.69403E-11", value));
+    EXPECT_DOUBLE_EQ(value, -6.69403e-11);
+    for (const char* bad : {"", "1.6x", "8.09367E-1l", "nan", "inf", "1e999"}) EXPECT_FALSE(parse_number(bad, value)) << bad;
+    EXPECT_TRUE(printed_equal(1.60001, 1.6));
+    EXPECT_FALSE(printed_equal(1.6001, 1.6));
+    EXPECT_EQ(split_words("  @@row 0\t1  "), (std::vector<std::string>{"@@row", "0", "1"}));
+    EXPECT_EQ(node_name("TE_B"), "te_b");
+    EXPECT_EQ(deck_number(0.282919345214), "0.282919345214");
+}

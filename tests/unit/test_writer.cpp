@@ -32,7 +32,7 @@ CellView two_input_cell() {
     cell.name = "sky130_fd_sc_hd__nand2_1";
     cell.area_um2 = 3.75360;
     cell.inputs = {"A", "B"};
-    cell.outputs = {{"Y", "!A|!B"}};
+    cell.outputs = {{"Y", "!A|!B", ""}};
     cell.states = {{"00", 1e-12}, {"10", 2e-12}, {"01", 3e-12}, {"11", 6e-12}};
     cell.loads = {{"A", {1.5e-15, 1.5e-15}}, {"B", {1.6e-15, 1.7e-15}}};
     return cell;
@@ -242,7 +242,7 @@ TEST(Writer, InputsJustPastTheLimitFail) {
     CellView cell = two_input_cell();
     cell.inputs.clear();
     for (std::size_t i = 0; i <= max_cell_inputs; ++i) cell.inputs.push_back("A" + std::to_string(i));
-    cell.outputs = {{"Y", "A0"}};
+    cell.outputs = {{"Y", "A0", ""}};
     cell.states = {{std::string(cell.inputs.size(), '0'), 1e-12}};
     EXPECT_THROW(written(typical_header(), cell), std::runtime_error);
 }
@@ -259,7 +259,7 @@ TEST(Writer, KitCellFromLefAndVerilog) {
         if (pin.use == "SIGNAL" && pin.direction == "INPUT") cell.inputs.push_back(pin.name);
     auto table = verilog_truth_table(kit, name, cell.inputs, {"Y"}, fs::path(IDLE_NADIR_SOURCE_DIR) / "templates",
                                      idle_nadir::testing::run_folder());
-    cell.outputs = {{"Y", derive_function(cell.inputs, table[0])}};
+    cell.outputs = {{"Y", derive_function(cell.inputs, table[0]), ""}};
     for (const auto& input : cell.inputs) cell.loads[input] = {2e-15, 2e-15};
 
     // Made-up powers, a picowatt apart
