@@ -32,10 +32,9 @@ std::string decimal(double value, const std::string& what) {
 
 // Every identifier of a function must be one of the cell's inputs
 void check_function(const std::string& text, const std::string& pin, const std::vector<std::string>& inputs) {
-    auto output_name = pin;
     auto fail = [&](const std::string& problem) {
         return std::runtime_error(
-            fmt::format("Liberty writer: function '{}' of pin {} {}", text, output_name, problem));
+            fmt::format("Liberty writer: function '{}' of pin {} {}", text, pin, problem));
     };
     if (text.empty()) throw fail("is empty");
 
