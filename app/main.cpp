@@ -22,7 +22,7 @@ namespace {
 
 struct Options {
     std::string kit = "sky130";
-    std::string netlist = "plain";
+    std::vector<std::string> netlists{"plain", "extracted"};
     std::string corners = "signoff/standby.limits.toml";
     std::string cell_list = "config/cells.toml";
     std::vector<std::string> cells;
@@ -31,7 +31,8 @@ struct Options {
 
 void add_common(CLI::App* command, Options& options) {
     command->add_option("--kit", options.kit, "process kit")->capture_default_str();
-    command->add_option("--netlist", options.netlist, "netlist the cells are taken from")->capture_default_str();
+    command->add_option("--netlist", options.netlists, "netlists the cells are taken from, plain or extracted")
+        ->capture_default_str();
     command->add_option("--corners", options.corners, "TOML file with [[corner]] entries")->capture_default_str();
     command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
     command->add_option("--cell", options.cells, "cell to run instead of the default list");
@@ -75,6 +76,8 @@ int main(int argc, char** argv) {
     deck_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
     deck_command->add_option("--cell", deck_cell, "cell")->required();
     deck_command->add_option("--process", deck_process, "model section")->capture_default_str();
+    std::string deck_netlist = "plain";
+    deck_command->add_option("--netlist", deck_netlist, "plain or extracted")->capture_default_str();
     std::string deck_corners;
     deck_command->add_option("--state", deck_states, "input states, bit i for input i in port order");
     deck_command->add_option("--corners", deck_corners,
@@ -109,7 +112,8 @@ int main(int argc, char** argv) {
         if (*deck_command) {
             if (deck_corners.empty() == deck_states.empty())
                 throw std::runtime_error("deck: give either --state or --corners");
-            auto plan = plan_session(kit, deck_cell, "plain", deck_process,
+            auto source = netlist_file(paths, kit, deck_netlist, deck_cell, paths.runs());
+            auto plan = plan_session(kit, deck_cell, source, deck_process,
                                      deck_corners.empty() ? std::vector<Corner>{} : read_corners(deck_corners));
             for (auto temperature : deck_temperatures)
                 for (auto voltage : deck_voltages)
@@ -123,7 +127,7 @@ int main(int argc, char** argv) {
         std::vector<std::string> errors;
 
         if (*report_command) {
-            auto generated = leakage_report(paths, cells, options.netlist, corners,
+            auto generated = leakage_report(paths, cells, options.netlists, corners,
                                             "idle-nadir report-leakage --out " + report_file);
             if (std::filesystem::exists(report_file))
                 generated = with_kept_section(generated, read_text(report_file), three_state_heading);
@@ -142,7 +146,7 @@ int main(int argc, char** argv) {
                 }
                 corners = chosen;
             }
-            auto result = play_back_library(paths, kit, cells, options.netlist, corners, options.workers);
+            auto result = play_back_library(paths, kit, cells, options.netlists, corners, options.workers);
             std::size_t values = 0, misses = 0;
             for (const auto& file : result.files) {
                 values += file.values;
@@ -160,7 +164,7 @@ int main(int argc, char** argv) {
 
         if (*standby || *characterise_command) {
             auto start = std::chrono::steady_clock::now();
-            auto result = characterise(paths, kit, cells, options.netlist, corners, options.workers);
+            auto result = characterise(paths, kit, cells, options.netlists, corners, options.workers);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             fmt::print("characterised {} cells at {} corners in {} sessions, {:.1f} s on {} workers\n", cells.size(),
                        corners.size(), result.sessions, seconds, options.workers);
@@ -168,10 +172,12 @@ int main(int argc, char** argv) {
         }
         if (*standby || *write_command) {
             auto command = *standby ? "idle-nadir standby" : "idle-nadir write-liberty";
-            auto result = write_standby_liberty(paths, kit, cells, options.netlist, corners, command);
-            fmt::print("wrote {} Liberty files under {}\n", result.written.size(),
-                       (paths.libraries() / options.netlist).string());
-            errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+            for (const auto& netlist : options.netlists) {
+                auto result = write_standby_liberty(paths, kit, cells, netlist, corners, command);
+                fmt::print("wrote {} Liberty files under {}\n", result.written.size(),
+                           (paths.libraries() / netlist).string());
+                errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+            }
         }
         return report(errors);
     } catch (const std::exception& error) {

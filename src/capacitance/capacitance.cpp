@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -363,73 +364,153 @@ PinCapacitance summarise_sides(const std::string& pin, double temperature, doubl
 
 CapacitanceMeasurement measure_capacitance(const CapacitancePlan& plan, const std::string& template_text,
                                            const std::vector<MessagePattern>& patterns,
-                                           const SessionRunner& runner) {
+                                           const SessionRunner& runner, const std::vector<double>& ladder) {
     auto planned = capacitance_points(plan);
-    auto deck = render_capacitance_deck(template_text, plan);
     CapacitanceMeasurement measurement;
+    const double window = plan.timing.ramp + plan.timing.settle;
 
-    // a session that fails leaves every point with its reason
-    std::vector<CapacitanceReading> readings(planned.size());
-    try {
-        auto output = runner(fmt::format("{}_{}_{}_capacitance.sp", plan.cell, plan.netlist, plan.process), deck);
-        ++measurement.sessions;
-        auto reading = parse_capacitance_output(output, plan, patterns);
-        readings = std::move(reading.points);
-        measurement.counted = std::move(reading.counted);
-    } catch (const std::exception& error) {
-        for (auto& reading : readings) reading.failure = fmt::format("session failed: {}", error.what());
+    // A point's side capacitance, or why it fails
+    auto judge = [&](const CapacitancePoint& point, const CapacitanceReading& reading, double gmin,
+                     SideCapacitance& measured) {
+        std::string why = reading.failure;
+        double voltage = point.voltage;
+        measured.side_state = point.side_state;
+        measured.rise_farad = -reading.rise_charge / voltage;
+        measured.fall_farad = reading.fall_charge / voltage;
+        measured.high_ampere = reading.high_current;
+        measured.low_ampere = reading.low_current;
+        measured.leakage_high_ampere = reading.leakage_high;
+        measured.leakage_low_ampere = reading.leakage_low;
+        measured.gmin = gmin;
+
+        if (why.empty() && !(std::isfinite(measured.rise_farad) && measured.rise_farad > 0))
+            why = fmt::format("rise charge {:g} C is not a positive charge into the pin", -reading.rise_charge);
+        if (why.empty() && !(std::isfinite(measured.fall_farad) && measured.fall_farad > 0))
+            why = fmt::format("fall charge {:g} C is not a positive charge out of the pin", reading.fall_charge);
+        double charge = std::min(measured.rise_farad, measured.fall_farad) * voltage;
+        if (why.empty()) {
+            double leakage = std::max(std::fabs(reading.leakage_low), std::fabs(reading.leakage_high));
+            if (leakage * window > leakage_charge_limit * charge)
+                why = fmt::format("DC current {:g} A over the ramp and settle is {:.3f}% of the charge", leakage,
+                                  100 * leakage * window / charge);
+        }
+        if (why.empty()) {
+            double tail = std::max(std::fabs(reading.high_current - reading.leakage_high),
+                                   std::fabs(reading.low_current - reading.leakage_low));
+            if (tail * plan.timing.settle > tail_charge_limit * charge)
+                why = fmt::format("current {:g} A still settling, {:.2f}% of the charge for each e-fold of waiting",
+                                  tail, 100 * tail * plan.timing.settle / charge);
+        }
+        return why;
+    };
+
+    // first step over the whole plan; a session that fails leaves every point with its reason
+    std::vector<std::optional<SideCapacitance>> accepted(planned.size());
+    std::vector<std::vector<std::string>> reasons(planned.size());
+    std::vector<std::size_t> open;
+    {
+        std::vector<CapacitanceReading> readings(planned.size());
+        bool session_failed = false;
+        try {
+            auto output = runner(fmt::format("{}_{}_{}_capacitance.sp", plan.cell, plan.netlist, plan.process),
+                                 render_capacitance_deck(template_text, plan));
+            ++measurement.sessions;
+            auto reading = parse_capacitance_output(output, plan, patterns);
+            readings = std::move(reading.points);
+            measurement.counted = std::move(reading.counted);
+        } catch (const std::exception& error) {
+            session_failed = true;
+            for (auto& reading : readings) reading.failure = fmt::format("session failed: {}", error.what());
+        }
+        for (std::size_t i = 0; i < planned.size(); ++i) {
+            SideCapacitance measured;
+            auto why = judge(planned[i], readings[i], plan.gmin, measured);
+            if (why.empty()) {
+                accepted[i] = measured;
+                continue;
+            }
+            reasons[i].push_back(session_failed ? why : fmt::format("gmin {:g}: {}", plan.gmin, why));
+            if (!session_failed) open.push_back(i);
+        }
     }
 
-    const double window = plan.timing.ramp + plan.timing.settle;
+    // Solve a failed point again in a fresh session at each larger gmin of the ladder, one session per
+    // corner. Its charge over a few ns moves by far less than the checks' limits at 1e-15 S.
+    for (double gmin : ladder) {
+        if (gmin <= plan.gmin || open.empty()) continue;
+        std::map<std::size_t, std::vector<std::size_t>> by_corner;
+        for (auto index : open) {
+            auto corner = index / (planned.size() / plan.corners.size());
+            by_corner[corner].push_back(index);
+        }
+        std::vector<std::size_t> still_open;
+        for (const auto& [corner, indices] : by_corner) {
+            CapacitancePlan step = plan;
+            step.gmin = gmin;
+            step.corners = {plan.corners[corner]};
+            step.pins.clear();
+            std::vector<std::size_t> order;
+            for (std::size_t k = 0; k < plan.pins.size(); ++k) {
+                CapacitancePin pin{plan.pins[k].pin, {}};
+                for (auto index : indices)
+                    if (planned[index].pin == k) {
+                        pin.side_states.push_back(planned[index].side_state);
+                        order.push_back(index);
+                    }
+                if (!pin.side_states.empty()) step.pins.push_back(pin);
+            }
+
+            std::vector<CapacitanceReading> readings(order.size());
+            try {
+                auto output = runner(fmt::format("{}_{}_{}_capacitance_corner{}_gmin{:g}.sp", plan.cell, plan.netlist,
+                                                 plan.process, corner, gmin),
+                                     render_capacitance_deck(template_text, step));
+                ++measurement.sessions;
+                auto reading = parse_capacitance_output(output, step, patterns);
+                readings = std::move(reading.points);
+                for (const auto& [pattern, count] : reading.counted) measurement.counted[pattern] += count;
+            } catch (const std::exception& error) {
+                for (auto& reading : readings) reading.failure = fmt::format("session failed: {}", error.what());
+            }
+            for (std::size_t k = 0; k < order.size(); ++k) {
+                auto index = order[k];
+                SideCapacitance measured;
+                auto why = judge(planned[index], readings[k], gmin, measured);
+                if (why.empty()) {
+                    accepted[index] = measured;
+                    continue;
+                }
+                reasons[index].push_back(fmt::format("gmin {:g}: {}", gmin, why));
+                still_open.push_back(index);
+            }
+        }
+        std::sort(still_open.begin(), still_open.end());
+        open = still_open;
+    }
+
+    // summarise each pin and corner
     std::size_t index = 0;
     for (const auto& [temperature, voltage] : plan.corners) {
         for (std::size_t k = 0; k < plan.pins.size(); ++k) {
             std::vector<SideCapacitance> sides;
-            std::vector<std::string> reasons;
+            std::vector<std::string> failed;
             for (std::size_t side = 0; side < plan.pins[k].side_states.size(); ++side, ++index) {
-                const auto& point = planned[index];
-                const auto& reading = readings[index];
-                std::string why = reading.failure;
-                SideCapacitance measured;
-                measured.side_state = point.side_state;
-                measured.rise_farad = -reading.rise_charge / voltage;
-                measured.fall_farad = reading.fall_charge / voltage;
-                measured.high_ampere = reading.high_current;
-                measured.low_ampere = reading.low_current;
-                measured.leakage_high_ampere = reading.leakage_high;
-                measured.leakage_low_ampere = reading.leakage_low;
-
-                if (why.empty() && !(std::isfinite(measured.rise_farad) && measured.rise_farad > 0))
-                    why = fmt::format("rise charge {:g} C is not a positive charge into the pin", -reading.rise_charge);
-                if (why.empty() && !(std::isfinite(measured.fall_farad) && measured.fall_farad > 0))
-                    why = fmt::format("fall charge {:g} C is not a positive charge out of the pin", reading.fall_charge);
-                double charge = std::min(measured.rise_farad, measured.fall_farad) * voltage;
-                if (why.empty()) {
-                    double leakage = std::max(std::fabs(reading.leakage_low), std::fabs(reading.leakage_high));
-                    if (leakage * window > leakage_charge_limit * charge)
-                        why = fmt::format("DC current {:g} A over the ramp and settle is {:.3f}% of the charge",
-                                          leakage, 100 * leakage * window / charge);
+                if (accepted[index]) {
+                    sides.push_back(*accepted[index]);
+                    continue;
                 }
-                if (why.empty()) {
-                    double tail = std::max(std::fabs(reading.high_current - reading.leakage_high),
-                                           std::fabs(reading.low_current - reading.leakage_low));
-                    if (tail * plan.timing.settle > tail_charge_limit * charge)
-                        why = fmt::format("current {:g} A still settling, {:.2f}% of the charge for each e-fold of waiting",
-                                          tail, 100 * tail * plan.timing.settle / charge);
-                }
-                if (why.empty())
-                    sides.push_back(measured);
-                else
-                    reasons.push_back(fmt::format("side state {} ({}): {}", point.side_state,
-                                                  side_levels(plan, k, point.side_state), why));
+                std::string why;
+                for (const auto& reason : reasons[index]) why += (why.empty() ? "" : "; ") + reason;
+                failed.push_back(fmt::format("side state {} ({}): {}", planned[index].side_state,
+                                             side_levels(plan, k, planned[index].side_state), why));
             }
-            if (reasons.empty()) {
+            if (failed.empty()) {
                 measurement.pins.push_back(summarise_sides(plan.pins[k].pin, temperature, voltage, sides));
                 continue;
             }
             std::string failure = fmt::format("{} {} {} pin {} at {:g} C and {:g} V", plan.cell, plan.netlist,
                                               plan.process, plan.pins[k].pin, temperature, voltage);
-            for (const auto& reason : reasons) failure += "\n    " + reason;
+            for (const auto& reason : failed) failure += "\n    " + reason;
             measurement.failures.push_back(failure);
         }
     }

@@ -57,6 +57,7 @@ struct SideCapacitance {
     double low_ampere = 0.0;   // and of the low settle
     double leakage_high_ampere = 0.0;  // DC pin current, pin at the supply
     double leakage_low_ampere = 0.0;   // and at 0 V
+    double gmin = 0.0;                 // of the session that solved it
 };
 
 struct SideExtreme {
@@ -122,10 +123,13 @@ CapacitanceSessionReading parse_capacitance_output(const std::string& text, cons
 PinCapacitance summarise_sides(const std::string& pin, double temperature, double voltage,
                                const std::vector<SideCapacitance>& sides);
 
-// One session; a session that fails fails every pin and corner of it by name
+// One session over the plan. A point that fails is solved again in a fresh session at each larger gmin
+// of the ladder, one session per corner. A session that fails as a whole fails every pin and corner
+// of it by name, as does a point that fails at every step.
 CapacitanceMeasurement measure_capacitance(const CapacitancePlan& plan, const std::string& template_text,
                                            const std::vector<MessagePattern>& patterns,
-                                           const SessionRunner& runner);
+                                           const SessionRunner& runner,
+                                           const std::vector<double>& ladder = gmin_ladder());
 
 // STORE/NETLIST/CELL/PROCESS.capacitance.json
 std::filesystem::path capacitance_file(const std::filesystem::path& store, const std::string& netlist,

@@ -40,7 +40,7 @@ void save_capacitance(const fs::path& file, const CapacitanceMeasurement& measur
             sides.push_back({{"side_state", side.side_state}, {"rise_farad", side.rise_farad},
                              {"fall_farad", side.fall_farad}, {"high_ampere", side.high_ampere},
                              {"low_ampere", side.low_ampere}, {"leakage_high_ampere", side.leakage_high_ampere},
-                             {"leakage_low_ampere", side.leakage_low_ampere}});
+                             {"leakage_low_ampere", side.leakage_low_ampere}, {"gmin", side.gmin}});
         pins.push_back({
             {"pin", pin.pin}, {"temperature", pin.temperature}, {"voltage", pin.voltage},
             {"rise_farad", pin.rise_farad}, {"fall_farad", pin.fall_farad},
@@ -79,7 +79,7 @@ CapacitanceMeasurement load_capacitance(const fs::path& file) {
                 pin.sides.push_back({side.at("side_state").get<unsigned>(), capacitance_of(side, "rise_farad"),
                                      capacitance_of(side, "fall_farad"), side.at("high_ampere").get<double>(),
                                      side.at("low_ampere").get<double>(), side.at("leakage_high_ampere").get<double>(),
-                                     side.at("leakage_low_ampere").get<double>()});
+                                     side.at("leakage_low_ampere").get<double>(), side.at("gmin").get<double>()});
             if (pin.sides.empty()) throw std::runtime_error(fmt::format("pin {} has no side state", pin.pin));
             measurement.pins.push_back(pin);
         }

@@ -21,6 +21,13 @@ struct Subckt {
     std::vector<Device> devices;
 };
 
+// A cell's netlist file, as we read it and as a deck in a run folder names it
+struct NetlistFile {
+    std::string netlist;                 // plain or extracted
+    std::filesystem::path file;
+    std::string deck_path;               // through $PDK_ROOT, or relative to the run folder
+};
+
 // Reads one subcircuit by name; a missing file or cell is an error naming both
 Subckt read_subckt(const std::filesystem::path& netlist, const std::string& cell);
 

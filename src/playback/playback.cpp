@@ -365,13 +365,12 @@ std::vector<std::pair<double, double>> parse_capacitance_playback(const std::str
     return farads;
 }
 
-PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string& netlist, const Corner& corner,
+PlaybackResult play_back(const fs::path& file, const Kit& kit, const NetlistFile& netlist, const Corner& corner,
                          const PlaybackTemplates& templates, const std::vector<MessagePattern>& patterns,
                          const DeckRunner& runner) {
     const auto& template_text = templates.leakage;
-    if (netlist != "plain") throw std::runtime_error(fmt::format("playback of netlist '{}' is not built yet", netlist));
     auto written = read_written_leakage(file);
-    auto subckt = read_subckt(kit.hd_netlist(), written.cell);
+    auto subckt = read_subckt(netlist.file, written.cell);
 
     for (const auto& input : written.inputs)
         if (std::find(subckt.ports.begin(), subckt.ports.end(), input) == subckt.ports.end())
@@ -379,10 +378,10 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string
 
     PlaybackDeck free;
     free.cell = written.cell;
-    free.netlist = netlist;
+    free.netlist = netlist.netlist;
     free.corner = corner;
     free.models = kit.deck_path(kit.models());
-    free.netlist_file = kit.deck_path(kit.hd_netlist());
+    free.netlist_file = netlist.deck_path;
     free.ports = subckt.ports;
     free.inputs = written.inputs;
     PlaybackDeck held = free;
@@ -398,7 +397,7 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const std::string
 
     // direct runs
     std::vector<double> played(written.states.size(), 0.0);
-    auto stem = fmt::format("playback_{}_{}_{}", written.cell, netlist, corner.name);
+    auto stem = fmt::format("playback_{}_{}_{}", written.cell, netlist.netlist, corner.name);
     if (!free.cases.empty()) {
         auto powers = parse_playback_output(runner(stem + ".sp", render_playback_deck(template_text, free)), free, patterns);
         for (std::size_t i = 0; i < free.cases.size(); ++i) played[free.cases[i].state] = powers[i];

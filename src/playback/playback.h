@@ -3,6 +3,7 @@
 
 #include "kit/kit.h"
 #include "leakage/corner.h"
+#include "netlist/subckt.h"
 #include "sim/messages.h"
 
 #include <filesystem>
@@ -122,7 +123,7 @@ struct PlaybackTemplates {
 };
 
 // Every leakage group, cell_leakage_power and pin capacitance of one file against direct runs at its corner
-PlaybackResult play_back(const std::filesystem::path& file, const Kit& kit, const std::string& netlist,
+PlaybackResult play_back(const std::filesystem::path& file, const Kit& kit, const NetlistFile& netlist,
                          const Corner& corner, const PlaybackTemplates& templates,
                          const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
 

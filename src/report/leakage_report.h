@@ -9,10 +9,11 @@
 
 namespace idle_nadir {
 
-// Markdown tables from the store, per cell: the power of every state at each corner, the share of
-// that power delivered through VPB, and the share of the return current through VNB
+// Markdown tables from the store, per cell and netlist: the power of every state at each corner, the
+// share of that power delivered through VPB, the share of the return current through VNB, pin
+// capacitance and disabled states; then extracted over plain, and every point solved above 1e-18 S
 std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
-                           const std::string& netlist, const std::vector<Corner>& corners,
+                           const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
                            const std::string& command);
 
 // Heading of the three-state section. Until ebufn_8 is characterised, its figures come from a bench

@@ -53,26 +53,42 @@ std::vector<std::string> read_cell_list(const fs::path& file, const std::string&
     return cells;
 }
 
-SessionPlan plan_session(const Kit& kit, const std::string& cell, const std::string& netlist,
-                         const std::string& process, const std::vector<Corner>& corners) {
-    if (netlist != "plain") throw std::runtime_error(fmt::format("netlist '{}' is not built yet; only plain is", netlist));
+NetlistFile netlist_file(const ProjectPaths& paths, const Kit& kit, const std::string& netlist,
+                         const std::string& cell, const fs::path& run_root) {
+    if (netlist == "plain") return {netlist, kit.hd_netlist(), kit.deck_path(kit.hd_netlist())};
+    if (netlist != "extracted")
+        throw std::runtime_error(fmt::format("netlist '{}' is unknown; it is plain or extracted", netlist));
 
-    auto subckt = read_subckt(kit.hd_netlist(), cell);
+    auto file = paths.extracted() / (cell + ".spice");
+    auto run_folder = fs::absolute(run_root / "worker").lexically_normal();
+    return {netlist, file, fs::absolute(file).lexically_normal().lexically_relative(run_folder).generic_string()};
+}
+
+SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistFile& netlist,
+                         const std::string& process, const std::vector<Corner>& corners) {
+    auto subckt = read_subckt(netlist.file, cell);
     auto macro = read_lef_macro(kit.hd_lef(), cell);
+
+    // states are numbered in the plain netlist's port order, so that both netlists share them
+    auto plain = netlist.netlist == "plain" ? subckt : read_subckt(kit.hd_netlist(), cell);
+    auto sorted = [](std::vector<std::string> names) { std::sort(names.begin(), names.end()); return names; };
+    if (sorted(plain.ports) != sorted(subckt.ports))
+        throw std::runtime_error(fmt::format("{}: the ports of {} differ from the plain netlist's", cell,
+                                             netlist.file.string()));
 
     SessionPlan plan;
     plan.cell = cell;
-    plan.netlist = netlist;
+    plan.netlist = netlist.netlist;
     plan.process = process;
     plan.models = kit.deck_path(kit.models());
-    plan.netlist_file = kit.deck_path(kit.hd_netlist());
+    plan.netlist_file = netlist.deck_path;
     plan.ports = subckt.ports;
 
     for (const auto& supply : supply_names())
         if (std::find(plan.ports.begin(), plan.ports.end(), supply) == plan.ports.end())
             throw std::runtime_error(fmt::format("{}: no {} port", cell, supply));
 
-    for (const auto& port : plan.ports) {
+    for (const auto& port : plain.ports) {
         if (std::find(supply_names().begin(), supply_names().end(), port) != supply_names().end()) continue;
         auto pin = std::find_if(macro.pins.begin(), macro.pins.end(), [&](const LefPin& p) { return p.name == port; });
         if (pin == macro.pins.end())
@@ -92,7 +108,8 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const std::str
 }
 
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
+                                const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
+                                unsigned workers) {
     auto template_text = read_text(paths.templates() / "leakage.sp");
     auto capacitance_template = read_text(paths.templates() / "capacitance.sp");
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
@@ -103,79 +120,84 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     CharacteriseResult result;
     std::mutex lock;
     std::vector<Job> jobs;
-    for (const auto& cell : cells) {
-        std::vector<SessionPlan> plans;
-        for (const auto& process : processes_of(corners)) plans.push_back(plan_session(kit, cell, netlist, process, corners));
+    for (const auto& netlist : netlists) {
+        for (const auto& cell : cells) {
+            auto source = netlist_file(paths, kit, netlist, cell, paths.runs());
+            std::vector<SessionPlan> plans;
+            for (const auto& process : processes_of(corners))
+                plans.push_back(plan_session(kit, cell, source, process, corners));
 
-        // three-state outputs, from the kit's Verilog model
-        std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
-        const auto& first = plans.front();
-        auto truth = verilog_truth_table(kit, cell, first.inputs, first.outputs, paths.templates(),
-                                         paths.runs() / "verilog" / cell);
-        for (std::size_t o = 0; o < first.outputs.size(); ++o) {
-            auto disabled = disabled_states(truth[o]);
-            if (!disabled.empty()) three_state.emplace_back(first.outputs[o], disabled);
-        }
+            // three-state outputs, from the kit's Verilog model
+            std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
+            const auto& first = plans.front();
+            auto truth = verilog_truth_table(kit, cell, first.inputs, first.outputs, paths.templates(),
+                                             paths.runs() / "verilog" / cell);
+            for (std::size_t o = 0; o < first.outputs.size(); ++o) {
+                auto disabled = disabled_states(truth[o]);
+                if (!disabled.empty()) three_state.emplace_back(first.outputs[o], disabled);
+            }
 
-        for (const auto& plan : plans) {
-            const auto& process = plan.process;
-            auto name = fmt::format("{} {} {}", cell, netlist, process);
-            jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &result, &lock](const fs::path& folder) {
-                auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
-                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
-                };
-                auto measurement = measure(plan, template_text, patterns, runner);
+            for (const auto& plan : plans) {
+                const auto& process = plan.process;
+                auto name = fmt::format("{} {} {}", cell, netlist, process);
+                jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &result, &lock](const fs::path& folder) {
+                    auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
+                        return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                    };
+                    auto measurement = measure(plan, template_text, patterns, runner);
 
-                // disabled states held at each rail, then forced to the level they floated at
-                for (const auto& [output, disabled] : three_state) {
-                    auto held = measure(held_plan(plan, output, disabled), template_text, patterns, runner);
-                    auto forced_points = forced_plan(plan, output, disabled, measurement);
-                    append_measurement(measurement, held);
-                    if (!forced_points.points.empty())
-                        append_measurement(measurement, measure(forced_points, template_text, patterns, runner));
-                }
-                measurement.simulator = simulator;
-                measurement.finished_utc = utc_now();
-                save_measurement(store_file(paths.store(), netlist, cell, process), measurement);
+                    // disabled states held at each rail, then forced to the level they floated at
+                    for (const auto& [output, disabled] : three_state) {
+                        auto held = measure(held_plan(plan, output, disabled), template_text, patterns, runner);
+                        auto forced_points = forced_plan(plan, output, disabled, measurement);
+                        append_measurement(measurement, held);
+                        if (!forced_points.points.empty())
+                            append_measurement(measurement, measure(forced_points, template_text, patterns, runner));
+                    }
+                    measurement.simulator = simulator;
+                    measurement.finished_utc = utc_now();
+                    save_measurement(store_file(paths.store(), netlist, cell, process), measurement);
 
-                std::lock_guard<std::mutex> guard(lock);
-                result.sessions += measurement.sessions;
-                for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
-            }});
+                    std::lock_guard<std::mutex> guard(lock);
+                    result.sessions += measurement.sessions;
+                    for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
+                }});
 
-            // every input over every side state, and a three-state output with its driver off
-            CapacitancePlan capacitance;
-            capacitance.cell = cell;
-            capacitance.netlist = netlist;
-            capacitance.process = process;
-            capacitance.models = plan.models;
-            capacitance.netlist_file = plan.netlist_file;
-            capacitance.ports = plan.ports;
-            capacitance.inputs = plan.inputs;
-            capacitance.outputs = plan.outputs;
-            for (std::size_t i = 0; i < plan.inputs.size(); ++i)
-                capacitance.pins.push_back({plan.inputs[i], every_side_state(plan.inputs.size(), i)});
-            for (const auto& [output, disabled] : three_state) capacitance.pins.push_back({output, disabled});
-            for (const auto& corner : corners)
-                if (corner.process == process) capacitance.corners.emplace_back(corner.temperature, corner.voltage);
-            jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &result,
-                                                    &lock](const fs::path& folder) {
-                auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
-                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
-                };
-                auto measurement = measure_capacitance(capacitance, capacitance_template, patterns, runner);
-                measurement.simulator = simulator;
-                save_capacitance(capacitance_file(paths.store(), netlist, cell, process), measurement);
+                // every input over every side state, and a three-state output with its driver off
+                CapacitancePlan capacitance;
+                capacitance.cell = cell;
+                capacitance.netlist = netlist;
+                capacitance.process = process;
+                capacitance.models = plan.models;
+                capacitance.netlist_file = plan.netlist_file;
+                capacitance.ports = plan.ports;
+                capacitance.inputs = plan.inputs;
+                capacitance.outputs = plan.outputs;
+                for (std::size_t i = 0; i < plan.inputs.size(); ++i)
+                    capacitance.pins.push_back({plan.inputs[i], every_side_state(plan.inputs.size(), i)});
+                for (const auto& [output, disabled] : three_state) capacitance.pins.push_back({output, disabled});
+                for (const auto& corner : corners)
+                    if (corner.process == process) capacitance.corners.emplace_back(corner.temperature, corner.voltage);
+                jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &result,
+                                                        &lock](const fs::path& folder) {
+                    auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
+                        return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                    };
+                    auto measurement = measure_capacitance(capacitance, capacitance_template, patterns, runner);
+                    measurement.simulator = simulator;
+                    save_capacitance(capacitance_file(paths.store(), netlist, cell, process), measurement);
 
-                std::lock_guard<std::mutex> guard(lock);
-                result.sessions += measurement.sessions;
-                for (const auto& failure : measurement.failures) result.errors.push_back(failure);
-            }});
+                    std::lock_guard<std::mutex> guard(lock);
+                    result.sessions += measurement.sessions;
+                    for (const auto& failure : measurement.failures) result.errors.push_back(failure);
+                }});
+            }
         }
     }
 
     // clear old results, so a failed job leaves no stale file behind
-    for (const auto& cell : cells) fs::remove_all(paths.store() / netlist / cell);
+    for (const auto& netlist : netlists)
+        for (const auto& cell : cells) fs::remove_all(paths.store() / netlist / cell);
 
     for (const auto& error : run_pool(jobs, paths.runs(), workers))
         result.errors.push_back(fmt::format("{}: {}", error.job, error.message));

@@ -4,6 +4,7 @@
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "leakage/measure.h"
+#include "netlist/subckt.h"
 
 #include <filesystem>
 #include <string>
@@ -18,12 +19,25 @@ struct ProjectPaths {
     std::filesystem::path store() const { return root / "build/store"; }
     std::filesystem::path runs() const { return root / "build/runs"; }
     std::filesystem::path libraries() const { return root / "build/lib"; }
+    std::filesystem::path extracted() const { return root / "build/extracted"; }
 };
+
+// The netlists that a corner is written from
+inline const std::vector<std::string>& netlist_names() {
+    static const std::vector<std::string> names{"plain", "extracted"};
+    return names;
+}
+
+// The kit's plain netlist, or our extraction under build/extracted, named for decks run in folders
+// one level below run_root. Project files are named relative to the run folder, so that a copy of
+// the project renders the same deck text.
+NetlistFile netlist_file(const ProjectPaths& paths, const Kit& kit, const std::string& netlist,
+                         const std::string& cell, const std::filesystem::path& run_root);
 
 std::vector<std::string> read_cell_list(const std::filesystem::path& file, const std::string& table = "standby");
 
 // The plan of one leakage session: the cell's ports from the netlist, its inputs and outputs from the LEF
-SessionPlan plan_session(const Kit& kit, const std::string& cell, const std::string& netlist,
+SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistFile& netlist,
                          const std::string& process, const std::vector<Corner>& corners);
 
 struct CharacteriseResult {
@@ -31,8 +45,9 @@ struct CharacteriseResult {
     int sessions = 0;
 };
 
-// One job per cell and process on the pool; each result goes to the store
+// One job per cell, netlist and process on the pool; each result goes to the store
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                const std::string& netlist, const std::vector<Corner>& corners, unsigned workers = 2);
+                                const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
+                                unsigned workers = 2);
 
 }  // namespace idle_nadir

@@ -12,7 +12,8 @@ namespace idle_nadir {
 namespace fs = std::filesystem;
 
 PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                     const std::string& netlist, const std::vector<Corner>& corners, unsigned workers) {
+                                     const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
+                                     unsigned workers) {
     PlaybackTemplates templates{read_text(paths.templates() / "playback.sp"),
                                 read_text(paths.templates() / "playback_capacitance.sp")};
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
@@ -22,18 +23,21 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
     PlaybackStepResult result;
     std::mutex lock;
     std::vector<Job> jobs;
-    for (const auto& cell : cells)
-        for (const auto& corner : corners) {
-            auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
-            jobs.push_back({fmt::format("playback {} {} {}", cell, netlist, corner.name),
-                            [=, &kit, &templates, &patterns, &result, &lock](const fs::path& folder) {
-                                auto runner = [&](const std::string& name, const std::string& text) {
-                                    return run_ngspice(folder, kit.spinit(), name, text);
-                                };
-                                auto played = play_back(file, kit, netlist, corner, templates, patterns, runner);
-                                std::lock_guard<std::mutex> guard(lock);
-                                result.files.push_back(played);
-                            }});
+    for (const auto& netlist : netlists)
+        for (const auto& cell : cells) {
+            auto source = netlist_file(paths, kit, netlist, cell, runs);
+            for (const auto& corner : corners) {
+                auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
+                jobs.push_back({fmt::format("playback {} {} {}", cell, netlist, corner.name),
+                                [=, &kit, &templates, &patterns, &result, &lock](const fs::path& folder) {
+                                    auto runner = [&](const std::string& name, const std::string& text) {
+                                        return run_ngspice(folder, kit.spinit(), name, text);
+                                    };
+                                    auto played = play_back(file, kit, source, corner, templates, patterns, runner);
+                                    std::lock_guard<std::mutex> guard(lock);
+                                    result.files.push_back(played);
+                                }});
+            }
         }
 
     for (const auto& error : run_pool(jobs, runs, workers))

@@ -16,9 +16,9 @@ struct PlaybackStepResult {
     std::vector<std::string> errors;   // files that could not be read or played back
 };
 
-// Every file build/lib/NETLIST/CORNER/CELL.lib of the given cells and corners, one job per file
+// Every file build/lib/NETLIST/CORNER/CELL.lib of the given cells, netlists and corners, one job per file
 PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                     const std::string& netlist, const std::vector<Corner>& corners,
+                                     const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
                                      unsigned workers = 2);
 
 }  // namespace idle_nadir

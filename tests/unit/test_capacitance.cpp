@@ -12,6 +12,7 @@
 #include <fstream>
 #include <iostream>
 #include <regex>
+#include <set>
 #include <sstream>
 
 using namespace idle_nadir;
@@ -51,8 +52,9 @@ CapacitancePlan ebufn_plan() {
 
 CapacitanceMeasurement measure_case(const std::string& file) {
     auto output = read_text(capacitance_cases() / file);
+    // one step of the ladder, since every session of the case gets the same output
     return measure_capacitance(canned_capacitance_plan(), capacitance_template(), patterns(),
-                               [&](const std::string&, const std::string&) { return output; });
+                               [&](const std::string&, const std::string&) { return output; }, {1e-18});
 }
 
 bool has_failure(const CapacitanceMeasurement& measurement, const std::string& text) {
@@ -273,7 +275,7 @@ TEST(Capacitance, CannedSessionGivesEveryPinAndCorner) {
 TEST(Capacitance, MissingRowFailsItsPinAndCorner) {
     auto measurement = measure_case("missing_row.out");
     ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
-    EXPECT_TRUE(has_failure(measurement, "pin A1 at 125 C and 1.6 V\n    side state 2 (-1000): missing row"))
+    EXPECT_TRUE(has_failure(measurement, "pin A1 at 125 C and 1.6 V\n    side state 2 (-1000): gmin 1e-18: missing row"))
         << failures_of(measurement);
     EXPECT_EQ(measurement.pins.size(), 3u);
 }
@@ -281,26 +283,26 @@ TEST(Capacitance, MissingRowFailsItsPinAndCorner) {
 TEST(Capacitance, GarbledValueFailsItsPinAndCorner) {
     auto measurement = measure_case("garbled_value.out");
     ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
-    EXPECT_TRUE(has_failure(measurement, "pin A1 at 125 C and 1.6 V\n    side state 2 (-1000): row value that does not parse"));
+    EXPECT_TRUE(has_failure(measurement, "pin A1 at 125 C and 1.6 V\n    side state 2 (-1000): gmin 1e-18: row value that does not parse"));
 }
 
 TEST(Capacitance, UnknownMessageFailsItsPinAndCorner) {
     auto measurement = measure_case("unknown_message.out");
     ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
-    EXPECT_TRUE(has_failure(measurement, "pin B1 at 125 C and 1.6 V\n    side state 0 (00-00): message that no known pattern"));
+    EXPECT_TRUE(has_failure(measurement, "pin B1 at 125 C and 1.6 V\n    side state 0 (00-00): gmin 1e-18: message that no known pattern"));
 }
 
 TEST(Capacitance, ConvergenceMessageFailsItsPinAndCorner) {
     auto measurement = measure_case("timestep_too_small.out");
     ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
-    EXPECT_TRUE(has_failure(measurement, "pin A1 at -40 C and 1.95 V\n    side state 0 (-0000): no convergence"));
+    EXPECT_TRUE(has_failure(measurement, "pin A1 at -40 C and 1.95 V\n    side state 0 (-0000): gmin 1e-18: no convergence"));
     EXPECT_EQ(measurement.pins.size(), 3u);
 }
 
 TEST(Capacitance, NonPositiveChargeFailsItsPinAndCorner) {
     auto measurement = measure_case("non_positive_charge.out");
     ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
-    EXPECT_TRUE(has_failure(measurement, "pin B1 at -40 C and 1.95 V\n    side state 0 (00-00): fall charge"));
+    EXPECT_TRUE(has_failure(measurement, "pin B1 at -40 C and 1.95 V\n    side state 0 (00-00): gmin 1e-18: fall charge"));
 }
 
 TEST(Capacitance, FaultOutsideEveryPointFailsEveryPinAndCorner) {
@@ -551,6 +553,99 @@ TEST(Capacitance, RealFailingOperatingPointFailsItsPinAndCorner) {
         return output;
     });
     ASSERT_EQ(measurement.failures.size(), 1u) << output;
-    EXPECT_TRUE(has_failure(measurement, "failing_cell plain tt pin A at 25 C and 1.8 V\n    side state 0 (-): no convergence"))
+    // every step of the ladder, each in a fresh session
+    EXPECT_TRUE(has_failure(measurement, "failing_cell plain tt pin A at 25 C and 1.8 V\n    side state 0 (-): gmin 1e-18: no convergence"))
         << failures_of(measurement);
+    EXPECT_TRUE(has_failure(measurement, "; gmin 1e-15: no convergence")) << failures_of(measurement);
+    EXPECT_EQ(measurement.sessions, 4);
+}
+
+// gmin ladder
+
+namespace {
+
+// The canned output of a plan, with a failed gmin stepping inside the points listed
+std::string output_failing(const CapacitancePlan& plan, const std::set<std::size_t>& failing) {
+    auto text = canned_output(plan, std::vector<CannedRow>(capacitance_points(plan).size()));
+    for (auto point : failing) {
+        auto marker = fmt::format("@@start {}\n", point);
+        text.replace(text.find(marker), marker.size(), marker + "Warning: Dynamic gmin stepping failed\n");
+    }
+    return text;
+}
+
+double deck_gmin(const std::string& deck) {
+    std::smatch match;
+    if (!std::regex_search(deck, match, std::regex(R"(\.option gmin=([0-9.e+-]+))"))) throw std::runtime_error("no gmin");
+    return std::stod(match[1]);
+}
+
+}  // namespace
+
+TEST(CapacitanceLadder, PointSolvedAtThirdStepKeepsThatGmin) {
+    // point 4 is A1 with B1 high at -40 C; it fails at 1e-18 and 1e-17 S and passes at 1e-16 S
+    auto plan = canned_capacitance_plan();
+    std::vector<std::pair<double, std::size_t>> asked;
+    auto runner = [&](const std::string&, const std::string& deck) {
+        double gmin = deck_gmin(deck);
+        if (gmin == 1e-18) {
+            asked.emplace_back(gmin, capacitance_points(plan).size());
+            return output_failing(plan, {4});
+        }
+        auto step = plan;
+        step.corners = {{-40, 1.95}};
+        step.pins = {{"A1", {0b00010}}};
+        step.gmin = gmin;
+        asked.emplace_back(gmin, capacitance_points(step).size());
+        EXPECT_TRUE(render_capacitance_deck(capacitance_template(), step) == deck);
+        return output_failing(step, gmin < 1e-16 ? std::set<std::size_t>{0} : std::set<std::size_t>{});
+    };
+    auto measurement = measure_capacitance(plan, capacitance_template(), patterns(), runner);
+    EXPECT_EQ(asked, (std::vector<std::pair<double, std::size_t>>{{1e-18, 6}, {1e-17, 1}, {1e-16, 1}}));
+    ASSERT_TRUE(measurement.failures.empty()) << failures_of(measurement);
+    ASSERT_EQ(measurement.pins.size(), 4u);
+    EXPECT_EQ(measurement.sessions, 3);
+
+    const auto& cold_a1 = measurement.pins[2];
+    EXPECT_EQ(cold_a1.pin, "A1");
+    EXPECT_EQ(cold_a1.temperature, -40);
+    ASSERT_EQ(cold_a1.sides.size(), 2u);
+    EXPECT_EQ(cold_a1.sides[0].gmin, 1e-18);
+    EXPECT_EQ(cold_a1.sides[1].side_state, 0b00010u);
+    EXPECT_EQ(cold_a1.sides[1].gmin, 1e-16);
+    EXPECT_EQ(measurement.pins[0].sides[0].gmin, 1e-18);
+}
+
+TEST(CapacitanceLadder, PointFailingAtEveryStepFailsByName) {
+    auto plan = canned_capacitance_plan();
+    int sessions = 0;
+    auto runner = [&](const std::string&, const std::string& deck) {
+        ++sessions;
+        if (deck_gmin(deck) == 1e-18) return output_failing(plan, {5});
+        auto step = plan;
+        step.corners = {{-40, 1.95}};
+        step.pins = {{"B1", {0}}};
+        return output_failing(step, {0});
+    };
+    auto measurement = measure_capacitance(plan, capacitance_template(), patterns(), runner);
+    EXPECT_EQ(sessions, 4);
+    ASSERT_EQ(measurement.failures.size(), 1u) << failures_of(measurement);
+    EXPECT_TRUE(has_failure(measurement, "sky130_fd_sc_hd__a2111oi_1 plain tt pin B1 at -40 C and 1.95 V\n"
+                                         "    side state 0 (00-00): gmin 1e-18: no convergence"))
+        << failures_of(measurement);
+    EXPECT_TRUE(has_failure(measurement, "; gmin 1e-15: no convergence")) << failures_of(measurement);
+    EXPECT_EQ(measurement.pins.size(), 3u);
+}
+
+TEST(CapacitanceLadder, SessionFailureIsNotLaddered) {
+    auto plan = canned_capacitance_plan();
+    int sessions = 0;
+    auto runner = [&](const std::string&, const std::string&) -> std::string {
+        ++sessions;
+        throw std::runtime_error("ngspice exited with 1");
+    };
+    auto measurement = measure_capacitance(plan, capacitance_template(), patterns(), runner);
+    EXPECT_EQ(sessions, 1);
+    EXPECT_EQ(measurement.failures.size(), 4u);
+    EXPECT_TRUE(has_failure(measurement, "session failed: ngspice exited with 1")) << failures_of(measurement);
 }

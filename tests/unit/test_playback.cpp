@@ -192,12 +192,13 @@ TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
     auto runner = [&](const std::string& name, const std::string& deck) {
         return run_ngspice(folder, kit.spinit(), name, deck);
     };
+    NetlistFile plain{"plain", kit.hd_netlist(), kit.deck_path(kit.hd_netlist())};
     write_text(file, written_buffer());
-    auto near = play_back(file, kit, "plain", hot, playback_templates(), patterns(), runner);
+    auto near = play_back(file, kit, plain, hot, playback_templates(), patterns(), runner);
     EXPECT_TRUE(near.misses.empty()) << near.misses[0];
 
     write_text(file, written_buffer(0.98));
-    auto result = play_back(file, kit, "plain", hot, playback_templates(), patterns(), runner);
+    auto result = play_back(file, kit, plain, hot, playback_templates(), patterns(), runner);
     // four states, the mean, three capacitances, and Z's rise and fall
     EXPECT_EQ(result.values, 10u);
     ASSERT_EQ(result.misses.size(), 10u);
@@ -206,7 +207,6 @@ TEST(RealSession, PlaybackOfWrongValuesMissesEveryOne) {
     EXPECT_NE(result.misses[4].find("cell_leakage_power"), std::string::npos);
     EXPECT_NE(result.misses[9].find("fall_capacitance of Z: written 11.5189 fF, played back 11.7"), std::string::npos)
         << result.misses[9];
-    EXPECT_THROW(play_back(file, kit, "extracted", hot, playback_templates(), patterns(), runner), std::runtime_error);
 }
 
 TEST(Playback, CapacitanceDeckRampsOnePinAndHoldsTheOthers) {

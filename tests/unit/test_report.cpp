@@ -73,7 +73,7 @@ TEST(LeakageReport, CornerWithAMissingStateHasNoMean) {
     loads.pins = {pin};
     save_capacitance(capacitance_file(paths.store(), "plain", "canned_inv", "tt"), loads);
 
-    auto report = leakage_report(paths, {"canned_inv"}, "plain", corners, "idle-nadir test");
+    auto report = leakage_report(paths, {"canned_inv"}, {"plain"}, corners, "idle-nadir test");
     EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 20.0000 | left out |"), std::string::npos) << report;
     EXPECT_NE(report.find("| `A` | 30.0000 | not measured |"), std::string::npos) << report;
     EXPECT_NE(report.find("| A | 2.250 / 2.500 | not measured |"), std::string::npos) << report;
@@ -154,7 +154,7 @@ TEST(LeakageReport, DisabledStateShowsTheLargerHeldValue) {
     }
     save_capacitance(capacitance_file(paths.store(), "plain", "canned_buffer", "tt"), loads);
 
-    auto report = leakage_report(paths, {"canned_buffer"}, "plain", corners, "idle-nadir test");
+    auto report = leakage_report(paths, {"canned_buffer"}, {"plain"}, corners, "idle-nadir test");
     EXPECT_NE(report.find("| `!A&TE_B` | 70.0000 (0 V) |"), std::string::npos) << report;
     EXPECT_NE(report.find("| `A&TE_B` | 90.0000 (VPWR) |"), std::string::npos) << report;
     EXPECT_NE(report.find("| mean (`cell_leakage_power`) | 62.5000 |"), std::string::npos) << report;
