@@ -23,6 +23,16 @@ std::string ngspice_version(const fs::path& run_folder) {
     return text.substr(start, end - start);
 }
 
+std::string ngspice_banner(const fs::path& run_folder) {
+    fs::create_directories(run_folder);
+    auto log = run_folder / "ngspice_banner.log";
+    auto result = run_process({"ngspice", "--version"}, run_folder, log);
+    if (result.exit_code != 0)
+        throw std::runtime_error(fmt::format("ngspice --version exited with {}; log kept in {}", result.exit_code,
+                                             log.string()));
+    return read_text(log);
+}
+
 std::string run_ngspice(const fs::path& run_folder, const fs::path& spinit, const std::string& deck_name,
                         const std::string& deck_text) {
     fs::create_directories(run_folder);
@@ -37,6 +47,12 @@ std::string run_ngspice(const fs::path& run_folder, const fs::path& spinit, cons
         throw std::runtime_error(fmt::format("ngspice exited with {} on {}; log kept in {}", result.exit_code,
                                              (run_folder / deck_name).string(), log.string()));
     return read_text(log);
+}
+
+std::string run_ngspice_cached(ResultCache& cache, const fs::path& run_folder, const fs::path& spinit,
+                               const std::string& deck_name, const std::string& deck_text) {
+    auto key = cache.key(deck_text, run_folder, spinit);
+    return cached_run(cache, key, [&] { return run_ngspice(run_folder, spinit, deck_name, deck_text); });
 }
 
 }  // namespace idle_nadir
