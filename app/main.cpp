@@ -155,6 +155,7 @@ int main(int argc, char** argv) {
             errors.insert(errors.end(), result.errors.begin(), result.errors.end());
             fmt::print("playback: {} files, {} values, {} misses, {} files not played back\n", result.files.size(),
                        values, misses, result.errors.size());
+            fmt::print("{}\n", result.pool);
             return report(errors);
         }
 
@@ -164,6 +165,7 @@ int main(int argc, char** argv) {
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             fmt::print("characterised {} cells at {} corners in {} sessions, {:.1f} s on {} workers\n", cells.size(),
                        corners.size(), result.sessions, seconds, options.workers);
+            fmt::print("{}\n", result.pool);
             errors = result.errors;
         }
         if (*standby || *write_command) {

@@ -99,6 +99,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
 
     fs::remove_all(paths.runs());
     auto simulator = ngspice_version(paths.runs());
+    ResultCache cache(paths.cache(), ngspice_banner(paths.runs()));
 
     CharacteriseResult result;
     std::mutex lock;
@@ -120,9 +121,10 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
         for (const auto& plan : plans) {
             const auto& process = plan.process;
             auto name = fmt::format("{} {} {}", cell, netlist, process);
-            jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &result, &lock](const fs::path& folder) {
+            jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &cache, &result,
+                                   &lock](const fs::path& folder) {
                 auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
-                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                    return run_ngspice_cached(cache, folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure(plan, template_text, patterns, runner);
 
@@ -143,25 +145,11 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                 for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
             }});
 
-            // every input over every side state, and a three-state output with its driver off
-            CapacitancePlan capacitance;
-            capacitance.cell = cell;
-            capacitance.netlist = netlist;
-            capacitance.process = process;
-            capacitance.models = plan.models;
-            capacitance.netlist_file = plan.netlist_file;
-            capacitance.ports = plan.ports;
-            capacitance.inputs = plan.inputs;
-            capacitance.outputs = plan.outputs;
-            for (std::size_t i = 0; i < plan.inputs.size(); ++i)
-                capacitance.pins.push_back({plan.inputs[i], every_side_state(plan.inputs.size(), i)});
-            for (const auto& [output, disabled] : three_state) capacitance.pins.push_back({output, disabled});
-            for (const auto& corner : corners)
-                if (corner.process == process) capacitance.corners.emplace_back(corner.temperature, corner.voltage);
-            jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &result,
-                                                    &lock](const fs::path& folder) {
+            auto capacitance = plan_capacitance(plan, three_state, corners);
+            jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &cache,
+                                                    &result, &lock](const fs::path& folder) {
                 auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
-                    return run_ngspice(folder, kit.spinit(), deck_name, deck_text);
+                    return run_ngspice_cached(cache, folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure_capacitance(capacitance, capacitance_template, patterns, runner);
                 measurement.simulator = simulator;
@@ -177,9 +165,32 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     // clear old results, so a failed job leaves no stale file behind
     for (const auto& cell : cells) fs::remove_all(paths.store() / netlist / cell);
 
+    auto start = std::chrono::steady_clock::now();
     for (const auto& error : run_pool(jobs, paths.runs(), workers))
         result.errors.push_back(fmt::format("{}: {}", error.job, error.message));
+    std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
+    result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());
     return result;
+}
+
+CapacitancePlan plan_capacitance(const SessionPlan& plan,
+                                 const std::vector<std::pair<std::string, std::vector<unsigned>>>& three_state,
+                                 const std::vector<Corner>& corners) {
+    CapacitancePlan capacitance;
+    capacitance.cell = plan.cell;
+    capacitance.netlist = plan.netlist;
+    capacitance.process = plan.process;
+    capacitance.models = plan.models;
+    capacitance.netlist_file = plan.netlist_file;
+    capacitance.ports = plan.ports;
+    capacitance.inputs = plan.inputs;
+    capacitance.outputs = plan.outputs;
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i)
+        capacitance.pins.push_back({plan.inputs[i], every_side_state(plan.inputs.size(), i)});
+    for (const auto& [output, disabled] : three_state) capacitance.pins.push_back({output, disabled});
+    for (const auto& corner : corners)
+        if (corner.process == plan.process) capacitance.corners.emplace_back(corner.temperature, corner.voltage);
+    return capacitance;
 }
 
 }  // namespace idle_nadir

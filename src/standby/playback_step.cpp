@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include <chrono>
 #include <mutex>
 
 namespace idle_nadir {
@@ -18,6 +19,7 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
     auto runs = paths.runs() / "playback";
     fs::remove_all(runs);
+    ResultCache cache(paths.cache(), ngspice_banner(runs));
 
     PlaybackStepResult result;
     std::mutex lock;
@@ -26,9 +28,9 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
         for (const auto& corner : corners) {
             auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
             jobs.push_back({fmt::format("playback {} {} {}", cell, netlist, corner.name),
-                            [=, &kit, &templates, &patterns, &result, &lock](const fs::path& folder) {
+                            [=, &kit, &templates, &patterns, &cache, &result, &lock](const fs::path& folder) {
                                 auto runner = [&](const std::string& name, const std::string& text) {
-                                    return run_ngspice(folder, kit.spinit(), name, text);
+                                    return run_ngspice_cached(cache, folder, kit.spinit(), name, text);
                                 };
                                 auto played = play_back(file, kit, netlist, corner, templates, patterns, runner);
                                 std::lock_guard<std::mutex> guard(lock);
@@ -36,8 +38,11 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
                             }});
         }
 
+    auto start = std::chrono::steady_clock::now();
     for (const auto& error : run_pool(jobs, runs, workers))
         result.errors.push_back(fmt::format("{}: {}", error.job, error.message));
+    std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
+    result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());
     std::sort(result.files.begin(), result.files.end(),
               [](const PlaybackResult& a, const PlaybackResult& b) { return a.file < b.file; });
     return result;

@@ -14,6 +14,7 @@ namespace idle_nadir {
 struct PlaybackStepResult {
     std::vector<PlaybackResult> files;
     std::vector<std::string> errors;   // files that could not be read or played back
+    std::string pool;                  // jobs, ngspice runs, cache hits and wall time
 };
 
 // Every file build/lib/NETLIST/CORNER/CELL.lib of the given cells and corners, one job per file

@@ -1,4 +1,10 @@
+#include "capacitance/capacitance.h"
+#include "kit/kit.h"
+#include "leakage/three_state.h"
+#include "liberty/writer.h"
+#include "playback/playback.h"
 #include "sim/cache.h"
+#include "standby/characterise.h"
 #include "test_support.h"
 
 #include <fmt/format.h>
@@ -7,6 +13,8 @@
 #include <atomic>
 #include <chrono>
 #include <cstdlib>
+#include <regex>
+#include <sstream>
 #include <thread>
 
 using namespace idle_nadir;
@@ -274,5 +282,79 @@ TEST(Cache, EnvironmentNamesFollowTheirContents) {
         FAIL() << "an unset variable gave a key";
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("$IDLE_NADIR_CACHE_CASE is not set"), std::string::npos) << error.what();
+    }
+}
+
+// Every deck of ebufn_8 that characterise and playback render, from their own plan functions, names the
+// kit through $PDK_ROOT and holds no absolute path, and the kit's files give it a key.
+TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    auto corners = read_corners(source_dir() / "signoff/standby.limits.toml");
+    const std::string cell = "sky130_fd_sc_hd__ebufn_8";
+    const std::vector<unsigned> disabled{2, 3};
+
+    std::vector<std::pair<std::string, std::string>> decks;
+    auto leakage = leakage_template();
+    auto capacitance = read_text(source_dir() / "templates/capacitance.sp");
+    for (const auto& process : processes_of(corners)) {
+        auto plan = plan_session(kit, cell, "plain", process, corners);
+        decks.emplace_back(process + " leakage", render_leakage_deck(leakage, plan));
+        decks.emplace_back(process + " held", render_leakage_deck(leakage, held_plan(plan, "Z", disabled)));
+        Measurement floating;
+        for (const auto& point : plan.points) {
+            MeasuredPoint measured;
+            measured.state = point.state;
+            measured.temperature = point.temperature;
+            measured.voltage = point.voltage;
+            measured.outputs = {"Z"};
+            measured.output_voltage.push_back(0.8);
+            floating.points.push_back(measured);
+        }
+        decks.emplace_back(process + " forced", render_leakage_deck(leakage, forced_plan(plan, "Z", disabled, floating)));
+        decks.emplace_back(process + " capacitance",
+                           render_capacitance_deck(capacitance, plan_capacitance(plan, {{"Z", disabled}}, corners)));
+    }
+
+    // playback answers every deck with its count of cases, so that each of them is rendered
+    liberty::CellView view;
+    view.name = cell;
+    view.area_um2 = 26.2752;
+    view.inputs = {"A", "TE_B"};
+    view.outputs = {{"Z", "A", "TE_B"}};
+    view.loads = {{"A", {4.2e-15, 4.2e-15}}, {"TE_B", {9.9e-15, 9.9e-15}}, {"Z", {12e-15, 11.8e-15}}};
+    view.states = {{"00", 473e-12}, {"10", 399e-12}, {"01", 331e-12}, {"11", 431e-12}};
+    std::ostringstream written;
+    liberty::write_library(written, {"plain", corners.front(), "idle-nadir test"}, view);
+    auto file = folder / (cell + ".lib");
+    write_text(file, written.str());
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        decks.emplace_back("playback " + name, deck);
+        std::smatch done;
+        if (!std::regex_search(deck, done, std::regex("@@done (\\d+)"))) throw std::logic_error("no case count in " + name);
+        bool load = name.find("_inputs") != std::string::npos || name.find("_output") != std::string::npos;
+        std::string output;
+        for (int i = 0; i < std::stoi(done[1]); ++i)
+            output += fmt::format("@@case {} {}\n", i, load ? "-1.9e-14 1.9e-14" : "7e-10");
+        return output + done[0].str() + "\n";
+    };
+    PlaybackTemplates templates{read_text(source_dir() / "templates/playback.sp"),
+                                read_text(source_dir() / "templates/playback_capacitance.sp")};
+    play_back(file, kit, "plain", corners.front(), templates, patterns(), runner);
+    ASSERT_EQ(decks.size(), 4 * processes_of(corners).size() + 4);
+
+    const std::string pdk_root = std::getenv("PDK_ROOT");
+    const std::regex absolute(R"((^|[\s"'=(,])/[^\s/])");
+    ResultCache cache(folder / "cache", banner);
+    for (const auto& [what, deck] : decks) {
+        std::istringstream lines(deck);
+        int number = 0;
+        for (std::string line; std::getline(lines, line);) {
+            ++number;
+            EXPECT_FALSE(std::regex_search(line, absolute)) << what << " line " << number << ": " << line;
+        }
+        EXPECT_EQ(deck.find(pdk_root + "/"), std::string::npos) << what;
+        EXPECT_NE(deck.find(".lib \"$PDK_ROOT/sky130A/"), std::string::npos) << what;
+        EXPECT_EQ(cache.key(deck, folder, kit.spinit()).size(), 64u) << what;
     }
 }
