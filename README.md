@@ -31,6 +31,16 @@ The Liberty writer reads only the store. Each output's `function` comes from its
 
 `idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states in a transient deck of its own, `templates/playback_capacitance.sp`, and must lie within 0.5%. This is an accuracy gate, and CI fails on a miss.
 
+## Result cache
+
+Every ngspice run of `characterise` and `playback` goes through a cache under `build/cache/`. An entry holds the merged output of one run. Its key is the SHA-256 of the deck text, of the spinit that goes into the run folder as `.spiceinit`, of the contents of every file that the deck reaches through `.lib` and `.include`, and of the whole text that `ngspice --version` prints. We follow every reference in a file, not only the section that the deck selects, so an edit anywhere in the kit's model library misses every entry that loads it. The key holds contents and no paths, and a copy of the project at another path, with its `build/cache`, hits the same entries. The parsers run on the cached output, so a change of a parser or of `config/ngspice_messages.toml` needs no new key.
+
+An entry lies at `build/cache/KEY[0..1]/KEY.json` with its key, the simulator string, the output and the output's SHA-256. It is written to a temporary file in the same folder and renamed into place, so a crash leaves no half entry. An entry that does not parse, was written for another key or simulator, or whose output does not match its hash is removed, and its run happens again. A run that fails stores nothing. On a hit nothing is written into the run folder, so the deck and its log are there only for runs that missed.
+
+Both steps end with a line such as `pool: 36 jobs, 42 runs, 42 hits, 0 misses, 0 removed, 0.55 s`. Removing `build/cache` makes every run happen again. `bench/cache_warm.sh` runs `characterise` with a cold and then a warm cache and checks that both leave the same store.
+
+Only `.lib` and `.include` are followed. A deck that reads a file in any other way, for instance with `source` in its control block, must not go through the cache.
+
 ## Commands
 
 | Command | Purpose |
