@@ -1,6 +1,7 @@
 // Standby characterisation: measure every state of each cell at the standby corners
 #pragma once
 
+#include "capacitance/capacitance.h"
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "leakage/measure.h"
@@ -20,6 +21,7 @@ struct ProjectPaths {
     std::filesystem::path runs() const { return root / "build/runs"; }
     std::filesystem::path libraries() const { return root / "build/lib"; }
     std::filesystem::path extracted() const { return root / "build/extracted"; }
+    std::filesystem::path cache() const { return root / "build/cache"; }
 };
 
 // The netlists that a corner is written from
@@ -43,11 +45,18 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistF
 struct CharacteriseResult {
     std::vector<std::string> errors;      // session errors and failed points, by name
     int sessions = 0;
+    std::string pool;                     // jobs, ngspice runs, cache hits and wall time
 };
 
 // One job per cell, netlist and process on the pool; each result goes to the store
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
                                 unsigned workers = 2);
+
+// The capacitance session beside a leakage session: every input over every side state, and each
+// three-state output in the states that disable it
+CapacitancePlan plan_capacitance(const SessionPlan& plan,
+                                 const std::vector<std::pair<std::string, std::vector<unsigned>>>& three_state,
+                                 const std::vector<Corner>& corners);
 
 }  // namespace idle_nadir
