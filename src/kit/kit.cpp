@@ -15,6 +15,8 @@ fs::path Kit::hd_netlist() const { return root / "libs.ref/sky130_fd_sc_hd/spice
 fs::path Kit::hd_lef() const { return root / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"; }
 fs::path Kit::hd_verilog_dir() const { return root / "libs.ref/sky130_fd_sc_hd/verilog"; }
 fs::path Kit::hd_liberty_dir() const { return root / "libs.ref/sky130_fd_sc_hd/lib"; }
+fs::path Kit::hd_gds() const { return root / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"; }
+fs::path Kit::magicrc() const { return root / ("libs.tech/magic/" + name + ".magicrc"); }
 
 std::string Kit::deck_path(const fs::path& file) const {
     auto relative = file.lexically_relative(root.parent_path());

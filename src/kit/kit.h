@@ -16,6 +16,8 @@ struct Kit {
     std::filesystem::path hd_lef() const;
     std::filesystem::path hd_verilog_dir() const;
     std::filesystem::path hd_liberty_dir() const;
+    std::filesystem::path hd_gds() const;       // layout of every hd cell, read by Magic
+    std::filesystem::path magicrc() const;      // Magic's start-up file for the kit's technology
 
     // The same files as decks name them, through $PDK_ROOT, so that deck text holds no absolute path
     std::string deck_path(const std::filesystem::path& file) const;
