@@ -6,6 +6,7 @@
 #include "sim/deck.h"
 #include "sim/ngspice.h"
 #include "standby/characterise.h"
+#include "standby/extract_step.h"
 #include "standby/liberty_step.h"
 #include "standby/playback_step.h"
 
@@ -14,6 +15,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdio>
 #include <filesystem>
 
 using namespace idle_nadir;
@@ -83,6 +85,13 @@ int main(int argc, char** argv) {
     deck_command->add_option("--temperature", deck_temperatures, "Celsius, one or more")->capture_default_str();
     deck_command->add_option("--voltage", deck_voltages, "VPWR and VPB, one or more; every pair is run")->capture_default_str();
 
+    auto* extract_command =
+        app.add_subcommand("extract", "extract the cells from the kit's GDS with Magic and check them against the plain netlist");
+    extract_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
+    extract_command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
+    extract_command->add_option("--cell", options.cells, "cell to extract instead of the default list");
+    extract_command->add_option("--workers", options.workers, "Magic workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+
     auto* pending_command = app.add_subcommand("check-pending", "fail when an accuracy gate stands on the pending list");
     std::string pending_file = "signoff/pending";
     pending_command->add_option("file", pending_file, "pending list")->capture_default_str();
@@ -118,8 +127,24 @@ int main(int argc, char** argv) {
             return 0;
         }
 
-        auto corners = read_corners(options.corners);
         auto cells = options.cells.empty() ? read_cell_list(options.cell_list) : options.cells;
+
+        if (*extract_command) {
+            auto result = extract_cells(paths, kit, cells, options.workers);
+            for (const auto& done : result.cells)
+                fmt::print("{}: {} of {} devices matched, {} capacitors, Magic {:.2f} s\n", done.cell, done.devices.matched,
+                           done.devices.extracted, done.capacitors, done.magic_seconds);
+            if (result.errors.empty()) return 0;
+
+            std::size_t passed = 0;
+            for (const auto& done : result.cells) passed += done.devices.messages.empty();
+            std::fflush(stdout);
+            for (const auto& error : result.errors) fmt::print(stderr, "{}\n", error);
+            fmt::print(stderr, "FAILED extraction check: {} of {} cells\n", cells.size() - passed, cells.size());
+            return 1;
+        }
+
+        auto corners = read_corners(options.corners);
         std::vector<std::string> errors;
 
         if (*report_command) {
