@@ -11,7 +11,7 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 | `make standby` | installs the Debian packages, builds, characterises the default cells at the six standby corners and writes their Liberty under `build/lib/plain/CORNER/CELL.lib` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-Both expect ngspice and Icarus Verilog (`iverilog`, `vvp`) on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
@@ -27,6 +27,27 @@ Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The st
 
 The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
 
+## Extracted netlists
+
+`idle-nadir extract` extracts each cell from the kit's GDS with Magic and checks it against the kit's plain netlist. Our script, `templates/extract.tcl`, reads `sky130_fd_sc_hd.gds` through `$PDK_ROOT`, loads the cell and extracts its transistors, with their drain and source areas and perimeters, and every capacitor that Magic finds, but no resistance. These are the settings that the signoff tool uses for its C-only extraction. Magic runs with the kit's `sky130A.magicrc` in a folder of its own for each cell, `build/runs/extract/CELL`, where its log stays, and two workers run the cells.
+
+We keep Magic's one subcircuit of the cell with its devices and capacitors, its net names and its port order, and write it to `build/extracted/CELL.spice`. Its port set must equal the plain subcircuit's by name, since decks connect a cell by port name. Widths and lengths stay as Magic writes them, in microns under the models' `.option scale=1.0u`, which is the unit of the plain netlist too (its `w=650000u` reads as 0.65).
+
+The check then reads the written file back and compares it with the plain netlist device by device. Ports match by name and internal nets by connectivity, through colour refinement on the graph of devices and nets and then a search over the nets that stay tied. Drain and source are interchangeable, identical parallel fingers count as a multiset, and widths and lengths must agree to 1e-6 um. When no mapping matches every transistor, the check takes the mapping that matches the most and names each unmatched extracted device beside its nearest plain one with both values, for example `sky130_fd_sc_hd__o32ai_4: extracted X13 (nfet_01v8, gate B1) has l = 0.3 um where plain X5 has l = 0.15 um`. A cell with any difference fails and its netlist is removed, and the command ends with a line that starts `FAILED extraction check`.
+
+Magic exits 0 after most errors, so a run counts only when its log holds the script's end marker and no error line. A name that the GDS lacks fails by name, because Magic's `load` would otherwise make an empty cell that extracts cleanly.
+
+One run of all six cells on two workers gave these figures, with every transistor matched. Most of Magic's time goes into reading the whole GDS, since a run that starts Magic and only reads the GDS takes about 1.9 s.
+
+| Cell | Transistors | Capacitors | Magic (s) |
+|---|---|---|---|
+| sky130_fd_sc_hd__a2111oi_1 | 10 | 71 | 2.09 |
+| sky130_fd_sc_hd__o32ai_4 | 40 | 77 | 2.07 |
+| sky130_fd_sc_hd__xnor3_1 | 22 | 97 | 2.44 |
+| sky130_fd_sc_hd__fa_2 | 32 | 116 | 2.69 |
+| sky130_fd_sc_hd__mux4_1 | 26 | 177 | 1.92 |
+| sky130_fd_sc_hd__ebufn_8 | 38 | 51 | 1.96 |
+
 ## Playback
 
 `idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states in a transient deck of its own, `templates/playback_capacitance.sp`, and must lie within 0.5%. This is an accuracy gate, and CI fails on a miss.
@@ -40,6 +61,7 @@ The Liberty writer reads only the store. Each output's `function` comes from its
 | `idle-nadir write-liberty` | write Liberty from the store |
 | `idle-nadir playback` | play every written value back against a direct run, one job per file |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
+| `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
 | `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
@@ -59,15 +81,15 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 |---|---|
 | `app/` | the `idle-nadir` command |
 | `src/kit/` | kit paths, LEF macros, truth tables of the kit's Verilog models |
-| `src/netlist/` | SPICE subcircuit reader |
+| `src/netlist/` | SPICE subcircuit reader, Magic extraction and its device check |
 | `src/sim/` | deck rendering, ngspice runner, output parser, job pool |
 | `src/leakage/` | corners, point checks, the `gmin` ladder, three-state outputs, the store |
 | `src/capacitance/` | pin capacitance as charge over swing, its session, parser and store (`doc/capacitance.md`) |
 | `src/liberty/` | functions from truth tables, the Liberty writer, the Liberty reader and the boolean parser |
 | `src/playback/` | playback decks, their output and the comparison |
-| `src/standby/` | the standby use case |
+| `src/standby/` | the standby use case and the extraction of its cells |
 | `src/report/` | the leakage report and the pending list |
-| `templates/` | the leakage, capacitance and playback decks and the truth table bench |
+| `templates/` | the leakage, capacitance and playback decks, the truth table bench and the extraction script |
 | `config/` | cells and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/` | a committed sample of the written library |
