@@ -16,6 +16,7 @@ namespace {
 
 const std::string model_prefix = "sky130_fd_pr__";
 constexpr double steps_per_micron = 1e6;
+// Steps after which a pathological search stops and reports the best mapping found so far
 constexpr long search_budget = 2000000;
 constexpr int unset = -2;
 constexpr int no_net = -1;
@@ -110,7 +111,7 @@ Colours refine(const Side& extracted, const Side& plain) {
     const std::array<const Side*, 2> sides{&extracted, &plain};
     Colours colours;
 
-    // start: ports by name, every internal net alike, devices by flavour and size
+    // ports by name, internal nets alike, devices by flavour and size
     std::map<std::string, int> net_start;
     std::map<std::tuple<std::string, long long, long long>, int> device_start;
     for (std::size_t s = 0; s < 2; ++s) {
@@ -338,7 +339,7 @@ private:
 
 std::string microns(long long steps) { return fmt::format("{:g}", static_cast<double>(steps) / steps_per_micron); }
 
-// The messages of one mapping: devices paired in file order, then each unmatched one with its nearest
+// The messages of one mapping, each unmatched device beside its nearest counterpart
 class Report {
 public:
     Report(const std::string& cell, const Side& extracted, const Side& plain, const std::vector<int>& map)
