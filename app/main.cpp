@@ -133,20 +133,22 @@ int main(int argc, char** argv) {
 
         auto cells = options.cells.empty() ? read_cell_list(options.cell_list) : options.cells;
 
-        if (*extract_command) {
+        // Magic's extraction, checked against the plain netlist; returns the messages of failed cells
+        auto extract = [&]() {
             auto result = extract_cells(paths, kit, cells, options.workers);
             for (const auto& done : result.cells)
                 fmt::print("{}: {} of {} devices matched, {} capacitors, Magic {:.2f} s\n", done.cell, done.devices.matched,
                            done.devices.extracted, done.capacitors, done.magic_seconds);
-            if (result.errors.empty()) return 0;
+            if (result.errors.empty()) return result.errors;
 
             std::size_t passed = 0;
             for (const auto& done : result.cells) passed += done.devices.messages.empty();
             std::fflush(stdout);
             for (const auto& error : result.errors) fmt::print(stderr, "{}\n", error);
             fmt::print(stderr, "FAILED extraction check: {} of {} cells\n", cells.size() - passed, cells.size());
-            return 1;
-        }
+            return result.errors;
+        };
+        if (*extract_command) return extract().empty() ? 0 : 1;
 
         auto corners = read_corners(options.corners);
         std::vector<std::string> errors;
@@ -188,6 +190,13 @@ int main(int argc, char** argv) {
             return report(errors);
         }
 
+        // the standby job extracts first; a failed extraction leaves the extracted netlist out of this run
+        bool extracted = std::find(options.netlists.begin(), options.netlists.end(), "extracted") != options.netlists.end();
+        if (*standby && extracted && !extract().empty()) {
+            errors.push_back("extraction check: the extracted netlist is left out of this run");
+            options.netlists.erase(std::find(options.netlists.begin(), options.netlists.end(), "extracted"));
+        }
+
         if (*standby || *characterise_command) {
             auto start = std::chrono::steady_clock::now();
             auto result = characterise(paths, kit, cells, options.netlists, corners, options.workers);
@@ -195,7 +204,7 @@ int main(int argc, char** argv) {
             fmt::print("characterised {} cells at {} corners in {} sessions, {:.1f} s on {} workers\n", cells.size(),
                        corners.size(), result.sessions, seconds, options.workers);
             fmt::print("{}\n", result.pool);
-            errors = result.errors;
+            errors.insert(errors.end(), result.errors.begin(), result.errors.end());
         }
         if (*standby || *write_command) {
             auto command = *standby ? "idle-nadir standby" : "idle-nadir write-liberty";

@@ -1,7 +1,7 @@
 * Idle-Nadir playback: {{cell}}, {{netlist}} netlist, {{corner}}, {{mode}} output
 .lib "{{models}}" {{process}}
 .include "{{netlist_file}}"
-.option gmin=1e-18 itl1=500
+.option gmin={{gmin}} itl1=500
 .temp {{temperature}}
 
 * supplies at the corner

@@ -1,7 +1,7 @@
 * Idle-Nadir capacitance playback: {{cell}}, {{netlist}} netlist, {{corner}}, {{mode}} pins
 .lib "{{models}}" {{process}}
 .include "{{netlist_file}}"
-.option gmin=1e-18 itl1=500 method=gear noinit
+.option gmin={{gmin}} itl1=500 method=gear noinit
 .temp {{temperature}}
 
 * supplies at the corner

@@ -75,11 +75,17 @@ liberty::BooleanExpression expression(const fs::path& file, const liberty::Attri
     }
 }
 
-// Rows "@@case N VALUE..." for N from 0, then "@@done"; every other line a known message that is no
-// convergence failure
-std::vector<std::vector<double>> case_rows(const std::string& text, std::size_t count, std::size_t values,
-                                           const std::vector<MessagePattern>& patterns, const std::string& what) {
-    std::vector<std::vector<double>> rows;
+// Rows "@@case N VALUE..." for N from 0, then "@@done". A convergence message belongs to the case whose
+// row comes next, and fails that case only; any other unknown line fails the deck.
+struct CaseReading {
+    std::vector<double> row;
+    std::string convergence;    // the first convergence message of the case, or empty
+};
+
+std::vector<CaseReading> case_readings(const std::string& text, std::size_t count, std::size_t values,
+                                       const std::vector<MessagePattern>& patterns, const std::string& what) {
+    std::vector<CaseReading> readings;
+    std::string convergence;
     bool done = false;
     int line_number = 0;
     auto fail = [&](const std::string& why, const std::string& line) {
@@ -95,31 +101,70 @@ std::vector<std::vector<double>> case_rows(const std::string& text, std::size_t 
         words >> marker;
         if (marker == "@@case") {
             double index = -1;
-            std::vector<double> row(values);
+            CaseReading reading{std::vector<double>(values), convergence};
             std::string rest;
             bool read = static_cast<bool>(words >> index);
-            for (auto& value : row) read = read && static_cast<bool>(words >> value);
-            if (done || !read || (words >> rest) || index != double(rows.size()) || rows.size() >= count)
+            for (auto& value : reading.row) read = read && static_cast<bool>(words >> value);
+            if (done || !read || (words >> rest) || index != double(readings.size()) || readings.size() >= count)
                 fail("case row out of order or garbled", line);
-            for (double value : row)
-                if (!std::isfinite(value)) fail("value that is not finite", line);
-            rows.push_back(row);
+            for (double value : reading.row)
+                if (!std::isfinite(value) && reading.convergence.empty()) fail("value that is not finite", line);
+            readings.push_back(reading);
+            convergence.clear();
             continue;
         }
         if (marker == "@@done") {
-            if (done || rows.size() != count) fail(fmt::format("{} of {} cases before the end", rows.size(), count), line);
+            if (done || readings.size() != count)
+                fail(fmt::format("{} of {} cases before the end", readings.size(), count), line);
+            if (!convergence.empty()) fail("no convergence after the last case", convergence);
             done = true;
             continue;
         }
         auto* known = classify(patterns, line);
         if (!known) fail("message that no known pattern matches", line);
-        if (known->kind == MessageKind::Convergence) fail("no convergence", line);
+        if (known->kind == MessageKind::Convergence && convergence.empty()) convergence = line;
     }
-    if (!done) fail(fmt::format("output ends after {} of {} cases", rows.size(), count), "");
-    return rows;
+    if (!done) fail(fmt::format("output ends after {} of {} cases", readings.size(), count), "");
+    return readings;
 }
 
 }  // namespace
+
+std::vector<std::vector<double>> laddered_rows(std::size_t count, std::size_t values, const RenderCases& render,
+                                               const DeckRunner& runner, const std::string& stem,
+                                               const std::vector<MessagePattern>& patterns, const std::string& what,
+                                               const std::vector<double>& ladder) {
+    std::vector<std::vector<double>> rows(count);
+    std::vector<std::vector<std::string>> reasons(count);
+    std::vector<std::size_t> open(count);
+    for (std::size_t i = 0; i < count; ++i) open[i] = i;
+
+    for (double gmin : ladder) {
+        if (open.empty()) break;
+        auto name = gmin == ladder.front() ? stem + ".sp" : fmt::format("{}_gmin{:g}.sp", stem, gmin);
+        auto readings = case_readings(runner(name, render(open, gmin)), open.size(), values, patterns,
+                                      fmt::format("{} at gmin {:g}", what, gmin));
+        std::vector<std::size_t> still_open;
+        for (std::size_t k = 0; k < open.size(); ++k) {
+            if (readings[k].convergence.empty()) {
+                rows[open[k]] = readings[k].row;
+                continue;
+            }
+            reasons[open[k]].push_back(fmt::format("gmin {:g}: {}", gmin, readings[k].convergence));
+            still_open.push_back(open[k]);
+        }
+        open = still_open;
+    }
+
+    if (open.empty()) return rows;
+    std::string text = fmt::format("{}: {} of {} cases did not converge at any gmin", what, open.size(), count);
+    for (auto index : open) {
+        text += fmt::format("\n    case {}:", index);
+        for (const auto& reason : reasons[index]) text += " " + reason + ";";
+        text.pop_back();
+    }
+    throw std::runtime_error(text);
+}
 
 double playback_allowance(double played_watt, double voltage, const PlaybackBound& bound) {
     return std::max(bound.fraction * std::fabs(played_watt), bound.floor_ampere * voltage);
@@ -276,6 +321,7 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
         {"netlist", deck.netlist},
         {"corner", deck.corner.name},
         {"mode", deck.held.empty() ? "free" : "held"},
+        {"gmin", fmt::format("{:g}", deck.gmin)},
         {"models", deck.models},
         {"process", deck.corner.process},
         {"netlist_file", deck.netlist_file},
@@ -293,7 +339,11 @@ std::vector<double> parse_playback_output(const std::string& text, const Playbac
                                           const std::vector<MessagePattern>& patterns) {
     auto what = fmt::format("playback of {} at {} ({})", deck.cell, deck.corner.name, deck.held.empty() ? "free" : "held");
     std::vector<double> powers;
-    for (const auto& row : case_rows(text, deck.cases.size(), 1, patterns, what)) powers.push_back(row[0]);
+    for (const auto& reading : case_readings(text, deck.cases.size(), 1, patterns, what)) {
+        if (!reading.convergence.empty())
+            throw std::runtime_error(fmt::format("{}, case {}: no convergence: '{}'", what, powers.size(), reading.convergence));
+        powers.push_back(reading.row[0]);
+    }
     return powers;
 }
 
@@ -340,6 +390,7 @@ std::string render_capacitance_playback(const std::string& template_text, const 
         {"netlist", base.netlist},
         {"corner", base.corner.name},
         {"mode", deck.driven_output.empty() ? "input" : "output"},
+        {"gmin", fmt::format("{:g}", base.gmin)},
         {"models", base.models},
         {"process", base.corner.process},
         {"netlist_file", base.netlist_file},
@@ -355,10 +406,22 @@ std::string render_capacitance_playback(const std::string& template_text, const 
 std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
                                                                   const std::vector<MessagePattern>& patterns) {
     auto what = fmt::format("capacitance playback of {} at {}", deck.base.cell, deck.base.corner.name);
+    std::vector<std::vector<double>> rows;
+    for (const auto& reading : case_readings(text, deck.cases.size(), 2, patterns, what)) {
+        if (!reading.convergence.empty())
+            throw std::runtime_error(fmt::format("{}, case {}: no convergence: '{}'", what, rows.size(), reading.convergence));
+        rows.push_back(reading.row);
+    }
+    return capacitance_of_charges(rows, deck);
+}
+
+std::vector<std::pair<double, double>> capacitance_of_charges(const std::vector<std::vector<double>>& rows,
+                                                              const CapacitanceDeck& deck) {
+    auto what = fmt::format("capacitance playback of {} at {}", deck.base.cell, deck.base.corner.name);
     std::vector<std::pair<double, double>> farads;
-    for (const auto& row : case_rows(text, deck.cases.size(), 2, patterns, what)) {
+    for (const auto& row : rows) {
         // charge flows out of the source's + terminal on the rise and back on the fall
-        if (row[0] >= 0 || row[1] <= 0)
+        if (row.size() != 2 || row[0] >= 0 || row[1] <= 0)
             throw std::runtime_error(fmt::format("{}: case {} has a charge of the wrong sign", what, farads.size()));
         farads.emplace_back(-row[0] / deck.base.corner.voltage, row[1] / deck.base.corner.voltage);
     }
@@ -395,18 +458,33 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const NetlistFile
         held.cases.push_back({state.state, corner.voltage});
     }
 
+    // A deck of some of the cases at one gmin. A case that does not converge runs again, alone with the
+    // others that failed, at each larger gmin of the ladder.
+    auto leakage_cases = [&](const PlaybackDeck& deck) -> RenderCases {
+        return [&template_text, deck](const std::vector<std::size_t>& cases, double gmin) {
+            auto step = deck;
+            step.gmin = gmin;
+            step.cases.clear();
+            for (auto index : cases) step.cases.push_back(deck.cases[index]);
+            return render_playback_deck(template_text, step);
+        };
+    };
+    auto what = [&](const char* mode) {
+        return fmt::format("playback of {} at {} ({})", written.cell, corner.name, mode);
+    };
+
     // direct runs
     std::vector<double> played(written.states.size(), 0.0);
     auto stem = fmt::format("playback_{}_{}_{}", written.cell, netlist.netlist, corner.name);
     if (!free.cases.empty()) {
-        auto powers = parse_playback_output(runner(stem + ".sp", render_playback_deck(template_text, free)), free, patterns);
-        for (std::size_t i = 0; i < free.cases.size(); ++i) played[free.cases[i].state] = powers[i];
+        auto rows = laddered_rows(free.cases.size(), 1, leakage_cases(free), runner, stem, patterns, what("free"));
+        for (std::size_t i = 0; i < free.cases.size(); ++i) played[free.cases[i].state] = rows[i][0];
     }
     if (!held.cases.empty()) {
-        auto powers = parse_playback_output(runner(stem + "_held.sp", render_playback_deck(template_text, held)), held, patterns);
+        auto rows = laddered_rows(held.cases.size(), 1, leakage_cases(held), runner, stem + "_held", patterns, what("held"));
         // a bus holds the wire at a rail, and the library carries the larger held value
         for (std::size_t i = 0; i < held.cases.size(); i += 2)
-            played[held.cases[i].state] = std::max(powers[i], powers[i + 1]);
+            played[held.cases[i].state] = std::max(rows[i][0], rows[i + 1][0]);
     }
 
     // compare
@@ -452,9 +530,17 @@ PlaybackResult play_back(const fs::path& file, const Kit& kit, const NetlistFile
     std::map<std::string, int> counts;
     for (const auto* deck : {&inputs_deck, &output_deck}) {
         if (deck->cases.empty()) continue;
-        auto name = stem + (deck->driven_output.empty() ? "_inputs.sp" : "_output.sp");
-        auto farads = parse_capacitance_playback(runner(name, render_capacitance_playback(templates.capacitance, *deck)),
-                                                 *deck, patterns);
+        auto name = stem + (deck->driven_output.empty() ? "_inputs" : "_output");
+        auto render = [&templates, deck](const std::vector<std::size_t>& cases, double gmin) {
+            auto step = *deck;
+            step.base.gmin = gmin;
+            step.cases.clear();
+            for (auto index : cases) step.cases.push_back(deck->cases[index]);
+            return render_capacitance_playback(templates.capacitance, step);
+        };
+        auto rows = laddered_rows(deck->cases.size(), 2, render, runner, name, patterns,
+                                  fmt::format("capacitance playback of {} at {}", written.cell, corner.name));
+        auto farads = capacitance_of_charges(rows, *deck);
         for (std::size_t i = 0; i < farads.size(); ++i) {
             auto& sum = sums[deck->cases[i].pin];
             sum.first += farads[i].first;

@@ -3,6 +3,7 @@
 
 #include "kit/kit.h"
 #include "leakage/corner.h"
+#include "leakage/measure.h"
 #include "netlist/subckt.h"
 #include "sim/messages.h"
 
@@ -78,6 +79,7 @@ struct PlaybackDeck {
     std::vector<std::string> inputs;
     std::string held;           // output held by VHOLD, or empty
     std::vector<PlaybackCase> cases;
+    double gmin = 1e-18;
 };
 
 std::string render_playback_deck(const std::string& template_text, const PlaybackDeck& deck);
@@ -105,6 +107,10 @@ std::string render_capacitance_playback(const std::string& template_text, const 
 std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
                                                                   const std::vector<MessagePattern>& patterns);
 
+// Rise and fall capacitance per row of charges, in row order; a charge of the wrong sign throws
+std::vector<std::pair<double, double>> capacitance_of_charges(const std::vector<std::vector<double>>& rows,
+                                                              const CapacitanceDeck& deck);
+
 struct PlaybackResult {
     std::string file;
     std::size_t values = 0;            // values compared
@@ -116,6 +122,18 @@ struct PlaybackResult {
 };
 
 using DeckRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
+
+// The deck text of some of a deck's cases, by index, at one gmin
+using RenderCases = std::function<std::string(const std::vector<std::size_t>& cases, double gmin)>;
+
+// Rows of every case. The first deck holds every case at the ladder's first gmin, and a case that prints
+// a convergence message runs again, with the others that did, in a fresh deck at each larger gmin
+// (STEM_gminG.sp). A case that fails at every step throws with each step's message. An unknown line or
+// a missing, extra or garbled row throws at once.
+std::vector<std::vector<double>> laddered_rows(std::size_t count, std::size_t values, const RenderCases& render,
+                                               const DeckRunner& runner, const std::string& stem,
+                                               const std::vector<MessagePattern>& patterns, const std::string& what,
+                                               const std::vector<double>& ladder = gmin_ladder());
 
 struct PlaybackTemplates {
     std::string leakage;

@@ -15,13 +15,14 @@ namespace idle_nadir {
 namespace fs = std::filesystem;
 
 fs::path extracted_netlist(const ProjectPaths& paths, const std::string& cell) {
-    return paths.root / "build/extracted" / (cell + ".spice");
+    return paths.extracted() / (cell + ".spice");
 }
 
 ExtractionResult extract_cells(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                unsigned workers) {
     auto script = read_text(paths.templates() / "extract.tcl");
-    auto runs = paths.runs() / "extract";
+    // beside the netlists, since characterise clears build/runs
+    auto runs = paths.extracted() / "magic";
 
     // clear old netlists, so a failed cell leaves none behind
     for (const auto& cell : cells) fs::remove(extracted_netlist(paths, cell));

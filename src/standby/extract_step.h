@@ -28,7 +28,7 @@ struct ExtractionResult {
 
 std::filesystem::path extracted_netlist(const ProjectPaths& paths, const std::string& cell);
 
-// One Magic run per cell on the pool, each in build/runs/extract/CELL. A cell passes when its port
+// One Magic run per cell on the pool, each in build/extracted/magic/CELL. A cell passes when its port
 // set and every transistor match the kit's plain netlist.
 ExtractionResult extract_cells(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                unsigned workers = 2);

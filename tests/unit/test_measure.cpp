@@ -1,6 +1,8 @@
 #include "kit/kit.h"
 #include "leakage/checks.h"
 #include "leakage/measure.h"
+#include "netlist/extraction.h"
+#include "netlist/subckt.h"
 #include "report/leakage_report.h"
 #include "sim/session_output.h"
 #include "test_support.h"
@@ -238,4 +240,46 @@ TEST(RealSession, StateAgreesWithASecondSimulation) {
     double substrate_share = current["vsub"] / (current["vgnd"] + current["vsub"]);
     EXPECT_GT(substrate_share, 0.0);
     EXPECT_LT(substrate_share, 0.01);
+}
+
+// One state of a2111oi_1 from our extraction, against a deck written out in full that connects
+// the cell in Magic's port order. The design review quotes 171.6 pW for this state extracted.
+TEST(RealSession, ExtractedStateAgreesWithASecondSimulation) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    const std::string cell = "sky130_fd_sc_hd__a2111oi_1";
+    auto magic = run_magic_extraction(kit, cell, read_text(source_dir() / "templates/extract.tcl"), folder / "magic");
+    auto extracted = take_subckt(read_text(magic.netlist), cell);
+    write_extracted(folder / (cell + ".spice"), extracted);
+
+    // the second deck names the ports in this order
+    ASSERT_EQ(read_subckt(folder / (cell + ".spice"), cell).ports,
+              (std::vector<std::string>{"VNB", "VPWR", "VGND", "VPB", "D1", "C1", "B1", "A1", "Y", "A2"}));
+
+    auto plan = canned_plan();
+    plan.netlist = "extracted";
+    plan.netlist_file = cell + ".spice";
+    plan.ports = extracted.ports;
+    plan.points = {{2, 125, 1.6}};
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        return run_ngspice(folder, kit.spinit(), name, deck);
+    };
+    auto measurement = measure(plan, leakage_template(), patterns(), runner);
+    ASSERT_EQ(measurement.points.size(), 1u);
+    double ours = measurement.points[0].power;
+
+    auto deck = read_text(cases() / "second_simulation/a2111oi_1_extracted_tt_125C_1v60_A2.sp");
+    auto output = run_ngspice(folder, kit.spinit(), "second.sp", deck);
+    std::map<std::string, double> current;
+    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
+    std::istringstream stream(output);
+    for (std::string text; std::getline(stream, text);) {
+        std::smatch match;
+        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
+    }
+    ASSERT_EQ(current.size(), 4u) << output;
+    double second = -1.6 * (current["vrail"] + current["vwell"]);
+
+    EXPECT_NEAR(ours, second, std::max(0.005 * second, 1e-14 * 1.6));
+    EXPECT_NEAR(ours, 171.6e-12, 0.1e-12);
 }

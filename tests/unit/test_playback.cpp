@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 using namespace idle_nadir;
@@ -241,4 +242,78 @@ TEST(Playback, CapacitanceOutputOfTheWrongSignOrShortFails) {
                  std::runtime_error);
     EXPECT_THROW(parse_capacitance_playback(replaced(good, "@@case 1 -8e-15 8.16e-15\n", ""), deck, patterns()),
                  std::runtime_error);
+}
+
+// gmin ladder of the playback decks
+
+namespace {
+
+// The output of a deck of cases with the given powers; a case in `failing` prints a failed gmin stepping first
+std::string case_output(const std::vector<double>& powers, const std::set<std::size_t>& failing) {
+    std::string text = "Note: Compatibility modes selected: hs a\n";
+    for (std::size_t i = 0; i < powers.size(); ++i) {
+        text += "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n";
+        if (failing.count(i)) text += "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n";
+        text += fmt::format("@@case {} {:g}\n", i, powers[i]);
+    }
+    return text + fmt::format("@@done {}\n", powers.size());
+}
+
+}  // namespace
+
+TEST(PlaybackLadder, CaseSolvedAtThirdStepTakesThatValue) {
+    // case 2 of four fails at 1e-18 and 1e-17 S and converges at 1e-16 S
+    std::vector<std::pair<double, std::vector<std::size_t>>> asked;
+    std::vector<std::string> names;
+    auto render = [&](const std::vector<std::size_t>& cases, double gmin) {
+        asked.emplace_back(gmin, cases);
+        return fmt::format("{:g}", gmin);
+    };
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        names.push_back(name);
+        double gmin = std::stod(deck);
+        if (gmin == 1e-18) return case_output({1e-13, 2e-13, 9e-13, 4e-13}, {2});
+        return case_output({3e-13}, gmin < 1e-16 ? std::set<std::size_t>{0} : std::set<std::size_t>{});
+    };
+    auto rows = laddered_rows(4, 1, render, runner, "stem", patterns(), "playback of a case");
+    ASSERT_EQ(rows.size(), 4u);
+    EXPECT_EQ(rows[0][0], 1e-13);
+    EXPECT_EQ(rows[2][0], 3e-13);
+    EXPECT_EQ(rows[3][0], 4e-13);
+    ASSERT_EQ(asked.size(), 3u);
+    EXPECT_EQ(asked[0].second, (std::vector<std::size_t>{0, 1, 2, 3}));
+    EXPECT_EQ(asked[1], (std::pair<double, std::vector<std::size_t>>{1e-17, {2}}));
+    EXPECT_EQ(asked[2].first, 1e-16);
+    EXPECT_EQ(names, (std::vector<std::string>{"stem.sp", "stem_gmin1e-17.sp", "stem_gmin1e-16.sp"}));
+}
+
+TEST(PlaybackLadder, CaseFailingAtEveryStepFailsByName) {
+    int decks = 0;
+    auto render = [](const std::vector<std::size_t>& cases, double) { return std::to_string(cases.size()); };
+    auto runner = [&](const std::string&, const std::string& deck) {
+        ++decks;
+        return deck == "2" ? case_output({1e-13, 2e-13}, {1}) : case_output({2e-13}, {0});
+    };
+    try {
+        laddered_rows(2, 1, render, runner, "stem", patterns(), "playback of a2111oi_1 at tt_n40C_1v95 (free)");
+        FAIL() << "a case that never converged gave a row";
+    } catch (const std::runtime_error& error) {
+        std::string text = error.what();
+        EXPECT_NE(text.find("playback of a2111oi_1 at tt_n40C_1v95 (free): 1 of 2 cases did not converge at any gmin\n"
+                            "    case 1: gmin 1e-18: Warning: Dynamic gmin stepping failed;"),
+                  std::string::npos) << text;
+        EXPECT_NE(text.find("gmin 1e-15: Warning: Dynamic gmin stepping failed"), std::string::npos) << text;
+    }
+    EXPECT_EQ(decks, 4);
+}
+
+TEST(PlaybackLadder, UnknownLineFailsAtOnce) {
+    int decks = 0;
+    auto render = [](const std::vector<std::size_t>&, double) { return std::string(); };
+    auto runner = [&](const std::string&, const std::string&) {
+        ++decks;
+        return "Error: no such vector power\n" + case_output({1e-13}, {});
+    };
+    EXPECT_THROW(laddered_rows(1, 1, render, runner, "stem", patterns(), "playback"), std::runtime_error);
+    EXPECT_EQ(decks, 1);
 }

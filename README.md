@@ -29,7 +29,7 @@ The Liberty writer reads only the store. Each output's `function` comes from its
 
 ## Extracted netlists
 
-`idle-nadir extract` extracts each cell from the kit's GDS with Magic and checks it against the kit's plain netlist. Our script, `templates/extract.tcl`, reads `sky130_fd_sc_hd.gds` through `$PDK_ROOT`, loads the cell and extracts its transistors, with their drain and source areas and perimeters, and every capacitor that Magic finds, but no resistance. These are the settings that the signoff tool uses for its C-only extraction. Magic runs with the kit's `sky130A.magicrc` in a folder of its own for each cell, `build/runs/extract/CELL`, where its log stays, and two workers run the cells.
+`idle-nadir extract` extracts each cell from the kit's GDS with Magic and checks it against the kit's plain netlist. Our script, `templates/extract.tcl`, reads `sky130_fd_sc_hd.gds` through `$PDK_ROOT`, loads the cell and extracts its transistors, with their drain and source areas and perimeters, and every capacitor that Magic finds, but no resistance. These are the settings that the signoff tool uses for its C-only extraction. Magic runs with the kit's `sky130A.magicrc` in a folder of its own for each cell, `build/extracted/magic/CELL`, where its log stays, and two workers run the cells.
 
 We keep Magic's one subcircuit of the cell with its devices and capacitors, its net names and its port order, and write it to `build/extracted/CELL.spice`. Its port set must equal the plain subcircuit's by name, since decks connect a cell by port name. Widths and lengths stay as Magic writes them, in microns under the models' `.option scale=1.0u`, which is the unit of the plain netlist too (its `w=650000u` reads as 0.65).
 
