@@ -44,10 +44,10 @@ Findings
      - high
      - Write each file under ``build/lib/NETLIST/CORNER/CELL.lib``, and let
        each configuration read only its own netlist.
-     - Fixed for the plain netlist. ``LibertyStep.WritesEveryCornerOfAGoodStore``
-       and ``signoff/standby_plain.toml``, which reads only
-       ``build/lib/plain``. The extracted configuration is
-       ``idle-nadir:unbuilt:standby_extracted``.
+     - Fixed. ``LibertyStep.WritesEveryCornerOfAGoodStore``.
+       ``signoff/standby_plain.toml`` reads only ``build/lib/plain`` and
+       ``signoff/standby_extracted.toml`` only ``build/lib/extracted``.
+       The leakage report gives extracted over plain for every state.
    * - O2
      - a2111oi_1 extracted, at -40 C and 1.95 V, converges in five states
        only at ``gmin`` 1e-15 S, and ngspice's "Transient op" fallback
@@ -56,12 +56,15 @@ Findings
      - A ``gmin`` ladder from 1e-18 to 1e-15 S in fresh sessions, recorded
        per point. The fallback counts as a failure, and each point's
        sensitivity to ``gmin`` is checked.
-     - The ladder is built: ``GminLadder.PointSolvedAtThirdStepKeepsThatGmin``,
+     - Fixed. ``GminLadder.PointSolvedAtThirdStepKeepsThatGmin``,
        ``GminLadder.PointFailingAtEveryStepFailsByName``,
        ``GminLadder.SensitivityIsJudgedOnTheLeastLeakingState``,
        ``SessionOutput.TransientOpFallbackFailsItsPoint`` and
-       ``PointChecks.GminSensitivityJustInsideAndPast``. The extracted case
-       is ``idle-nadir:unbuilt:standby_extracted``.
+       ``PointChecks.GminSensitivityJustInsideAndPast``. The capacitance
+       sessions and the playback decks climb the same ladder
+       (``CapacitanceLadder.*`` and ``PlaybackLadder.*``). The extracted
+       standby corners are written and played back, and the leakage report
+       lists every point solved above 1e-18 S.
    * - O3
      - OpenSTA propagates activity only along timing arcs, so every internal
        net of a block took a duty of 0.5. A ripple adder read 106.4 pW
@@ -118,7 +121,10 @@ Findings
      - low
      - Plant the fault in our extraction's post-processing, where the
        extraction check compares every device with the plain netlist.
-     - ``idle-nadir:unbuilt:fault/nmos-length``
+     - Fixed. ``tests/faults/nmos_length_of_o32ai_4.patch``, listed in
+       ``signoff/standby_extracted.toml``, whose command must print
+       ``FAILED extraction check``.
+       ``ExtractionCheck.ChangedLengthNamesTheDeviceAndBothValues``.
    * - L4
      - The planted Celsius fault changed no written value, because the
        standby corners lie on the grid and the cold unseen points sit under
@@ -182,10 +188,12 @@ Findings
      - medium
      - Decks with relative paths and cache keys from contents only, each
        fault in one configuration, and a CI time table.
-     - Partly built. ``Deck.RunsAreMergedAndNegativeValuesBracketed`` shows
-       the kit named through ``$PDK_ROOT``, and the one planted fault sits
-       in one configuration. The cache is
-       ``idle-nadir:unbuilt:result-cache``.
+     - Fixed. ``Cache.CharacteriseAndPlaybackDecksHoldNoAbsolutePath``,
+       ``Cache.ExtractedNetlistIsNamedFromTheRunFolder``,
+       ``Cache.CopyAtAnotherPathHitsTheSameEntry`` and
+       ``Cache.ByteChangedTwoLevelsDownMisses``. Each planted fault is listed
+       in one configuration, and ``doc/performance.md`` keeps the CI time
+       table.
    * - S1
      - A 1e15 ohm tie carries at most 1.6 fA at 1.60 V, so both tied runs
        of disabled ebufn_8 sit at the floating level, within 0.7 mV and

@@ -2,7 +2,9 @@
 .lib "{{models}}" {{process}}
 .include "{{netlist_file}}"
 * Gear integration, since the trapezoidal rule rings on a source current once a ramp stops.
-.option gmin={{gmin}} itl1=500 method=gear noinit
+* Tie every node to ground through 1e15 ohm. A node that only off devices reach has no other DC path at -40 C,
+* and its level would then depend on gmin and on where Newton started.
+.option gmin={{gmin}} itl1=500 method=gear noinit rshunt=1e15
 
 * supplies, set per corner
 VVPWR vpwr 0 0

@@ -1,7 +1,9 @@
 * Idle-Nadir capacitance playback: {{cell}}, {{netlist}} netlist, {{corner}}, {{mode}} pins
 .lib "{{models}}" {{process}}
 .include "{{netlist_file}}"
-.option gmin={{gmin}} itl1=500 method=gear noinit
+* Tie every node to ground through 1e15 ohm. A node that only off devices reach has no other DC path at -40 C,
+* and its level would then depend on gmin and on where Newton started.
+.option gmin={{gmin}} itl1=500 method=gear noinit rshunt=1e15
 .temp {{temperature}}
 
 * supplies at the corner

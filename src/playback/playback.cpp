@@ -76,7 +76,8 @@ liberty::BooleanExpression expression(const fs::path& file, const liberty::Attri
 }
 
 // Rows "@@case N VALUE..." for N from 0, then "@@done". A convergence message belongs to the case whose
-// row comes next, and fails that case only; any other unknown line fails the deck.
+// row comes next and fails that case only, with every line up to that row. Any other unknown line
+// fails the deck.
 struct CaseReading {
     std::vector<double> row;
     std::string convergence;    // the first convergence message of the case, or empty
@@ -120,9 +121,11 @@ std::vector<CaseReading> case_readings(const std::string& text, std::size_t coun
             done = true;
             continue;
         }
+        // the dump that follows a failed op belongs to the failed case, as in the leakage sessions
+        if (!convergence.empty()) continue;
         auto* known = classify(patterns, line);
         if (!known) fail("message that no known pattern matches", line);
-        if (known->kind == MessageKind::Convergence && convergence.empty()) convergence = line;
+        if (known->kind == MessageKind::Convergence) convergence = line;
     }
     if (!done) fail(fmt::format("output ends after {} of {} cases", readings.size(), count), "");
     return readings;

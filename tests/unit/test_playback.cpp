@@ -253,7 +253,9 @@ std::string case_output(const std::vector<double>& powers, const std::set<std::s
     std::string text = "Note: Compatibility modes selected: hs a\n";
     for (std::size_t i = 0; i < powers.size(); ++i) {
         text += "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n";
-        if (failing.count(i)) text += "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n";
+        if (failing.count(i))
+            text += "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n";
         text += fmt::format("@@case {} {:g}\n", i, powers[i]);
     }
     return text + fmt::format("@@done {}\n", powers.size());

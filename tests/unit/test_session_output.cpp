@@ -50,6 +50,13 @@ TEST(SessionOutput, ConvergenceMessageFailsItsOwnPoint) {
     EXPECT_TRUE(reading.points[2].has_row);
 }
 
+TEST(SessionOutput, TrueGminSteppingAfterAFailedDynamicOneStillFailsItsPoint) {
+    auto reading = parse_case("true_gmin_completed.out");
+    EXPECT_NE(reading.points[1].convergence.find("Dynamic gmin stepping failed"), std::string::npos);
+    EXPECT_TRUE(reading.points[0].convergence.empty());
+    EXPECT_TRUE(reading.points[2].convergence.empty());
+}
+
 TEST(SessionOutput, TransientOpFallbackFailsItsPoint) {
     auto reading = parse_case("transient_op.out");
     EXPECT_NE(reading.points[1].convergence.find("Transient op"), std::string::npos);

@@ -2,7 +2,9 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * Gear integration, since the trapezoidal rule rings on a source current once a ramp stops.
-.option gmin=1e-18 itl1=500 method=gear noinit
+* Tie every node to ground through 1e15 ohm. A node that only off devices reach has no other DC path at -40 C,
+* and its level would then depend on gmin and on where Newton started.
+.option gmin=1e-18 itl1=500 method=gear noinit rshunt=1e15
 
 * supplies, set per corner
 VVPWR vpwr 0 0

@@ -94,6 +94,11 @@ save("transient_op.out", [x for line in lines for x in (
     ["@@start 1", "Note: Transient op started", "Note: Transient op finished successfully"] if line == "@@start 1"
     else [" ".join(fields)] if line == row1 else [line])])
 
+# dynamic gmin stepping failed and true gmin stepping then solved the point, as extracted cells print it at -40 C
+save("true_gmin_completed.out", [x for line in lines for x in (
+    ["@@start 1", "Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+     "Note: Starting true gmin stepping", "Note: True gmin stepping completed"] if line == "@@start 1" else [line])])
+
 # BSIM4's parameter check, in the form it prints it; the kit's spinit turns that check off
 ff = session("ff").split("\n")
 first = ff.index("@@start 0")

@@ -21,7 +21,8 @@ Each measurement prints a start marker, one row and an end marker. The parser ex
 | Settle | 2 ns after each ramp | Long enough for every node driven through a conducting device. Nodes that settle in subthreshold are described below. |
 | Largest time step | 10 ps | Halving it to 5 ps moved no side state by more than 0.071% over a2111oi_1, o32ai_4, xnor3_1, fa_2 and ebufn_8 at the tt standby corners. |
 | Integration | Gear | The trapezoidal rule rings on a source current once a ramp stops, which spoils the current at the end of a settle. |
-| `gmin` | 1e-18 S | As in the leakage sessions. No transient failed with it. |
+| `gmin` | 1e-18 S, then the ladder | As in the leakage sessions. A measurement that prints a convergence message is solved again in a fresh session at 1e-17, 1e-16 and then 1e-15 S, one session per corner, and its side state keeps the `gmin` that solved it. |
+| `rshunt` | 1e15 ohm | Every node gets a DC path to ground, described below. |
 
 ## Three-state outputs
 
@@ -34,6 +35,20 @@ Charge over swing counts every charge the source delivers in its window, so a DC
 A node that is reached through a device in subthreshold keeps settling after the ramp, such as the stack node between two series devices of which one is off. Its current falls roughly as 1/t, so each e-fold of waiting adds about the current times the time already waited. Every measurement checks the current at the end of each settle, less the DC current, times the settle, against 2% of its charge. The largest share we have seen is 1.1%, on Z of ebufn_8, A2 of o32ai_4 and C1 of a2111oi_1 at 125 C.
 
 Such nodes are also why rise and fall differ. Before the rising ramp the node sits at its DC level, but after the falling ramp it floats at the level the ramp left it, so the two windows do not start and end in the same state. Pins without such a node give rise and fall within 0.2% of each other.
+
+## Floating nodes at the cold corner
+
+A node that only off devices reach, such as the node between the off B1 and D1 devices in the PMOS stack of a2111oi_1 with B1 and D1 high, has almost no DC path at -40 C. Its level in the operating point that starts each transient then depends on `gmin` and on where Newton started. In a2111oi_1 extracted, at tt, -40 C and 1.95 V with B1 and D1 high, that node sits at 1.992 V with `gmin` at 1e-18 S and at 1.867 V at 1e-17 S. The operating point failed at 1e-18 S in our session and passed in the playback deck, which solves the same state after other cases. The two values of C1's capacitance in such states differed by up to 19%, and playback missed by 5.2% on C1's mean.
+
+We therefore tie every node of the capacitance decks, and of the playback decks that measure capacitance again, to ground through `rshunt` = 1e15 ohm. That gives such a node one DC solution. Each shunt carries about 2 fA, which adds under 1e-23 C to a pin's charge over a measurement, and the leakage sessions have no shunt. On the plain netlist the shunt moved the six cells' values as below, between our standby runs of the plain netlist that finished at 23:05 UTC (without the shunt) and 23:48 UTC (with it) on 2026-12-22.
+
+| Compared | Largest change |
+|---|---:|
+| any side state at 125 C | 0.023% |
+| any side state at -40 C | 0.31% (C1 of a2111oi_1 at ss, B1 and D1 high) |
+| any pin's mean, the value written | 0.10% |
+
+With the shunt, no capacitance session of a2111oi_1 extracted needed a step of the ladder, and its playback at the three cold corners passed.
 
 ## Failures
 
