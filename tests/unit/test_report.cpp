@@ -164,3 +164,63 @@ TEST(LeakageReport, DisabledStateShowsTheLargerHeldValue) {
               std::string::npos) << report;
     EXPECT_NE(report.find("| Z (driver off) | 2.000 / 2.000 |"), std::string::npos) << report;
 }
+
+TEST(LeakageReport, ExtractedOverPlainAndRaisedGminAreListed) {
+    ProjectPaths paths;
+    paths.root = idle_nadir::testing::run_folder();
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
+
+    // a one-input cell in both netlists; the extracted state 1 at -40 C was solved at 1e-16 S
+    auto store = [&](const std::string& netlist, std::vector<double> powers, double cold_gmin) {
+        Measurement measurement;
+        std::size_t index = 0;
+        for (const auto& corner : corners)
+            for (unsigned state = 0; state < 2; ++state) {
+                MeasuredPoint point;
+                point.cell = "canned_inv";
+                point.netlist = netlist;
+                point.process = "tt";
+                point.temperature = corner.temperature;
+                point.voltage = corner.voltage;
+                point.state = state;
+                point.levels = state_levels(state, 1);
+                point.inputs = {"A"};
+                point.input_current = {0.0};
+                point.outputs = {"Y"};
+                point.output_voltage = {state ? 0.0 : corner.voltage};
+                double power = powers[index++];
+                point.supply_current = {-power / corner.voltage, 0.0, power / corner.voltage, 0.0};
+                point.power = point.power_at_ten_gmin = power;
+                point.gmin = corner.temperature < 0 && state == 1 ? cold_gmin : 1e-18;
+                measurement.points.push_back(point);
+            }
+        save_measurement(store_file(paths.store(), netlist, "canned_inv", "tt"), measurement);
+        CapacitanceMeasurement loads;
+        for (const auto& corner : corners) {
+            PinCapacitance pin;
+            pin.pin = "A";
+            pin.temperature = corner.temperature;
+            pin.voltage = corner.voltage;
+            pin.rise_farad = pin.fall_farad = 2e-15;
+            pin.sides = {{0, 2e-15, 2e-15}};
+            loads.pins.push_back(pin);
+        }
+        save_capacitance(capacitance_file(paths.store(), netlist, "canned_inv", "tt"), loads);
+    };
+    store("plain", {10e-12, 20e-12, 1e-12, 4e-12}, 1e-18);
+    store("extracted", {15e-12, 10e-12, 3e-12, 1e-12}, 1e-16);
+
+    auto report = leakage_report(paths, {"canned_inv"}, {"plain", "extracted"}, corners, "idle-nadir test");
+    EXPECT_NE(report.find("### Leakage power, pW, plain netlist"), std::string::npos) << report;
+    EXPECT_NE(report.find("### Leakage power, pW, extracted netlist"), std::string::npos) << report;
+    // extracted over plain, larger and smaller in both orders
+    EXPECT_NE(report.find("| `!A` | 1.500 | 3.000 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| `A` | 0.500 | 0.250 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| extracted | tt_n40C_1v95 | `A` | free | 1e-16 |"), std::string::npos) << report;
+    EXPECT_EQ(report.find("| plain | tt_n40C_1v95"), std::string::npos) << report;
+
+    // one netlist alone has no comparison, and a store solved at 1e-18 S throughout says so
+    auto plain_only = leakage_report(paths, {"canned_inv"}, {"plain"}, corners, "idle-nadir test");
+    EXPECT_EQ(plain_only.find("Extracted over plain"), std::string::npos);
+    EXPECT_NE(plain_only.find("Every point of canned_inv converged at gmin 1e-18 S."), std::string::npos) << plain_only;
+}

@@ -8,20 +8,20 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 
 | Command | What it does |
 |---|---|
-| `make standby` | installs the Debian packages, builds, characterises the default cells at the six standby corners and writes their Liberty under `build/lib/plain/CORNER/CELL.lib` |
+| `make standby` | installs the Debian packages, builds, extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners and writes their Liberty under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
 Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
-For each cell and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
+Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
 
 Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the forced solve below needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point that fails is solved again in a fresh session at `gmin` 1e-17, 1e-16 and then 1e-15 S. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
 
 A cell whose output floats in some states, by the kit's Verilog model, gets two more sessions per process. The first holds the output in each disabled state with an ideal source, at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. The second forces the output to the level it floated at. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
 
-Beside each leakage session runs a capacitance session from `templates/capacitance.sp`. It measures every input over every side state of the other inputs, and a three-state output with its driver off, as the charge over swing on a 2 ns ramp, and `doc/capacitance.md` describes it.
+Beside each leakage session runs a capacitance session from `templates/capacitance.sp`. It measures every input over every side state of the other inputs, and a three-state output with its driver off, as the charge over swing on a 2 ns ramp, and `doc/capacitance.md` describes it. A measurement that does not converge climbs the same `gmin` ladder, and every node of these decks has a 1e15 ohm shunt to ground, so that a node that only off devices reach has one DC level at -40 C.
 
 Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
 
@@ -50,7 +50,7 @@ One run of all six cells on two workers gave these figures, with every transisto
 
 ## Playback
 
-`idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the kit's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states in a transient deck of its own, `templates/playback_capacitance.sp`, and must lie within 0.5%. This is an accuracy gate, and CI fails on a miss.
+`idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader, finds the input state of each `when` with the boolean parser (which shares no code with the writer), and runs the cell at the file's corner in a minimal deck of its own, `templates/playback.sp`, that includes the file's netlist as it is. A state whose three-state output is off runs held at each rail, and the larger value counts. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states in a transient deck of its own, `templates/playback_capacitance.sp`, and must lie within 0.5%. A case that prints a convergence message runs again, with the others that did, in a fresh deck at each step of the `gmin` ladder. This is an accuracy gate, and CI fails on a miss.
 
 ## Result cache
 
@@ -66,20 +66,20 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 
 | Command | Purpose |
 |---|---|
-| `idle-nadir standby` | `characterise`, then `write-liberty` |
+| `idle-nadir standby` | `extract`, then `characterise` and `write-liberty` for both netlists |
 | `idle-nadir characterise` | measure every state at every corner into the store |
 | `idle-nadir write-liberty` | write Liberty from the store |
 | `idle-nadir playback` | play every written value back against a direct run, one job per file |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
 | `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
-| `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell and process |
+| `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell, netlist and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
-The default cells are in `config/cells.toml` and the corners in `signoff/standby.limits.toml`. `--cell` runs other cells.
+The default cells are in `config/cells.toml` and the corners in `signoff/standby.limits.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, including the planted faults listed in that file. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, and `signoff run signoff/standby_extracted.toml` on the extracted one, each with the planted faults listed in its file. The extracted configuration sets `parasitics = "c"`, so signoff extracts the kit's layout with Magic on its own and simulates that netlist against our values. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
@@ -102,7 +102,7 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `templates/` | the leakage, capacitance and playback decks, the truth table bench and the extraction script |
 | `config/` | cells and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `lib/plain/` | a committed sample of the written library |
+| `lib/plain/`, `lib/extracted/` | a committed sample of the written libraries |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
-| `bench/` | benchmarks of a session, of `destroy all` and of reading the kit's Liberty, reported in `doc/performance.md` |
+| `bench/` | benchmarks of a session, of `destroy all`, of the result cache and of reading the kit's Liberty, reported in `doc/performance.md` |
 | `doc/` | the design review table (`design_review.rst`), performance, the leakage report, pin capacitance |
