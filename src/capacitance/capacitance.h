@@ -23,7 +23,7 @@ struct RampTiming {
     double lead = 0.2e-9;
     double ramp = 2e-9;
     double settle = 2e-9;
-    double step = 10e-12;   // largest time step; the deck also prints at it
+    double step = 20e-12;   // largest time step; the deck also prints at it
 };
 
 struct CapacitancePlan {

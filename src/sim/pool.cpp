@@ -1,10 +1,16 @@
 #include "sim/pool.h"
 
+#include <algorithm>
 #include <atomic>
 #include <mutex>
 #include <thread>
 
 namespace idle_nadir {
+
+std::vector<Job> longest_first(std::vector<Job> jobs) {
+    std::stable_sort(jobs.begin(), jobs.end(), [](const Job& a, const Job& b) { return a.cost > b.cost; });
+    return jobs;
+}
 
 std::vector<JobError> run_pool(const std::vector<Job>& jobs, const std::filesystem::path& runs_root,
                                unsigned workers) {

@@ -24,6 +24,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// one load of the combined model library, from the session benchmark in doc/performance.md
+constexpr double model_load_seconds = 3.4;
+
 std::string utc_now() {
     auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
     std::tm parts{};
@@ -164,6 +167,8 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     result.sessions += measurement.sessions;
                     for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
                 }});
+                // a model load per session, and about 4 ms per point
+                jobs.back().cost = model_load_seconds * (1.0 + 2.0 * three_state.size()) + 0.004 * plan.points.size();
 
                 auto capacitance = plan_capacitance(plan, three_state, corners);
                 jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &cache,
@@ -179,6 +184,8 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     result.sessions += measurement.sessions;
                     for (const auto& failure : measurement.failures) result.errors.push_back(failure);
                 }});
+                // a model load, and about 60 ms per transient at the 20 ps step
+                jobs.back().cost = model_load_seconds + 0.06 * capacitance_points(capacitance).size();
             }
         }
     }
@@ -188,7 +195,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
         for (const auto& cell : cells) fs::remove_all(paths.store() / netlist / cell);
 
     auto start = std::chrono::steady_clock::now();
-    for (const auto& error : run_pool(jobs, paths.runs(), workers))
+    for (const auto& error : run_pool(longest_first(jobs), paths.runs(), workers))
         result.errors.push_back(fmt::format("{}: {}", error.job, error.message));
     std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
     result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());

@@ -215,7 +215,7 @@ TEST(Playback, CapacitanceDeckRampsOnePinAndHoldsTheOthers) {
     deck.base.cases.clear();
     auto text = render_capacitance_playback(read_text(source_dir() / "templates/playback_capacitance.sp"), deck);
     EXPECT_NE(text.find("* case 0, A at side state 2\nalter @VTE_B[pulse] = [ 1.6 1.6 "), std::string::npos) << text;
-    EXPECT_NE(text.find("alter @VA[pulse] = [ 0 1.6 2e-10 2e-09 2e-09 2e-09 1.64e-08 ]\ntran 1e-11 8.2e-09 0 1e-11\n"),
+    EXPECT_NE(text.find("alter @VA[pulse] = [ 0 1.6 2e-10 2e-09 2e-09 2e-09 1.64e-08 ]\ntran 2e-11 8.2e-09 0 2e-11\n"),
               std::string::npos) << text;
     EXPECT_NE(text.find("meas tran q_fall integ i(VTE_B) from=4.2e-09 to=8.2e-09"), std::string::npos);
     EXPECT_EQ(text.find("VZ "), std::string::npos);

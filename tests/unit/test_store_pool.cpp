@@ -91,3 +91,17 @@ TEST(RealSession, DeckPastItsPointLimitFails) {
         EXPECT_NE(std::string(error.what()).find("exited with 1"), std::string::npos) << error.what();
     }
 }
+
+TEST(Pool, LongestFirstKeepsTheListOrderOfEqualCosts) {
+    auto names = [](const std::vector<Job>& jobs) {
+        std::vector<std::string> list;
+        for (const auto& job : jobs) list.push_back(job.name);
+        return list;
+    };
+    std::vector<Job> jobs{{"short", nullptr, 1.0}, {"long", nullptr, 9.0}, {"tie one", nullptr, 4.0},
+                          {"tie two", nullptr, 4.0}};
+    EXPECT_EQ(names(longest_first(jobs)), (std::vector<std::string>{"long", "tie one", "tie two", "short"}));
+    std::swap(jobs[0], jobs[1]);
+    EXPECT_EQ(names(longest_first(jobs)), (std::vector<std::string>{"long", "tie one", "tie two", "short"}));
+    EXPECT_TRUE(longest_first({}).empty());
+}

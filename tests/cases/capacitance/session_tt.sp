@@ -1,4 +1,4 @@
-* Idle-Nadir capacitance session: sky130_fd_sc_hd__a2111oi_1, plain netlist, tt, ramp 2e-09 s, step 1e-11 s
+* Idle-Nadir capacitance session: sky130_fd_sc_hd__a2111oi_1, plain netlist, tt, ramp 2e-09 s, step 2e-11 s
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * Gear integration, since the trapezoidal rule rings on a source current once a ramp stops.
@@ -38,7 +38,7 @@ let point_limit = 6
 let lead = 2e-10
 let ramp = 2e-09
 let settle = 2e-09
-let step = 1e-11
+let step = 2e-11
 let rise_end = lead + ramp + settle
 let fall_end = rise_end + ramp + settle
 let high_probe = rise_end - step

@@ -19,7 +19,7 @@ Each measurement prints a start marker, one row and an end marker. The parser ex
 |---|---|---|
 | Ramp | 2 ns | The cells' internal nodes charge through conducting devices in tens of picoseconds, so the pin sees its charge quasi-statically. Over ramps of 0.5 ns to 4 ns the means of a2111oi_1 at the tt standby corners move by no more than 0.32%. |
 | Settle | 2 ns after each ramp | Long enough for every node driven through a conducting device. Nodes that settle in subthreshold are described below. |
-| Largest time step | 10 ps | Halving it to 5 ps moved no side state by more than 0.071% over a2111oi_1, o32ai_4, xnor3_1, fa_2 and ebufn_8 at the tt standby corners. |
+| Largest time step | 20 ps | Against 5 ps it moved no side state by more than 0.31% and no pin's mean by more than 0.09%, over the six cells and both netlists at the tt standby corners (section "Time step"). |
 | Integration | Gear | The trapezoidal rule rings on a source current once a ramp stops, which spoils the current at the end of a settle. |
 | `gmin` | 1e-18 S, then the ladder | As in the leakage sessions. A measurement that prints a convergence message is solved again in a fresh session at 1e-17, 1e-16 and then 1e-15 S, one session per corner, and its side state keeps the `gmin` that solved it. |
 | `rshunt` | 1e15 ohm | Every node gets a DC path to ground, described below. |
@@ -102,7 +102,7 @@ We ran `bench/capacitance_step.sh` from the project's root. At the start `date -
 | 40 ps | 225 | 199.0 | 0.59 | 1.1439 | mux4_1 plain, S0 1010-1, tt_n40C_1v95 | 0.7827 | mux4_1 plain, S0 1001-1, tt_n40C_1v95 | 0.4629 | xnor3_1 plain, B fall, tt_n40C_1v95 |
 | 10 ps, free TMAX | 74 | 167.8 | 0.50 | 3.3228 | xnor3_1 plain, C 00-, tt_n40C_1v95 | 5.0439 | mux4_1 plain, S1 11010-, tt_125C_1v60 | 1.9417 | xnor3_1 plain, C fall, tt_125C_1v60 |
 
-A move is |C - C(5 ps)| / C(5 ps), and a side state lists the inputs in port order with the measured pin as `-`. At 10 ps no side state moved by more than 0.071%, as the timing table above says. At 20 ps the largest move is 0.31%, on the fall of C of xnor3_1 with A and B high at -40 C, and no pin mean moved by more than 0.09%. At 40 ps side states of S0 of mux4_1 move by up to 1.14%, and the mean fall of B of xnor3_1 by 0.46%. With TMAX left to ngspice a transient keeps only 74 time points, and side states move by up to 5%.
+A move is |C - C(5 ps)| / C(5 ps), and a side state lists the inputs in port order with the measured pin as `-`. At 10 ps, the step we used before this study, no side state moved by more than 0.071%. At 20 ps the largest move is 0.31%, on the fall of C of xnor3_1 with A and B high at -40 C, and no pin mean moved by more than 0.09%. At 40 ps side states of S0 of mux4_1 move by up to 1.14%, and the mean fall of B of xnor3_1 by 0.46%. With TMAX left to ngspice a transient keeps only 74 time points, and side states move by up to 5%.
 
 | Step | Failed pin-corners | Settling failures | DC current failures | Side states on the gmin ladder | Not compared | Largest settling share of its limit | Largest DC share of its limit |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -146,7 +146,7 @@ No step failed the settling or the DC current check, and the largest settling cu
 
 The time falls with the step only where the transients outweigh the fixed cost of a session. Loading the models alone costs 3.4 s a session, and more on a busy machine (`doc/performance.md`). So mux4_1 and o32ai_4 gain most, while the small cells and the extracted cells with ladder sessions gain little.
 
-We would pick 20 ps. It keeps every side state within 0.31% of its value at 5 ps and every pin mean, which is what the library writes, within 0.09%. That is far inside the 1% by which rise and fall must differ before the writer gives them apart, and inside the 0.5% that playback allows. It passed every check and took 0.74 of the time of 10 ps over all runs, and 0.61 on mux4_1 with the plain netlist, whose one session holds the most transients. A 40 ps step saves another fifth, but it moves side states by up to 1.1% and one mean by 0.46%, nearly the whole playback tolerance. Playback measures with the same `RampTiming`, so it would not see a move that the step causes, and its tolerance serves here only as a yardstick. With 20 ps as the default, `Capacitance.RealHalvingTheStepMovesNoSideStateByMoreThanAPerMil` would compare 20 ps with 10 ps, where A1 of a2111oi_1 moves by up to 0.084% in the rows of this run, inside its 0.1% bound but with little room. Between 40 and 20 ps it moves by 0.18%, and the test would fail. We measured the tt corners only, so ss and ff at 20 ps are still to be checked.
+We picked 20 ps. It keeps every side state within 0.31% of its value at 5 ps and every pin mean, which is what the library writes, within 0.09%. That is far inside the 1% by which rise and fall must differ before the writer gives them apart, and inside the 0.5% that playback allows. It passed every check and took 0.74 of the time of 10 ps over all runs, and 0.61 on mux4_1 with the plain netlist, whose one session holds the most transients. A 40 ps step saves another fifth, but it moves side states by up to 1.1% and one mean by 0.46%, nearly the whole playback tolerance. Playback measures with the same `RampTiming`, so it would not see a move that the step causes, and its tolerance serves here only as a yardstick. With 20 ps as the default, `Capacitance.RealHalvingTheStepMovesNoSideStateByMoreThanAPerMil` would compare 20 ps with 10 ps, where A1 of a2111oi_1 moves by up to 0.084% in the rows of this run, inside its 0.1% bound but with little room. Between 40 and 20 ps it moves by 0.18%, and the test would fail. We measured the tt corners only, so ss and ff at 20 ps are still to be checked. The study also ran before the 1e15 ohm shunt of the section "Floating nodes at the cold corner" went into the decks.
 
 ## In the written library
 
