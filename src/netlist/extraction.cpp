@@ -6,6 +6,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <chrono>
 #include <regex>
@@ -100,6 +101,7 @@ ExtractedSubckt take_subckt(const std::string& magic_output, const std::string& 
     extracted.cell = cell;
     int blocks = 0;
     bool inside = false;
+    std::vector<std::array<std::string, 3>> capacitors;
     for (const auto& line : logical_lines(magic_output)) {
         auto words = split_words(line);
         if (words.empty() || words[0][0] == '*') continue;
@@ -118,13 +120,27 @@ ExtractedSubckt take_subckt(const std::string& magic_output, const std::string& 
 
         if (keyword == ".ends") {
             inside = false;
+
+            // Magic writes the capacitors in an order that changes from run to run, which would change
+            // every deck's cache key. Write them sorted by their nets and named afresh.
+            std::sort(capacitors.begin(), capacitors.end());
+            for (std::size_t i = 0; i < capacitors.size(); ++i)
+                extracted.lines.push_back(fmt::format("C{} {} {} {}", i, capacitors[i][0], capacitors[i][1],
+                                                      capacitors[i][2]));
             extracted.lines.push_back(line);
+            continue;
+        }
+        if (keyword[0] == 'c') {
+            // Magic marks a net that no device touches with a trailing "$ **FLOATING", a comment
+            if (words.size() < 4 || (words.size() > 4 && words[4][0] != '$'))
+                throw std::runtime_error(fmt::format("{}: Magic's capacitor is not NAME NET NET VALUE: {}", cell, line));
+            auto nets = std::minmax(words[1], words[2]);
+            capacitors.push_back({nets.first, nets.second, words[3]});
+            ++extracted.capacitors;
             continue;
         }
         if (keyword[0] == 'x')
             ++extracted.devices;
-        else if (keyword[0] == 'c')
-            ++extracted.capacitors;
         else
             throw std::runtime_error(fmt::format("{}: Magic's subcircuit holds a line that is neither a device nor a "
                                                  "capacitor: {}", cell, line));

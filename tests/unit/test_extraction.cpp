@@ -200,7 +200,21 @@ TEST(ExtractionOutput, KeepsTheOneBlockWithDevicesAndCapacitors) {
     EXPECT_EQ(extracted.capacitors, 2u);
     EXPECT_EQ(extracted.lines.front(), ".subckt cell_a VNB VPB A Y");
     EXPECT_EQ(extracted.lines.back(), ".ends");
-    EXPECT_EQ(extracted.lines[3], "C1 a_27_47# VNB 0 $ **FLOATING");
+    EXPECT_EQ(extracted.lines[2], "C0 A Y 0.01f");
+    EXPECT_EQ(extracted.lines[3], "C1 VNB a_27_47# 0");
+}
+
+TEST(ExtractionOutput, CapacitorsAreWrittenInOneOrder) {
+    // Magic's order and the order of a capacitor's nets change from run to run
+    const std::string head = ".subckt cell_a VNB A Y\nX0 Y A VNB VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
+    auto first = take_subckt(head + "C0 A Y 0.01f\nC1 Y VNB 0.2f\nC2 A VNB 0\n.ends\n", "cell_a");
+    auto second = take_subckt(head + "C0 VNB A 0\nC1 A Y 0.01f\nC2 VNB Y 0.2f $ **FLOATING\n.ends\n", "cell_a");
+    EXPECT_EQ(first.lines, second.lines);
+    EXPECT_EQ(first.lines, (std::vector<std::string>{".subckt cell_a VNB A Y",
+                                                     "X0 Y A VNB VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                                                     "C0 A VNB 0", "C1 A Y 0.01f", "C2 VNB Y 0.2f", ".ends"}));
+    EXPECT_THROW(take_subckt(head + "C0 A Y\n.ends\n", "cell_a"), std::runtime_error);
+    EXPECT_THROW(take_subckt(head + "C0 A Y 1f 2f\n.ends\n", "cell_a"), std::runtime_error);
 }
 
 TEST(ExtractionOutput, UnexpectedLinesAndBlocksFail) {
