@@ -33,19 +33,39 @@ Run C: `bench/destroy_all.sh 5.1504 0.00213` from 17:27 to 18:17 UTC on 2026-12-
 
 Without `destroy all` the cost of a point grows about linearly with the points already run, from 84 ms in the first temperature block to 1.85 s in the last. With it, a point costs 3.7 to 4.5 ms all along. The script's own floor for the first session used a2111oi_1's cost of a point (2.13 ms) and came out at 11.7 s. mux4_1 is a larger cell and measured 4.19 ms a point over the whole session, so its floor is about 5.2 + 3,072 times 4.19 ms, or 18.0 s, which the session meets.
 
+## Result cache
+
+`bench/cache_warm.sh` removes `build/cache` and `build/store`, runs `idle-nadir characterise` once with the cold cache and once with the warm one, and checks that the two runs leave the same store, save for the time each file was written. The pool line of `characterise` gives the wall time of the job pool alone, without the Verilog truth tables and the model check that run before it.
+
+Run E: `bench/cache_warm.sh` from 00:19 to 00:26 UTC on 2026-12-23, 8 cores (`nproc`), ngspice-45, the six default cells from both netlists at the six standby corners. The load average was 0.55 at the start, with no other simulation on the machine.
+
+| Run | Pool line |
+|---|---|
+| cold | 72 jobs, 107 runs, 0 hits, 107 misses, 0 removed, 419.40 s |
+| warm | 72 jobs, 107 runs, 107 hits, 0 misses, 0 removed, 1.41 s |
+
+The warm pool took 0.34% of the cold one, against the plan's target of under 2%, and left the same store. The whole warm command took a few seconds more, mostly for the Icarus Verilog truth tables, which are not cached.
+
+A new extraction used to change every deck of the extracted netlist, since Magic writes its capacitors in an order that changes from run to run. The extraction now writes them sorted by their nets (`ExtractionOutput.CapacitorsAreWrittenInOneOrder`). A second `build/idle-nadir standby` at 00:52 UTC, after run F below and on the same build, extracted the cells again and then hit the cache in all 107 runs. Its pool took 1.10 s and the whole command 14.2 s.
+
+## Magic extraction
+
+Magic is not cached, and `idle-nadir extract` prints its wall time for each cell. These figures come from run F, `build/idle-nadir standby` started at 00:31 UTC on 2026-12-23, 8 cores, two workers.
+
+| Cell | Transistors | Capacitors | Magic |
+|---|---:|---:|---:|
+| sky130_fd_sc_hd__a2111oi_1 | 10 | 71 | 2.17 s |
+| sky130_fd_sc_hd__o32ai_4 | 40 | 77 | 2.11 s |
+| sky130_fd_sc_hd__xnor3_1 | 22 | 97 | 2.28 s |
+| sky130_fd_sc_hd__fa_2 | 32 | 116 | 2.07 s |
+| sky130_fd_sc_hd__mux4_1 | 26 | 177 | 2.59 s |
+| sky130_fd_sc_hd__ebufn_8 | 38 | 51 | 2.44 s |
+
+Most of that time goes into reading the kit's whole GDS, since a run that only starts Magic and reads the GDS takes about 1.9 s.
+
 ## CI
 
-The plan's budget for CI is 60 minutes. The step times below come from `.ci/run` on a clean clone of main at the commit "Pending: pin capacitance is built", with an empty HOME, from 21:56 to 22:10 UTC on 2026-12-22. The unit tests ran with one ctest job per core, on 8 cores, and the simulations on the standby job's two workers.
-
-| Step | Time | Plan's budget |
-|---|---:|---:|
-| packages, build and unit tests (`make test`) | 128 s | 8 min |
-| characterisation and Liberty of the six cells (`make standby`), 42 sessions | 256 s | 6 min |
-| playback of the 36 written files, 1,202 values | 313 s | none set |
-| `signoff run signoff/standby_plain.toml`, with its two planted faults | 116 s | 35 min for all runs and faults |
-| whole run | 813 s | 60 min |
-
-The standby job runs three leakage and three capacitance sessions per cell, and two more leakage sessions per process for ebufn_8's held and forced states. The capacitance sessions cost the most, because each measurement is a transient (mux4_1 takes 192 of them per corner). Playback costs about as much again, since it measures every value afresh in decks of its own, one to four decks and so one to four model loads per file. The plan's table has no line for playback, and we count it against the margin for now. The two planted faults build the tool afresh in signoff's copies of the project, which took most of the 103 s that signoff gave its faults check. The plan wants a fault's build to remake only what its patch touches. That comes with the result cache (`idle-nadir:unbuilt:result-cache`).
+CI_SECTION
 
 ## Reading the kit's Liberty
 
