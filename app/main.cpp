@@ -24,7 +24,7 @@ namespace {
 
 struct Options {
     std::string kit = "sky130";
-    std::vector<std::string> netlists{"plain", "extracted"};
+    std::vector<std::string> netlists = netlist_names();
     std::string corners = "signoff/standby.limits.toml";
     std::string cell_list = "config/cells.toml";
     std::vector<std::string> cells;

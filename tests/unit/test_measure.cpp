@@ -64,6 +64,18 @@ double gmin_of(const std::string& deck_text) {
 CannedPoint good(double current) { return {{-current, 0, current, 0}, {-current, 0, current, 0}}; }
 CannedPoint unbalanced(double current) { return {{-current, 0, 0.5 * current, 0}, {-current, 0, 0.5 * current, 0}}; }
 
+// Source currents as a second deck's `print i(...)` gives them, by lower-case source name
+std::map<std::string, double> printed_currents(const std::string& output) {
+    std::map<std::string, double> current;
+    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
+    std::istringstream stream(output);
+    for (std::string text; std::getline(stream, text);) {
+        std::smatch match;
+        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
+    }
+    return current;
+}
+
 }  // namespace
 
 TEST(GminLadder, PointSolvedAtThirdStepKeepsThatGmin) {
@@ -218,13 +230,7 @@ TEST(RealSession, StateAgreesWithASecondSimulation) {
 
     auto deck = read_text(cases() / "second_simulation/a2111oi_1_tt_125C_1v60_A2.sp");
     auto output = run_ngspice(folder, kit.spinit(), "second.sp", deck);
-    std::map<std::string, double> current;
-    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
-    std::istringstream stream(output);
-    for (std::string text; std::getline(stream, text);) {
-        std::smatch match;
-        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
-    }
+    auto current = printed_currents(output);
     ASSERT_EQ(current.size(), 4u) << output;
     double second = -1.6 * (current["vrail"] + current["vwell"]);
 
@@ -270,13 +276,7 @@ TEST(RealSession, ExtractedStateAgreesWithASecondSimulation) {
 
     auto deck = read_text(cases() / "second_simulation/a2111oi_1_extracted_tt_125C_1v60_A2.sp");
     auto output = run_ngspice(folder, kit.spinit(), "second.sp", deck);
-    std::map<std::string, double> current;
-    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
-    std::istringstream stream(output);
-    for (std::string text; std::getline(stream, text);) {
-        std::smatch match;
-        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
-    }
+    auto current = printed_currents(output);
     ASSERT_EQ(current.size(), 4u) << output;
     double second = -1.6 * (current["vrail"] + current["vwell"]);
 

@@ -79,7 +79,7 @@ The default cells are in `config/cells.toml` and the corners in `signoff/standby
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, and `signoff run signoff/standby_extracted.toml` on the extracted one, each with the planted faults listed in its file. The extracted configuration sets `parasitics = "c"`, so signoff extracts the kit's layout with Magic on its own and simulates that netlist against our values. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, and `signoff run signoff/standby_extracted.toml` on the extracted one, each with the planted faults listed in its file. The extracted configuration sets `parasitics = "c"`, so signoff extracts the kit's layout with Magic on its own and simulates that netlist against our values. Both configurations set `gmin=1e-18` in their `[spice]` options, as our leakage sessions solve. signoff's leakage check compares one state of o32ai_4 extracted at tt_n40C_1v95 that leaks 2.6 fW, far under the 1e-14 A floor of our point checks, where its deck and ours do not agree to its factor of 1.35. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the extracted configuration ends `SIGNOFF OPEN`. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 

@@ -65,7 +65,22 @@ Most of that time goes into reading the kit's whole GDS, since a run that only s
 
 ## CI
 
-CI_SECTION
+The plan's budget for CI is 60 minutes. The step times below come from run G, `.ci/run` on a clean clone of main at the commit "Signoff configurations solve at gmin 1e-18 S", with an empty HOME, from 00:52 to 01:16 UTC on 2026-12-23. The unit tests ran with one ctest job per core, on 8 cores, and the simulations on the standby job's two workers.
+
+| Step | Time | Plan's budget |
+|---|---:|---:|
+| packages, build and unit tests (`make test`, 244 tests) | 211 s | 8 min |
+| extraction, characterisation and Liberty of the six cells from both netlists (`make standby`), 107 sessions | 448 s | 6 min |
+| playback of the 72 written files, 2,336 values, 183 decks | 585 s | none set |
+| `signoff run signoff/standby_plain.toml`, its two planted faults taking 65 s of it | 77 s | 15 min for the runs and 20 min for the faults |
+| `signoff run signoff/standby_extracted.toml`, its planted fault taking 68 s of it | 84 s | (the same) |
+| whole run | 1,405 s | 60 min |
+
+The standby step is 1.5 minutes over its budget, and it stands in `signoff/pending` as `idle-nadir:budget:characterisation`. Loading the model library costs about 3.4 s a session, so the 107 sessions spend about 360 s of the two workers' time on loads alone. Of those sessions, 36 measure capacitance, 12 hold or force ebufn_8's output, and 23 are steps of the `gmin` ladder for points of the extracted netlists at -40 C. In this issue we made the step cheaper in three ways. The capacitance transients take a 20 ps step instead of 10 ps (`doc/capacitance.md`, section "Time step"), the 1e15 ohm shunt of the capacitance decks spares them the ladder sessions, and the pool starts the longest jobs first.
+
+Playback costs more than the characterisation, because each of its 72 files gets decks of its own, and so one model load for each of 183 decks. The plan's table has no line for playback, and it is larger than the margin of 7 minutes. Grouping the corners of one process into one deck would halve its loads. The same pending row names it.
+
+Each planted fault is listed in one configuration only: the two writer faults in `signoff/standby_plain.toml` and the doubled NMOS length in `signoff/standby_extracted.toml`. Each builds the tool afresh in `build/fault`, because a copied CMake tree names the original's absolute paths, and that build takes most of its minute. It then remakes only what its patch touches, the plain Liberty, mux4_1's plain Liberty or the extraction of o32ai_4. The copy carries `build/cache`, so the mux4_1 fault's playback found both of its decks in the cache (`pool: 1 jobs, 2 runs, 2 hits`), as did the clean run that signoff makes before it.
 
 ## Reading the kit's Liberty
 
