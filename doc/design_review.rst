@@ -193,7 +193,8 @@ Findings
        ``Cache.CopyAtAnotherPathHitsTheSameEntry`` and
        ``Cache.ByteChangedTwoLevelsDownMisses``. Each planted fault is listed
        in one configuration, and ``doc/performance.md`` keeps the CI time
-       table.
+       table. The standby step and playback run over the plan's budget,
+       which ``idle-nadir:budget:characterisation`` names.
    * - S1
      - A 1e15 ohm tie carries at most 1.6 fA at 1.60 V, so both tied runs
        of disabled ebufn_8 sit at the floating level, within 0.7 mV and
