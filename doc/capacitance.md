@@ -90,7 +90,7 @@ The test accepts 0.7 to 1.35, so a capacitance written at half or twice its valu
 
 ## Time step
 
-`bench/capacitance_step.sh` measures what a larger largest step does to the capacitance and to the session time. It runs `idle-nadir extract` and then `build/capacitance-step-bench`, which builds for each default cell and both netlists the tt plan that `characterise` builds, with Z of ebufn_8 in states 2 and 3, and measures it at 5, 10, 20 and 40 ps. A fifth run keeps TSTEP at 10 ps and leaves TMAX to ngspice. Leaving out TMAX alone changes nothing in ngspice-45, which then takes TSTEP as TMAX, and one deck of ebufn_8 run that way by hand printed the same rows as at 10 ps. The bench therefore also sets `nostepsizelimit`, which lets ngspice take steps of up to a fiftieth of the transient, 164 ps. Each run has its own folder under `build/bench/capacitance_step/runs/`, goes through `run_ngspice` without the cache and uses one thread, and two runs go at a time. Every side state and every pin's mean rise and fall is compared with its value at 5 ps. The report, `build/bench/capacitance_step/report.md`, also names the pin, side state and corner of the largest move of each cell, netlist and step.
+`bench/capacitance_step.sh` measures what a larger largest step does to the capacitance and to the session time. It runs `idle-nadir extract` and then `build/capacitance-step-bench`, which builds for each default cell and both netlists the tt plan that `characterise` builds, with Z of ebufn_8 in states 2 and 3, and measures it at 5, 10, 20 and 40 ps. A fifth run keeps TSTEP at 10 ps and leaves TMAX to ngspice. Leaving out TMAX alone changes nothing in ngspice-45, which then takes TSTEP as TMAX, and one deck of ebufn_8 run that way outside the bench printed the same rows as at 10 ps. The bench therefore also sets `nostepsizelimit`, which lets ngspice take steps of up to a fiftieth of the transient, 164 ps. Each run has its own folder under `build/bench/capacitance_step/runs/`, goes through `run_ngspice` without the cache and uses one thread, and two runs go at a time. Every side state and every pin's mean rise and fall is compared with its value at 5 ps. The report, `build/bench/capacitance_step/report.md`, also names the pin, side state and corner of the largest move of each cell, netlist and step.
 
 We ran `bench/capacitance_step.sh` from the project's root. At the start `date -u` printed `Tue Dec 22 23:50:23 UTC 2026` and `nproc` printed 8. Other simulations shared the machine, and `uptime` printed `load average: 2.96, 3.01, 3.02` before the runs and `load average: 3.85, 3.87, 3.53` after them. The runs took 744 s. A wall time below is the sum of a run's ngspice sessions, those of the gmin ladder included. An earlier run of the same measurements a quarter of an hour before gave the same capacitances to every printed digit and took 11% less time in all, while the smallest runs, where loading the models dominates, took up to 40% less. Each step compared 1528 side states.
 
