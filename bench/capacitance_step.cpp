@@ -1,9 +1,7 @@
 // capacitance-step-bench: pin capacitance at coarser time steps against a 5 ps step
 #include "capacitance/capacitance.h"
 #include "kit/kit.h"
-#include "kit/verilog.h"
 #include "leakage/corner.h"
-#include "leakage/three_state.h"
 #include "sim/messages.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
@@ -251,18 +249,12 @@ int main(int argc, char** argv) {
         // plans as characterise builds them
         std::vector<Run> runs;
         for (const auto& cell : cells) {
-            std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
+            ThreeStateOutputs three_state;
             for (const auto& netlist : netlists) {
                 auto source = netlist_file(paths, kit, netlist, cell, runs_root);
                 auto session = plan_session(kit, cell, source, "tt", corners);
-                if (netlist == netlists.front()) {
-                    auto truth = verilog_truth_table(kit, cell, session.inputs, session.outputs, paths.templates(),
-                                                     out / "verilog" / cell);
-                    for (std::size_t o = 0; o < session.outputs.size(); ++o) {
-                        auto disabled = disabled_states(truth[o]);
-                        if (!disabled.empty()) three_state.emplace_back(session.outputs[o], disabled);
-                    }
-                }
+                if (netlist == netlists.front())
+                    three_state = three_state_outputs(kit, session, paths.templates(), out / "verilog" / cell);
                 auto plan = plan_capacitance(session, three_state, corners);
                 for (std::size_t v = 0; v < variants().size(); ++v) {
                     Run run;

@@ -340,13 +340,13 @@ std::string render_playback_deck(const std::string& template_text, const Playbac
 
 std::vector<double> parse_playback_output(const std::string& text, const PlaybackDeck& deck,
                                           const std::vector<MessagePattern>& patterns) {
+    // one step of the ladder that play_back climbs, on output already in hand
     auto what = fmt::format("playback of {} at {} ({})", deck.cell, deck.corner.name, deck.held.empty() ? "free" : "held");
+    auto rows = laddered_rows(deck.cases.size(), 1, [](const std::vector<std::size_t>&, double) { return std::string(); },
+                              [&text](const std::string&, const std::string&) { return text; }, "parse", patterns, what,
+                              {deck.gmin});
     std::vector<double> powers;
-    for (const auto& reading : case_readings(text, deck.cases.size(), 1, patterns, what)) {
-        if (!reading.convergence.empty())
-            throw std::runtime_error(fmt::format("{}, case {}: no convergence: '{}'", what, powers.size(), reading.convergence));
-        powers.push_back(reading.row[0]);
-    }
+    for (const auto& row : rows) powers.push_back(row[0]);
     return powers;
 }
 
@@ -409,12 +409,9 @@ std::string render_capacitance_playback(const std::string& template_text, const 
 std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
                                                                   const std::vector<MessagePattern>& patterns) {
     auto what = fmt::format("capacitance playback of {} at {}", deck.base.cell, deck.base.corner.name);
-    std::vector<std::vector<double>> rows;
-    for (const auto& reading : case_readings(text, deck.cases.size(), 2, patterns, what)) {
-        if (!reading.convergence.empty())
-            throw std::runtime_error(fmt::format("{}, case {}: no convergence: '{}'", what, rows.size(), reading.convergence));
-        rows.push_back(reading.row);
-    }
+    auto rows = laddered_rows(deck.cases.size(), 2, [](const std::vector<std::size_t>&, double) { return std::string(); },
+                              [&text](const std::string&, const std::string&) { return text; }, "parse", patterns, what,
+                              {deck.base.gmin});
     return capacitance_of_charges(rows, deck);
 }
 

@@ -84,8 +84,8 @@ struct PlaybackDeck {
 
 std::string render_playback_deck(const std::string& template_text, const PlaybackDeck& deck);
 
-// One power per case, in case order. A convergence message, an unknown line, a missing or extra
-// case or a value that does not parse throws.
+// One power per case, in case order, as one step of laddered_rows reads them. A convergence message,
+// an unknown line, a missing or extra case or a value that does not parse throws.
 std::vector<double> parse_playback_output(const std::string& text, const PlaybackDeck& deck,
                                           const std::vector<MessagePattern>& patterns);
 
@@ -103,7 +103,7 @@ struct CapacitanceDeck {
 
 std::string render_capacitance_playback(const std::string& template_text, const CapacitanceDeck& deck);
 
-// Rise and fall capacitance per case, in case order
+// Rise and fall capacitance per case, in case order, read as parse_playback_output reads powers
 std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
                                                                   const std::vector<MessagePattern>& patterns);
 

@@ -8,6 +8,7 @@
 #include "netlist/subckt.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
+#include "standby/extract_step.h"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -15,6 +16,7 @@
 #include <algorithm>
 #include <chrono>
 #include <ctime>
+#include <map>
 #include <mutex>
 #include <stdexcept>
 
@@ -62,7 +64,7 @@ NetlistFile netlist_file(const ProjectPaths& paths, const Kit& kit, const std::s
     if (netlist != "extracted")
         throw std::runtime_error(fmt::format("netlist '{}' is unknown; it is plain or extracted", netlist));
 
-    auto file = paths.extracted() / (cell + ".spice");
+    auto file = extracted_netlist(paths, cell);
     auto run_folder = fs::absolute(run_root / "worker").lexically_normal();
     return {netlist, file, fs::absolute(file).lexically_normal().lexically_relative(run_folder).generic_string()};
 }
@@ -124,6 +126,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     CharacteriseResult result;
     std::mutex lock;
     std::vector<Job> jobs;
+    std::map<std::string, ThreeStateOutputs> three_state_of;
     for (const auto& netlist : netlists) {
         for (const auto& cell : cells) {
             auto source = netlist_file(paths, kit, netlist, cell, paths.runs());
@@ -131,15 +134,11 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
             for (const auto& process : processes_of(corners))
                 plans.push_back(plan_session(kit, cell, source, process, corners));
 
-            // three-state outputs, from the kit's Verilog model
-            std::vector<std::pair<std::string, std::vector<unsigned>>> three_state;
-            const auto& first = plans.front();
-            auto truth = verilog_truth_table(kit, cell, first.inputs, first.outputs, paths.templates(),
-                                             paths.runs() / "verilog" / cell);
-            for (std::size_t o = 0; o < first.outputs.size(); ++o) {
-                auto disabled = disabled_states(truth[o]);
-                if (!disabled.empty()) three_state.emplace_back(first.outputs[o], disabled);
-            }
+            // three-state outputs, once a cell, since both netlists share the state numbering
+            if (!three_state_of.count(cell))
+                three_state_of[cell] = three_state_outputs(kit, plans.front(), paths.templates(),
+                                                           paths.runs() / "verilog" / cell);
+            const auto three_state = three_state_of[cell];
 
             for (const auto& plan : plans) {
                 const auto& process = plan.process;
@@ -202,8 +201,19 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
     return result;
 }
 
+ThreeStateOutputs three_state_outputs(const Kit& kit, const SessionPlan& plan, const fs::path& templates,
+                                      const fs::path& folder) {
+    ThreeStateOutputs three_state;
+    auto truth = verilog_truth_table(kit, plan.cell, plan.inputs, plan.outputs, templates, folder);
+    for (std::size_t o = 0; o < plan.outputs.size(); ++o) {
+        auto disabled = disabled_states(truth[o]);
+        if (!disabled.empty()) three_state.emplace_back(plan.outputs[o], disabled);
+    }
+    return three_state;
+}
+
 CapacitancePlan plan_capacitance(const SessionPlan& plan,
-                                 const std::vector<std::pair<std::string, std::vector<unsigned>>>& three_state,
+                                 const ThreeStateOutputs& three_state,
                                  const std::vector<Corner>& corners) {
     CapacitancePlan capacitance;
     capacitance.cell = plan.cell;

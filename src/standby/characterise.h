@@ -53,10 +53,18 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
                                 unsigned workers = 2);
 
+// Each output that the kit's Verilog model floats in some states, with those states
+using ThreeStateOutputs = std::vector<std::pair<std::string, std::vector<unsigned>>>;
+
+// From the truth table of the kit's Verilog model, run in Icarus Verilog in folder. States follow
+// the plan's inputs, which are in the plain netlist's port order for every netlist.
+ThreeStateOutputs three_state_outputs(const Kit& kit, const SessionPlan& plan,
+                                      const std::filesystem::path& templates, const std::filesystem::path& folder);
+
 // The capacitance session beside a leakage session: every input over every side state, and each
 // three-state output in the states that disable it
 CapacitancePlan plan_capacitance(const SessionPlan& plan,
-                                 const std::vector<std::pair<std::string, std::vector<unsigned>>>& three_state,
+                                 const ThreeStateOutputs& three_state,
                                  const std::vector<Corner>& corners);
 
 }  // namespace idle_nadir
