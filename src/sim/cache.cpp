@@ -320,8 +320,9 @@ std::string cached_run(ResultCache& cache, const std::string& key, const std::fu
 }
 
 std::string pool_summary(std::size_t jobs, const CacheCounts& counts, double seconds) {
-    return fmt::format("pool: {} jobs, {} runs, {} hits, {} misses, {} removed, {:.2f} s", jobs, counts.runs(),
-                       counts.hits, counts.misses, counts.removed, seconds);
+    // every run that misses starts ngspice, which loads the model library once
+    return fmt::format("pool: {} jobs, {} runs, {} hits, {} misses, {} removed, {} model loads, {:.2f} s", jobs,
+                       counts.runs(), counts.hits, counts.misses, counts.removed, counts.misses, seconds);
 }
 
 }  // namespace idle_nadir

@@ -55,7 +55,7 @@ private:
 // A hit returns the stored output; a miss calls run and stores what it returns. A run that throws stores nothing.
 std::string cached_run(ResultCache& cache, const std::string& key, const std::function<std::string()>& run);
 
-// "pool: 42 jobs, 51 runs, 51 hits, 0 misses, 0 removed, 1.80 s"
+// "pool: 42 jobs, 51 runs, 51 hits, 0 misses, 0 removed, 0 model loads, 1.80 s"
 std::string pool_summary(std::size_t jobs, const CacheCounts& counts, double seconds);
 
 }  // namespace idle_nadir

@@ -184,7 +184,7 @@ TEST(Cache, RunThatThrowsStoresNothing) {
 }
 
 TEST(Cache, PoolLineCountsEveryRun) {
-    EXPECT_EQ(pool_summary(42, {40, 11, 2}, 1.8), "pool: 42 jobs, 51 runs, 40 hits, 11 misses, 2 removed, 1.80 s");
+    EXPECT_EQ(pool_summary(42, {40, 11, 2}, 1.8), "pool: 42 jobs, 51 runs, 40 hits, 11 misses, 2 removed, 11 model loads, 1.80 s");
 }
 
 TEST(Cache, TwoThreadsStoringOneKeyLeaveOneWholeEntry) {

@@ -58,7 +58,7 @@ Every ngspice run of `characterise` and `playback` goes through a cache under `b
 
 An entry lies at `build/cache/KEY[0..1]/KEY.json` with its key, the simulator string, the output and the output's SHA-256. It is written to a temporary file in the same folder and renamed into place, so a crash leaves no half entry. An entry that does not parse, was written for another key or simulator, or whose output does not match its hash is removed, and its run happens again. A run that fails stores nothing. On a hit nothing is written into the run folder, so the deck and its log are there only for runs that missed.
 
-Both steps end with a line such as `pool: 36 jobs, 42 runs, 42 hits, 0 misses, 0 removed, 0.55 s`. Removing `build/cache` makes every run happen again. `bench/cache_warm.sh` runs `characterise` with a cold and then a warm cache and checks that both leave the same store.
+Both steps end with a line such as `pool: 36 jobs, 42 runs, 42 hits, 0 misses, 0 removed, 0 model loads, 0.55 s`. Removing `build/cache` makes every run happen again. `bench/cache_warm.sh` runs `characterise` with a cold and then a warm cache and checks that both leave the same store.
 
 Only `.lib` and `.include` are followed. A deck that reads a file in any other way, for instance with `source` in its control block, must not go through the cache.
 
