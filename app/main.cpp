@@ -127,7 +127,11 @@ int main(int argc, char** argv) {
             for (auto temperature : deck_temperatures)
                 for (auto voltage : deck_voltages)
                     for (auto state : deck_states) plan.points.push_back({state, temperature, voltage});
-            fmt::print("{}", render_leakage_deck(read_text(paths.templates() / "leakage.sp"), plan));
+
+            // a three-state output is held and forced in the same session, as characterise runs it
+            auto three_state = three_state_outputs(kit, plan, paths.templates(), paths.runs() / "verilog" / deck_cell);
+            fmt::print("{}", render_leakage_deck(read_text(paths.templates() / "leakage.sp"),
+                                                 ladder_session(leakage_session(plan, three_state), 0)));
             return 0;
         }
 

@@ -17,39 +17,83 @@ VVNB vnb 0 0
 
 .control
 set num_threads=1
+* End an op at a failed dynamic gmin stepping, which fails its point anyway, so that it leaves no vectors and the
+* script can retry it. dyngmin drops the true gmin stepping, and optran drops source stepping and the transient
+* fallback.
+set dyngmin
+optran 1 1 0 0 10u 0
 setplot const
 
 * Each list ends with one spare entry: compose of a single value gives a scalar, which cannot be indexed.
+compose attempt_gmin values {{attempt_gmin}}
 compose run_temp values {{run_temp}}
 compose run_vdd values {{run_vdd}}
 compose run_first values {{run_first}}
 compose run_last values {{run_last}}
-{{hold_list}}let runs = {{run_count}}
+{{hold_lists}}let attempts = {{attempts}}
+let runs = {{run_count}}
 let point_limit = {{point_count}}
 
 let point = 0
 let run = 0
+let dirty = 0
 while run < runs
   let t = run_temp[run]
   let vdd = run_vdd[run]
   set temp = $&t
   alter VVPWR dc = $&vdd
   alter VVPB dc = $&vdd
-{{hold_alter}}  let s = run_first[run]
+  let s = run_first[run]
   while s <= run_last[run]
     if point >= point_limit
       echo "@@limit $&point"
       quit 1
     end
-{{input_alters}}
+{{point_alters}}
     echo "@@start $&point"
-    option gmin={{gmin}}
-    op
+    let attempt = 0
+    while attempt < attempts
+      if attempt > 0
+        echo "@@retry $&point $&attempt"
+      end
+
+      * A failed op leaves the solver in a state that shifts the next solutions in their fifth digit. Rebuild
+      * the circuit after one, which drops every alter, the temperature and the optran settings, and set them again.
+      if dirty > 0
+        reset
+        optran 1 1 0 0 10u 0
+        setplot const
+        let dirty = 0
+        set temp = $&t
+        alter VVPWR dc = $&vdd
+        alter VVPB dc = $&vdd
+{{retry_alters}}
+      end
+
+      let g = attempt_gmin[attempt]
+      option gmin = $&g
+      op
+      let solved = 0
+      let solved = length(i(VVPWR))
+      if solved > 0
 {{level_lets}}
-    echo "@@row $&point $&s $&t $&vdd {{row_vectors}}"
-    option gmin={{gmin_check}}
-    op
-    echo "@@check $&point {{supply_vectors}}"
+        echo "@@row $&point $&s $&t $&vdd {{row_vectors}}"
+{{level_store}}
+        let g = attempt_gmin[attempt] * 10
+        option gmin = $&g
+        op
+        let solved = 0
+        let solved = length(i(VVPWR))
+        if solved > 0
+          echo "@@check $&point {{supply_vectors}}"
+          break
+        end
+      end
+      destroy all
+      setplot const
+      let dirty = 1
+      let attempt = attempt + 1
+    end
     echo "@@end $&point"
     destroy all
     setplot const

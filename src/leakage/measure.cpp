@@ -5,7 +5,10 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
+#include <optional>
+#include <tuple>
 
 namespace idle_nadir {
 
@@ -14,10 +17,20 @@ const std::vector<double>& gmin_ladder() {
     return ladder;
 }
 
+SessionPlan ladder_session(const SessionPlan& plan, std::size_t step, const std::vector<double>& ladder) {
+    if (step >= ladder.size())
+        throw std::runtime_error(fmt::format("{}: step {} of a gmin ladder of {}", plan.cell, step, ladder.size()));
+    SessionPlan session = plan;
+    session.gmin = ladder[step];
+    session.retries.assign(ladder.begin() + static_cast<long>(step) + 1, ladder.end());
+    return session;
+}
+
 std::string PointFailure::describe() const {
     std::string text = fmt::format("{} {} {} at {:g} C and {:g} V, state {} ({})", cell, netlist, process,
                                    temperature, voltage, state, levels);
-    if (!held.empty()) text += fmt::format(" with {} held at {:.9g} V", held, hold_voltage);
+    if (condition == "forced") text += fmt::format(" with {} forced to its floating level", held);
+    else if (!held.empty()) text += fmt::format(" with {} held at {:.9g} V", held, hold_voltage);
     for (const auto& reason : reasons) text += "\n    " + reason;
     return text;
 }
@@ -32,50 +45,92 @@ void append_measurement(Measurement& into, const Measurement& more) {
 Measurement measure(const SessionPlan& plan, const std::string& template_text,
                     const std::vector<MessagePattern>& patterns, const SessionRunner& runner,
                     const std::vector<double>& ladder) {
+    if (ladder.empty()) throw std::runtime_error(fmt::format("{}: an empty gmin ladder", plan.cell));
+    const std::size_t count = plan.points.size();
     Measurement measurement;
-    std::vector<std::size_t> pending(plan.points.size());
-    for (std::size_t i = 0; i < pending.size(); ++i) pending[i] = i;
-    std::vector<std::vector<std::string>> reasons(plan.points.size());
-    std::vector<std::optional<MeasuredPoint>> accepted(plan.points.size());
+    std::vector<std::size_t> next(count, 0);   // the ladder step of each point's next attempt
+    std::vector<std::vector<std::string>> reasons(count);
+    std::vector<std::optional<MeasuredPoint>> accepted(count);
 
-    for (double gmin : ladder) {
-        if (pending.empty()) break;
+    auto source_of = [&](std::size_t index) -> std::optional<std::size_t> {
+        const auto& point = plan.points[index];
+        if (point.condition != "forced") return std::nullopt;
+        if (point.source < 0 || static_cast<std::size_t>(point.source) >= count)
+            throw std::runtime_error(fmt::format("{}: forced point {} has no free point", plan.cell, index));
+        return static_cast<std::size_t>(point.source);
+    };
 
-        // fresh session of the points still open
-        SessionPlan step = plan;
-        step.gmin = gmin;
+    while (true) {
+        // the open points of the lowest step, with the free points whose levels they force
+        std::size_t start = ladder.size();
+        for (std::size_t i = 0; i < count; ++i)
+            if (!accepted[i] && next[i] < ladder.size()) start = std::min(start, next[i]);
+        if (start == ladder.size()) break;
+        std::vector<bool> member(count, false), helper(count, false);
+        for (std::size_t i = 0; i < count; ++i) {
+            if (accepted[i] || next[i] != start) continue;
+            member[i] = true;
+            if (auto source = source_of(i); source && !member[*source]) helper[*source] = true;
+        }
+
+        // a fresh session, which retries a point at the next steps after an op that finds no solution
+        auto step = ladder_session(plan, start, ladder);
         step.points.clear();
-        for (auto index : pending) step.points.push_back(plan.points[index]);
+        std::vector<std::size_t> original;
+        std::vector<long> position(count, -1);
+        for (std::size_t i = 0; i < count; ++i) {
+            if (!member[i] && !helper[i]) continue;
+            position[i] = static_cast<long>(original.size());
+            original.push_back(i);
+            step.points.push_back(plan.points[i]);
+        }
+        for (auto& point : step.points)
+            if (point.condition == "forced") point.source = position[static_cast<std::size_t>(point.source)];
 
         auto deck_name = fmt::format("{}_{}_{}{}_gmin{:g}.sp", plan.cell, plan.netlist, plan.process,
-                                     plan.label.empty() ? "" : "_" + plan.label, gmin);
+                                     plan.label.empty() ? "" : "_" + plan.label, step.gmin);
         auto output = runner(deck_name, render_leakage_deck(template_text, step));
         auto reading = parse_session_output(output, step, patterns);
         ++measurement.sessions;
         for (const auto& [pattern, count] : reading.counted) measurement.counted[pattern] += count;
 
-        std::vector<std::size_t> still_open;
-        for (std::size_t k = 0; k < pending.size(); ++k) {
-            auto index = pending[k];
+        // judge each point at its last attempt, free points first, since a forced point needs its level
+        std::vector<std::optional<MeasuredPoint>> solved(original.size());
+        std::vector<std::optional<std::string>> failed(original.size());
+        for (std::size_t k = 0; k < original.size(); ++k) {
+            auto index = original[k];
             const auto& point = reading.points[k];
+            const auto& planned = plan.points[index];
+            double gmin = ladder[start + point.attempt];
+            for (std::size_t a = 0; a < point.retried.size(); ++a)
+                if (member[index])
+                    reasons[index].push_back(fmt::format("gmin {:g}: no convergence: {}", ladder[start + a], point.retried[a]));
+
             std::optional<std::string> failure;
             if (!point.convergence.empty()) failure = "no convergence: " + point.convergence;
+            bool holds = !planned.condition.empty();
             std::vector<double> sources(point.supply.begin(), point.supply.end());
             std::vector<double> sources_check(point.supply_check.begin(), point.supply_check.end());
-            if (!plan.held.empty()) {
+            if (holds) {
                 sources.push_back(point.held);
                 sources_check.push_back(point.held_check);
             }
             if (!failure) failure = check_current_sum(sources);
             if (!failure) failure = check_current_sum(sources_check);
             if (!failure) failure = check_input_currents(sources, point.input_current, plan.inputs);
+
+            double hold_voltage = planned.hold_voltage;
+            if (!failure && planned.condition == "forced") {
+                auto source = static_cast<std::size_t>(step.points[k].source);
+                if (!solved[source]) failure = "its free point found no floating level in this session";
+                else hold_voltage = solved[source]->output_voltage.at(static_cast<std::size_t>(
+                         std::find(plan.outputs.begin(), plan.outputs.end(), plan.held) - plan.outputs.begin()));
+            }
             if (failure) {
-                reasons[index].push_back(fmt::format("gmin {:g}: {}", gmin, *failure));
-                still_open.push_back(index);
+                failed[k] = fmt::format("gmin {:g}: {}", gmin, *failure);
                 continue;
             }
 
-            const auto& planned = plan.points[index];
             MeasuredPoint measured;
             measured.cell = plan.cell;
             measured.netlist = plan.netlist;
@@ -89,33 +144,47 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             measured.input_current = point.input_current;
             measured.outputs = plan.outputs;
             measured.output_voltage = point.output_voltage;
-            measured.held = plan.held;
-            measured.condition = plan.label;
-            if (!plan.held.empty()) {
-                measured.hold_voltage = planned.hold_voltage;
+            measured.condition = planned.condition;
+            if (holds) {
+                measured.held = plan.held;
+                measured.hold_voltage = hold_voltage;
                 measured.held_current = point.held;
             }
             measured.gmin = gmin;
             measured.power = leakage_power(point.supply, planned.voltage, measured.held_current, measured.hold_voltage);
             measured.power_at_ten_gmin =
                 leakage_power(point.supply_check, planned.voltage, point.held_check, measured.hold_voltage);
-            accepted[index] = measured;
+            solved[k] = measured;
         }
-        pending = still_open;
+
+        for (std::size_t k = 0; k < original.size(); ++k) {
+            auto index = original[k];
+            if (!member[index]) continue;
+            if (solved[k]) {
+                accepted[index] = solved[k];
+                continue;
+            }
+            reasons[index].push_back(*failed[k]);
+            next[index] = start + reading.points[k].attempt + 1;
+        }
     }
 
-    auto failure_of = [&](const PlannedPoint& planned, std::vector<std::string> why) {
+    auto failure_of = [&](std::size_t index, std::vector<std::string> why) {
+        const auto& planned = plan.points[index];
+        bool holds = !planned.condition.empty();
         return PointFailure{plan.cell, plan.netlist, plan.process, planned.temperature, planned.voltage,
-                            planned.state, state_levels(planned.state, plan.inputs.size()), plan.held,
-                            plan.held.empty() ? 0.0 : planned.hold_voltage, std::move(why)};
+                            planned.state, state_levels(planned.state, plan.inputs.size()),
+                            holds ? plan.held : std::string(), planned.condition,
+                            planned.condition == "held" ? planned.hold_voltage : 0.0, std::move(why)};
     };
-    for (auto index : pending) measurement.failures.push_back(failure_of(plan.points[index], reasons[index]));
+    for (std::size_t i = 0; i < count; ++i)
+        if (!accepted[i]) measurement.failures.push_back(failure_of(i, reasons[i]));
 
-    // gmin check on the least-leaking state of each (T, V)
-    std::map<std::pair<double, double>, std::size_t> least;
-    for (std::size_t i = 0; i < accepted.size(); ++i) {
+    // gmin check on the least-leaking state of each (T, V) and condition
+    std::map<std::tuple<double, double, std::string>, std::size_t> least;
+    for (std::size_t i = 0; i < count; ++i) {
         if (!accepted[i]) continue;
-        auto key = std::make_pair(accepted[i]->temperature, accepted[i]->voltage);
+        auto key = std::make_tuple(accepted[i]->temperature, accepted[i]->voltage, accepted[i]->condition);
         auto found = least.find(key);
         if (found == least.end() || accepted[i]->power < accepted[found->second]->power) least[key] = i;
     }
@@ -123,8 +192,8 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
         const auto& point = *accepted[index];
         auto failure = check_gmin_sensitivity(point.power, point.power_at_ten_gmin, point.voltage);
         if (!failure) continue;
-        measurement.failures.push_back(failure_of(plan.points[index],
-                                                  {fmt::format("gmin {:g}, least-leaking state: {}", point.gmin, *failure)}));
+        measurement.failures.push_back(
+            failure_of(index, {fmt::format("gmin {:g}, least-leaking state: {}", point.gmin, *failure)}));
     }
 
     for (auto& point : accepted)

@@ -26,7 +26,7 @@ struct MeasuredPoint {
     std::vector<std::string> outputs;
     std::vector<double> output_voltage;
     std::string held;                    // output held by an ideal source, or empty where it is free
-    std::string condition;               // the plan's label: empty, "held" at a rail or "forced" to a level
+    std::string condition;               // empty, "held" at a rail or "forced" to its floating level
     double hold_voltage = 0.0;
     double held_current = 0.0;           // into the holding source's + terminal
     double gmin = 0.0;
@@ -44,7 +44,8 @@ struct PointFailure {
     unsigned state = 0;
     std::string levels;
     std::string held;                    // as in MeasuredPoint
-    double hold_voltage = 0.0;
+    std::string condition;
+    double hold_voltage = 0.0;           // of a point held at a rail
     std::vector<std::string> reasons;    // one per step tried
 
     std::string describe() const;
@@ -66,6 +67,9 @@ void append_measurement(Measurement& into, const Measurement& more);
 using SessionRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
 
 const std::vector<double>& gmin_ladder();
+
+// The plan's session that starts at ladder[step] and retries at each larger step
+SessionPlan ladder_session(const SessionPlan& plan, std::size_t step, const std::vector<double>& ladder = gmin_ladder());
 
 // A session error (unknown message, missing row, ngspice exit) throws; failed points are returned
 Measurement measure(const SessionPlan& plan, const std::string& template_text,

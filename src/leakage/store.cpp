@@ -40,7 +40,8 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
     for (const auto& failure : measurement.failures)
         failures.push_back({{"temperature", failure.temperature}, {"voltage", failure.voltage},
                             {"state", failure.state}, {"levels", failure.levels}, {"reasons", failure.reasons},
-                            {"held", failure.held}, {"hold_voltage", failure.hold_voltage},
+                            {"held", failure.held}, {"condition", failure.condition},
+                            {"hold_voltage", failure.hold_voltage},
                             {"cell", failure.cell}, {"netlist", failure.netlist}, {"process", failure.process}});
 
     json document = {{"points", points}, {"failures", failures}, {"counted_messages", measurement.counted},
@@ -91,6 +92,7 @@ Measurement load_measurement(const fs::path& file) {
             failure.state = entry.at("state");
             failure.levels = entry.at("levels");
             failure.held = entry.at("held");
+            failure.condition = entry.at("condition");
             failure.hold_voltage = entry.at("hold_voltage");
             failure.reasons = entry.at("reasons").get<std::vector<std::string>>();
             measurement.failures.push_back(failure);

@@ -35,29 +35,39 @@ std::vector<unsigned> disabled_states(const std::string& truth) {
     return states;
 }
 
-SessionPlan held_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled) {
+SessionPlan three_state_plan(const SessionPlan& free_plan, const std::string& output,
+                             const std::vector<unsigned>& disabled) {
     output_index(free_plan, output);
+    if (!free_plan.held.empty())
+        throw std::runtime_error(fmt::format("{}: the plan already holds {}, and one output is held per session",
+                                             free_plan.cell, free_plan.held));
     SessionPlan plan = free_plan;
     plan.held = output;
-    plan.label = "held";
-    plan.points.clear();
-    for (const auto& [temperature, voltage] : corners_of(free_plan))
-        for (double hold : {0.0, voltage})
-            for (auto state : disabled) plan.points.push_back({state, temperature, voltage, hold});
-    return plan;
-}
-
-SessionPlan forced_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled,
-                        const Measurement& floating) {
-    auto index = output_index(free_plan, output);
-    SessionPlan plan = free_plan;
-    plan.held = output;
-    plan.label = "forced";
-    plan.points.clear();
     std::set<unsigned> wanted(disabled.begin(), disabled.end());
-    for (const auto& point : floating.points) {
-        if (!point.held.empty() || !wanted.count(point.state)) continue;
-        plan.points.push_back({point.state, point.temperature, point.voltage, point.output_voltage.at(index)});
+
+    for (const auto& [temperature, voltage] : corners_of(free_plan)) {
+        std::vector<std::size_t> free;
+        for (std::size_t i = 0; i < free_plan.points.size(); ++i) {
+            const auto& point = free_plan.points[i];
+            if (!point.condition.empty())
+                throw std::runtime_error(fmt::format("{}: point {} of the free plan is {}", free_plan.cell, i,
+                                                     point.condition));
+            if (point.temperature == temperature && point.voltage == voltage && wanted.count(point.state))
+                free.push_back(i);
+        }
+        for (double hold : {0.0, voltage})
+            for (auto index : free) {
+                PlannedPoint point = free_plan.points[index];
+                point.condition = "held";
+                point.hold_voltage = hold;
+                plan.points.push_back(point);
+            }
+        for (auto index : free) {
+            PlannedPoint point = free_plan.points[index];
+            point.condition = "forced";
+            point.source = static_cast<long>(index);
+            plan.points.push_back(point);
+        }
     }
     return plan;
 }

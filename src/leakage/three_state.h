@@ -13,12 +13,10 @@ namespace idle_nadir {
 // States whose truth table entry is 'z'
 std::vector<unsigned> disabled_states(const std::string& truth);
 
-// Each disabled state at each (T, V) of the free plan, with `output` held at 0 V and then at the supply
-SessionPlan held_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled);
-
-// Each disabled state that the free plan measured, with `output` forced to the level it floated at
-SessionPlan forced_plan(const SessionPlan& free_plan, const std::string& output, const std::vector<unsigned>& disabled,
-                        const Measurement& floating);
+// The free plan with `output` behind the holding source, and after its points each disabled state that it
+// measures held at 0 V and then at the supply, then forced to the level it floated at, corner by corner
+SessionPlan three_state_plan(const SessionPlan& free_plan, const std::string& output,
+                             const std::vector<unsigned>& disabled);
 
 // One disabled state at one corner, from the store
 struct DisabledState {

@@ -13,34 +13,68 @@ namespace {
 struct Run {
     double temperature;
     double voltage;
+    int mode;           // 0 free, 1 held at a rail, 2 forced to a floating level
     double hold_voltage;
+    long source;        // the free point of the first state, in a forced run
     unsigned first;
     unsigned last;
 };
 
-// Merge consecutive states at one (T, V) into one run of the inner loop
-std::vector<Run> runs_of(const std::vector<PlannedPoint>& points) {
+int mode_of(const SessionPlan& plan, const PlannedPoint& point, std::size_t index) {
+    if (point.condition.empty()) return 0;
+    if (plan.held.empty())
+        throw std::runtime_error(fmt::format("{}: point {} is {} but the plan holds no output", plan.cell, index,
+                                             point.condition));
+    if (point.condition == "held") return 1;
+    if (point.condition != "forced")
+        throw std::runtime_error(fmt::format("{}: point {} has the unknown condition '{}'", plan.cell, index,
+                                             point.condition));
+
+    // the level is stored as the free point runs, so the free point comes first
+    if (point.source < 0 || static_cast<std::size_t>(point.source) >= index)
+        throw std::runtime_error(fmt::format("{}: forced point {} has no free point before it", plan.cell, index));
+    const auto& source = plan.points[static_cast<std::size_t>(point.source)];
+    if (!source.condition.empty() || source.state != point.state || source.temperature != point.temperature ||
+        source.voltage != point.voltage)
+        throw std::runtime_error(fmt::format("{}: forced point {} is not the state and corner of free point {}",
+                                             plan.cell, index, point.source));
+    return 2;
+}
+
+// Merge consecutive states at one (T, V) and condition into one run of the inner loop
+std::vector<Run> runs_of(const SessionPlan& plan) {
     std::vector<Run> runs;
-    for (const auto& point : points) {
+    for (std::size_t i = 0; i < plan.points.size(); ++i) {
+        const auto& point = plan.points[i];
+        int mode = mode_of(plan, point, i);
+        double hold = mode == 1 ? point.hold_voltage : 0.0;
         if (!runs.empty()) {
             auto& run = runs.back();
-            if (run.temperature == point.temperature && run.voltage == point.voltage &&
-                run.hold_voltage == point.hold_voltage && point.state == run.last + 1) {
+            if (run.temperature == point.temperature && run.voltage == point.voltage && run.mode == mode &&
+                run.hold_voltage == hold && point.state == run.last + 1 &&
+                (mode != 2 || point.source == run.source + long(point.state - run.first))) {
                 run.last = point.state;
                 continue;
             }
         }
-        runs.push_back({point.temperature, point.voltage, point.hold_voltage, point.state, point.state});
+        runs.push_back({point.temperature, point.voltage, mode, hold, mode == 2 ? point.source : -1L, point.state,
+                        point.state});
     }
     return runs;
 }
 
 // compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
+std::string padded(const std::vector<double>& values) {
+    std::string text;
+    for (double value : values) text += "(" + deck_number(value) + ") ";
+    return text + "(" + deck_number(values.back()) + ")";
+}
+
 template <typename Field>
 std::string padded_list(const std::vector<Run>& runs, Field field) {
-    std::string text;
-    for (const auto& run : runs) text += "(" + deck_number(field(run)) + ") ";
-    return text + "(" + deck_number(field(runs.back())) + ")";
+    std::vector<double> values;
+    for (const auto& run : runs) values.push_back(field(run));
+    return padded(values);
 }
 
 }  // namespace
@@ -62,37 +96,65 @@ std::vector<PlannedPoint> full_plan(std::size_t input_count,
     return points;
 }
 
+std::vector<double> attempt_gmin(const SessionPlan& plan) {
+    std::vector<double> steps{plan.gmin};
+    steps.insert(steps.end(), plan.retries.begin(), plan.retries.end());
+    return steps;
+}
+
 std::string render_leakage_deck(const std::string& template_text, const SessionPlan& plan) {
     if (plan.points.empty()) throw std::runtime_error(fmt::format("{}: a session with no points", plan.cell));
 
-    auto runs = runs_of(plan.points);
+    auto runs = runs_of(plan);
     // compose takes fewer than 1000 arguments
     if (runs.size() > 900)
         throw std::runtime_error(fmt::format("{}: {} runs in one session, more than a deck's lists hold", plan.cell, runs.size()));
 
-    std::string input_sources, input_alters, instance = "Xdut";
+    std::string input_sources, point_alters, instance = "Xdut";
     for (const auto& input : plan.inputs) {
         input_sources += fmt::format("V{} {} 0 0\n", input, node_name(input));
     }
     for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
-        input_alters += fmt::format("    let level = floor(s / {}) % 2 * vdd\n", 1u << i);
-        input_alters += fmt::format("    alter V{} dc = $&level\n", plan.inputs[i]);
+        point_alters += fmt::format("let level = floor(s / {}) % 2 * vdd\n", 1u << i);
+        point_alters += fmt::format("alter V{} dc = $&level\n", plan.inputs[i]);
     }
-    if (!input_alters.empty()) input_alters.pop_back();
 
     // connect by port name
     for (const auto& port : plan.ports) instance += " " + node_name(port);
     instance += " " + plan.cell;
 
-    // held output
-    std::string hold_source, hold_list, hold_alter;
+    // The holding source reaches the output through RHOLD, 1e30 ohm while the output is free and 10 ohm while
+    // it is held or forced, so that one circuit serves every point of the session. Keep RHOLD well above
+    // 1 mohm: the source current is resolved only to about V * 2e-16 / RHOLD, 4e-13 A at 1 mohm.
+    std::string hold_source, hold_lists, level_store;
+    bool forced = false;
+    for (const auto& run : runs) forced = forced || run.mode == 2;
     if (!plan.held.empty()) {
         if (std::find(plan.outputs.begin(), plan.outputs.end(), plan.held) == plan.outputs.end())
             throw std::runtime_error(fmt::format("{}: held pin {} is not an output", plan.cell, plan.held));
-        hold_source = fmt::format("* held output, set per run\n{} {} 0 0\n", hold_source_name(), node_name(plan.held));
-        hold_list = "compose run_hold values " + padded_list(runs, [](const Run& run) { return run.hold_voltage; }) + "\n";
-        // alter from the vector, not from $&, which would round the level to six digits
-        hold_alter = fmt::format("  let hold = run_hold[run]\n  alter {} dc = hold\n", hold_source_name());
+        hold_source = fmt::format("* holding source of {}, switched per point\n{} hold_node 0 0\nRHOLD hold_node {} 1e30\n",
+                                  plan.held, hold_source_name(), node_name(plan.held));
+        hold_lists += "compose run_mode values " + padded_list(runs, [](const Run& run) { return double(run.mode); }) + "\n";
+        hold_lists += "compose run_hold values " + padded_list(runs, [](const Run& run) { return run.hold_voltage; }) + "\n";
+        hold_lists += "compose run_source values " + padded_list(runs, [](const Run& run) { return double(run.source); }) + "\n";
+
+        // alter from a vector, not from $&, which would round the level to six digits
+        point_alters += "let mode = run_mode[run]\n"
+                        "if mode = 0\n"
+                        "  alter RHOLD = 1e30\n"
+                        "else\n"
+                        "  alter RHOLD = 10\n"
+                        "  if mode = 1\n"
+                        "    let hold = run_hold[run]\n"
+                        "  else\n"
+                        "    let hold = floating_level[run_source[run] + s - run_first[run]]\n"
+                        "  end\n"
+                        "  alter VHOLD dc = hold\n"
+                        "end\n";
+        if (forced) {
+            hold_lists += fmt::format("let floating_level = vector({}) * 0\n", plan.points.size());
+            level_store = fmt::format("if mode = 0\n  let floating_level[point] = v({})\nend\n", node_name(plan.held));
+        }
     }
 
     std::string supply_vectors, row_vectors;
@@ -104,35 +166,48 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     // echo prints six digits, so each output level goes out as whole millivolts and the rest
     std::string level_lets;
     for (std::size_t i = 0; i < plan.outputs.size(); ++i) {
-        level_lets += fmt::format("    let level_mv{} = floor(v({}) * 1000)\n", i, node_name(plan.outputs[i]));
-        level_lets += fmt::format("    let level_rest{} = v({}) * 1000 - level_mv{}\n", i, node_name(plan.outputs[i]), i);
+        level_lets += fmt::format("let level_mv{} = floor(v({}) * 1000)\n", i, node_name(plan.outputs[i]));
+        level_lets += fmt::format("let level_rest{} = v({}) * 1000 - level_mv{}\n", i, node_name(plan.outputs[i]), i);
         row_vectors += fmt::format("$&level_mv{} $&level_rest{} ", i, i);
     }
-    if (!level_lets.empty()) level_lets.pop_back();
     supply_vectors.pop_back();
     row_vectors.pop_back();
+
+    auto indent = [](const std::string& text, std::size_t spaces) {
+        std::string out, pad(spaces, ' ');
+        std::size_t begin = 0;
+        while (begin < text.size()) {
+            auto end = text.find('\n', begin);
+            out += pad + text.substr(begin, end - begin) + "\n";
+            begin = end + 1;
+        }
+        if (!out.empty()) out.pop_back();
+        return out;
+    };
 
     return fill_template(template_text, {
         {"cell", plan.cell},
         {"netlist", plan.netlist},
         {"process", plan.process},
         {"gmin", fmt::format("{:g}", plan.gmin)},
-        {"gmin_check", fmt::format("{:g}", plan.gmin * 10)},
         {"models", plan.models},
         {"netlist_file", plan.netlist_file},
         {"input_sources", input_sources},
         {"hold_source", hold_source},
-        {"hold_list", hold_list},
-        {"hold_alter", hold_alter},
-        {"level_lets", level_lets},
+        {"hold_lists", hold_lists},
         {"instance", instance},
+        {"attempt_gmin", padded(attempt_gmin(plan))},
+        {"attempts", std::to_string(attempt_gmin(plan).size())},
         {"run_temp", padded_list(runs, [](const Run& run) { return run.temperature; })},
         {"run_vdd", padded_list(runs, [](const Run& run) { return run.voltage; })},
         {"run_first", padded_list(runs, [](const Run& run) { return double(run.first); })},
         {"run_last", padded_list(runs, [](const Run& run) { return double(run.last); })},
         {"run_count", std::to_string(runs.size())},
         {"point_count", std::to_string(plan.points.size())},
-        {"input_alters", input_alters},
+        {"point_alters", indent(point_alters, 4)},
+        {"retry_alters", indent(point_alters, 8)},
+        {"level_lets", indent(level_lets, 8)},
+        {"level_store", indent(level_store, 8)},
         {"row_vectors", row_vectors},
         {"supply_vectors", supply_vectors},
     });

@@ -12,7 +12,9 @@ struct PlannedPoint {
     unsigned state = 0;  // bit i is the level of inputs[i]
     double temperature = 0.0;
     double voltage = 0.0;
-    double hold_voltage = 0.0;  // the held output's source, where the plan holds one
+    double hold_voltage = 0.0;  // the rail that holds the plan's held output, in a "held" point
+    std::string condition{};    // empty where the output is free, "held" at a rail, "forced" to a floating level
+    long source = -1;           // a forced point's free point in the same plan, whose level it forces
 };
 
 struct SessionPlan {
@@ -24,9 +26,10 @@ struct SessionPlan {
     std::vector<std::string> ports;    // order of the .subckt line
     std::vector<std::string> inputs;   // subset of ports, in port order
     std::vector<std::string> outputs;
-    std::string held;           // output held by the ideal source VHOLD, or empty
+    std::string held;           // output that VHOLD can hold, behind the switch RHOLD, or empty
     std::string label;          // names the session's deck beside cell, netlist and process
-    double gmin = 1e-18;
+    double gmin = 1e-18;        // of every point's first attempt
+    std::vector<double> retries;  // gmin of each further attempt after an op that finds no operating point
     std::vector<PlannedPoint> points;  // the order the deck runs them in
 };
 
@@ -41,12 +44,15 @@ inline const std::vector<std::string>& supply_names() {
 // Input levels of a state, inputs[0] first, as '0' and '1'
 std::string state_levels(unsigned state, std::size_t input_count);
 
-// Sources whose current a row prints first: the four supplies, then VHOLD where the plan holds an output
+// Sources whose current a row prints first: the four supplies, then VHOLD where the plan can hold an output
 std::size_t source_count(const SessionPlan& plan);
 
 // Every state at each (T, V), states innermost
 std::vector<PlannedPoint> full_plan(std::size_t input_count,
                                     const std::vector<std::pair<double, double>>& temperature_voltage);
+
+// The gmin of every attempt that the deck may make, the first one first
+std::vector<double> attempt_gmin(const SessionPlan& plan);
 
 std::string render_leakage_deck(const std::string& template_text, const SessionPlan& plan);
 

@@ -20,6 +20,7 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
     const std::size_t inputs = plan.inputs.size();
     const std::size_t outputs = plan.outputs.size();
     const std::size_t sources = source_count(plan);
+    const std::size_t attempts = attempt_gmin(plan).size();
     long current = -1;        // point whose markers are open
     std::size_t next = 0;     // next planned point
     bool done = false;
@@ -63,18 +64,40 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
             auto& point = reading.points[static_cast<std::size_t>(current)];
             const auto& planned = plan.points[static_cast<std::size_t>(current)];
 
+            if (marker == "@@retry") {
+                // the script retries only after an op that left no vectors
+                if (fields.size() != 3 || fields[2] != std::to_string(point.attempt + 1) ||
+                    point.attempt + 1 >= attempts)
+                    fail("retry marker out of order", line);
+                if (point.convergence.empty() && point.has_row && point.has_check)
+                    fail("retry after an attempt that printed its rows", line);
+                point.retried.push_back(point.convergence.empty() ? "no operating point and no message"
+                                                                  : point.convergence);
+                point.convergence.clear();
+                point.has_row = point.has_check = false;
+                point.input_current.clear();
+                point.output_voltage.clear();
+                ++point.attempt;
+                continue;
+            }
             if (marker == "@@end") {
                 if (point.convergence.empty() && (!point.has_row || !point.has_check))
                     fail("point ended without its rows", line);
+                if (!point.has_row && point.attempt + 1 < attempts)
+                    fail("point ended after an op that found no operating point, without its retries", line);
                 current = -1;
                 ++next;
                 continue;
             }
             if (marker == "@@row" || marker == "@@check") {
-                // A failed op leaves its vectors empty; the convergence message already fails the point.
-                if (!point.convergence.empty()) continue;
                 if ((marker == "@@row" && point.has_row) || (marker == "@@check" && point.has_check))
                     fail("extra row", line);
+
+                // the convergence message already fails the attempt, so its values are not read
+                if (!point.convergence.empty()) {
+                    (marker == "@@row" ? point.has_row : point.has_check) = true;
+                    continue;
+                }
 
                 std::vector<double> values;
                 for (std::size_t i = 2; i < fields.size(); ++i) {

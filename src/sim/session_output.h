@@ -18,7 +18,9 @@ struct SessionError : std::runtime_error {
 };
 
 struct PointReading {
-    std::string convergence;            // first convergence message inside the point, if any
+    std::vector<std::string> retried;   // the first convergence message of each attempt before the last
+    std::size_t attempt = 0;            // the last attempt, which the fields below describe
+    std::string convergence;            // first convergence message of the last attempt, if any
     bool has_row = false;
     std::array<double, 4> supply{};      // i(V) of VPWR VPB VGND VNB, current into the + terminal
     double held = 0.0;                   // i(VHOLD), where the plan holds an output
@@ -34,7 +36,8 @@ struct SessionReading {
     std::map<std::string, int> counted;        // counted message pattern, times seen
 };
 
-// Every line must be a marker, a row, or a known message; rows come in the planned order
+// Every line must be a marker, a row, or a known message; rows come in the planned order. A point may
+// make further attempts at the plan's retries, each after an op that found no operating point.
 SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
                                     const std::vector<MessagePattern>& patterns);
 

@@ -148,16 +148,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
                         return run_ngspice_cached(cache, folder, kit.spinit(), deck_name, deck_text);
                     };
-                    auto measurement = measure(plan, template_text, patterns, runner);
-
-                    // disabled states held at each rail, then forced to the level they floated at
-                    for (const auto& [output, disabled] : three_state) {
-                        auto held = measure(held_plan(plan, output, disabled), template_text, patterns, runner);
-                        auto forced_points = forced_plan(plan, output, disabled, measurement);
-                        append_measurement(measurement, held);
-                        if (!forced_points.points.empty())
-                            append_measurement(measurement, measure(forced_points, template_text, patterns, runner));
-                    }
+                    auto measurement = measure(leakage_session(plan, three_state), template_text, patterns, runner);
                     measurement.simulator = simulator;
                     measurement.finished_utc = utc_now();
                     save_measurement(store_file(paths.store(), netlist, cell, process), measurement);
@@ -167,7 +158,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                     for (const auto& failure : measurement.failures) result.errors.push_back(failure.describe());
                 }});
                 // a model load per session, and about 4 ms per point
-                jobs.back().cost = model_load_seconds * (1.0 + 2.0 * three_state.size()) + 0.004 * plan.points.size();
+                jobs.back().cost = model_load_seconds + 0.004 * plan.points.size();
 
                 auto capacitance = plan_capacitance(plan, three_state, corners);
                 jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &cache,
@@ -210,6 +201,14 @@ ThreeStateOutputs three_state_outputs(const Kit& kit, const SessionPlan& plan, c
         if (!disabled.empty()) three_state.emplace_back(plan.outputs[o], disabled);
     }
     return three_state;
+}
+
+SessionPlan leakage_session(const SessionPlan& plan, const ThreeStateOutputs& three_state) {
+    if (three_state.size() > 1)
+        throw std::runtime_error(fmt::format("{}: {} three-state outputs, where one is measured", plan.cell,
+                                             three_state.size()));
+    if (three_state.empty()) return plan;
+    return three_state_plan(plan, three_state[0].first, three_state[0].second);
 }
 
 CapacitancePlan plan_capacitance(const SessionPlan& plan,

@@ -61,6 +61,10 @@ using ThreeStateOutputs = std::vector<std::pair<std::string, std::vector<unsigne
 ThreeStateOutputs three_state_outputs(const Kit& kit, const SessionPlan& plan,
                                       const std::filesystem::path& templates, const std::filesystem::path& folder);
 
+// The leakage session of a plan, which also holds and forces its three-state output in the states that
+// disable it. A cell with two three-state outputs fails.
+SessionPlan leakage_session(const SessionPlan& plan, const ThreeStateOutputs& three_state);
+
 // The capacitance session beside a leakage session: every input over every side state, and each
 // three-state output in the states that disable it
 CapacitancePlan plan_capacitance(const SessionPlan& plan,

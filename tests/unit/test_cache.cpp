@@ -301,19 +301,7 @@ TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
     auto plain = netlist_file(paths, kit, "plain", cell, paths.runs());
     for (const auto& process : processes_of(corners)) {
         auto plan = plan_session(kit, cell, plain, process, corners);
-        decks.emplace_back(process + " leakage", render_leakage_deck(leakage, plan));
-        decks.emplace_back(process + " held", render_leakage_deck(leakage, held_plan(plan, "Z", disabled)));
-        Measurement floating;
-        for (const auto& point : plan.points) {
-            MeasuredPoint measured;
-            measured.state = point.state;
-            measured.temperature = point.temperature;
-            measured.voltage = point.voltage;
-            measured.outputs = {"Z"};
-            measured.output_voltage.push_back(0.8);
-            floating.points.push_back(measured);
-        }
-        decks.emplace_back(process + " forced", render_leakage_deck(leakage, forced_plan(plan, "Z", disabled, floating)));
+        decks.emplace_back(process + " leakage", render_leakage_deck(leakage, three_state_plan(plan, "Z", disabled)));
         decks.emplace_back(process + " capacitance",
                            render_capacitance_deck(capacitance, plan_capacitance(plan, {{"Z", disabled}}, corners)));
     }
@@ -343,7 +331,7 @@ TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
     PlaybackTemplates templates{read_text(source_dir() / "templates/playback.sp"),
                                 read_text(source_dir() / "templates/playback_capacitance.sp")};
     play_back(file, kit, plain, corners.front(), templates, patterns(), runner);
-    ASSERT_EQ(decks.size(), 4 * processes_of(corners).size() + 4);
+    ASSERT_EQ(decks.size(), 2 * processes_of(corners).size() + 4);
 
     const std::string pdk_root = std::getenv("PDK_ROOT");
     const std::regex absolute(R"((^|[\s"'=(,])/[^\s/])");

@@ -1,3 +1,4 @@
+#include "leakage/measure.h"
 #include "sim/deck.h"
 #include "test_support.h"
 
@@ -51,18 +52,64 @@ TEST(Deck, EmptyPlanFails) {
 TEST(Deck, HeldOutputHasItsSourceInEveryRow) {
     auto plan = canned_plan();
     plan.held = "Y";
-    plan.label = "held";
-    plan.points = {{0, 125, 1.6, 0.0}, {1, 125, 1.6, 0.0}, {1, 125, 1.6, 1.6}, {2, 125, 1.6, 0.282919345214}};
+    plan.points = {{0, 125, 1.6}, {1, 125, 1.6}, {2, 125, 1.6}};
+    for (double hold : {0.0, 1.6}) {
+        plan.points.push_back({1, 125, 1.6, hold, "held"});
+        plan.points.push_back({2, 125, 1.6, hold, "held"});
+    }
+    plan.points.push_back({1, 125, 1.6, 0.0, "forced", 1});
+    plan.points.push_back({2, 125, 1.6, 0.0, "forced", 2});
     auto deck = render_leakage_deck(leakage_template(), plan);
-    EXPECT_NE(deck.find("\nVHOLD y 0 0\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("\nVHOLD hold_node 0 0\nRHOLD hold_node y 1e30\n"), std::string::npos) << deck;
 
-    // a change of hold voltage starts a run, and the level keeps its twelve digits
-    EXPECT_NE(deck.find("compose run_hold values (0) (1.6) (0.282919345214) (0.282919345214)"), std::string::npos);
-    EXPECT_NE(deck.find("compose run_first values (0) (1) (2) (2)"), std::string::npos);
+    // a change of condition or hold voltage starts a run, and a forced run names its first free point
+    EXPECT_NE(deck.find("compose run_mode values (0) (1) (1) (2) (2)"), std::string::npos);
+    EXPECT_NE(deck.find("compose run_hold values (0) (0) (1.6) (0) (0)"), std::string::npos);
+    EXPECT_NE(deck.find("compose run_source values (-1) (-1) (-1) (1) (1)"), std::string::npos);
+    EXPECT_NE(deck.find("compose run_first values (0) (1) (1) (1) (1)"), std::string::npos);
+    EXPECT_NE(deck.find("let floating_level = vector(9) * 0\n"), std::string::npos);
+    EXPECT_NE(deck.find("let hold = floating_level[run_source[run] + s - run_first[run]]\n"), std::string::npos);
+    EXPECT_NE(deck.find("let floating_level[point] = v(y)\n"), std::string::npos);
     EXPECT_NE(deck.find("alter VHOLD dc = hold\n"), std::string::npos);
     EXPECT_NE(deck.find("$&i(VVNB) $&i(VHOLD) $&i(VA1)"), std::string::npos);
     EXPECT_NE(deck.find("echo \"@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD)\""),
               std::string::npos);
+}
+
+TEST(Deck, ForcedPointNeedsItsFreePointBeforeIt) {
+    auto plan = canned_plan();
+    plan.held = "Y";
+    plan.points = {{1, 125, 1.6}, {1, 125, 1.6, 0.0, "forced", 0}};
+    EXPECT_NO_THROW(render_leakage_deck(leakage_template(), plan));
+
+    auto after = plan;
+    after.points = {{1, 125, 1.6, 0.0, "forced", 1}, {1, 125, 1.6}};
+    EXPECT_THROW(render_leakage_deck(leakage_template(), after), std::runtime_error);
+
+    auto other_state = plan;
+    other_state.points[0].state = 2;
+    EXPECT_THROW(render_leakage_deck(leakage_template(), other_state), std::runtime_error);
+
+    auto other_corner = plan;
+    other_corner.points[0].temperature = -40;
+    EXPECT_THROW(render_leakage_deck(leakage_template(), other_corner), std::runtime_error);
+
+    auto unheld = plan;
+    unheld.held.clear();
+    EXPECT_THROW(render_leakage_deck(leakage_template(), unheld), std::runtime_error);
+
+    auto unknown = plan;
+    unknown.points[1].condition = "tied";
+    EXPECT_THROW(render_leakage_deck(leakage_template(), unknown), std::runtime_error);
+}
+
+TEST(Deck, RetriesFollowTheFirstGmin) {
+    auto plan = ladder_session(canned_plan(), 1);
+    auto deck = render_leakage_deck(leakage_template(), plan);
+    EXPECT_NE(deck.find(".option gmin=1e-17 itl1=500\n"), std::string::npos);
+    EXPECT_NE(deck.find("compose attempt_gmin values (1e-17) (1e-16) (1e-15) (1e-15)\n"), std::string::npos);
+    EXPECT_NE(deck.find("let attempts = 3\n"), std::string::npos);
+    EXPECT_THROW(ladder_session(canned_plan(), 4), std::runtime_error);
 }
 
 TEST(Deck, FreeOutputHasNoHoldingSource) {

@@ -126,7 +126,7 @@ TEST(LibertyStep, OutputAwayFromTheRailsLeavesTheCornerOut) {
 TEST(LibertyStep, FailedOrMissingPointLeavesTheCornerOut) {
     Fixture fixture;
     auto measurement = stored_measurement(fixture.corners);
-    measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", "", 0.0, {"gmin 1e-18: no convergence"}});
+    measurement.failures.push_back({cell, "plain", "tt", -40, 1.95, 7, "11100", "", "", 0.0, {"gmin 1e-18: no convergence"}});
     measurement.points.erase(measurement.points.begin() + 32 + 7);
     measurement.points.erase(measurement.points.begin() + 9);
     auto result = fixture.write(measurement);

@@ -165,19 +165,27 @@ TEST(RealSession, FailingOperatingPointIsTiedToItsPoint) {
     };
     auto measurement = measure(plan, leakage_template(), patterns(), runner);
 
+    // one session, which tried point 1 at every step of the ladder
+    ASSERT_EQ(outputs.size(), 1u);
     ASSERT_EQ(measurement.failures.size(), 1u);
     EXPECT_EQ(measurement.failures[0].state, 1u);
     EXPECT_DOUBLE_EQ(measurement.failures[0].temperature, 25);
-    EXPECT_EQ(measurement.failures[0].reasons.size(), 4u);
-    EXPECT_NE(measurement.failures[0].reasons[0].find("no convergence"), std::string::npos);
+    const auto& reasons = measurement.failures[0].reasons;
+    ASSERT_EQ(reasons.size(), 4u);
+    for (std::size_t i = 0; i < reasons.size(); ++i) {
+        EXPECT_EQ(reasons[i].rfind(fmt::format("gmin {:g}: no convergence", gmin_ladder()[i]), 0), 0u) << reasons[i];
+    }
     ASSERT_EQ(measurement.points.size(), 2u);
     EXPECT_DOUBLE_EQ(measurement.points[1].temperature, 125);
+    EXPECT_DOUBLE_EQ(measurement.points[1].gmin, 1e-18);
 
-    // the first session's messages lie between point 1's markers only
-    auto reading = parse_session_output(outputs[0], plan, patterns());
+    // the messages lie between point 1's markers only
+    auto reading = parse_session_output(outputs[0], ladder_session(plan, 0), patterns());
     EXPECT_TRUE(reading.points[0].convergence.empty());
+    EXPECT_EQ(reading.points[1].retried.size(), 3u);
     EXPECT_FALSE(reading.points[1].convergence.empty());
     EXPECT_TRUE(reading.points[2].convergence.empty());
+    EXPECT_TRUE(reading.points[2].retried.empty());
 }
 
 TEST(RealSession, NoiseFloorCaseOfO32ai4Passes) {
@@ -282,4 +290,51 @@ TEST(RealSession, ExtractedStateAgreesWithASecondSimulation) {
 
     EXPECT_NEAR(ours, second, std::max(0.005 * second, 1e-14 * 1.6));
     EXPECT_NEAR(ours, 171.6e-12, 0.1e-12);
+}
+
+// Review O2's case: a2111oi_1 extracted, at tt, -40 C and 1.95 V. State 15 finds no operating point at
+// 1e-18 S. The session retries it at 1e-17 S after reset, and the retry must print the same six digits as
+// a fresh session that starts at 1e-17 S, as must state 16 after it against a fresh session of its own.
+TEST(GminLadder, RetryInTheSessionRepeatsAFreshSession) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    const std::string cell = "sky130_fd_sc_hd__a2111oi_1";
+    std::filesystem::copy_file(cases() / "extraction" / (cell + ".spice"), folder / (cell + ".spice"));
+
+    auto plan = canned_plan();
+    plan.netlist = "extracted";
+    plan.netlist_file = cell + ".spice";
+    plan.ports = read_subckt(folder / (cell + ".spice"), cell).ports;
+    auto run = [&](const std::string& name, SessionPlan session) {
+        return parse_session_output(run_ngspice(folder, kit.spinit(), name, render_leakage_deck(leakage_template(), session)),
+                                    session, patterns());
+    };
+    auto session = ladder_session(plan, 0);
+    session.points = {{14, -40, 1.95}, {15, -40, 1.95}, {16, -40, 1.95}};
+    auto together = run("together.sp", session);
+
+    // the case still holds a failed op
+    const auto& retried = together.points[1];
+    ASSERT_EQ(retried.retried.size(), 1u) << "state 15 no longer fails at 1e-18 S";
+    ASSERT_TRUE(retried.convergence.empty() && retried.has_row && retried.has_check);
+    EXPECT_TRUE(together.points[0].retried.empty());
+    EXPECT_TRUE(together.points[2].retried.empty());
+
+    auto alone_15 = ladder_session(plan, 1);
+    alone_15.points = {{15, -40, 1.95}};
+    auto alone_16 = ladder_session(plan, 0);
+    alone_16.points = {{16, -40, 1.95}};
+    auto fresh = std::vector<PointReading>{run("fresh_15.sp", alone_15).points[0], run("fresh_16.sp", alone_16).points[0]};
+
+    for (std::size_t k = 0; k < 2; ++k) {
+        const auto& ours = together.points[k + 1];
+        const auto& theirs = fresh[k];
+        ASSERT_TRUE(theirs.convergence.empty() && theirs.retried.empty()) << "fresh session of point " << k + 1;
+        for (std::size_t i = 0; i < 4; ++i) {
+            EXPECT_EQ(ours.supply[i], theirs.supply[i]) << "state " << 15 + k << ", supply " << i;
+            EXPECT_EQ(ours.supply_check[i], theirs.supply_check[i]) << "state " << 15 + k << ", supply " << i;
+        }
+        EXPECT_EQ(ours.input_current, theirs.input_current) << "state " << 15 + k;
+        EXPECT_EQ(ours.output_voltage, theirs.output_voltage) << "state " << 15 + k;
+    }
 }

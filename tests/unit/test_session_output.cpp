@@ -42,13 +42,42 @@ TEST(SessionOutput, UntiedMessageFails) { EXPECT_THROW(parse_case("untied_messag
 TEST(SessionOutput, UnknownMessageFails) { EXPECT_THROW(parse_case("unknown_message.out"), SessionError); }
 TEST(SessionOutput, TruncatedOutputFails) { EXPECT_THROW(parse_case("truncated.out"), SessionError); }
 
-TEST(SessionOutput, ConvergenceMessageFailsItsOwnPoint) {
+TEST(SessionOutput, ConvergenceMessageFailsItsOwnAttempt) {
     auto reading = parse_case("convergence_in_point.out");
     EXPECT_TRUE(reading.points[0].convergence.empty());
-    EXPECT_NE(reading.points[1].convergence.find("stepping failed"), std::string::npos);
+    EXPECT_TRUE(reading.points[0].retried.empty());
+
+    // point 1 found no operating point at its first attempt and was solved at its second
+    const auto& point = reading.points[1];
+    ASSERT_EQ(point.retried.size(), 1u);
+    EXPECT_NE(point.retried[0].find("stepping failed"), std::string::npos) << point.retried[0];
+    EXPECT_EQ(point.attempt, 1u);
+    EXPECT_TRUE(point.convergence.empty());
+    EXPECT_TRUE(point.has_row && point.has_check);
+    EXPECT_DOUBLE_EQ(point.supply[0], -8.09367e-11);
+
     EXPECT_TRUE(reading.points[2].convergence.empty());
     EXPECT_TRUE(reading.points[2].has_row);
 }
+
+TEST(SessionOutput, PointFailingAtEveryAttemptKeepsEachMessage) {
+    auto reading = parse_case("failed_every_attempt.out");
+    const auto& point = reading.points[1];
+    EXPECT_EQ(point.retried.size(), 3u);
+    EXPECT_EQ(point.attempt, 3u);
+    EXPECT_FALSE(point.convergence.empty());
+    EXPECT_FALSE(point.has_row);
+    EXPECT_TRUE(reading.points[2].has_row);
+
+    // the same output against a plan of fewer attempts has one retry too many
+    auto short_plan = canned_plan();
+    short_plan.retries.pop_back();
+    EXPECT_THROW(parse_case("failed_every_attempt.out", short_plan), SessionError);
+}
+
+TEST(SessionOutput, RetryOutOfOrderFails) { EXPECT_THROW(parse_case("retry_out_of_order.out"), SessionError); }
+TEST(SessionOutput, FailedOpWithoutItsRetryFails) { EXPECT_THROW(parse_case("missing_retry.out"), SessionError); }
+TEST(SessionOutput, RetryAfterASolvedAttemptFails) { EXPECT_THROW(parse_case("retry_after_rows.out"), SessionError); }
 
 TEST(SessionOutput, TrueGminSteppingAfterAFailedDynamicOneStillFailsItsPoint) {
     auto reading = parse_case("true_gmin_completed.out");

@@ -1,6 +1,7 @@
 // Shared helpers of the unit tests
 #pragma once
 
+#include "leakage/measure.h"
 #include "sim/deck.h"
 #include "sim/messages.h"
 #include "sim/ngspice.h"
@@ -23,7 +24,7 @@ inline const std::vector<MessagePattern>& patterns() {
 
 inline std::string leakage_template() { return read_text(source_dir() / "templates/leakage.sp"); }
 
-// The plan of the canned sessions in tests/cases/ngspice
+// The plan of the canned sessions in tests/cases/ngspice, as `idle-nadir deck` renders them
 inline SessionPlan canned_plan(const std::string& process = "tt") {
     SessionPlan plan;
     plan.cell = "sky130_fd_sc_hd__a2111oi_1";
@@ -35,7 +36,7 @@ inline SessionPlan canned_plan(const std::string& process = "tt") {
     plan.inputs = {"A1", "A2", "B1", "C1", "D1"};
     plan.outputs = {"Y"};
     plan.points = {{0, 125, 1.6}, {1, 125, 1.6}, {2, 125, 1.6}};
-    return plan;
+    return ladder_session(plan, 0);
 }
 
 // A fresh folder of the running test under build/test-runs, named from its suite and name.

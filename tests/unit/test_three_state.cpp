@@ -1,10 +1,14 @@
 #include "kit/kit.h"
+#include "leakage/corner.h"
 #include "leakage/three_state.h"
+#include "sim/session_output.h"
+#include "standby/characterise.h"
 #include "test_support.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fmt/format.h>
 #include <regex>
 #include <sstream>
 
@@ -94,22 +98,27 @@ TEST(ThreeState, PlansHoldEachRailThenForceTheFloatingLevel) {
     auto disabled = disabled_states("01zz");
     ASSERT_EQ(disabled, (std::vector<unsigned>{2, 3}));
 
-    auto held = held_plan(plan, "Z", disabled);
-    EXPECT_EQ(held.held, "Z");
-    ASSERT_EQ(held.points.size(), 8u);
-    EXPECT_EQ(held.points[0].state, 2u);
-    EXPECT_DOUBLE_EQ(held.points[1].hold_voltage, 0.0);
-    EXPECT_DOUBLE_EQ(held.points[2].hold_voltage, 1.6);
-    EXPECT_DOUBLE_EQ(held.points[7].hold_voltage, 1.95);
-    EXPECT_THROW(held_plan(plan, "A", disabled), std::runtime_error);
+    auto session = three_state_plan(plan, "Z", disabled);
+    EXPECT_EQ(session.held, "Z");
+    ASSERT_EQ(session.points.size(), 8u + 12u);
+    for (std::size_t i = 0; i < 8; ++i) EXPECT_TRUE(session.points[i].condition.empty()) << i;
 
-    Measurement floating;
-    floating.points = {stored(2, "", "", 0, 1e-10), stored(3, "", "", 0, 2e-10), stored(3, "Z", "held", 0, 3e-10)};
-    floating.points[0].output_voltage = {0.282941234};
-    auto forced = forced_plan(plan, "Z", disabled, floating);
-    ASSERT_EQ(forced.points.size(), 2u);
-    EXPECT_DOUBLE_EQ(forced.points[0].hold_voltage, 0.282941234);
-    EXPECT_EQ(forced.label, "forced");
+    // 125 C: held low, held high, forced, then the same at -40 C
+    const auto* at = &session.points[8];
+    EXPECT_EQ(at[0].condition, "held");
+    EXPECT_EQ(at[0].state, 2u);
+    EXPECT_DOUBLE_EQ(at[0].hold_voltage, 0.0);
+    EXPECT_EQ(at[1].state, 3u);
+    EXPECT_DOUBLE_EQ(at[2].hold_voltage, 1.6);
+    EXPECT_EQ(at[4].condition, "forced");
+    EXPECT_EQ(at[4].source, 2);
+    EXPECT_EQ(at[5].source, 3);
+    EXPECT_DOUBLE_EQ(at[6].temperature, -40.0);
+    EXPECT_DOUBLE_EQ(at[8].hold_voltage, 1.95);
+    EXPECT_EQ(at[11].source, 7);
+
+    EXPECT_THROW(three_state_plan(plan, "A", disabled), std::runtime_error);
+    EXPECT_THROW(three_state_plan(session, "Z", disabled), std::runtime_error);
 }
 
 TEST(ThreeState, MissingOrDoubledConditionFails) {
@@ -141,11 +150,9 @@ TEST(RealSession, DisabledStateAgreesWithTheBenchDeck) {
     auto runner = [&](const std::string& name, const std::string& deck) {
         return run_ngspice(folder, kit.spinit(), name, deck);
     };
-    auto plan = ebufn_plan(kit, {{3, 125, 1.6}});
+    auto plan = three_state_plan(ebufn_plan(kit, {{3, 125, 1.6}}), "Z", {3});
     auto measurement = measure(plan, leakage_template(), patterns(), runner);
-    append_measurement(measurement, measure(held_plan(plan, "Z", {3}), leakage_template(), patterns(), runner));
-    append_measurement(measurement,
-                       measure(forced_plan(plan, "Z", {3}, measurement), leakage_template(), patterns(), runner));
+    EXPECT_EQ(measurement.sessions, 1);
     ASSERT_TRUE(measurement.failures.empty()) << measurement.failures[0].describe();
     auto found = disabled_at(measurement, 125, 1.6, "Z", {3});
     ASSERT_TRUE(found.error.empty()) << found.error;
@@ -175,4 +182,36 @@ TEST(RealSession, DisabledStateAgreesWithTheBenchDeck) {
     EXPECT_NEAR(ours.written_power(), 431.921e-12, 0.005 * 431.921e-12);
     EXPECT_FALSE(check_disabled_state(ours, 1.6)) << *check_disabled_state(ours, 1.6);
     EXPECT_LT(std::fabs(ours.forced_current), 1e-14);
+}
+
+// The committed session of ebufn_8 at tt, as `idle-nadir deck --cell sky130_fd_sc_hd__ebufn_8 --corners
+// signoff/standby.limits.toml` renders it. Its forced points take their level from a vector that the
+// free points filled, and Z must sit at that level to seven significant digits, where $& would keep six.
+TEST(RealSession, ForcedLevelFromAVectorKeepsSevenDigits) {
+    auto kit = open_kit("sky130");
+    auto corners = read_corners(source_dir() / "signoff/standby.limits.toml");
+    ProjectPaths paths;
+    const std::string cell = "sky130_fd_sc_hd__ebufn_8";
+    auto free_plan = plan_session(kit, cell, netlist_file(paths, kit, "plain", cell, paths.runs()), "tt", corners);
+    auto plan = ladder_session(three_state_plan(free_plan, "Z", {2, 3}), 0);
+    auto deck = read_text(cases() / "three_state/ebufn_8_session.sp");
+    ASSERT_EQ(render_leakage_deck(leakage_template(), plan), deck)
+        << "renew tests/cases/three_state/ebufn_8_session.sp with the command above";
+
+    auto folder = run_folder();
+    auto reading = parse_session_output(run_ngspice(folder, kit.spinit(), "session.sp", deck), plan, patterns());
+    int forced = 0;
+    for (std::size_t i = 0; i < plan.points.size(); ++i) {
+        if (plan.points[i].condition != "forced") continue;
+        ++forced;
+        const auto& point = reading.points[i];
+        const auto& source = reading.points[static_cast<std::size_t>(plan.points[i].source)];
+        ASSERT_TRUE(point.has_row && source.has_row) << i;
+        double floating = source.output_voltage[0];
+        EXPECT_GT(floating, 0.05) << i;
+        EXPECT_LE(std::fabs(point.output_voltage[0] - floating), 1e-7 * floating)
+            << "point " << i << ": forced to " << point.output_voltage[0] << " V, floated at " << floating << " V";
+        EXPECT_LT(std::fabs(point.held), 1e-14) << i;
+    }
+    EXPECT_EQ(forced, 4);
 }

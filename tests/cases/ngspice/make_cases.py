@@ -51,19 +51,13 @@ save("unknown_message.out", [x for line in lines
                              for x in ([line, "Error: unknown parameter (fake)"] if line == "@@start 2" else [line])])
 (here / "truncated.out").write_text(tt[:tt.index("@@start 2")])
 
-# point 1 as a failed op prints it
+# an op that finds no operating point, as the session prints it with true gmin stepping, source stepping and the
+# transient fallback turned off, followed by the lines of the script's probe for the missing vectors
 failed_op = """Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
 
 Using SPARSE 1.3 as Direct Linear Solver
 Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Warning: True gmin stepping failed
-Note: Starting source stepping
-Warning: source stepping failed
-Note: Transient op started
-Error: Transient op failed, timestep too small
-
 
 Error: The operating point could not be simulated successfully.
     Any of the following steps may fail.!
@@ -78,14 +72,36 @@ Node                                   Last Voltage        Previous Iter
 ----                                   ------------        -------------
 y                                               1.6                  1.6
 
-doAnalyses: OP:  Timestep too small; trouble with node "y"
-
+doAnalyses: Too many iterations without convergence
 
 op simulation(s) aborted
-@@row 1 1 125 1.6              1.6
-@@check 1    """.split("\n")
+Warning from checkvalid: vector vvpwr#branch is not available or has zero length.
+Error: RHS "length(i(vvpwr))" invalid""".split("\n")
+
+# the banner of reset before a retry
+reset = ["Reset re-loads circuit * idle-nadir leakage session: sky130_fd_sc_hd__a2111oi_1, plain netlist, tt, gmin 1e-18",
+         "", "Circuit: * idle-nadir leakage session: sky130_fd_sc_hd__a2111oi_1, plain netlist, tt, gmin 1e-18", ""] + \
+        ["option SCALE: Scale is set to 1e-06 for instance and model parameters"] * 4
+
+
+def retry(attempt):
+    return [f"@@retry 1 {attempt}"] + reset
+
+
 start, end = lines.index("@@start 1"), lines.index("@@end 1")
-save("convergence_in_point.out", lines[:start + 1] + failed_op + lines[end:])
+solved = lines[start + 1:end]
+
+# point 1 fails once and is solved at its second attempt
+save("convergence_in_point.out", lines[:start + 1] + failed_op + retry(1) + solved + lines[end:])
+
+# point 1 fails at every attempt
+save("failed_every_attempt.out", lines[:start + 1] + failed_op + retry(1) + failed_op + retry(2) + failed_op +
+     retry(3) + failed_op + lines[end:])
+
+# faults of the retry markers
+save("retry_out_of_order.out", lines[:start + 1] + failed_op + [f"@@retry 1 2"] + reset + solved + lines[end:])
+save("missing_retry.out", lines[:start + 1] + failed_op + lines[end:])
+save("retry_after_rows.out", lines[:end] + retry(1) + solved + lines[end:])
 
 # the fallback printed a solution that breaks KCL by nanoamperes
 fields = row1.split()

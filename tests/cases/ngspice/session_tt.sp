@@ -22,18 +22,26 @@ Xdut a1 a2 b1 c1 d1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a2111oi_1
 
 .control
 set num_threads=1
+* End an op at a failed dynamic gmin stepping, which fails its point anyway, so that it leaves no vectors and the
+* script can retry it. dyngmin drops the true gmin stepping, and optran drops source stepping and the transient
+* fallback.
+set dyngmin
+optran 1 1 0 0 10u 0
 setplot const
 
 * Each list ends with one spare entry: compose of a single value gives a scalar, which cannot be indexed.
+compose attempt_gmin values (1e-18) (1e-17) (1e-16) (1e-15) (1e-15)
 compose run_temp values (125) (125)
 compose run_vdd values (1.6) (1.6)
 compose run_first values (0) (0)
 compose run_last values (2) (2)
+let attempts = 4
 let runs = 1
 let point_limit = 3
 
 let point = 0
 let run = 0
+let dirty = 0
 while run < runs
   let t = run_temp[run]
   let vdd = run_vdd[run]
@@ -57,14 +65,59 @@ while run < runs
     let level = floor(s / 16) % 2 * vdd
     alter VD1 dc = $&level
     echo "@@start $&point"
-    option gmin=1e-18
-    op
-    let level_mv0 = floor(v(y) * 1000)
-    let level_rest0 = v(y) * 1000 - level_mv0
-    echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
-    option gmin=1e-17
-    op
-    echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"
+    let attempt = 0
+    while attempt < attempts
+      if attempt > 0
+        echo "@@retry $&point $&attempt"
+      end
+
+      * A failed op leaves the solver in a state that shifts the next solutions in their fifth digit. Rebuild
+      * the circuit after one, which drops every alter, the temperature and the optran settings, and set them again.
+      if dirty > 0
+        reset
+        optran 1 1 0 0 10u 0
+        setplot const
+        let dirty = 0
+        set temp = $&t
+        alter VVPWR dc = $&vdd
+        alter VVPB dc = $&vdd
+        let level = floor(s / 1) % 2 * vdd
+        alter VA1 dc = $&level
+        let level = floor(s / 2) % 2 * vdd
+        alter VA2 dc = $&level
+        let level = floor(s / 4) % 2 * vdd
+        alter VB1 dc = $&level
+        let level = floor(s / 8) % 2 * vdd
+        alter VC1 dc = $&level
+        let level = floor(s / 16) % 2 * vdd
+        alter VD1 dc = $&level
+      end
+
+      let g = attempt_gmin[attempt]
+      option gmin = $&g
+      op
+      let solved = 0
+      let solved = length(i(VVPWR))
+      if solved > 0
+        let level_mv0 = floor(v(y) * 1000)
+        let level_rest0 = v(y) * 1000 - level_mv0
+        echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
+
+        let g = attempt_gmin[attempt] * 10
+        option gmin = $&g
+        op
+        let solved = 0
+        let solved = length(i(VVPWR))
+        if solved > 0
+          echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"
+          break
+        end
+      end
+      destroy all
+      setplot const
+      let dirty = 1
+      let attempt = attempt + 1
+    end
     echo "@@end $&point"
     destroy all
     setplot const

@@ -10,9 +10,13 @@ These files feed the parser tests of the leakage session. `make_cases.py` genera
 | `garbled_value.out` | `session_tt.out` with one value of point 1 spoilt |
 | `missing_row.out` | `session_tt.out` without the row of point 1 |
 | `extra_row.out` | `session_tt.out` with the row of point 1 twice |
-| `convergence_in_point.out` | `session_tt.out` with point 1 replaced by the messages of a failed op, in the order ngspice prints them |
 | `transient_op.out` | `session_tt.out` where point 1 went through ngspice's "Transient op" fallback and printed currents that break KCL |
 | `untied_message.out` | `session_tt.out` with a convergence message before the first point |
 | `unknown_message.out` | `session_tt.out` with an error line that no known pattern matches, inside point 2 |
 | `truncated.out` | `session_tt.out` cut off before point 2 |
 | `failing_cell.sp` | A subcircuit whose operating point has no solution while its input A is high, for a real session that fails one point |
+| `convergence_in_point.out` | `session_tt.out` where point 1 finds no operating point at its first attempt, in the form ngspice prints it when the session stops at a failed dynamic gmin stepping, and is solved at its second attempt after the retry marker and the banner of `reset` |
+| `failed_every_attempt.out` | `session_tt.out` where point 1 finds no operating point at any of its four attempts |
+| `retry_out_of_order.out` | `convergence_in_point.out` with the retry marker naming attempt 2 |
+| `missing_retry.out` | `session_tt.out` where point 1 ends after a failed op without its retries |
+| `retry_after_rows.out` | `session_tt.out` with a retry of point 1 after it printed both its rows |
