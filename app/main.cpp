@@ -185,7 +185,7 @@ int main(int argc, char** argv) {
             }
             errors.insert(errors.end(), result.errors.begin(), result.errors.end());
             fmt::print("playback: {} files, {} values, {} misses, {} files not played back\n", result.files.size(),
-                       values, misses, result.errors.size());
+                       values, misses, result.unplayed);
             fmt::print("{}\n", result.pool);
             return report(errors);
         }

@@ -1,20 +1,20 @@
-* Idle-Nadir capacitance playback: {{cell}}, {{netlist}} netlist, {{corner}}, {{mode}} pins
+* Idle-Nadir capacitance playback: {{cell}}, {{netlist}} netlist, {{process}} at {{corners}}, gmin {{gmin}}
 .lib "{{models}}" {{process}}
 .include "{{netlist_file}}"
 * Tie every node to ground through 1e15 ohm. A node that only off devices reach has no other DC path at -40 C,
 * and its level would then depend on gmin and on where Newton started.
 .option gmin={{gmin}} itl1=500 method=gear noinit rshunt=1e15
-.temp {{temperature}}
 
-* supplies at the corner
-VVPWR vpwr 0 {{voltage}}
-VVPB vpb 0 {{voltage}}
+* supplies, set per corner
+VVPWR vpwr 0 0
+VVPB vpb 0 0
 VVGND vgnd 0 0
 VVNB vnb 0 0
 
-* pin sources, a ramp on the measured pin and a level on the others
+* pin sources of each bench, a ramp on the measured pin and a level on every other
 {{sources}}
-{{instance}}
+
+{{instances}}
 
 .control
 set num_threads=1

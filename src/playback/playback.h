@@ -9,9 +9,10 @@
 
 #include <filesystem>
 #include <functional>
-#include <map>
 #include <optional>
+#include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace idle_nadir {
@@ -62,87 +63,154 @@ struct WrittenLeakage {
 // two groups cover, or a value that is not a positive number
 WrittenLeakage read_written_leakage(const std::filesystem::path& file);
 
-// One ngspice deck of the cell at one corner. A held deck holds the three-state output at each
-// case's hold voltage and counts the holding source as a supply.
-struct PlaybackCase {
-    unsigned state = 0;
-    double hold_voltage = 0.0;
-};
-
-struct PlaybackDeck {
+// One cell and netlist at the corners of one process: every deck of its playback loads the model once and
+// loops over these corners
+struct PlaybackBench {
     std::string cell;
     std::string netlist;
-    Corner corner;
+    std::string process;
     std::string models;         // as the deck names it
     std::string netlist_file;   // included as it is
     std::vector<std::string> ports;    // the .subckt line's order
     std::vector<std::string> inputs;
-    std::string held;           // output held by VHOLD, or empty
-    std::vector<PlaybackCase> cases;
-    double gmin = 1e-18;
+    std::vector<Corner> corners;       // one per file played back, in file order
 };
 
-std::string render_playback_deck(const std::string& template_text, const PlaybackDeck& deck);
+// One op: a state at a corner. A held case ties the three-state output to VHOLD through RHOLD and counts
+// VHOLD as a supply; a free case opens RHOLD.
+struct LeakageCase {
+    std::size_t corner = 0;     // index into the bench's corners
+    unsigned state = 0;
+    bool held = false;
+    double hold_voltage = 0.0;
+};
 
-// One power per case, in case order, as one step of laddered_rows reads them. A convergence message,
-// an unknown line, a missing or extra case or a value that does not parse throws.
-std::vector<double> parse_playback_output(const std::string& text, const PlaybackDeck& deck,
-                                          const std::vector<MessagePattern>& patterns);
+struct LeakageDeck {
+    PlaybackBench bench;
+    std::string three_state;            // the output behind RHOLD, or empty
+    std::vector<LeakageCase> cases;
+    std::vector<double> ladder;         // gmin steps that a case with no operating point climbs in the deck
+};
 
-// Capacitance of one pin at one side state, as charge over swing on the measurement's ramp
+// Rows "@@row CASE T V STATE HELD HOLD GMIN POWER"
+std::string render_leakage_playback(const std::string& template_text, const LeakageDeck& deck);
+
+// What a leakage case's row prints between its number and its gmin
+std::vector<double> leakage_labels(const LeakageDeck& deck, std::size_t index);
+
+// One transient: a pin ramped at one side state and corner
 struct CapacitanceCase {
+    std::size_t corner = 0;
     std::string pin;
     unsigned side_state = 0;    // full input state; the pin's own bit is ignored for an input
 };
 
+// The inputs on one bench, and a three-state output driven on a bench of its own, as the characterisation
+// measures them
 struct CapacitanceDeck {
-    PlaybackDeck base;          // cell, corner, files, ports and inputs; no cases, no held pin
-    std::string driven_output;  // the three-state output that every case ramps, or empty for inputs
+    PlaybackBench bench;
+    std::string three_state;            // the output bench's pin, or empty
     std::vector<CapacitanceCase> cases;
+    double gmin = 1e-18;
 };
 
+// Rows "@@row CASE T V PIN SIDE GMIN Q_RISE Q_FALL", PIN counting the inputs and then the output
 std::string render_capacitance_playback(const std::string& template_text, const CapacitanceDeck& deck);
 
-// Rise and fall capacitance per case, in case order, read as parse_playback_output reads powers
-std::vector<std::pair<double, double>> parse_capacitance_playback(const std::string& text, const CapacitanceDeck& deck,
-                                                                  const std::vector<MessagePattern>& patterns);
+std::vector<double> capacitance_labels(const CapacitanceDeck& deck, std::size_t index);
 
-// Rise and fall capacitance per row of charges, in row order; a charge of the wrong sign throws
-std::vector<std::pair<double, double>> capacitance_of_charges(const std::vector<std::vector<double>>& rows,
-                                                              const CapacitanceDeck& deck);
+// Rise and fall capacitance of one case's charges; a charge of the wrong sign throws
+std::pair<double, double> capacitance_of_charges(const std::vector<double>& row, double voltage);
 
-struct PlaybackResult {
-    std::string file;
-    std::size_t values = 0;            // values compared
-    double worst_fraction = 0.0;       // largest |written - played| / played
-    std::string worst_what;
-    double worst_share = 0.0;          // largest miss over its bound, so 1 is the limit
-    std::string worst_share_what;
-    std::vector<std::string> misses;   // each with its when, line, both values and the bound
+// What one case gave over every deck that it ran in
+struct CaseResult {
+    std::vector<double> row;            // empty where the case failed
+    double gmin = 0.0;                  // of the accepted row
+    std::vector<std::string> reasons;   // one per failed attempt, and the last one why the case failed
+    bool failed() const { return row.empty(); }
 };
+
+// What one deck's output gave for each of its cases
+struct CaseReading {
+    std::vector<double> row;            // the accepted row, or empty
+    double gmin = 0.0;
+    std::vector<std::string> reasons;
+    std::size_t failed_step = 0;        // step of the deck's ladder whose attempt failed; a fresh deck may take the next
+    bool broken = false;                // missing, garbled or out of place; no further step
+};
+
+// A deck's output as a whole cannot be read: a line outside every case that no known pattern matches,
+// a convergence message outside every case, or an end marker that is missing or disagrees with the plan
+struct DeckError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Cases "@@start N", then "@@retry N GMIN" before each attempt after the first, one row "@@row N LABELS GMIN
+// VALUES", "@@end N", and "@@done COUNT" after the last. A row must carry its case's number, labels and
+// attempt's gmin, or it fails that case and no other. A convergence message fails the attempt it lies in
+// with every line up to the next marker, and an unknown line inside a case fails that case. A case whose
+// block is missing fails as such, and the cases after it are still read. Throws DeckError.
+std::vector<CaseReading> read_case_rows(const std::string& text, const std::vector<std::vector<double>>& labels,
+                                        std::size_t values, const std::vector<double>& steps,
+                                        const std::vector<MessagePattern>& patterns, const std::string& what);
 
 using DeckRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
 
-// The deck text of some of a deck's cases, by index, at one gmin
-using RenderCases = std::function<std::string(const std::vector<std::size_t>& cases, double gmin)>;
+// The deck text of some cases, by index, starting at one step of the ladder
+using RenderCases = std::function<std::string(const std::vector<std::size_t>& cases, std::size_t first_step)>;
 
-// Rows of every case. The first deck holds every case at the ladder's first gmin, and a case that prints
-// a convergence message runs again, with the others that did, in a fresh deck at each larger gmin
-// (STEM_gminG.sp). A case that fails at every step throws with each step's message. An unknown line or
-// a missing, extra or garbled row throws at once.
-std::vector<std::vector<double>> laddered_rows(std::size_t count, std::size_t values, const RenderCases& render,
-                                               const DeckRunner& runner, const std::string& stem,
-                                               const std::vector<MessagePattern>& patterns, const std::string& what,
-                                               const std::vector<double>& ladder = gmin_ladder());
+// Every case through the gmin ladder. The first deck (STEM.sp) holds every case at the ladder's first step.
+// Where the deck climbs the ladder itself, a case without an operating point is solved again in the same
+// deck at each larger step. A case that failed an attempt yet printed a row runs again, with the others that
+// did, in a fresh deck at the next step (STEM_gminG.sp). A case that fails at every step, or whose output is
+// missing or garbled, fails with each reason; a deck that cannot run or be read fails every case in it.
+std::vector<CaseResult> laddered_cases(const std::vector<std::vector<double>>& labels, std::size_t values,
+                                       bool climbs_in_deck, const RenderCases& render, const DeckRunner& runner,
+                                       const std::string& stem, const std::vector<MessagePattern>& patterns,
+                                       const std::string& what, const std::vector<double>& ladder = gmin_ladder());
 
 struct PlaybackTemplates {
     std::string leakage;
     std::string capacitance;
 };
 
-// Every leakage group, cell_leakage_power and pin capacitance of one file against direct runs at its corner
-PlaybackResult play_back(const std::filesystem::path& file, const Kit& kit, const NetlistFile& netlist,
-                         const Corner& corner, const PlaybackTemplates& templates,
-                         const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
+// The written files of one cell and netlist at the corners of one process, and the two decks that play
+// them back
+struct PlaybackGroup {
+    std::vector<std::filesystem::path> files;
+    std::vector<WrittenLeakage> written;    // one per file
+    LeakageDeck leakage;
+    CapacitanceDeck capacitance;
+};
+
+// Reads every file; a file that cannot be read, or that disagrees with the others or with the netlist, throws
+PlaybackGroup plan_playback(const std::vector<std::pair<std::filesystem::path, Corner>>& files, const Kit& kit,
+                            const NetlistFile& netlist);
+
+std::vector<CaseResult> play_leakage(const PlaybackGroup& group, const std::string& template_text,
+                                     const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
+
+std::vector<CaseResult> play_capacitance(const PlaybackGroup& group, const std::string& template_text,
+                                         const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
+
+struct PlaybackResult {
+    std::string file;
+    std::size_t values = 0;            // values compared, and values that were not played back
+    double worst_fraction = 0.0;       // largest |written - played| / played
+    std::string worst_what;
+    double worst_share = 0.0;          // largest miss over its bound, so 1 is the limit
+    std::string worst_share_what;
+    std::vector<std::string> misses;   // each with its when, line, both values and the bound, or why it has no value
+};
+
+// Every leakage group, cell_leakage_power and pin capacitance of each file against the cases of its corner.
+// A value whose case failed misses with that case's reasons.
+std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std::vector<CaseResult>& leakage,
+                                           const std::vector<CaseResult>& capacitance);
+
+// The three steps above in one
+std::vector<PlaybackResult> play_back(const std::vector<std::pair<std::filesystem::path, Corner>>& files,
+                                      const Kit& kit, const NetlistFile& netlist, const PlaybackTemplates& templates,
+                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
 
 }  // namespace idle_nadir

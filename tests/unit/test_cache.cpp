@@ -318,7 +318,7 @@ TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
                            render_capacitance_deck(capacitance, plan_capacitance(plan, {{"Z", disabled}}, corners)));
     }
 
-    // playback answers every deck with its count of cases, so that each of them is rendered
+    // playback renders one leakage deck and one capacitance deck, whatever ngspice answers
     liberty::CellView view;
     view.name = cell;
     view.area_um2 = 26.2752;
@@ -332,18 +332,12 @@ TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
     write_text(file, written.str());
     auto runner = [&](const std::string& name, const std::string& deck) {
         decks.emplace_back("playback " + name, deck);
-        std::smatch done;
-        if (!std::regex_search(deck, done, std::regex("@@done (\\d+)"))) throw std::logic_error("no case count in " + name);
-        bool load = name.find("_inputs") != std::string::npos || name.find("_output") != std::string::npos;
-        std::string output;
-        for (int i = 0; i < std::stoi(done[1]); ++i)
-            output += fmt::format("@@case {} {}\n", i, load ? "-1.9e-14 1.9e-14" : "7e-10");
-        return output + done[0].str() + "\n";
+        return std::string();
     };
     PlaybackTemplates templates{read_text(source_dir() / "templates/playback.sp"),
                                 read_text(source_dir() / "templates/playback_capacitance.sp")};
-    play_back(file, kit, plain, corners.front(), templates, patterns(), runner);
-    ASSERT_EQ(decks.size(), 4 * processes_of(corners).size() + 4);
+    play_back({{file, corners.front()}}, kit, plain, templates, patterns(), runner);
+    ASSERT_EQ(decks.size(), 4 * processes_of(corners).size() + 2);
 
     const std::string pdk_root = std::getenv("PDK_ROOT");
     const std::regex absolute(R"((^|[\s"'=(,])/[^\s/])");
