@@ -149,7 +149,8 @@ struct DeckError : std::runtime_error {
 // VALUES", "@@end N", and "@@done COUNT" after the last. A row must carry its case's number, labels and
 // attempt's gmin, or it fails that case and no other. A convergence message fails the attempt it lies in
 // with every line up to the next marker, and an unknown line inside a case fails that case. A case whose
-// block is missing fails as such, and the cases after it are still read. Throws DeckError.
+// block is missing fails as such, and the cases after it are still read. A block out of order fails with
+// the block that overtook it. Throws DeckError.
 std::vector<CaseReading> read_case_rows(const std::string& text, const std::vector<std::vector<double>>& labels,
                                         std::size_t values, const std::vector<double>& steps,
                                         const std::vector<MessagePattern>& patterns, const std::string& what);
