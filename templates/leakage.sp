@@ -34,17 +34,19 @@ compose run_last values {{run_last}}
 let runs = {{run_count}}
 let point_limit = {{point_count}}
 
+* Name no vector after a node. After an op, the op's plot answers first, and its node vectors would stand in
+* for the vectors of the same name below.
 let point = 0
 let run = 0
 let dirty = 0
 while run < runs
-  let t = run_temp[run]
-  let vdd = run_vdd[run]
-  set temp = $&t
-  alter VVPWR dc = $&vdd
-  alter VVPB dc = $&vdd
-  let s = run_first[run]
-  while s <= run_last[run]
+  let temperature = run_temp[run]
+  let supply = run_vdd[run]
+  set temp = $&temperature
+  alter VVPWR dc = $&supply
+  alter VVPB dc = $&supply
+  let state = run_first[run]
+  while state <= run_last[run]
     if point >= point_limit
       echo "@@limit $&point"
       quit 1
@@ -64,23 +66,23 @@ while run < runs
         optran 1 1 0 0 10u 0
         setplot const
         let dirty = 0
-        set temp = $&t
-        alter VVPWR dc = $&vdd
-        alter VVPB dc = $&vdd
+        set temp = $&temperature
+        alter VVPWR dc = $&supply
+        alter VVPB dc = $&supply
 {{retry_alters}}
       end
 
-      let g = attempt_gmin[attempt]
-      option gmin = $&g
+      let step_gmin = attempt_gmin[attempt]
+      option gmin = $&step_gmin
       op
       let solved = 0
       let solved = length(i(VVPWR))
       if solved > 0
 {{level_lets}}
-        echo "@@row $&point $&s $&t $&vdd {{row_vectors}}"
+        echo "@@row $&point $&state $&temperature $&supply {{row_vectors}}"
 {{level_store}}
-        let g = attempt_gmin[attempt] * 10
-        option gmin = $&g
+        let step_gmin = attempt_gmin[attempt] * 10
+        option gmin = $&step_gmin
         op
         let solved = 0
         let solved = length(i(VVPWR))
@@ -98,7 +100,7 @@ while run < runs
     destroy all
     setplot const
     let point = point + 1
-    let s = s + 1
+    let state = state + 1
   end
   let run = run + 1
 end

@@ -111,6 +111,17 @@ std::vector<CapacitancePoint> capacitance_points(const CapacitancePlan& plan) {
 
 std::string render_capacitance_deck(const std::string& template_text, const CapacitancePlan& plan) {
     auto points = capacitance_points(plan);
+
+    // The input bench names its nodes after the ports, and after an op or a transient a node vector would
+    // stand in for a script vector of the same name, such as s or t for a pin S or T.
+    static const std::vector<std::string> script_names{
+        "bench_state", "fall_end", "high_probe", "lead", "leakage", "level", "low_probe", "m", "measures",
+        "period", "pin", "point", "point_limit", "ramp", "rise_end", "run", "runs", "s", "settle", "step", "t",
+        "vdd", "q_rise", "q_fall", "i_high", "i_low", "leakage_low"};
+    for (const auto& port : plan.ports)
+        if (contains(script_names, node_name(port)))
+            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the capacitance script",
+                                                 plan.cell, port));
     std::size_t measures = points.size() / plan.corners.size();
     // compose takes fewer than 1000 arguments
     if (measures > 900 || plan.corners.size() > 900)

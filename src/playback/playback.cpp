@@ -292,14 +292,14 @@ std::string render_leakage_playback(const std::string& template_text, const Leak
     if (!input_alters.empty()) input_alters.pop_back();
 
     // A free case opens RHOLD, so that one deck holds the free and the held cases. A held case closes it to
-    // 1 ohm, not less: ngspice gets VHOLD's current from the voltage across RHOLD, in steps of the level's
-    // last bit over R, which at 1e-3 ohm is 2e-13 A and 0.9% of a held value at -40 C. Set VHOLD from the
-    // vector, since $& would round the level to six digits.
+    // 10 ohm, as the leakage session does, and not much less: ngspice gets VHOLD's current from the voltage
+    // across RHOLD, in steps of the level's last bit over R, which at 1e-3 ohm is 2e-13 A and 0.9% of a held
+    // value at -40 C. Set VHOLD from the vector, since $& would round the level to six digits.
     std::string hold_source, hold_alters, hold_power;
     if (!deck.three_state.empty()) {
         hold_source = fmt::format("* three-state output, held through RHOLD in a held case\nVHOLD hold 0 0\n"
                                   "RHOLD hold {} 1e30\n", node_name(deck.three_state));
-        hold_alters = "      if held > 0\n        alter RHOLD = 1\n      else\n        alter RHOLD = 1e30\n      end\n"
+        hold_alters = "      if held > 0\n        alter RHOLD = 10\n      else\n        alter RHOLD = 1e30\n      end\n"
                       "      alter VHOLD dc = hold_level";
         hold_power = " + hold_level * i(VHOLD)";
     }

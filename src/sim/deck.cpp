@@ -105,6 +105,15 @@ std::vector<double> attempt_gmin(const SessionPlan& plan) {
 std::string render_leakage_deck(const std::string& template_text, const SessionPlan& plan) {
     if (plan.points.empty()) throw std::runtime_error(fmt::format("{}: a session with no points", plan.cell));
 
+    // the script's own vectors, which a node of the same name would hide after an op
+    static const std::vector<std::string> script_names{
+        "point", "run", "runs", "state", "temperature", "supply", "step_gmin", "input_level", "hold_mode",
+        "hold_level", "attempt", "attempts", "dirty", "solved", "point_limit", "floating_level", "hold_node"};
+    for (const auto& port : plan.ports)
+        if (std::find(script_names.begin(), script_names.end(), node_name(port)) != script_names.end())
+            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the session script",
+                                                 plan.cell, port));
+
     auto runs = runs_of(plan);
     // compose takes fewer than 1000 arguments
     if (runs.size() > 900)
@@ -115,8 +124,8 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         input_sources += fmt::format("V{} {} 0 0\n", input, node_name(input));
     }
     for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
-        point_alters += fmt::format("let level = floor(s / {}) % 2 * vdd\n", 1u << i);
-        point_alters += fmt::format("alter V{} dc = $&level\n", plan.inputs[i]);
+        point_alters += fmt::format("let input_level = floor(state / {}) % 2 * supply\n", 1u << i);
+        point_alters += fmt::format("alter V{} dc = $&input_level\n", plan.inputs[i]);
     }
 
     // connect by port name
@@ -139,21 +148,21 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         hold_lists += "compose run_source values " + padded_list(runs, [](const Run& run) { return double(run.source); }) + "\n";
 
         // alter from a vector, not from $&, which would round the level to six digits
-        point_alters += "let mode = run_mode[run]\n"
-                        "if mode = 0\n"
+        point_alters += "let hold_mode = run_mode[run]\n"
+                        "if hold_mode = 0\n"
                         "  alter RHOLD = 1e30\n"
                         "else\n"
                         "  alter RHOLD = 10\n"
-                        "  if mode = 1\n"
-                        "    let hold = run_hold[run]\n"
+                        "  if hold_mode = 1\n"
+                        "    let hold_level = run_hold[run]\n"
                         "  else\n"
-                        "    let hold = floating_level[run_source[run] + s - run_first[run]]\n"
+                        "    let hold_level = floating_level[run_source[run] + state - run_first[run]]\n"
                         "  end\n"
-                        "  alter VHOLD dc = hold\n"
+                        "  alter VHOLD dc = hold_level\n"
                         "end\n";
         if (forced) {
             hold_lists += fmt::format("let floating_level = vector({}) * 0\n", plan.points.size());
-            level_store = fmt::format("if mode = 0\n  let floating_level[point] = v({})\nend\n", node_name(plan.held));
+            level_store = fmt::format("if hold_mode = 0\n  let floating_level[point] = v({})\nend\n", node_name(plan.held));
         }
     }
 

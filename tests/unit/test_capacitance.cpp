@@ -649,3 +649,14 @@ TEST(CapacitanceLadder, SessionFailureIsNotLaddered) {
     EXPECT_EQ(measurement.failures.size(), 4u);
     EXPECT_TRUE(has_failure(measurement, "session failed: ngspice exited with 1")) << failures_of(measurement);
 }
+
+TEST(Capacitance, PortNamedLikeAScriptVectorFails) {
+    // mux2_1's select S would print in place of the side state after a transient
+    auto plan = canned_capacitance_plan();
+    EXPECT_NO_THROW(render_capacitance_deck(capacitance_template(), plan));
+    for (const char* port : {"S", "T", "VDD"}) {
+        auto clash = plan;
+        clash.ports.push_back(port);
+        EXPECT_THROW(render_capacitance_deck(capacitance_template(), clash), std::runtime_error) << port;
+    }
+}

@@ -68,9 +68,9 @@ TEST(Deck, HeldOutputHasItsSourceInEveryRow) {
     EXPECT_NE(deck.find("compose run_source values (-1) (-1) (-1) (1) (1)"), std::string::npos);
     EXPECT_NE(deck.find("compose run_first values (0) (1) (1) (1) (1)"), std::string::npos);
     EXPECT_NE(deck.find("let floating_level = vector(9) * 0\n"), std::string::npos);
-    EXPECT_NE(deck.find("let hold = floating_level[run_source[run] + s - run_first[run]]\n"), std::string::npos);
+    EXPECT_NE(deck.find("let hold_level = floating_level[run_source[run] + state - run_first[run]]\n"), std::string::npos);
     EXPECT_NE(deck.find("let floating_level[point] = v(y)\n"), std::string::npos);
-    EXPECT_NE(deck.find("alter VHOLD dc = hold\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter VHOLD dc = hold_level\n"), std::string::npos);
     EXPECT_NE(deck.find("$&i(VVNB) $&i(VHOLD) $&i(VA1)"), std::string::npos);
     EXPECT_NE(deck.find("echo \"@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD)\""),
               std::string::npos);
@@ -101,6 +101,17 @@ TEST(Deck, ForcedPointNeedsItsFreePointBeforeIt) {
     auto unknown = plan;
     unknown.points[1].condition = "tied";
     EXPECT_THROW(render_leakage_deck(leakage_template(), unknown), std::runtime_error);
+}
+
+TEST(Deck, PortNamedLikeAScriptVectorFails) {
+    // after an op, the node vector of such a port would stand in for the script's own
+    auto plan = canned_plan();
+    EXPECT_NO_THROW(render_leakage_deck(leakage_template(), plan));
+    for (const char* port : {"STATE", "Supply", "temperature"}) {
+        auto clash = plan;
+        clash.ports.push_back(port);
+        EXPECT_THROW(render_leakage_deck(leakage_template(), clash), std::runtime_error) << port;
+    }
 }
 
 TEST(Deck, RetriesFollowTheFirstGmin) {

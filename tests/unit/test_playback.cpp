@@ -184,7 +184,7 @@ TEST(Playback, DeckSetsEachCaseAndCountsTheHoldingSource) {
     auto text = render_leakage_playback(playback_template(), buffer_deck());
     EXPECT_NE(text.find("\nXplay a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_8\n"), none) << text;
     EXPECT_NE(text.find("\nVHOLD hold 0 0\nRHOLD hold z 1e30\n"), none);
-    EXPECT_NE(text.find("optran 1 1 1 0 10u 0\n"), none);
+    EXPECT_NE(text.find("set dyngmin\noptran 1 1 0 0 10u 0\n"), none);
 
     // one run for each corner, and every case's state and hold
     EXPECT_NE(text.find("compose run_temp values (125) (-40) (-40)\ncompose run_vdd values (1.6) (1.95) (1.95)\n"
@@ -195,7 +195,7 @@ TEST(Playback, DeckSetsEachCaseAndCountsTheHoldingSource) {
               none);
     EXPECT_NE(text.find("compose ladder values (1e-18) (1e-17) (1e-16) (1e-15) (1e-15)\nlet runs = 2\nlet steps = 4\n"), none);
     EXPECT_NE(text.find("      let level = floor(state / 2) % 2 * supply\n      alter VTE_B dc = $&level\n"), none);
-    EXPECT_NE(text.find("      if held > 0\n        alter RHOLD = 1\n      else\n        alter RHOLD = 1e30\n      end\n"
+    EXPECT_NE(text.find("      if held > 0\n        alter RHOLD = 10\n      else\n        alter RHOLD = 1e30\n      end\n"
                         "      alter VHOLD dc = hold_level\n      option gmin = $&step_gmin\n      op\n"),
               none);
     EXPECT_NE(text.find("let power = -(supply * (i(VVPWR) + i(VVPB)) + hold_level * i(VHOLD))\n"), none);

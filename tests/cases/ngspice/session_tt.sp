@@ -39,31 +39,33 @@ let attempts = 4
 let runs = 1
 let point_limit = 3
 
+* Name no vector after a node. After an op, the op's plot answers first, and its node vectors would stand in
+* for the vectors of the same name below.
 let point = 0
 let run = 0
 let dirty = 0
 while run < runs
-  let t = run_temp[run]
-  let vdd = run_vdd[run]
-  set temp = $&t
-  alter VVPWR dc = $&vdd
-  alter VVPB dc = $&vdd
-  let s = run_first[run]
-  while s <= run_last[run]
+  let temperature = run_temp[run]
+  let supply = run_vdd[run]
+  set temp = $&temperature
+  alter VVPWR dc = $&supply
+  alter VVPB dc = $&supply
+  let state = run_first[run]
+  while state <= run_last[run]
     if point >= point_limit
       echo "@@limit $&point"
       quit 1
     end
-    let level = floor(s / 1) % 2 * vdd
-    alter VA1 dc = $&level
-    let level = floor(s / 2) % 2 * vdd
-    alter VA2 dc = $&level
-    let level = floor(s / 4) % 2 * vdd
-    alter VB1 dc = $&level
-    let level = floor(s / 8) % 2 * vdd
-    alter VC1 dc = $&level
-    let level = floor(s / 16) % 2 * vdd
-    alter VD1 dc = $&level
+    let input_level = floor(state / 1) % 2 * supply
+    alter VA1 dc = $&input_level
+    let input_level = floor(state / 2) % 2 * supply
+    alter VA2 dc = $&input_level
+    let input_level = floor(state / 4) % 2 * supply
+    alter VB1 dc = $&input_level
+    let input_level = floor(state / 8) % 2 * supply
+    alter VC1 dc = $&input_level
+    let input_level = floor(state / 16) % 2 * supply
+    alter VD1 dc = $&input_level
     echo "@@start $&point"
     let attempt = 0
     while attempt < attempts
@@ -78,33 +80,33 @@ while run < runs
         optran 1 1 0 0 10u 0
         setplot const
         let dirty = 0
-        set temp = $&t
-        alter VVPWR dc = $&vdd
-        alter VVPB dc = $&vdd
-        let level = floor(s / 1) % 2 * vdd
-        alter VA1 dc = $&level
-        let level = floor(s / 2) % 2 * vdd
-        alter VA2 dc = $&level
-        let level = floor(s / 4) % 2 * vdd
-        alter VB1 dc = $&level
-        let level = floor(s / 8) % 2 * vdd
-        alter VC1 dc = $&level
-        let level = floor(s / 16) % 2 * vdd
-        alter VD1 dc = $&level
+        set temp = $&temperature
+        alter VVPWR dc = $&supply
+        alter VVPB dc = $&supply
+        let input_level = floor(state / 1) % 2 * supply
+        alter VA1 dc = $&input_level
+        let input_level = floor(state / 2) % 2 * supply
+        alter VA2 dc = $&input_level
+        let input_level = floor(state / 4) % 2 * supply
+        alter VB1 dc = $&input_level
+        let input_level = floor(state / 8) % 2 * supply
+        alter VC1 dc = $&input_level
+        let input_level = floor(state / 16) % 2 * supply
+        alter VD1 dc = $&input_level
       end
 
-      let g = attempt_gmin[attempt]
-      option gmin = $&g
+      let step_gmin = attempt_gmin[attempt]
+      option gmin = $&step_gmin
       op
       let solved = 0
       let solved = length(i(VVPWR))
       if solved > 0
         let level_mv0 = floor(v(y) * 1000)
         let level_rest0 = v(y) * 1000 - level_mv0
-        echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
+        echo "@@row $&point $&state $&temperature $&supply $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
 
-        let g = attempt_gmin[attempt] * 10
-        option gmin = $&g
+        let step_gmin = attempt_gmin[attempt] * 10
+        option gmin = $&step_gmin
         op
         let solved = 0
         let solved = length(i(VVPWR))
@@ -122,7 +124,7 @@ while run < runs
     destroy all
     setplot const
     let point = point + 1
-    let s = s + 1
+    let state = state + 1
   end
   let run = run + 1
 end

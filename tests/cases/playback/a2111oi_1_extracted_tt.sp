@@ -21,8 +21,11 @@ Xplay vnb vpwr vgnd vpb d1 c1 b1 a1 y a2 sky130_fd_sc_hd__a2111oi_1
 
 .control
 set num_threads=1
-* Turn off ngspice's "Transient op" fallback, so that a failed op leaves no vectors and is solved again below.
-optran 1 1 1 0 10u 0
+* End an op at a failed dynamic gmin stepping, which fails its case anyway, so that it leaves no vectors and
+* is solved again below. dyngmin drops the true gmin stepping, and optran drops source stepping and the
+* transient fallback, as in the leakage session.
+set dyngmin
+optran 1 1 0 0 10u 0
 setplot const
 
 * Each list ends with one spare entry: compose of a single value gives a scalar, which cannot be indexed.
@@ -58,6 +61,7 @@ while run < runs
       if step > 0
         echo "@@retry $&number $&step_gmin"
         reset
+        optran 1 1 0 0 10u 0
       end
       set temp = $&temperature
       setplot const
@@ -92,6 +96,7 @@ while run < runs
       echo "@@row $&number $&temperature $&supply $&state $&held $&hold_level $&step_gmin $&power"
     else
       reset
+      optran 1 1 0 0 10u 0
     end
     echo "@@end $&number"
     destroy all

@@ -43,36 +43,38 @@ let attempts = 4
 let runs = 8
 let point_limit = 20
 
+* Name no vector after a node. After an op, the op's plot answers first, and its node vectors would stand in
+* for the vectors of the same name below.
 let point = 0
 let run = 0
 let dirty = 0
 while run < runs
-  let t = run_temp[run]
-  let vdd = run_vdd[run]
-  set temp = $&t
-  alter VVPWR dc = $&vdd
-  alter VVPB dc = $&vdd
-  let s = run_first[run]
-  while s <= run_last[run]
+  let temperature = run_temp[run]
+  let supply = run_vdd[run]
+  set temp = $&temperature
+  alter VVPWR dc = $&supply
+  alter VVPB dc = $&supply
+  let state = run_first[run]
+  while state <= run_last[run]
     if point >= point_limit
       echo "@@limit $&point"
       quit 1
     end
-    let level = floor(s / 1) % 2 * vdd
-    alter VA dc = $&level
-    let level = floor(s / 2) % 2 * vdd
-    alter VTE_B dc = $&level
-    let mode = run_mode[run]
-    if mode = 0
+    let input_level = floor(state / 1) % 2 * supply
+    alter VA dc = $&input_level
+    let input_level = floor(state / 2) % 2 * supply
+    alter VTE_B dc = $&input_level
+    let hold_mode = run_mode[run]
+    if hold_mode = 0
       alter RHOLD = 1e30
     else
       alter RHOLD = 10
-      if mode = 1
-        let hold = run_hold[run]
+      if hold_mode = 1
+        let hold_level = run_hold[run]
       else
-        let hold = floating_level[run_source[run] + s - run_first[run]]
+        let hold_level = floating_level[run_source[run] + state - run_first[run]]
       end
-      alter VHOLD dc = hold
+      alter VHOLD dc = hold_level
     end
     echo "@@start $&point"
     let attempt = 0
@@ -88,41 +90,41 @@ while run < runs
         optran 1 1 0 0 10u 0
         setplot const
         let dirty = 0
-        set temp = $&t
-        alter VVPWR dc = $&vdd
-        alter VVPB dc = $&vdd
-        let level = floor(s / 1) % 2 * vdd
-        alter VA dc = $&level
-        let level = floor(s / 2) % 2 * vdd
-        alter VTE_B dc = $&level
-        let mode = run_mode[run]
-        if mode = 0
+        set temp = $&temperature
+        alter VVPWR dc = $&supply
+        alter VVPB dc = $&supply
+        let input_level = floor(state / 1) % 2 * supply
+        alter VA dc = $&input_level
+        let input_level = floor(state / 2) % 2 * supply
+        alter VTE_B dc = $&input_level
+        let hold_mode = run_mode[run]
+        if hold_mode = 0
           alter RHOLD = 1e30
         else
           alter RHOLD = 10
-          if mode = 1
-            let hold = run_hold[run]
+          if hold_mode = 1
+            let hold_level = run_hold[run]
           else
-            let hold = floating_level[run_source[run] + s - run_first[run]]
+            let hold_level = floating_level[run_source[run] + state - run_first[run]]
           end
-          alter VHOLD dc = hold
+          alter VHOLD dc = hold_level
         end
       end
 
-      let g = attempt_gmin[attempt]
-      option gmin = $&g
+      let step_gmin = attempt_gmin[attempt]
+      option gmin = $&step_gmin
       op
       let solved = 0
       let solved = length(i(VVPWR))
       if solved > 0
         let level_mv0 = floor(v(z) * 1000)
         let level_rest0 = v(z) * 1000 - level_mv0
-        echo "@@row $&point $&s $&t $&vdd $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD) $&i(VA) $&i(VTE_B) $&level_mv0 $&level_rest0"
-        if mode = 0
+        echo "@@row $&point $&state $&temperature $&supply $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD) $&i(VA) $&i(VTE_B) $&level_mv0 $&level_rest0"
+        if hold_mode = 0
           let floating_level[point] = v(z)
         end
-        let g = attempt_gmin[attempt] * 10
-        option gmin = $&g
+        let step_gmin = attempt_gmin[attempt] * 10
+        option gmin = $&step_gmin
         op
         let solved = 0
         let solved = length(i(VVPWR))
@@ -140,7 +142,7 @@ while run < runs
     destroy all
     setplot const
     let point = point + 1
-    let s = s + 1
+    let state = state + 1
   end
   let run = run + 1
 end

@@ -52,11 +52,11 @@ One run of all six cells on two workers gave these figures, with every transisto
 
 `idle-nadir playback` checks every written file against ngspice. It reads the file with our Liberty reader and finds the input state of each `when` with the boolean parser, which shares no code with the writer. Each value, and `cell_leakage_power` against the mean of the direct runs, must lie within 0.5% of it or 1e-14 A times the supply, whichever is larger. Every pin capacitance is measured again over all its side states and must lie within 0.5%. This is an accuracy gate, and CI fails on a miss.
 
-The files of one cell, netlist and process share two decks, so each deck loads the model library once. The leakage deck, `templates/playback.sp`, includes the file's netlist as it is and loops over the corners of its files and over every state with `set temp`, `alter` and a fresh `op` for each value. A state whose three-state output is off runs held at each rail, and the larger value counts. The holding source VHOLD sits behind the resistor RHOLD, which a held case closes to 1 ohm and a free case opens to 1e30 ohm. We close it no further, because ngspice gets VHOLD's current from the voltage across RHOLD: at 1e-3 ohm that current moves in steps of 2e-13 A, and a held value of ebufn_8 at -40 C missed its bound by almost a factor of two. The capacitance deck, `templates/playback_capacitance.sp`, ramps the inputs on one instance of the cell and drives a three-state output on an instance of its own, as the characterisation does. With six cells, two netlists and three processes that makes 36 leakage and 36 capacitance decks. Our run of the standby job's 72 files loaded the model 79 times, seven of them for fresh decks of the ladder below, where one deck per file and mode had loaded it 183 times.
+The files of one cell, netlist and process share two decks, so each deck loads the model library once. The leakage deck, `templates/playback.sp`, includes the file's netlist as it is and loops over the corners of its files and over every state with `set temp`, `alter` and a fresh `op` for each value. A state whose three-state output is off runs held at each rail, and the larger value counts. The holding source VHOLD sits behind the resistor RHOLD, which a held case closes to 10 ohm and a free case opens to 1e30 ohm, as in the leakage session. We close it no further, because ngspice gets VHOLD's current from the voltage across RHOLD: at 1e-3 ohm that current moves in steps of 2e-13 A, and a held value of ebufn_8 at -40 C missed its bound by almost a factor of two. The capacitance deck, `templates/playback_capacitance.sp`, ramps the inputs on one instance of the cell and drives a three-state output on an instance of its own, as the characterisation does. With six cells, two netlists and three processes that makes 36 leakage and 36 capacitance decks. One deck per file and mode had loaded the model 183 times for the standby job's 72 files (`doc/performance.md`).
 
 Every case prints a start marker, one row and an end marker, and the row repeats the case's number, T, V, state (or pin and side state), hold and `gmin`. The parser checks each row against the plan, so a row that is missing, garbled or out of place fails the values that it carries by file, corner and `when`, and the other values are still judged. An unknown line inside a case fails that case, and one outside every case fails the deck.
 
-The leakage deck starts with `optran 1 1 1 0 10u 0`, which turns off ngspice's "Transient op" fallback, so an `op` that finds no operating point leaves no vectors. The script then solves the case again in the same deck at the next step of the `gmin` ladder, after `reset` and after setting the temperature and every source again. On the O2 case of the review, a2111oi_1 extracted at -40 C and 1.95 V, this gives the value of a fresh deck at that `gmin` in every printed digit. A case that printed a row along with a convergence message fails at that step, and runs again with the others that did in a fresh deck at the next step (`STEM_gminG.sp`). Capacitance cases climb the ladder only in fresh decks.
+The leakage deck stops an `op` at a failed dynamic gmin stepping with `set dyngmin` and `optran 1 1 0 0 10u 0`, as the leakage session does, so an `op` that finds no operating point leaves no vectors. The script then solves the case again in the same deck at the next step of the `gmin` ladder, after `reset` and after setting the temperature and every source again. On the O2 case of the review, a2111oi_1 extracted at -40 C and 1.95 V, this gives the value of a fresh deck at that `gmin` in every printed digit. A case that printed a row along with a convergence message fails at that step, and runs again with the others that did in a fresh deck at the next step (`STEM_gminG.sp`). Capacitance cases climb the ladder only in fresh decks.
 
 ## Result cache
 
