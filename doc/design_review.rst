@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan ("Idle-Nadir architecture") went through three reviews. The first
+The plan ("Idle-Nadir architecture") went through four reviews. The first
 looked for faults in ordinary operation (O1 to O5), in limits, errors and mode
 changes (L1 to L5), and in budgets (B1 to B5). The second looked at the
 disabled three-state output (S1 to S3), and the third at the device fits and
-the corners written from the model (F1 to F3). This table gives one row per
+the corners written from the model (F1 to F3). The fourth looked at the load
+structure of the sessions, the state model, the Monte Carlo check and block
+standby (N1 to N5), and its rows join this table as their issues are built. This table gives one row per
 finding: the failing case, its severity, the fix or the reason for none, and
 the test or run that shows the fix. A part that is not built yet names its
 row in ``signoff/pending``, whose reason carries the rule that the fix sets.
@@ -205,7 +207,10 @@ Findings
      - Fixed. ``Deck.HeldOutputHasItsSourceInEveryRow`` and
        ``RealSession.DisabledStateAgreesWithTheBenchDeck``, which compares
        the held values with the bench run of the leakage report's section
-       "Three-state outputs".
+       "Three-state outputs". Since the held solves joined the cell's own
+       session, the source reaches Z through a 10 ohm switch resistor,
+       which drops 34 nV at the largest held current (3.4 nA, ebufn_8
+       extracted at ff, 125 C and 1.60 V).
    * - S2
      - On a driven bus a disabled ebufn_8 leaks up to 2.44 times (hot) and
        8.42 times (cold, A low) its floating value, which the library would
@@ -259,3 +264,17 @@ Findings
      - Partly built. Playback of the grid corners at 0.5% is built
        (``Playback.JustInsideAndPastHalfAPercent``). Corners written from the
        model are ``idle-nadir:unbuilt:model-corners``.
+   * - N5
+     - Playback repeats the characterisation's 36 leakage and 36
+       capacitance sessions, whose time past the model loads is mostly the
+       capacitance transients, so even grouped it costs about as much as
+       the characterisation and could not meet 4 minutes. The Monte Carlo
+       decks and block standby had no line in the time table, which
+       already summed to 60 minutes.
+     - medium
+     - Playback gets 6 minutes, grouped into one leakage and one
+       capacitance deck for each cell, netlist and process. The table gets
+       lines for the fits with Monte Carlo (3) and block standby (3), and
+       the ``signoff run`` lines take the time that run G measured, which
+       leaves a margin of 14 minutes.
+     - Fixed. PLACEHOLDER_N5

@@ -1,24 +1,52 @@
 # Performance
 
-A leakage session costs one model load plus two `op` solves per point, one at the point's `gmin` and one at ten times that for the `gmin` check. Every point frees its plot with `destroy all`, so the cost of a point stays flat along the session. These figures are benchmarks, not tests, and nothing in CI depends on them.
+Each cell, netlist and process gets one leakage session and one capacitance session, so each step loads the model library once per cell, netlist and process. The leakage session holds and forces a three-state output too, and it retries a point that finds no operating point at the next `gmin` step without leaving the session. A session costs one model load plus two `op` solves per point, one at the point's `gmin` and one at ten times that for the `gmin` check. Every point frees its plot with `destroy all`, so the cost of a point stays flat along the session. Playback follows the same rule, with one leakage deck and one capacitance deck for each cell, netlist and process. These figures are benchmarks, not tests, and nothing in CI depends on them.
 
-## Characterisation against its floor
+## The gmin ladder inside the session
 
-`bench/session_cost.sh` times a one-point and a 64-point session of a2111oi_1 at tt, three times each, and stamps every point's end marker as ngspice writes it. The model load is the one-point session less one point. The floor is that of the standby job as it stood at run D, with two cells and no capacitance sessions: six model loads plus 384 points times the cost of a point, divided by two workers. The script then runs `idle-nadir characterise` twice. Since run D the default cells have grown to six and each has capacitance sessions, so the script's floor no longer describes what `characterise` runs, and its last two rows would compare unlike things until the script is renewed. We have not run it since.
+A point whose `op` finds no solution at 1e-18 S used to be solved again in a fresh session at the next step, and each such session cost a model load. Twenty-three of the 107 sessions of the standby job were such steps, nearly all for extracted cells at -40 C. A retry in the same session is cheap, but we take it only where it gives the value of a fresh session.
 
-Run D: `TMPDIR=/tmp/sc bench/session_cost.sh` on 2026-12-22 at 18:27 UTC, 8 cores (`nproc`), ngspice-45, on an otherwise quiet machine.
+We compared the two on review O2's case, a2111oi_1 from `tests/cases/extraction` at tt, -40 C and 1.95 V, where states 15, 23, 27, 30 and 31 find no operating point at 1e-18 S. Run H was a set of hand-edited copies of the session deck over all 32 states, run one after another in ngspice-45 between 04:20 and 04:45 UTC on 2026-12-23. The table gives state 15 solved at 1e-17 S, in amperes as the rows print them.
+
+| Solve of state 15 at 1e-17 S | VPWR | VPB | VGND | VNB |
+|---|---:|---:|---:|---:|
+| fresh session of the point alone | 0 | -4.49918e-14 | 4.51709e-14 | 9.98035e-28 |
+| retried in the session after the failed `op` | -3.46945e-18 | -4.49918e-14 | 4.51698e-14 | 9.98011e-28 |
+| retried in the session after `reset` | 0 | -4.49918e-14 | 4.51709e-14 | 9.98035e-28 |
+
+A plain retry misses six-digit agreement in VGND. The failed `op` also moves the points after it, so state 16 at 1e-18 S read -2.51535e-17 A in VPWR and 2.93061e-26 A in VNB in the old form of the session, against -6.93889e-18 A and 2.93231e-26 A in a fresh session. Every one of these differences lies far under the 1e-14 A floor of the point checks, but they are differences. After `reset`, which rebuilds the circuit from the parsed deck in about 20 ms, the retried point and the points after it printed the same six digits as fresh sessions, and so did states 23, 27, 30 and 31. `reset` drops every `alter`, the temperature and the `optran` settings, so the script sets them all again. `GminLadder.RetryInTheSessionRepeatsAFreshSession` keeps this comparison for states 15 and 16, and it fails when the `reset` is taken out of the template.
+
+The script sees a failed `op` only where it leaves no vectors. ngspice 45 follows a failed dynamic gmin stepping with true gmin stepping, source stepping and a transient run, and any of them may print values after the message "Dynamic gmin stepping failed", which fails the point at that step in any case. The session turns the three off with `set dyngmin` and `optran 1 1 0 0 10u 0`, so no accepted value can change, and such a point is retried in the session. A point that still prints values with a convergence message, or fails a check, is solved again in a fresh session at the next step.
+
+These runs of `build/idle-nadir standby` with a cold cache show the effect. They ran on 8 cores (`nproc`) between 04:14 and 04:57 UTC on 2026-12-23, while another worktree built and ran tests at the same time, at a load average of 2 to 4.
+
+| Form of the sessions | Sessions | Pool | Whole command |
+|---|---:|---:|---:|
+| before this change, held and forced in sessions of their own, fresh ladder sessions | 107 | 386.39 s | 397 s |
+| held and forced in the leakage session, retries after `reset` | 81 | 336.55 s | 346 s |
+| the same, with the fallbacks after a failed dynamic gmin stepping turned off | 72 | 320.34 s | 331 s |
+
+The store of the last run holds the same points as the first, none failed, and no stored value moved by more than 0.30 of the 1e-14 A floor times the supply. The largest relative change of a value above that floor was 0.03%, in ebufn_8 at ss, -40 C and 1.95 V, and a 3.9 fW state of o32ai_4 under the floor moved by 1.1%. 38 points were accepted at another step of the ladder than before, all extracted at -40 C.
+
+## Both steps against their floors
+
+`bench/session_cost.sh` measures the model load and the cost of an `op` from a one-point and a 64-point session of a2111oi_1 at tt, three times each. It then runs `idle-nadir characterise` and `idle-nadir playback`, each with a cold cache, and reads every ngspice run that each step left in its run folders. A run lasts from the write of its deck to the last write of its log, and each `op` or transient prints one "Doing analysis" line. The floor of a step is its model loads, plus its leakage `op` solves times the cost of one, plus the time past the model load of its capacitance runs, all over the two workers. The script fails when the runs that it finds differ from the model loads on the step's pool line.
+
+Run I: `TMPDIR=/tmp/sc bench/session_cost.sh` from 05:24 to 05:35 UTC on 2026-12-23, 8 cores (`nproc`), ngspice-45, at a load average of about 2.
 
 | Quantity | Value |
 |---|---:|
-| session of 1 point, median of 3 | 3.43 s |
-| session of 64 points, median of 3 | 3.84 s |
-| model load | 3.43 s |
-| one point, two solves, from the end markers | 2.03 ms |
-| floor of the standby job on two workers | 10.68 s |
-| `idle-nadir characterise`, first run | 14.13 s, 1.32 times the floor |
-| `idle-nadir characterise`, second run | 11.96 s, 1.12 times the floor |
+| session of 1 point, median of 3 | 3.82 s |
+| session of 64 points, median of 3 | 3.94 s |
+| model load | 3.82 s |
+| one `op` | 0.9 ms |
 
-The floor is almost all model load, and the load of the same deck varies from run to run by more than a whole 64-point session costs on top of it (3.9 to 7.6 s for one point in the runs of that day). The points themselves add under a second. The plan's target is 1.2 times the floor, which the second run meets and the first misses. Earlier runs the same day, with a previous form of the script that built the same 64-point deck by joining two, gave 1.00 to 1.27 times the floor.
+| Step | Leakage runs | Capacitance runs | Leakage `op` solves | Capacitance past the load | Floor | Pool | Pool over floor |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| `characterise` | 36 | 36 | 3,794 | 330.65 s | 304.64 s | 325.85 s | 1.070 |
+| `playback` | 36 | 36 | 1,870 | 317.24 s | 297.07 s | 311.74 s | 1.049 |
+
+Both steps now load the model once for each cell, netlist and process, and no point or case needed a fresh session of the ladder. Past the loads, both floors are almost all capacitance transients. Playback measures every pin again over every side state, so it cannot cost much less than the characterisation. Both pools stay within the plan's target of 1.2 times their floor. The command times of this run were 327.29 s and 311.90 s, so the Icarus Verilog truth tables and the store add only a second or two to the pool. The model load varies from run to run by more than a whole 64-point session costs on top of it (3.65 to 3.98 s for one point here), so the cost of an `op`, which comes from the difference of the two medians, is only a rough figure. At 0.9 ms it adds 1.7 s to the standby floor.
 
 ## One long session with and without `destroy all`
 
