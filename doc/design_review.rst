@@ -195,8 +195,8 @@ Findings
        ``Cache.CopyAtAnotherPathHitsTheSameEntry`` and
        ``Cache.ByteChangedTwoLevelsDownMisses``. Each planted fault is listed
        in one configuration, and ``doc/performance.md`` keeps the CI time
-       table. The standby step and playback run over the plan's budget,
-       which ``idle-nadir:budget:characterisation`` names.
+       table. The standby step and playback now meet their 6 minutes each
+       (run J there), with one model load per cell, netlist and process.
    * - S1
      - A 1e15 ohm tie carries at most 1.6 fA at 1.60 V, so both tied runs
        of disabled ebufn_8 sit at the floating level, within 0.7 mV and
@@ -277,4 +277,9 @@ Findings
        lines for the fits with Monte Carlo (3) and block standby (3), and
        the ``signoff run`` lines take the time that run G measured, which
        leaves a margin of 14 minutes.
-     - Fixed. PLACEHOLDER_N5
+     - Fixed. ``PlaybackGroup.MissingRowFailsThatCornerByName``,
+       ``PlaybackGroup.GarbledRowFailsThatCornerByName`` and
+       ``PlaybackGroup.CornersInSwappedOrderFail``. In run J of
+       ``doc/performance.md`` playback loaded the model 72 times and took
+       312 s, and the standby step 349 s. The time table there is the
+       plan's, with the measured time of each step.

@@ -142,6 +142,89 @@ TEST(GminLadder, SensitivityIsJudgedOnTheLeastLeakingState) {
     }
 }
 
+namespace {
+
+// A plan of the one-input cell whose output Y is held and forced after its free point
+SessionPlan held_one_input_plan() {
+    auto plan = one_input_plan({{1, 25, 1.8}});
+    plan.held = "Y";
+    plan.points.push_back({1, 25, 1.8, 0.0, "held"});
+    plan.points.push_back({1, 25, 1.8, 0.0, "forced", 0});
+    return plan;
+}
+
+// Rows with the holding source's current after the supplies, and Y at `level` volts
+std::string canned_held_output(const SessionPlan& plan, const std::vector<CannedPoint>& values,
+                               const std::vector<double>& held, double level) {
+    std::string text = "\nCircuit: * canned\n\n";
+    for (std::size_t i = 0; i < plan.points.size(); ++i) {
+        const auto& point = plan.points[i];
+        const auto& value = values[i];
+        double millivolts = std::floor(level * 1000);
+        text += fmt::format("@@start {}\n@@row {} {} {:g} {:g} {:g} {:g} {:g} {:g} {:g} 0 {:g} {:.6f}\n", i, i, point.state,
+                            point.temperature, point.voltage, value.supply[0], value.supply[1], value.supply[2],
+                            value.supply[3], held[i], millivolts, level * 1000 - millivolts);
+        text += fmt::format("@@check {} {:g} {:g} {:g} {:g} {:g}\n@@end {}\n", i, value.supply_check[0],
+                            value.supply_check[1], value.supply_check[2], value.supply_check[3], held[i], i);
+    }
+    return text + fmt::format("@@done {}\n", plan.points.size());
+}
+
+}  // namespace
+
+// The free point breaks KCL at 1e-18 S, so its forced point, which needs the free point's level, goes with
+// it to a fresh session at 1e-17 S, and the held point stays at 1e-18 S.
+TEST(GminLadder, ForcedPointFollowsItsFreePointToTheNextStep) {
+    auto plan = held_one_input_plan();
+    // the held point's source sinks what VPWR delivers beyond VGND's return
+    CannedPoint held_point{{-3e-11, 0, 1e-11, 0}, {-3e-11, 0, 1e-11, 0}};
+    std::vector<double> asked;
+    auto runner = [&](const std::string&, const std::string& deck) {
+        double gmin = gmin_of(deck);
+        asked.push_back(gmin);
+        if (gmin == 1e-18)
+            return canned_held_output(plan, {unbalanced(2e-11), held_point, good(2e-11)}, {0, 2e-11, 0}, 1.2345678);
+
+        // the fresh session holds the free point and its forced point only
+        SessionPlan step = plan;
+        step.points = {plan.points[0], plan.points[2]};
+        step.points[1].source = 0;
+        return canned_held_output(step, {good(2e-11), good(2e-11)}, {0, 1e-16}, 0.8765432);
+    };
+    auto measurement = measure(plan, leakage_template(), patterns(), runner);
+    EXPECT_EQ(asked, (std::vector<double>{1e-18, 1e-17}));
+    ASSERT_TRUE(measurement.failures.empty()) << measurement.failures[0].describe();
+    ASSERT_EQ(measurement.points.size(), 3u);
+    EXPECT_EQ(measurement.points[0].condition, "");
+    EXPECT_DOUBLE_EQ(measurement.points[0].gmin, 1e-17);
+    EXPECT_EQ(measurement.points[1].condition, "held");
+    EXPECT_DOUBLE_EQ(measurement.points[1].gmin, 1e-18);
+    EXPECT_EQ(measurement.points[2].condition, "forced");
+    EXPECT_DOUBLE_EQ(measurement.points[2].gmin, 1e-17);
+    EXPECT_NEAR(measurement.points[2].hold_voltage, 0.8765432, 1e-9);
+}
+
+// A free point that fails at every step leaves its forced point without a level, which fails it by name
+TEST(GminLadder, ForcedPointWithoutItsFreePointFails) {
+    auto plan = held_one_input_plan();
+    CannedPoint held_point{{-3e-11, 0, 1e-11, 0}, {-3e-11, 0, 1e-11, 0}};
+    auto runner = [&](const std::string&, const std::string& deck) {
+        if (gmin_of(deck) == 1e-18)
+            return canned_held_output(plan, {unbalanced(2e-11), held_point, good(2e-11)}, {0, 2e-11, 0}, 1.2);
+        SessionPlan step = plan;
+        step.points = {plan.points[0], plan.points[2]};
+        step.points[1].source = 0;
+        return canned_held_output(step, {unbalanced(2e-11), good(2e-11)}, {0, 0}, 1.2);
+    };
+    auto measurement = measure(plan, leakage_template(), patterns(), runner);
+    ASSERT_EQ(measurement.points.size(), 1u);
+    EXPECT_EQ(measurement.points[0].condition, "held");
+    ASSERT_EQ(measurement.failures.size(), 2u);
+    auto text = measurement.failures[1].describe();
+    EXPECT_NE(text.find("with Y forced to its floating level"), std::string::npos) << text;
+    EXPECT_NE(text.find("gmin 1e-15: its free point found no floating level in this session"), std::string::npos) << text;
+}
+
 TEST(GminLadder, SessionErrorIsNotLaddered) {
     auto plan = one_input_plan({{0, 25, 1.8}});
     auto runner = [&](const std::string&, const std::string&) { return std::string("Error: something else\n"); };

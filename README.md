@@ -17,9 +17,9 @@ Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for ou
 
 Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
 
-Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the forced solve below needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point whose `op` finds no operating point is solved again in the same session at `gmin` 1e-17, 1e-16 and then 1e-15 S. Such an `op` fails its point at that step in any case, since it prints "Dynamic gmin stepping failed". The deck turns off what ngspice would try next, true gmin stepping (`set dyngmin`), source stepping and the transient fallback (`optran 1 1 0 0 10u 0`), so that the `op` stops there and leaves no vectors, and the script tells that from a probe of `i(VVPWR)`. Before a retry, and before the next point after any failed `op`, the script rebuilds the circuit with `reset` and sets the temperature and every source again, because a failed `op` leaves the solver in a state that moves later solutions in their fifth digit. `GminLadder.RetryInTheSessionRepeatsAFreshSession` shows on review O2's case that a retry made this way prints the same six digits as a fresh session. A point that converged but printed a convergence message, or fails a check, is solved again in a fresh session at the next step. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
+Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the level that the store records for a forced point needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point whose `op` finds no operating point is solved again in the same session at `gmin` 1e-17, 1e-16 and then 1e-15 S. Such an `op` fails its point at that step in any case, since it prints "Dynamic gmin stepping failed". The deck turns off what ngspice would try next, true gmin stepping (`set dyngmin`), source stepping and the transient fallback (`optran 1 1 0 0 10u 0`), so that the `op` stops there and leaves no vectors, and the script tells that from a probe of `i(VVPWR)`. Before a retry, and before the next point after any failed `op`, the script rebuilds the circuit with `reset` and sets the temperature and every source again, because a failed `op` leaves the solver in a state that moves later solutions in their fifth digit. `GminLadder.RetryInTheSessionRepeatsAFreshSession` shows on review O2's case that a retry made this way prints the same six digits as a fresh session. A point that converged but printed a convergence message, or fails a check, is solved again in a fresh session at the next step. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
 
-A cell whose output floats in some states, by the kit's Verilog model, holds and forces that output in the same session, after its free points. A source `VHOLD` reaches the output through a switch resistor `RHOLD`, 1e30 ohm while the output is free and 10 ohm while it is held. The session holds the output in each disabled state at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. Then it forces the output to the level it floated at, which the free points stored in a vector, so that the level never passes through printed text. The 10 ohm drop is under a microvolt at the largest held current, and a smaller resistor would cost resolution, since the source current is only resolved to about the supply times 2e-16 over `RHOLD`. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
+A cell whose output floats in some states, by the kit's Verilog model, holds and forces that output in the same session, after its free points. A source `VHOLD` reaches the output through a switch resistor `RHOLD`, 1e30 ohm while the output is free and 10 ohm while it is held. The session holds the output in each disabled state at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. Then it forces the output to the level it floated at, which the free points stored in a vector, so that the level never passes through printed text. The 10 ohm drop is 34 nV at the largest held current, 3.4 nA, and a smaller resistor would cost resolution, since the source current is only resolved to about the supply times 2e-16 over `RHOLD`. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
 
 Beside each leakage session runs a capacitance session from `templates/capacitance.sp`. It measures every input over every side state of the other inputs, and a three-state output with its driver off, as the charge over swing on a 2 ns ramp, and `doc/capacitance.md` describes it. A measurement that does not converge climbs the same `gmin` ladder, and every node of these decks has a 1e15 ohm shunt to ground, so that a node that only off devices reach has one DC level at -40 C.
 

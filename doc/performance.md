@@ -93,20 +93,25 @@ Most of that time goes into reading the kit's whole GDS, since a run that only s
 
 ## CI
 
-The plan's budget for CI is 60 minutes. The step times below come from run G, `.ci/run` on a clean clone of main at the commit "Signoff configurations solve at gmin 1e-18 S", with an empty HOME, from 00:52 to 01:16 UTC on 2026-12-23. The unit tests ran with one ctest job per core, on 8 cores, and the simulations on the standby job's two workers.
+The plan's budget for CI is 60 minutes, and the table below is the plan's time table with the measured time of each step. The times come from run J, `.ci/run` on a clean clone of main at the commit "Session cost bench renewed for both steps; performance, review and leakage report updated", with an empty HOME, from 05:43 to 06:00 UTC on 2026-12-23. The unit tests ran with one ctest job per core, on 8 cores, and the simulations on the two workers of the job pool.
 
-| Step | Time | Plan's budget |
+| Step | Plan's budget | Run J |
 |---|---:|---:|
-| packages, build and unit tests (`make test`, 244 tests) | 211 s | 8 min |
-| extraction, characterisation and Liberty of the six cells from both netlists (`make standby`), 107 sessions | 448 s | 6 min |
-| playback of the 72 written files, 2,336 values, 183 decks | 585 s | none set |
-| `signoff run signoff/standby_plain.toml`, its two planted faults taking 65 s of it | 77 s | 15 min for the runs and 20 min for the faults |
-| `signoff run signoff/standby_extracted.toml`, its planted fault taking 68 s of it | 84 s | (the same) |
-| whole run | 1,405 s | 60 min |
+| packages | 3 min | 140 s with the next line (`make test`, 260 tests) |
+| build and unit tests | 5 min | (the same) |
+| characterisation of the CI sample, cold cache (`make standby`, with extraction and Liberty), 72 model loads | 6 min | 349 s |
+| playback of every written file, cold cache, 72 files, 2,336 values, 72 model loads | 6 min | 312 s |
+| audit of the sample's corners and the definition study | 4 min | not built yet |
+| fits and the Monte Carlo decks | 3 min | not built yet |
+| block standby (Yosys, OpenSTA, ngspice) | 3 min | not built yet |
+| four `signoff run`s without faults | 6 min | two built, 35 s of the two runs below |
+| five planted faults | 10 min | three built, 167 s of the two runs below |
+| margin | 14 min | |
+| whole run | 60 min | 1,003 s |
 
-The standby step is 1.5 minutes over its budget, and it stands in `signoff/pending` as `idle-nadir:budget:characterisation`. Loading the model library costs about 3.4 s a session, so the 107 sessions spend about 360 s of the two workers' time on loads alone. Of those sessions, 36 measure capacitance, 12 hold or force ebufn_8's output, and 23 are steps of the `gmin` ladder for points of the extracted netlists at -40 C. In this issue we made the step cheaper in three ways. The capacitance transients take a 20 ps step instead of 10 ps (`doc/capacitance.md`, section "Time step"), the 1e15 ohm shunt of the capacitance decks spares them the ladder sessions, and the pool starts the longest jobs first.
+The two `signoff run`s took 117 s for `signoff/standby_plain.toml`, whose two planted faults took 98 s of it, and 85 s for `signoff/standby_extracted.toml`, whose planted fault took 69 s.
 
-Playback costs more than the characterisation, because each of its 72 files gets decks of its own, and so one model load for each of 183 decks. The plan's table has no line for playback, and it is larger than the margin of 7 minutes. Grouping the corners of one process into one deck would halve its loads. The same pending row names it.
+Before this change, run G (`.ci/run` on a clean clone of main at the commit "Signoff configurations solve at gmin 1e-18 S", from 00:52 to 01:16 UTC on 2026-12-23) loaded the model 107 times in the standby step, which took 448 s, and 183 times in playback, which took 585 s. Its `signoff run`s took about 1.5 minutes each with their faults. Each step now loads it once for each cell, netlist and process, 36 leakage and 36 capacitance sessions, and no point or case needed a fresh session of the ladder. The standby step meets its 6 minutes with 11 s to spare. Its pool is within 1.1 times its floor (run I above), and past the model loads that floor is almost all capacitance transients, so the step cannot get much cheaper without fewer transients.
 
 Each planted fault is listed in one configuration only: the two writer faults in `signoff/standby_plain.toml` and the doubled NMOS length in `signoff/standby_extracted.toml`. Each builds the tool afresh in `build/fault`, because a copied CMake tree names the original's absolute paths, and that build takes most of its minute. It then remakes only what its patch touches, the plain Liberty, mux4_1's plain Liberty or the extraction of o32ai_4. The copy carries `build/cache`, so the mux4_1 fault's playback found both of its decks in the cache (`pool: 1 jobs, 2 runs, 2 hits`), as did the clean run that signoff makes before it.
 
