@@ -196,8 +196,8 @@ Findings
        ``Cache.ByteChangedTwoLevelsDownMisses``. Each planted fault is listed
        in one configuration, and ``doc/performance.md`` keeps the CI time
        table. With one model load per cell, netlist and process, playback
-       meets its 6 minutes, and the standby step met them in run J there
-       and missed them by 14 s in run K, which
+       meets its 6 minutes, and the standby step met them in runs J and L
+       there and missed them by 14 s in run K, which
        ``idle-nadir:budget:characterisation`` names.
    * - S1
      - A 1e15 ohm tie carries at most 1.6 fA at 1.60 V, so both tied runs
@@ -281,7 +281,7 @@ Findings
        leaves a margin of 14 minutes.
      - Fixed. ``PlaybackGroup.MissingRowFailsThatCornerByName``,
        ``PlaybackGroup.GarbledRowFailsThatCornerByName`` and
-       ``PlaybackGroup.CornersInSwappedOrderFail``. In runs J and K of
+       ``PlaybackGroup.CornersInSwappedOrderFail``. In runs J, K and L of
        ``doc/performance.md`` playback loaded the model 72 times and took
-       312 s and 359 s. The time table there is the plan's, with the
+       312 s, 359 s and 315 s. The time table there is the plan's, with the
        measured time of each step.
