@@ -118,10 +118,7 @@ std::string render_capacitance_deck(const std::string& template_text, const Capa
         "bench_state", "fall_end", "high_probe", "lead", "leakage", "level", "low_probe", "m", "measures",
         "period", "pin", "point", "point_limit", "ramp", "rise_end", "run", "runs", "s", "settle", "step", "t",
         "vdd", "q_rise", "q_fall", "i_high", "i_low", "leakage_low"};
-    for (const auto& port : plan.ports)
-        if (contains(script_names, node_name(port)))
-            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the capacitance script",
-                                                 plan.cell, port));
+    refuse_ports_named_like(plan.cell, plan.ports, script_names, "capacitance");
     std::size_t measures = points.size() / plan.corners.size();
     // compose takes fewer than 1000 arguments
     if (measures > 900 || plan.corners.size() > 900)

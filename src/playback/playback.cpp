@@ -259,9 +259,7 @@ std::string render_leakage_playback(const std::string& template_text, const Leak
                                                   "hold_level", "step", "steps", "step_gmin", "solved", "level", "power",
                                                   "ladder", "run_temp", "run_vdd", "run_last", "case_state",
                                                   "case_held", "case_hold"};
-    for (const auto& port : bench.ports)
-        if (std::find(vectors.begin(), vectors.end(), node_name(port)) != vectors.end())
-            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the playback script", bench.cell, port));
+    refuse_ports_named_like(bench.cell, bench.ports, vectors, "playback");
 
     // runs of cases at one corner
     std::vector<std::size_t> run_corners;

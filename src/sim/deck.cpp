@@ -109,10 +109,7 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     static const std::vector<std::string> script_names{
         "point", "run", "runs", "state", "temperature", "supply", "step_gmin", "input_level", "hold_mode",
         "hold_level", "attempt", "attempts", "dirty", "solved", "point_limit", "floating_level", "hold_node"};
-    for (const auto& port : plan.ports)
-        if (std::find(script_names.begin(), script_names.end(), node_name(port)) != script_names.end())
-            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the session script",
-                                                 plan.cell, port));
+    refuse_ports_named_like(plan.cell, plan.ports, script_names, "session");
 
     auto runs = runs_of(plan);
     // compose takes fewer than 1000 arguments

@@ -57,6 +57,14 @@ std::string node_name(const std::string& port) {
     return node;
 }
 
+void refuse_ports_named_like(const std::string& cell, const std::vector<std::string>& ports,
+                             const std::vector<std::string>& vectors, const std::string& script) {
+    for (const auto& port : ports)
+        if (std::find(vectors.begin(), vectors.end(), node_name(port)) != vectors.end())
+            throw std::runtime_error(fmt::format("{}: port {} has the name of a vector of the {} script", cell, port,
+                                                 script));
+}
+
 std::vector<std::string> split_words(const std::string& line) {
     std::istringstream stream(line);
     std::vector<std::string> result;

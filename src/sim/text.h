@@ -20,6 +20,11 @@ std::string deck_number(double value);
 // The node of a port, in lower case
 std::string node_name(const std::string& port);
 
+// Throws when a port's node has the name of one of a control script's vectors. After an op or a
+// transient, ngspice reads the node vector of the plot in place of the script's vector of that name.
+void refuse_ports_named_like(const std::string& cell, const std::vector<std::string>& ports,
+                             const std::vector<std::string>& vectors, const std::string& script);
+
 // Fields of a line split at white space
 std::vector<std::string> split_words(const std::string& line);
 
