@@ -1,10 +1,13 @@
-# Idle-Nadir: set-up, build, the standby job and the tests
+# Idle-Nadir: set-up, build, the main job (standby, then the audit) and the tests
 BUILD ?= build
 JOBS ?= 2
 # one test process per core, so that tests sharing a file clash at once
 TEST_JOBS ?= $(shell nproc)
 
-.PHONY: packages build standby test
+.PHONY: all packages build standby audit test
+
+# the main job: the standby characterisation, then the audit, which reads the store that it leaves
+all: standby audit
 
 packages:
 	scripts/install-packages
@@ -15,6 +18,9 @@ build: packages
 
 standby: build
 	$(BUILD)/idle-nadir standby
+
+audit: build
+	$(BUILD)/idle-nadir audit
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j$(TEST_JOBS)

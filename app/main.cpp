@@ -1,4 +1,6 @@
 // idle-nadir: state-dependent leakage of sky130_fd_sc_hd cells
+#include "audit/audit_step.h"
+#include "audit/shipped.h"
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "report/leakage_report.h"
@@ -26,6 +28,8 @@ struct Options {
     std::string kit = "sky130";
     std::vector<std::string> netlists = netlist_names();
     std::string corners = "signoff/standby.limits.toml";
+    std::string audit_corners = "signoff/audit.limits.toml";
+    std::string audit_set = "config/audit.toml";
     std::string cell_list = "config/cells.toml";
     std::vector<std::string> cells;
     unsigned workers = 2;
@@ -35,7 +39,12 @@ void add_common(CLI::App* command, Options& options) {
     command->add_option("--kit", options.kit, "process kit")->capture_default_str();
     command->add_option("--netlist", options.netlists, "netlists the cells are taken from, plain or extracted")
         ->capture_default_str();
-    command->add_option("--corners", options.corners, "TOML file with [[corner]] entries")->capture_default_str();
+    command->add_option("--corners", options.corners, "TOML file with the standby [[corner]] entries")->capture_default_str();
+    command->add_option("--audit-corners", options.audit_corners,
+                        "TOML file with the shipped [[corner]] entries that the audit writes Liberty for")
+        ->capture_default_str();
+    command->add_option("--audit-set", options.audit_set, "TOML file with the audit's fixed set of shipped corners")
+        ->capture_default_str();
     command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
     command->add_option("--cell", options.cells, "cell to run instead of the default list");
 }
@@ -70,6 +79,14 @@ int main(int argc, char** argv) {
     playback_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
     std::vector<std::string> playback_corners;
     playback_command->add_option("--corner", playback_corners, "corner to play back instead of every standby corner");
+
+    auto* audit_command = app.add_subcommand(
+        "audit", "compare the kit's shipped leakage with the store at every shipped corner, and write its corrected Liberty");
+    add_common(audit_command, options);
+    audit_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+    std::string audit_pending = "signoff/pending";
+    audit_command->add_option("--pending", audit_pending, "pending list that carries each missed median")
+        ->capture_default_str();
 
     auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell and process");
     std::string deck_cell, deck_process = "tt";
@@ -167,12 +184,41 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        if (*audit_command) {
+            auto start = std::chrono::steady_clock::now();
+            auto written = read_corners(options.audit_corners);
+            auto shipped = read_shipped(kit.hd_liberty_dir(), read_audit_set(options.audit_set), cells);
+            audited_corners(shipped, written);
+            AuditRequest request{cells, options.netlists, written, audit_pending, "idle-nadir audit", options.workers};
+            auto result = run_audit(paths, kit, shipped, request);
+
+            for (const auto& median : result.findings.medians)
+                fmt::print("{} {}: median {:.3g}% of {} values against {:.0f}%, {}\n", median.corner, median.netlist,
+                           100 * median.median, median.values, 100 * median.limit,
+                           median.met() ? "met" : "missed, a finding on the kit");
+            for (const auto& row : result.definitions)
+                fmt::print("definitions {} {}: record {}, VPWR only {}, {}default gmin {}\n", row.corner, row.netlist,
+                           definition_text(row.record), definition_text(row.vpwr_only),
+                           row.well_diode ? "n-well diode " + definition_text(*row.well_diode) + ", " : "",
+                           definition_text(row.default_gmin));
+            fmt::print("audit: {} state values, {} coverage, {} mean and {} order findings, {} corrected Liberty files\n",
+                       result.findings.states.size(), result.findings.coverage.size(), result.findings.mean.size(),
+                       result.findings.order.size(), result.written.size());
+            fmt::print("{}\n", result.pool);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            fmt::print("audit: {} shipped corners, {} twins, {:.1f} s\n", shipped.corners.size(), shipped.twins.size(), seconds);
+            for (const auto& error : result.errors) errors.push_back("audit " + error);
+            return report(errors);
+        }
+
         if (*playback_command) {
+            // every written corner, the standby ones and the audit's
+            corners = merge_corners(corners, read_corners(options.audit_corners));
             if (!playback_corners.empty()) {
                 std::vector<Corner> chosen;
                 for (const auto& name : playback_corners) {
                     auto found = std::find_if(corners.begin(), corners.end(), [&](const Corner& c) { return c.name == name; });
-                    if (found == corners.end()) throw std::runtime_error(fmt::format("playback: no corner {} in {}", name, options.corners));
+                    if (found == corners.end()) throw std::runtime_error(fmt::format("playback: no corner {} in {} or {}", name, options.corners, options.audit_corners));
                     chosen.push_back(*found);
                 }
                 corners = chosen;
@@ -202,11 +248,22 @@ int main(int argc, char** argv) {
         }
 
         if (*standby || *characterise_command) {
+            // the audit's shipped corners join the same sessions, and its written corners get capacitance too
             auto start = std::chrono::steady_clock::now();
-            auto result = characterise(paths, kit, cells, options.netlists, corners, options.workers);
+            auto audit_written = read_corners(options.audit_corners);
+            auto shipped = read_shipped(kit.hd_liberty_dir(), read_audit_set(options.audit_set), cells);
+            auto audited = audited_corners(shipped, audit_written);
+            auto written = merge_corners(corners, audit_written);
+            double reading = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            fmt::print("mapped {} shipped corners from {} files in {:.2f} s\n", audited.size(),
+                       audited.size() + shipped.twins.size(), reading);
+
+            start = std::chrono::steady_clock::now();
+            auto result = characterise(paths, kit, cells, options.netlists, written, audited, options.workers);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            fmt::print("characterised {} cells at {} corners in {} sessions, {:.1f} s on {} workers\n", cells.size(),
-                       corners.size(), result.sessions, seconds, options.workers);
+            fmt::print("characterised {} cells at {} written and {} audited corners in {} sessions, {:.1f} s on {} workers\n",
+                       cells.size(), written.size(), merge_corners(written, audited).size() - written.size(),
+                       result.sessions, seconds, options.workers);
             fmt::print("{}\n", result.pool);
             errors.insert(errors.end(), result.errors.begin(), result.errors.end());
         }

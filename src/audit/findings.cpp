@@ -299,6 +299,17 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
                               picowatt(value.measured), fmt::format("{:.7g}", ratio)});
     }
 
+    // values under the floor
+    std::vector<std::vector<std::string>> unresolved_rows;
+    for (const auto& value : findings.unresolved) {
+        if (value.inputs.empty() || value.states.empty())
+            throw std::runtime_error(fmt::format("{} {} {} when \"{}\": no inputs or states", value.cell, value.corner,
+                                                 value.netlist, value.when));
+        unresolved_rows.push_back({value.cell, value.corner, value.netlist, value.when, words(value.inputs),
+                                   state_list(value.states, value.inputs, value.cell), picowatt(value.shipped),
+                                   picowatt(value.measured)});
+    }
+
     // coverage
     std::vector<std::vector<std::string>> coverage_rows;
     std::vector<double> coverage_sizes;
@@ -336,9 +347,9 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
     std::vector<std::vector<std::string>> median_rows, median_table;
     for (const auto& row : findings.medians) {
         bool met = row.met();
-        median_rows.push_back({row.corner, row.netlist, std::to_string(row.values), fmt::format("{:.7g}", row.median),
-                               fmt::format("{:.7g}", row.limit), met ? "yes" : "no"});
-        median_table.push_back({row.corner, row.netlist, std::to_string(row.values),
+        median_rows.push_back({row.corner, row.netlist, std::to_string(row.values), std::to_string(row.unresolved),
+                               fmt::format("{:.7g}", row.median), fmt::format("{:.7g}", row.limit), met ? "yes" : "no"});
+        median_table.push_back({row.corner, row.netlist, std::to_string(row.values), std::to_string(row.unresolved),
                                 fmt::format("{:.2f}%", 100.0 * row.median), fmt::format("{:.0f}%", 100.0 * row.limit),
                                 met ? "met" : "missed"});
     }
@@ -351,8 +362,10 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
 
     text += "## Medians\n\n";
     text += "Each row is the median of `|shipped/measured - 1|` over the state values of one corner and netlist, "
-            "against the specification's limit.\n\n";
-    text += markdown_table({"Corner", "Netlist", "Values", "Median error", "Limit", "Result"}, 2, median_table);
+            "against the specification's limit. States whose measured value lies under 1e-14 A times the supply "
+            "are only bounds, so they have no ratio and are counted apart.\n\n";
+    text += markdown_table({"Corner", "Netlist", "Values", "Under the floor", "Median error", "Limit", "Result"}, 2,
+                           median_table);
 
     text += "## State values\n\n";
     text += "Each row is one shipped `when` against the mean of our measured states that it covers, largest "
@@ -417,6 +430,8 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
     write_text(folder / "findings_state.csv",
                csv({"cell", "corner", "netlist", "when", "inputs", "states", "shipped_pW", "measured_pW", "ratio"},
                    state_rows));
+    write_text(folder / "findings_unresolved.csv",
+               csv({"cell", "corner", "netlist", "when", "inputs", "states", "shipped_pW", "measured_pW"}, unresolved_rows));
     write_text(folder / "findings_coverage.csv", csv({"cell", "corner", "inputs", "missing", "overlapping"}, coverage_rows));
     write_text(folder / "findings_mean.csv",
                csv({"cell", "corner", "cell_leakage_power_pW", "mean_pW", "shipped_over_mean"}, mean_rows));
@@ -424,7 +439,7 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
                csv({"cell", "netlist", "when", "first", "second", "shipped_first_pW", "shipped_second_pW",
                     "measured_first_pW", "measured_second_pW", "shipped_ratio", "measured_ratio"},
                    order_rows));
-    write_text(folder / "medians.csv", csv({"corner", "netlist", "values", "median_error", "limit", "met"}, median_rows));
+    write_text(folder / "medians.csv", csv({"corner", "netlist", "values", "unresolved", "median_error", "limit", "met"}, median_rows));
     write_text(folder / "findings.md", text);
 }
 

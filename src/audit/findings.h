@@ -94,6 +94,7 @@ struct CornerMedian {
     std::string corner, netlist;
     std::size_t values = 0;
     double median = 0, limit = 0;
+    std::size_t unresolved = 0;  // state values left out, since our value lies under the floor
 
     // median <= limit. Throws on a median of no values, a limit that is not positive, or a median that
     // is not finite, so that an unfilled row never reads as met.
@@ -103,16 +104,21 @@ struct CornerMedian {
 // One median per corner and netlist, in the order each pair first appears; throws as median_error does
 std::vector<CornerMedian> corner_medians(const std::vector<StateValue>& values);
 
+// Our value of a state is only a bound where it lies under the floor of the point checks, 1e-14 A times the
+// supply (design review B2), and there it may even come out negative. Such a state has no ratio.
+constexpr double floor_ampere = 1e-14;
+
 struct Findings {
     std::vector<StateValue> states;
+    std::vector<StateValue> unresolved;  // measured under the floor, so left out of ratios, medians and order
     std::vector<CoverageFinding> coverage;
     std::vector<MeanFinding> mean;
     std::vector<OrderFinding> order;
     std::vector<CornerMedian> medians;
 };
 
-// Writes findings_state.csv, findings_coverage.csv, findings_mean.csv, findings_order.csv, medians.csv
-// and findings.md into folder, each in full. CSV values are in picowatts with seven significant digits,
+// Writes findings_state.csv, findings_unresolved.csv, findings_coverage.csv, findings_mean.csv,
+// findings_order.csv, medians.csv and findings.md into folder, each in full. CSV values are in picowatts with seven significant digits,
 // and states are level strings. The Markdown holds the medians table, then per kind of finding its count
 // and at most `largest` entries, largest first: by |log10 ratio| for state values, by the states missed
 // or overlapped for coverage, by |shipped/mean - 1| for the mean, and by |log10| of the shipped ratio

@@ -29,6 +29,8 @@ double leakage_power(const std::array<double, 4>& supply_current, double voltage
     return power;
 }
 
+double floor_power(double voltage, const PointBounds& bounds) { return bounds.floor_ampere * voltage; }
+
 std::optional<std::string> check_current_sum(const std::vector<double>& supply_current, const PointBounds& bounds) {
     if (supply_current.empty()) return std::string("no supply current");
     if (!all_finite(supply_current)) return std::string("a supply current is not finite");

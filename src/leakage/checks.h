@@ -20,6 +20,10 @@ struct PointBounds {
 double leakage_power(const std::array<double, 4>& supply_current, double voltage, double held_current = 0.0,
                      double hold_voltage = 0.0);
 
+// The value written for a state whose solve comes out at or below zero: the floor of the point checks times
+// the supply. No current under that floor is more than a bound (design review B2), so this is an upper bound.
+double floor_power(double voltage, const PointBounds& bounds = {});
+
 // The supply currents, with a holding source's, sum to zero
 std::optional<std::string> check_current_sum(const std::vector<double>& supply_current,
                                              const PointBounds& bounds = {});

@@ -45,6 +45,29 @@ std::vector<Corner> read_corners(const std::filesystem::path& limits_file) {
     return corners;
 }
 
+std::vector<Corner> merge_corners(const std::vector<Corner>& first, const std::vector<Corner>& second) {
+    std::vector<Corner> merged;
+    for (const auto* list : {&first, &second})
+        for (const auto& corner : *list) {
+            auto same = [&](const Corner& other) {
+                return other.process == corner.process && other.temperature == corner.temperature &&
+                       other.voltage == corner.voltage;
+            };
+            auto named = std::find_if(merged.begin(), merged.end(), [&](const Corner& c) { return c.name == corner.name; });
+            if (named != merged.end()) {
+                if (!same(*named))
+                    throw std::runtime_error(fmt::format("corner {} is given twice with other values", corner.name));
+                continue;
+            }
+            auto clash = std::find_if(merged.begin(), merged.end(), same);
+            if (clash != merged.end())
+                throw std::runtime_error(fmt::format("corners {} and {} are the same process, temperature and supply",
+                                                     clash->name, corner.name));
+            merged.push_back(corner);
+        }
+    return merged;
+}
+
 std::vector<std::string> processes_of(const std::vector<Corner>& corners) {
     std::vector<std::string> processes;
     for (const auto& corner : corners)

@@ -74,6 +74,8 @@ SessionPlan three_state_plan(const SessionPlan& free_plan, const std::string& ou
 
 double DisabledState::written_power() const { return std::max(held_low_power, held_high_power); }
 
+double DisabledState::floating_value() const { return forced_gmin < floating_gmin ? forced_power : floating_power; }
+
 DisabledStates disabled_at(const Measurement& measurement, double temperature, double voltage,
                            const std::string& output, const std::vector<unsigned>& disabled) {
     DisabledStates result;
@@ -92,6 +94,7 @@ DisabledStates disabled_at(const Measurement& measurement, double temperature, d
             if (point.held.empty()) {
                 ++floating;
                 entry.floating_power = point.power;
+                entry.floating_gmin = point.gmin;
                 entry.floating_level = point.output_voltage[static_cast<std::size_t>(index)];
             } else if (point.held != output) {
                 continue;
@@ -104,6 +107,8 @@ DisabledStates disabled_at(const Measurement& measurement, double temperature, d
             } else if (point.condition == "forced") {
                 ++forced;
                 entry.forced_current = point.held_current;
+                entry.forced_power = point.power;
+                entry.forced_gmin = point.gmin;
             } else {
                 result.error = fmt::format("state {} has a point of unknown condition '{}' at {:g} V", state,
                                            point.condition, point.hold_voltage);
@@ -121,14 +126,16 @@ DisabledStates disabled_at(const Measurement& measurement, double temperature, d
 }
 
 std::optional<std::string> check_disabled_state(const DisabledState& state, double voltage, const PointBounds& bounds) {
-    for (double value : {state.floating_power, state.held_low_power, state.held_high_power, state.forced_current})
+    for (double value : {state.floating_power, state.held_low_power, state.held_high_power, state.forced_current,
+                         state.forced_power})
         if (!std::isfinite(value)) return fmt::format("state {} has a value that is not finite", state.levels);
 
     double floor = bounds.floor_ampere * voltage;
     double lower_held = std::min(state.held_low_power, state.held_high_power);
-    if (state.floating_power > lower_held + floor)
+    double floating = state.floating_value();
+    if (floating > lower_held + floor)
         return fmt::format("state {} floats at {:.6g} W, above the lower held value {:.6g} W by more than {:.3g} W",
-                           state.levels, state.floating_power, lower_held, floor);
+                           state.levels, floating, lower_held, floor);
     if (std::fabs(state.forced_current) >= bounds.floor_ampere)
         return fmt::format("state {} forced to its floating level {:.9g} V draws {:.4g} A, not under {:.3g} A",
                            state.levels, state.floating_level, state.forced_current, bounds.floor_ampere);

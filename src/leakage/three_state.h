@@ -27,9 +27,17 @@ struct DisabledState {
     double held_low_power = 0.0;      // output at 0 V
     double held_high_power = 0.0;     // output at the supply
     double forced_current = 0.0;      // of the source forcing the floating level
+    double forced_power = 0.0;        // with the output forced to its floating level
+    double floating_gmin = 0.0;       // of the free point's accepted solve
+    double forced_gmin = 0.0;
 
     // A bus holds the wire at a rail, so the library carries the larger held value (design review S2)
     double written_power() const;
+
+    // The power of the floating state. Where the free point needed a larger gmin than the forced one, the
+    // forced solve gives it: the output sits at the same level, and its gmin error is smaller. At 1e-15 S the
+    // junction shunts of ebufn_8 add several percent to its femtoampere states.
+    double floating_value() const;
 };
 
 struct DisabledStates {

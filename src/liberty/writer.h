@@ -23,6 +23,7 @@ struct OutputPin {
 struct StatePower {
     std::string levels;  // one '0' or '1' per input, inputs[0] first
     double power_watt = 0.0;
+    bool bound = false;  // the floor of the point checks, written for a solve at or below zero
 };
 
 // Charge over swing of a pin, for a rising and a falling ramp

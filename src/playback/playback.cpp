@@ -133,6 +133,22 @@ std::optional<std::string> check_playback(double written_watt, double played_wat
                        written_watt * 1e12, played_watt * 1e12, miss * 1e12, allowed * 1e12);
 }
 
+bool written_as_floor(double written_watt, double voltage, const PlaybackBound& bound) {
+    double floor = bound.floor_ampere * voltage;
+    return std::fabs(written_watt - floor) <= 1e-4 * floor;
+}
+
+std::optional<std::string> check_playback_bound(double written_watt, double played_watt, double voltage,
+                                                const PlaybackBound& bound) {
+    if (!std::isfinite(written_watt) || !std::isfinite(played_watt))
+        return fmt::format("a value is not finite (written {} W, played back {} W)", written_watt, played_watt);
+    double allowed = playback_allowance(played_watt, voltage, bound);
+    if (played_watt <= written_watt + allowed) return std::nullopt;
+    return fmt::format("written as the bound {:.6g} pW, played back {:.6g} pW, above it by {:.4g} pW against {:.4g} pW "
+                       "allowed", written_watt * 1e12, played_watt * 1e12, (played_watt - written_watt) * 1e12,
+                       allowed * 1e12);
+}
+
 WrittenLeakage read_written_leakage(const fs::path& file) {
     auto library = liberty::read_liberty(file);
     if (library.type != "library") fail_at(file, library.line, "the top group is not a library");
@@ -830,10 +846,17 @@ std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std
         };
         auto compare = [&](double written_watt, double played_watt, const std::string& what, int line) {
             ++result.values;
-            worst(std::fabs(written_watt - played_watt) / std::fabs(played_watt),
-                  std::fabs(written_watt - played_watt) / playback_allowance(played_watt, corner.voltage), what);
-            if (auto miss = check_playback(written_watt, played_watt, corner.voltage))
-                result.misses.push_back(fmt::format("{}:{}: {}: {}", file, line, what, *miss));
+            bool bound = written_as_floor(written_watt, corner.voltage);
+            double allowed = playback_allowance(played_watt, corner.voltage);
+            if (bound)
+                worst(0.0, std::max(0.0, played_watt - written_watt) / allowed, what);
+            else
+                worst(std::fabs(written_watt - played_watt) / std::fabs(played_watt),
+                      std::fabs(written_watt - played_watt) / allowed, what);
+            auto miss = bound
+                            ? check_playback_bound(written_watt, played_watt, corner.voltage)
+                            : check_playback(written_watt, played_watt, corner.voltage);
+            if (miss) result.misses.push_back(fmt::format("{}:{}: {}: {}", file, line, what, *miss));
         };
         auto unplayed = [&](const std::string& what, int line, const std::string& why) {
             ++result.values;

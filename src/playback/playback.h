@@ -30,6 +30,13 @@ double playback_allowance(double played_watt, double voltage, const PlaybackBoun
 std::optional<std::string> check_playback(double written_watt, double played_watt, double voltage,
                                           const PlaybackBound& bound = {});
 
+// A value written as the floor of the point checks, 1e-14 A times the supply, which the writer gives a
+// state whose solve came out at or below zero. It is an upper bound, so it plays back when the direct run
+// lies no higher than it, within the same allowance.
+bool written_as_floor(double written_watt, double voltage, const PlaybackBound& bound = {});
+std::optional<std::string> check_playback_bound(double written_watt, double played_watt, double voltage,
+                                                const PlaybackBound& bound = {});
+
 // What a written file claims, read back with the Liberty reader and the boolean parser
 struct WrittenState {
     unsigned state = 0;          // bit i is inputs[i]

@@ -113,8 +113,9 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistF
 }
 
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                                unsigned workers) {
+                                const std::vector<std::string>& netlists, const std::vector<Corner>& written,
+                                const std::vector<Corner>& audited, unsigned workers) {
+    auto corners = merge_corners(written, audited);
     auto template_text = read_text(paths.templates() / "leakage.sp");
     auto capacitance_template = read_text(paths.templates() / "capacitance.sp");
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
@@ -160,7 +161,9 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                 // a model load per session, and about 4 ms per point
                 jobs.back().cost = model_load_seconds + 0.004 * plan.points.size();
 
-                auto capacitance = plan_capacitance(plan, three_state, corners);
+                // a process that is only audited gets no Liberty, so it needs no capacitance
+                auto capacitance = plan_capacitance(plan, three_state, written);
+                if (capacitance.corners.empty()) continue;
                 jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &cache,
                                                         &result, &lock](const fs::path& folder) {
                     auto runner = [&](const std::string& deck_name, const std::string& deck_text) {

@@ -48,10 +48,12 @@ struct CharacteriseResult {
     std::string pool;                     // jobs, ngspice runs, cache hits and wall time
 };
 
-// One job per cell, netlist and process on the pool; each result goes to the store
+// One job per cell, netlist and process on the pool; each result goes to the store. Every state is measured
+// at the written corners and at the audited ones, in the same session, and pin capacitance at the written
+// corners only.
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
-                                const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                                unsigned workers = 2);
+                                const std::vector<std::string>& netlists, const std::vector<Corner>& written,
+                                const std::vector<Corner>& audited, unsigned workers = 2);
 
 // Each output that the kit's Verilog model floats in some states, with those states
 using ThreeStateOutputs = std::vector<std::pair<std::string, std::vector<unsigned>>>;

@@ -59,6 +59,8 @@ CornerStates states_at(const Measurement& measurement, const Corner& corner, std
 
 }  // namespace
 
+std::string LeftOut::describe() const { return fmt::format("{} {} {} left out: {}", cell, netlist, corner, reason); }
+
 WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                   const std::string& netlist, const std::vector<Corner>& corners,
                                   const std::string& command) {
@@ -82,10 +84,14 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
             auto model = verilog_truth_table(kit, cell, inputs, outputs, paths.templates(),
                                              paths.runs() / "verilog" / cell);
 
-            for (const auto& corner : corners) {
+            auto leave_out = [&](const Corner& corner, const std::string& reason) {
+                result.left_out.push_back({cell, netlist, corner.name, reason});
+                result.errors.push_back(result.left_out.back().describe());
+            };
+            for (const auto& corner : corners) try {
                 auto states = states_at(by_process[corner.process], corner, inputs.size());
                 if (!states.error.empty()) {
-                    result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, states.error));
+                    leave_out(corner, states.error);
                     continue;
                 }
 
@@ -171,12 +177,15 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                     if (found) view.loads[pin] = {found->rise_farad, found->fall_farad};
                 }
                 if (!problem.empty()) {
-                    result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, problem));
+                    leave_out(corner, problem);
                     continue;
                 }
+                // a solve at or below zero lies within the floor of zero, and carries the floor as its bound
                 for (const auto* point : states.by_state) {
                     auto held = held_power.find(point->state);
-                    view.states.push_back({point->levels, held == held_power.end() ? point->power : held->second});
+                    double power = held == held_power.end() ? point->power : held->second;
+                    if (power <= 0.0) view.states.push_back({point->levels, floor_power(corner.voltage), true});
+                    else view.states.push_back({point->levels, power, false});
                 }
 
                 std::ostringstream text;
@@ -184,6 +193,9 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                 auto file = paths.libraries() / netlist / corner.name / (cell + ".lib");
                 write_text(file, text.str());
                 result.written.push_back(file.string());
+            } catch (const std::exception& error) {
+                // a value that the writer refuses leaves out this corner only
+                leave_out(corner, error.what());
             }
         } catch (const std::exception& error) {
             result.errors.push_back(fmt::format("{} {}: {}", cell, netlist, error.what()));

@@ -203,9 +203,10 @@ TEST(WriteFindings, HandRatioAndMedianAgainstTheFiles) {
     auto medians = read_csv(folder / "medians.csv");
     ASSERT_EQ(medians.size(), 2u);
     EXPECT_EQ(medians[1][2], "3");
-    EXPECT_NEAR(number(medians[1][3]), 0.2, 1e-6);
-    EXPECT_NEAR(number(medians[1][4]), 0.5, 1e-6);
-    EXPECT_EQ(medians[1][5], "yes");
+    EXPECT_EQ(medians[1][3], "0");
+    EXPECT_NEAR(number(medians[1][4]), 0.2, 1e-6);
+    EXPECT_NEAR(number(medians[1][5]), 0.5, 1e-6);
+    EXPECT_EQ(medians[1][6], "yes");
     EXPECT_NE(read_text(folder / "findings.md").find("`idle-nadir audit --test`"), std::string::npos);
 }
 

@@ -233,3 +233,22 @@ TEST(LibertyStep, FloatingValueAboveAHeldOneLeavesTheCornerOut) {
     ASSERT_EQ(result.errors.size(), 2u);
     EXPECT_NE(result.errors[0].find("above the lower held value"), std::string::npos) << result.errors[0];
 }
+
+// A solve at or below zero carries the floor, 1e-14 A times the supply, which the file's comment names;
+// a solve just above zero is written as it came out
+TEST(LibertyStep, SolveAtOrBelowZeroCarriesTheFloor) {
+    Fixture fixture;
+    auto measurement = stored_measurement(fixture.corners);
+    measurement.points[32 + 0].power = -1.68e-15;
+    measurement.points[32 + 1].power = 0.0;
+    measurement.points[32 + 2].power = 1e-20;
+    auto result = fixture.write(measurement);
+    ASSERT_TRUE(result.errors.empty()) << result.errors[0];
+    ASSERT_EQ(result.written.size(), 2u);
+
+    auto cold = read_text(result.written[1]);
+    EXPECT_NE(cold.find("upper bound:\n     !A1&!A2&!B1&!C1&!D1 A1&!A2&!B1&!C1&!D1\n"), std::string::npos) << cold;
+    EXPECT_NE(cold.find("when : \"!A1&!A2&!B1&!C1&!D1\";\n            value : 0.01950;"), std::string::npos);
+    EXPECT_NE(cold.find("when : \"!A1&A2&!B1&!C1&!D1\";\n            value : 0.00000001000;"), std::string::npos);
+    EXPECT_EQ(read_text(result.written[0]).find("upper bound"), std::string::npos);
+}

@@ -118,6 +118,23 @@ TEST(Playback, JustInsideAndPastTheFloor) {
     EXPECT_TRUE(check_playback(NAN, 50e-15, 1.95));
 }
 
+// A value written as the floor, 16 fW at 1.60 V, is an upper bound: a direct run at or below zero meets it,
+// and one above it by just past the floor misses
+TEST(Playback, FloorBoundJustInsideAndPastItsAllowance) {
+    EXPECT_TRUE(written_as_floor(16e-15, 1.6));
+    EXPECT_TRUE(written_as_floor(16.001e-15, 1.6));
+    EXPECT_FALSE(written_as_floor(16.01e-15, 1.6));
+    EXPECT_FALSE(written_as_floor(15.99e-15, 1.6));
+
+    EXPECT_FALSE(check_playback_bound(16e-15, -1.68e-15, 1.6));
+    EXPECT_FALSE(check_playback_bound(16e-15, 31.9e-15, 1.6));
+    EXPECT_TRUE(check_playback_bound(16e-15, 32.1e-15, 1.6));
+    EXPECT_TRUE(check_playback_bound(16e-15, std::nan(""), 1.6));
+
+    // the same pair judged as a value misses, so only a written floor is judged as a bound
+    EXPECT_TRUE(check_playback(16e-15, -1.68e-15, 1.6));
+}
+
 TEST(Playback, ReadsWhatTheWriterWrote) {
     auto text = written_buffer();
     auto written = read_written_leakage(written_file(text));

@@ -48,7 +48,7 @@ MeasuredPoint stored(unsigned state, const std::string& held, const std::string&
     point.state = state;
     point.levels = state == 2 ? "01" : "11";
     point.outputs = {"Z"};
-    point.output_voltage = {held.empty() ? 0.28 : hold};
+    point.output_voltage.assign(1, held.empty() ? 0.28 : hold);
     point.held = held;
     point.condition = condition;
     point.hold_voltage = hold;
@@ -214,4 +214,31 @@ TEST(RealSession, ForcedLevelFromAVectorKeepsSevenDigits) {
         EXPECT_LT(std::fabs(point.held), 1e-14) << i;
     }
     EXPECT_EQ(forced, 4);
+}
+
+// ebufn_8 extracted at ss, -40 C and 1.60 V: the free point of state 01 converged only at 1e-15 S, and its
+// junction shunts lift it 7% above the held value, while the forced solve at 1e-18 S lies within the floor
+TEST(ThreeState, FloatingValueComesFromTheSolveWithLessGmin) {
+    auto state = state_of(4.23092e-13, 3.5534e-12, 3.9393e-13, 4.0315e-15);
+    state.forced_power = 3.9907e-13;
+    state.floating_gmin = 1e-15;
+    state.forced_gmin = 1e-18;
+    EXPECT_DOUBLE_EQ(state.floating_value(), 3.9907e-13);
+    EXPECT_FALSE(check_disabled_state(state, 1.6).has_value());
+
+    // at equal gmin, and with the forced solve at the larger one, the free point counts
+    state.forced_gmin = 1e-15;
+    EXPECT_DOUBLE_EQ(state.floating_value(), 4.23092e-13);
+    EXPECT_TRUE(check_disabled_state(state, 1.6).has_value());
+    state.floating_gmin = 1e-18;
+    state.forced_gmin = 1e-17;
+    EXPECT_TRUE(check_disabled_state(state, 1.6).has_value());
+
+    // a forced solve just past the floor above the lower held value fails
+    state.floating_gmin = 1e-15;
+    state.forced_gmin = 1e-18;
+    state.forced_power = 3.9393e-13 + 1.61e-14;
+    EXPECT_TRUE(check_disabled_state(state, 1.6).has_value());
+    state.forced_power = 3.9393e-13 + 1.59e-14;
+    EXPECT_FALSE(check_disabled_state(state, 1.6).has_value());
 }
