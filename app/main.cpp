@@ -193,7 +193,7 @@ int main(int argc, char** argv) {
             auto result = run_audit(paths, kit, shipped, request);
 
             for (const auto& median : result.findings.medians)
-                fmt::print("{} {}: median {:.3g}% of {} values against {:.0f}%, {}\n", median.corner, median.netlist,
+                fmt::print("{} {}: median {:.1f}% of {} values against {:.0f}%, {}\n", median.corner, median.netlist,
                            100 * median.median, median.values, 100 * median.limit,
                            median.met() ? "met" : "missed, a finding on the kit");
             for (const auto& row : result.definitions)
@@ -218,7 +218,9 @@ int main(int argc, char** argv) {
                 std::vector<Corner> chosen;
                 for (const auto& name : playback_corners) {
                     auto found = std::find_if(corners.begin(), corners.end(), [&](const Corner& c) { return c.name == name; });
-                    if (found == corners.end()) throw std::runtime_error(fmt::format("playback: no corner {} in {} or {}", name, options.corners, options.audit_corners));
+                    if (found == corners.end())
+                        throw std::runtime_error(fmt::format("playback: no corner {} in {} or {}", name, options.corners,
+                                                             options.audit_corners));
                     chosen.push_back(*found);
                 }
                 corners = chosen;

@@ -83,9 +83,14 @@ Findings
      - A fixed set of 16 corners on both netlists. A missed median judges
        the kit and stands in ``signoff/pending`` with a reason that starts
        with 'kit:'. The audit's own accuracy is a gate.
-     - The pending rule is built: ``Pending.AuditMedianNeedsAKitFinding``
-       and ``Pending.MissedAccuracyGatesMayNotStand``. The audit is
-       ``idle-nadir:unbuilt:audit`` and ``idle-nadir:unbuilt:audit/medians``.
+     - Fixed. ``Pending.AuditMedianNeedsAKitFinding``,
+       ``Pending.MissedAccuracyGatesMayNotStand``,
+       ``AuditPendingRows.EachMissedMedianNeedsItsKitRow`` and
+       ``AuditComparison.WhatCannotBeComparedIsAnError``. ``idle-nadir audit``
+       takes a median at all 32 corners and netlists, fails on a corner it
+       cannot measure, and requires each missed median's 'kit:' row. The
+       audit's corrected Liberty passes ``signoff/audit_plain.toml`` and
+       ``signoff/audit_extracted.toml`` in CI.
    * - O5
      - signoff skips states whose output floats, and the disabled states
        are ebufn_8's least leaking ones, so nothing judges them.
@@ -116,7 +121,11 @@ Findings
      - Take the process from the ``operating_conditions`` name, check the
        duplicates equal and count them once, and audit a fixed set of 16
        corners.
-     - ``idle-nadir:unbuilt:audit``
+     - Fixed. ``ShippedHeader.MapsEveryFileOfTheKit`` maps all 18 files and
+       reads the fixed set of ``config/audit.toml`` with the two twins
+       checked equal. ``ShippedHeader.ConditionNameThatDoesNotParseFails``,
+       ``ShippedHeader.HeadersThatDisagreeWithTheirNameFail`` and
+       ``ShippedSet.TwinsAndTheFixedSet``.
    * - L3
      - Doubling one NMOS length in o32ai_4 (one of eight parallel B
        fingers) moves leakage by under 2%, below every leakage bound.
@@ -168,7 +177,15 @@ Findings
      - Fixed. ``RealSession.NoiseFloorCaseOfO32ai4Passes``,
        ``PointChecks.CurrentSumFloorOfTenFemtoamperes``,
        ``PointChecks.InputCurrentFloor`` and
-       ``LeakageReport.ShareUnderTheFloorIsABound``.
+       ``LeakageReport.ShareUnderTheFloorIsABound``. At the audit's corner
+       ss_n40C_1v60 the same VPB error of about 1.1 fA makes 11 states of
+       o32ai_4 extracted sum to a negative power. A state at or below zero
+       is written as the floor, 1e-14 A times the supply, named in the
+       file's comment and played back as an upper bound
+       (``LibertyStep.SolveAtOrBelowZeroCarriesTheFloor`` and
+       ``Playback.FloorBoundJustInsideAndPastItsAllowance``). The audit
+       counts every state under the floor apart from its ratios
+       (``AuditComparison.StatesUnderTheFloorHaveNoRatio``).
    * - B3
      - On a2111oi_1's tt grid VPWR has the wrong sign at 135 of 1,536
        points and VPB at 57, so a per-supply ln I fit breaks.
@@ -236,7 +253,13 @@ Findings
      - Fixed. ``ThreeState.FloatingValueJustUnderAndPastTheLowerHeldOne``
        and ``ThreeState.ForcedCurrentJustUnderAndPastTheFloorOnEachSide``.
        In the standby job of this change the forcing sources drew 4.8 fA at
-       most (ff_125C_1v60), and under 0.25 fA elsewhere.
+       most (ff_125C_1v60), and under 0.25 fA elsewhere. The audit's corner
+       ss_n40C_1v60 showed that a free point solved at a larger ``gmin``
+       than its forced point carries the junction shunts: ebufn_8 extracted
+       read 0.423 pW free at 1e-15 S against 0.399 pW forced at 1e-18 S and
+       0.394 pW held. There the forced solve gives the floating value
+       (``ThreeState.FloatingValueComesFromTheSolveWithLessGmin``), and the
+       bound is unchanged.
    * - F1
      - The kit draws mismatch when the deck is parsed, so ``setseed`` in the
        control script does not fix it. Two runs with ``setseed 7`` gave

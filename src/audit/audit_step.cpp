@@ -17,7 +17,6 @@
 #include <mutex>
 #include <regex>
 #include <set>
-#include <sstream>
 
 namespace idle_nadir {
 
@@ -35,13 +34,16 @@ constexpr double default_gmin = 1e-12;
 // a model load, and about 4 ms per point
 constexpr double model_load_seconds = 3.4;
 
-
 std::vector<std::string> sorted(std::vector<std::string> names) {
     std::sort(names.begin(), names.end());
     return names;
 }
 
-std::string percent(double share) { return fmt::format("{:.3g}%", 100 * share); }
+// three digits, and whole percent from 1000% up
+std::string percent(double share) {
+    double value = 100 * share;
+    return std::fabs(value) >= 1000 ? fmt::format("{:.0f}%", value) : fmt::format("{:.3g}%", value);
+}
 
 // The medians of one variant of our values, keyed by corner and netlist. A corner whose values all lie under
 // the floor has no median, which is a result of the study and no error.
@@ -67,15 +69,6 @@ std::map<std::pair<std::string, std::string>, DefinitionValue> medians_of(
         }
     return medians;
 }
-
-}  // namespace
-
-std::string definition_text(const DefinitionValue& value) {
-    if (!value.median) return fmt::format("none of {} above the floor", value.unresolved);
-    return percent(*value.median) + (value.unresolved ? fmt::format(" ({} under the floor)", value.unresolved) : "");
-}
-
-namespace {
 
 std::string definitions_markdown(const std::vector<DefinitionMedian>& rows, const std::string& command) {
     std::string text = "# Definition study of the audit median\n\n";
@@ -110,6 +103,11 @@ std::string definitions_csv(const std::vector<DefinitionMedian>& rows) {
 }
 
 }  // namespace
+
+std::string definition_text(const DefinitionValue& value) {
+    if (!value.median) return fmt::format("none of {} above the floor", value.unresolved);
+    return percent(*value.median) + (value.unresolved ? fmt::format(" ({} under the floor)", value.unresolved) : "");
+}
 
 double measured_resolution(double power, double voltage) { return std::max(0.005 * power, 1e-14 * voltage); }
 
@@ -293,8 +291,12 @@ AuditResult run_audit(const ProjectPaths& paths, const Kit& kit, const ShippedSe
         result.errors.push_back(fmt::format("{}: {}", request.pending.string(), error.what()));
     }
     auto processes = processes_of(audited);
+    if (processes.empty() || request.netlists.empty() || request.cells.empty()) {
+        result.errors.push_back("nothing to audit: no shipped corner, netlist or cell");
+        return result;
+    }
 
-    // inputs, outputs and three-state outputs of each cell, from the plain store
+    // inputs, outputs and three-state outputs of each cell, from the first netlist's store
     std::map<std::string, SessionPlan> shape;
     std::map<std::string, ThreeStateOutputs> three_state;
     for (const auto& cell : request.cells) {

@@ -1,6 +1,6 @@
 # Idle-Nadir
 
-Idle-Nadir measures the state-dependent leakage of sky130_fd_sc_hd cells in ngspice and writes it as Liberty for two standby corners, hot (125 C at 1.60 V) and cold (-40 C at 1.95 V), at the tt, ss and ff sections of the kit's model library. Boards that sit in standby for years spend their power budget on leakage, so every value we write comes from our own ngspice runs with the kit's own device models. No value is copied from a shipped Liberty file. The method follows the subthreshold separation model of Helms, Ehmen and Nebel, "Analysis and Modeling of Subthreshold Leakage of RT-Components under PTV and State Variation" (ISLPED 2006, sections 4 and 5).
+Idle-Nadir measures the state-dependent leakage of sky130_fd_sc_hd cells in ngspice and writes it as Liberty for two standby corners, hot (125 C at 1.60 V) and cold (-40 C at 1.95 V), at the tt, ss and ff sections of the kit's model library. It also audits the leakage that the kit ships in its own Liberty files at all 16 of their corners, and writes corrected Liberty at three of them. Boards that sit in standby for years spend their power budget on leakage, so every value we write comes from our own ngspice runs with the kit's own device models. No value is copied from a shipped Liberty file. The method follows the subthreshold separation model of Helms, Ehmen and Nebel, "Analysis and Modeling of Subthreshold Leakage of RT-Components under PTV and State Variation" (ISLPED 2006, sections 4 and 5).
 
 ## Running it
 
@@ -8,24 +8,26 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 
 | Command | What it does |
 |---|---|
-| `make standby` | installs the Debian packages, builds, extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners and writes their Liberty under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
+| `make all` | the main job: installs the Debian packages, builds, runs `make standby` and then `make audit` |
+| `make standby` | extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners and the audit's 16 shipped corners, and writes the standby Liberty under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
+| `make audit` | compares the kit's shipped leakage with the store, writes the findings under `build/audit` and the corrected Liberty of three shipped corners under `build/lib` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+The audit reads the store that the standby job leaves, so `make audit` runs after `make standby`. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
-Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
+Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point, every (T, V) point of the audit's shipped corners of that process, and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
 
 Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the level that the store records for a forced point needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point whose `op` finds no operating point is solved again in the same session at `gmin` 1e-17, 1e-16 and then 1e-15 S. Such an `op` fails its point at that step in any case, since it prints "Dynamic gmin stepping failed". The deck turns off what ngspice would try next, true gmin stepping (`set dyngmin`), source stepping and the transient fallback (`optran 1 1 0 0 10u 0`), so that the `op` stops there and leaves no vectors, and the script tells that from a probe of `i(VVPWR)`. Before a retry, and before the next point after any failed `op`, the script rebuilds the circuit with `reset` and sets the temperature and every source again, because a failed `op` leaves the solver in a state that moves later solutions in their fifth digit. `GminLadder.RetryInTheSessionRepeatsAFreshSession` shows on review O2's case that a retry made this way prints the same six digits as a fresh session. A point that converged but printed a convergence message, or fails a check, is solved again in a fresh session at the next step. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
 
-A cell whose output floats in some states, by the kit's Verilog model, holds and forces that output in the same session, after its free points. A source `VHOLD` reaches the output through a switch resistor `RHOLD`, 1e30 ohm while the output is free and 10 ohm while it is held. The session holds the output in each disabled state at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. Then it forces the output to the level it floated at, which the free points stored in a vector, so that the level never passes through printed text. The 10 ohm drop is 34 nV at the largest held current, 3.4 nA, and a smaller resistor would cost resolution, since the source current is only resolved to about the supply times 2e-16 over `RHOLD`. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A.
+A cell whose output floats in some states, by the kit's Verilog model, holds and forces that output in the same session, after its free points. A source `VHOLD` reaches the output through a switch resistor `RHOLD`, 1e30 ohm while the output is free and 10 ohm while it is held. The session holds the output in each disabled state at 0 V and then at the VPWR voltage, and that source counts as a supply in the current sum and in the power. Then it forces the output to the level it floated at, which the free points stored in a vector, so that the level never passes through printed text. The 10 ohm drop is 34 nV at the largest held current, 3.4 nA, and a smaller resistor would cost resolution, since the source current is only resolved to about the supply times 2e-16 over `RHOLD`. A disabled state is written with the larger held value, since on a bus another driver holds the wire at a rail. It is accepted when its floating value lies no higher than either held value within 1e-14 A times the supply, and the forcing source draws under 1e-14 A. Where the free point converged only at a larger `gmin` than the forced one, the forced solve gives the floating value, since the output sits at the same level there and carries less of the junction shunts. ebufn_8 extracted at ss, -40 C and 1.60 V needs this: its free point of state 01 converges only at 1e-15 S and reads 7% above the held value, while the forced solve at 1e-18 S lies within the floor of it.
 
 Beside each leakage session runs a capacitance session from `templates/capacitance.sp`. It measures every input over every side state of the other inputs, and a three-state output with its driver off, as the charge over swing on a 2 ns ramp, and `doc/capacitance.md` describes it. A measurement that does not converge climbs the same `gmin` ladder, and every node of these decks has a 1e15 ohm shunt to ground, so that a node that only off devices reach has one DC level at -40 C.
 
 Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
 
-The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
+The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. A state whose solve comes out at or below zero lies within the 1e-14 A floor of zero, where no current is more than a bound (design review B2), so the writer gives it the floor, 1e-14 A times the supply, and names it in the file's comment. Playback judges such a value as an upper bound: the direct run must lie no higher than it. Of the written files, only o32ai_4 extracted at ss_n40C_1v60 has such states, 11 of its 32. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
 
 ## Extracted netlists
 
@@ -58,6 +60,14 @@ Every case prints a start marker, one row and an end marker, and the row repeats
 
 The leakage deck stops an `op` at a failed dynamic gmin stepping with `set dyngmin` and `optran 1 1 0 0 10u 0`, as the leakage session does, so an `op` that finds no operating point leaves no vectors. The script then solves the case again in the same deck at the next step of the `gmin` ladder, after `reset` and after setting the temperature and every source again. On the O2 case of the review, a2111oi_1 extracted at -40 C and 1.95 V, this gives the value of a fresh deck at that `gmin` in every printed digit. A case that printed a row along with a convergence message fails at that step, and runs again with the others that did in a fresh deck at the next step (`STEM_gminG.sp`). Capacitance cases climb the ladder only in fresh decks.
 
+## Audit of the shipped leakage
+
+`idle-nadir audit` compares the leakage of the kit's `sky130_fd_sc_hd__CORNER.lib` files with our measurement. It maps each of the 18 files' headers to a process, temperature and supply, taking the process from the name of the `operating_conditions` group, checks that the two `_ccsnoise` files carry the same leakage as their plain twins, and fails on a header that cannot be mapped or a corner outside its fixed set of 16 (`config/audit.toml`). The standby sessions measure every state at those corners too, so the audit reads the store and runs no leakage session of record.
+
+For every cell, corner and netlist it compares each shipped `when` with the mean of the states it covers, and finds `when` sets that miss or repeat a state, a `cell_leakage_power` that is not the mean of the states, and pairs of corners whose shipped order is the reverse of the measured one. It writes these as CSV and Markdown under `build/audit`, with the median of |shipped/measured - 1| for each corner and netlist and a histogram of log10(shipped/measured) for each, drawn by gnuplot. A state whose measured value lies under 1e-14 A times the supply has no ratio and is counted apart. A median that misses the specification's 25% (extracted) or 50% (plain) judges the kit, and must stand in `signoff/pending` as `audit:median:CORNER/NETLIST` with a reason that starts with 'kit:' and gives the median within 1%. The audit fails when a row is missing or wrong, or stands for a met median.
+
+The definition study measures again under the definitions that a characteriser might have used: the power of VPWR alone, ngspice's default `gmin` of 1e-12 S (one more session per cell, netlist and process), and for the extracted netlist the n-well to substrate diode, whose area and perimeter Magic writes on the VPB node of its `.ext` file and whose current one small deck per process solves. It prints each median beside the one of record and changes nothing that we write. The audit then writes its measured values at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (`signoff/audit.limits.toml`) as corrected Liberty with the same writer, and `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` judge them. `doc/audit.md` gives the medians, the largest findings and the study of a full run.
+
 ## Result cache
 
 Every ngspice run of `characterise` and `playback` goes through a cache under `build/cache/`. An entry holds the merged output of one run. Its key is the SHA-256 of the deck text, of the spinit that goes into the run folder as `.spiceinit`, of the contents of every file that the deck reaches through `.lib` and `.include`, and of the whole text that `ngspice --version` prints. We follow every reference in a file, not only the section that the deck selects, so an edit anywhere in the kit's model library misses every entry that loads it. The key holds contents and no paths, and a copy of the project at another path, with its `build/cache`, hits the same entries. The parsers run on the cached output, so a change of a parser or of `config/ngspice_messages.toml` needs no new key.
@@ -75,21 +85,22 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 | `idle-nadir standby` | `extract`, then `characterise` and `write-liberty` for both netlists |
 | `idle-nadir characterise` | measure every state at every corner into the store |
 | `idle-nadir write-liberty` | write Liberty from the store |
-| `idle-nadir playback` | play every written value back against a direct run, one job per file |
+| `idle-nadir audit` | map the shipped headers, compare their leakage with the store, run the definition study and write the corrected Liberty |
+| `idle-nadir playback` | play every written value back against a direct run, at the standby and the audit's written corners |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
 | `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
 | `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell, netlist and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
-The default cells are in `config/cells.toml` and the corners in `signoff/standby.limits.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
+The default cells are in `config/cells.toml`, the standby corners in `signoff/standby.limits.toml`, the audit's written corners in `signoff/audit.limits.toml` and its fixed set in `config/audit.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, and `signoff run signoff/standby_extracted.toml` on the extracted one, each with the planted faults listed in its file. The extracted configuration sets `parasitics = "c"`, so signoff extracts the kit's layout with Magic on its own and simulates that netlist against our values. Both configurations set `gmin=1e-18` in their `[spice]` options, as our leakage sessions solve. signoff's leakage check compares one state of o32ai_4 extracted at tt_n40C_1v95 that leaks 2.6 fW, far under the 1e-14 A floor of our point checks, where its deck and ours do not agree to its factor of 1.35. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the extracted configuration ends `SIGNOFF OPEN`. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the `signoff` tool, which judges what we build and simulates our Liberty again on its own. `signoff run signoff/standby_plain.toml` runs every check on the plain-netlist library, and `signoff run signoff/standby_extracted.toml` on the extracted one, each with the planted faults listed in its file. The extracted configuration sets `parasitics = "c"`, so signoff extracts the kit's layout with Magic on its own and simulates that netlist against our values. Both configurations set `gmin=1e-18` in their `[spice]` options, as our leakage sessions solve. signoff's leakage check compares one state of o32ai_4 extracted at tt_n40C_1v95 that leaks 2.6 fW, far under the 1e-14 A floor of our point checks, where its deck and ours do not agree to its factor of 1.35. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the extracted configuration ends `SIGNOFF OPEN`. `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` judge the audit's corrected Liberty at its three shipped corners in the same way, and they are the audit's own accuracy gate. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
-`.ci/run` runs the tests, the standby job, playback, every signoff configuration whole and the pending check, and prints the pending list.
+`.ci/run` runs the tests, the standby job, the audit, playback, all four signoff configurations whole and the pending check, and prints the pending list.
 
 ## Layout
 
@@ -104,9 +115,10 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/liberty/` | functions from truth tables, the Liberty writer, the Liberty reader and the boolean parser |
 | `src/playback/` | playback decks, their output and the comparison |
 | `src/standby/` | the standby use case and the extraction of its cells |
+| `src/audit/` | the audit: shipped headers and leakage, findings and medians, histograms, the n-well diode and the definition study |
 | `src/report/` | the leakage report and the pending list |
-| `templates/` | the leakage, capacitance and playback decks, the truth table bench and the extraction script |
-| `config/` | cells and known ngspice messages |
+| `templates/` | the leakage, capacitance, playback and n-well diode decks, the truth table bench, the extraction script and the gnuplot scripts of the histograms |
+| `config/` | cells, the audit's fixed set of shipped corners and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/`, `lib/extracted/` | a committed sample of the written libraries |
 | `tests/` | unit tests, `cases/` written here, `faults/` |

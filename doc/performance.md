@@ -117,6 +117,21 @@ The standby step met its 6 minutes in runs J and L, with 11 s and 29 s to spare,
 
 Each planted fault is listed in one configuration only: the two writer faults in `signoff/standby_plain.toml` and the doubled NMOS length in `signoff/standby_extracted.toml`. Each builds the tool afresh in `build/fault`, because a copied CMake tree names the original's absolute paths, and that build takes most of its minute. It then remakes only what its patch touches, the plain Liberty, mux4_1's plain Liberty or the extraction of o32ai_4. The copy carries `build/cache`, so the mux4_1 fault's playback found both of its decks in the cache (`pool: 1 jobs, 2 runs, 2 hits`), as did the clean run that signoff makes before it.
 
+## The audit
+
+The audit adds two kinds of work. Its 16 shipped corners join the leakage sessions of the standby job, whose capacitance sessions also measure the two written audit corners that are not standby corners (tt_025C_1v80 and ss_n40C_1v60, since ff_n40C_1v95 is both). The audit step itself reads the 18 shipped files and runs the definition study, one leakage session for each cell, netlist and process at ngspice's default `gmin` and one n-well diode deck for each process, 39 model loads in all.
+
+Run M: `make all` with an empty `build/cache` and `build/store`, then `bench/audit_time.sh`, from 08:35 to 08:46 UTC on 2026-12-23, 8 cores (`nproc`), two workers, on an otherwise quiet machine.
+
+| Step | Model loads | Pool | Whole command |
+|---|---:|---:|---:|
+| `idle-nadir standby`, with the audit's corners in its sessions | 72 | 398.78 s | 8 min 34 s for `make all` with the audit |
+| `idle-nadir audit` in `make all`, empty cache | 39 | 95.65 s | 101.5 s |
+| `idle-nadir audit` in `bench/audit_time.sh`, empty cache | 39 | | 104.13 s |
+| the same, warm cache | 0 | 0.49 s | 7.12 s |
+
+Before the audit's corners joined them, the standby pool took 325.85 s (run I), so the audit's points and capacitance transients add about 73 s to it. The warm audit spends its 7 s reading the shipped files, running the Icarus Verilog truth tables and gnuplot, and writing its files, none of which is cached.
+
 ## Reading the kit's Liberty
 
 `bench/read_liberty.sh` times our Liberty reader and OpenSTA's `read_liberty` on the same hd file of the kit, taking turns, three times each, and prints the medians. Our side is `read-liberty-bench`, which reads the file into the tree of groups and attributes, prints the counts of groups and cells, and also times the `read_liberty` call alone. OpenSTA's side is `sta -no_init -no_splash -exit` on a one-line script holding `read_liberty`, and once more on an empty script, which gives its start and exit. Before the timed runs the script checks that both readers find the same cells. Every run is a whole process, from start to exit, with the file already in the page cache.
