@@ -6,7 +6,7 @@ The kit ships Liberty for sky130_fd_sc_hd at 16 corners, and every file carries 
 
 `idle-nadir audit` reads all 18 hd files. Each header is mapped to a corner from the name of its `operating_conditions` group, because every header says `process : 1.0` (design review L2), and the temperature and supply of the name must agree with the group's attributes, the `nom_*` values and the `voltage_map` of VPWR, VPB, VGND and VNB. The units and thresholds must be present and readable. A header that cannot be mapped fails the audit, and so does a corner outside the fixed set of `config/audit.toml` or a corner of the set without its file. The two `_ccsnoise` files repeat the names of ff_n40C_1v95 and ss_n40C_1v60. The audit compares the leakage of all 428 cells in each with its plain twin, value by value, and counts the corner once.
 
-Our values come from the store that `idle-nadir standby` leaves. Its leakage sessions run every state of a cell at the audit's corners of their process too, in the same session as the standby corners, so the audit adds no model load of record. The definition of record is the one that we write: the power that VPWR, VPB, VGND and VNB deliver together at `gmin` 1e-18 S, with each disabled state of ebufn_8 at the larger of its two held values.
+Our values come from the store that `idle-nadir standby` leaves. Its leakage sessions run every state of a cell at the audit's corners of their process too, in the same session as the standby corners, so the audit adds no model load of record. The definition of record is the one that we write: the power that VPWR, VPB, VGND and VNB deliver together at `gmin` 1e-18 S, or at the first step of the `gmin` ladder at which the point converges, with each disabled state of ebufn_8 at the larger of its two held values.
 
 For each cell, corner and netlist, each shipped `when` is compared with the mean of the measured states that it covers, and the audit writes four kinds of finding under `build/audit` as CSV and Markdown.
 
@@ -145,6 +145,10 @@ The study measures the states again under the definitions that a characteriser m
 | ff_100C_1v95 | extracted | 2085% | 2120% | 2076% | 1915% |
 
 No definition brings the kit's values near ours at the hot corners. There the n-well diode lowers the extracted median by 12% at most, and the default `gmin` lowers the medians by up to a factor of six but leaves every one above 1,500%. At the cold corners the default `gmin` adds picoamperes to every junction, and the medians rise to between 92% and 99% (89% at 25 C), so the kit's values do not come from that `gmin` either. VPWR alone leaves most cold states under the floor, since their leakage flows through VPB, and it meets the plain bound only at ss_n40C_1v28 (34.2%, over the 97 states that it leaves above the floor), which the pending row of that corner says.
+
+### Corrected Liberty
+
+The audit wrote all 36 files of the three written corners, and playback passed every value of them. In run N, `.ci/run` on a clean clone at the commit "Audit documents, histogram overview, audit timing bench and four signoff runs in CI", `signoff/audit_plain.toml` passed 141 of 141 arc items and `signoff/audit_extracted.toml` 132 of 132, with every liberty, logic and rebuilt item, and both ended SIGNOFF PASS.
 
 ## Running it
 

@@ -93,27 +93,29 @@ Most of that time goes into reading the kit's whole GDS, since a run that only s
 
 ## CI
 
-The plan's budget for CI is 60 minutes, and the table below is the plan's time table with the measured time of each step. The times come from three runs of `.ci/run` on clean clones of main with an empty HOME, on 8 cores, with one ctest job per core and the simulations on the two workers of the job pool. Run J ran at the commit "Session cost bench renewed for both steps; performance, review and leakage report updated", from 05:43 to 06:00 UTC on 2026-12-23, on an otherwise quiet machine. Run K ran at the commit "Time table as the plan has it, with run J; the budget row is met; N5 in the review; forced points follow their free point on the ladder", from 06:00 to 06:19 UTC. During its playback step we ran a few ngspice sessions of our own on the same machine, so its playback time is an upper bound. Run L ran at the commit "Budget row kept for the standby step with runs J and K; both runs in the time table", from 06:22 to 06:39 UTC, on an otherwise quiet machine. The three commits run the same code and differ in tests and documents only.
+The plan's budget for CI is 60 minutes, and the table below is the plan's time table with the measured time of each step. The times come from four runs of `.ci/run` on clean clones of main with an empty HOME, on 8 cores, with one ctest job per core and the simulations on the two workers of the job pool. Run J ran at the commit "Session cost bench renewed for both steps; performance, review and leakage report updated", from 05:43 to 06:00 UTC on 2026-12-23, on an otherwise quiet machine. Run K ran at the commit "Time table as the plan has it, with run J; the budget row is met; N5 in the review; forced points follow their free point on the ladder", from 06:00 to 06:19 UTC. During its playback step we ran a few ngspice sessions of our own on the same machine, so its playback time is an upper bound. Run L ran at the commit "Budget row kept for the standby step with runs J and K; both runs in the time table", from 06:22 to 06:39 UTC, on an otherwise quiet machine. The three commits run the same code and differ in tests and documents only. Run N ran with the audit, at the commit "Audit documents, histogram overview, audit timing bench and four signoff runs in CI", from 08:50 to 09:11 UTC, on an otherwise quiet machine. Its standby step also measures the audit's 16 shipped corners, and its playback and `signoff run`s cover the audit's three written corners too.
 
-| Step | Plan's budget | Run J | Run K | Run L |
-|---|---:|---:|---:|---:|
-| packages | 3 min | 140 s with the next line (`make test`, 260 tests) | 169 s with the next line (262 tests) | 141 s with the next line (262 tests) |
-| build and unit tests | 5 min | (the same) | (the same) | (the same) |
-| characterisation of the CI sample, cold cache (`make standby`, with extraction and Liberty), 72 model loads | 6 min | 349 s | 374 s | 331 s |
-| playback of every written file, cold cache, 72 files, 2,336 values, 72 model loads | 6 min | 312 s | 359 s | 315 s |
-| audit of the sample's corners and the definition study | 4 min | not built yet | not built yet | not built yet |
-| fits and the Monte Carlo decks | 3 min | not built yet | not built yet | not built yet |
-| block standby (Yosys, OpenSTA, ngspice) | 3 min | not built yet | not built yet | not built yet |
-| four `signoff run`s without faults | 6 min | two built, 35 s | two built, 38 s | two built, 31 s |
-| five planted faults | 10 min | three built, 167 s | three built, 185 s | three built, 175 s |
-| margin | 14 min | | | |
-| whole run | 60 min | 1,003 s | 1,125 s | 993 s |
+| Step | Plan's budget | Run J | Run K | Run L | Run N |
+|---|---:|---:|---:|---:|---:|
+| packages | 3 min | 140 s with the next line (`make test`, 260 tests) | 169 s with the next line (262 tests) | 141 s with the next line (262 tests) | 179 s with the next line (333 tests) |
+| build and unit tests | 5 min | (the same) | (the same) | (the same) | (the same) |
+| characterisation of the CI sample, cold cache (`make standby`, with extraction and Liberty), 72 model loads | 6 min | 349 s | 374 s | 331 s | 415 s, with the audit's corners |
+| playback of every written file, cold cache, 72 model loads | 6 min | 312 s (72 files, 2,336 values) | 359 s | 315 s | 339 s (96 files, 3,108 values) |
+| audit of the sample's corners and the definition study | 4 min | not built yet | not built yet | not built yet | 93 s (`make audit`), 39 model loads |
+| fits and the Monte Carlo decks | 3 min | not built yet | not built yet | not built yet | not built yet |
+| block standby (Yosys, OpenSTA, ngspice) | 3 min | not built yet | not built yet | not built yet | not built yet |
+| four `signoff run`s without faults | 6 min | two built, 35 s | two built, 38 s | two built, 31 s | four, 49 s |
+| five planted faults | 10 min | three built, 167 s | three built, 185 s | three built, 175 s | three built, 178 s |
+| margin | 14 min | | | | |
+| whole run | 60 min | 1,003 s | 1,125 s | 993 s | 1,253 s |
 
-The signoff lines are the two `signoff run`s less their faults. In run J, `signoff/standby_plain.toml` took 117 s, its two planted faults 98 s of it, and `signoff/standby_extracted.toml` 85 s, its planted fault 69 s of it. In run K the same took 134 s with 113 s of faults and 89 s with 72 s, and in run L 117 s with 104 s and 89 s with 71 s.
+The signoff lines are the two `signoff run`s less their faults. In run J, `signoff/standby_plain.toml` took 117 s, its two planted faults 98 s of it, and `signoff/standby_extracted.toml` 85 s, its planted fault 69 s of it. In run K the same took 134 s with 113 s of faults and 89 s with 72 s, and in run L 117 s with 104 s and 89 s with 71 s. In run N they took 109 s with 96 s and 98 s with 82 s, and `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` took 10 s each.
 
 Before this change, run G (`.ci/run` on a clean clone of main at the commit "Signoff configurations solve at gmin 1e-18 S", from 00:52 to 01:16 UTC on 2026-12-23) loaded the model 107 times in the standby step, which took 448 s, and 183 times in playback, which took 585 s. Its `signoff run`s took about 1.5 minutes each with their faults. Each step now loads the model once for each cell, netlist and process, 36 leakage and 36 capacitance sessions, and in all three runs no point or case needed a fresh session of the ladder.
 
 The standby step met its 6 minutes in runs J and L, with 11 s and 29 s to spare, and missed them in run K by 14 s, although all three ran the same 72 sessions. The sum of the ngspice run times of run K's standby step was 719 s, and its pool took 362 s, so the two workers were busy all along and the sessions themselves ran about 7% slower than in run J and 13% slower than in run L. The pool stays within 1.07 times its floor (run I above), and past the model loads that floor is almost all capacitance transients, so the step cannot get much cheaper without fewer or cheaper transients. It stays in `signoff/pending` as `idle-nadir:budget:characterisation` with the three figures, since it does not meet its budget in every run.
+
+In run N the standby step took 415 s, since its sessions also measure the audit's 16 shipped corners and its capacitance sessions two more written corners. The plan gives the audit's measurement 4 minutes of its own, in sessions batched per process. Here the audit's points ride in the standby sessions, and about 73 s of the standby step is theirs (run M in the next section), so the standby step less that share took about 342 s, and the audit with that share took about 166 s. The two together took 508 s against their 10 minutes.
 
 Each planted fault is listed in one configuration only: the two writer faults in `signoff/standby_plain.toml` and the doubled NMOS length in `signoff/standby_extracted.toml`. Each builds the tool afresh in `build/fault`, because a copied CMake tree names the original's absolute paths, and that build takes most of its minute. It then remakes only what its patch touches, the plain Liberty, mux4_1's plain Liberty or the extraction of o32ai_4. The copy carries `build/cache`, so the mux4_1 fault's playback found both of its decks in the cache (`pool: 1 jobs, 2 runs, 2 hits`), as did the clean run that signoff makes before it.
 
