@@ -1,9 +1,11 @@
 #include "audit/audit_step.h"
 
 #include "audit/histogram.h"
-#include "audit/recorded.h"
+#include "leakage/recorded.h"
 #include "audit/well_diode.h"
+#include "leakage/checks.h"
 #include "leakage/store.h"
+#include "playback/playback.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
 #include "standby/liberty_step.h"
@@ -109,8 +111,6 @@ std::string definition_text(const DefinitionValue& value) {
     return percent(*value.median) + (value.unresolved ? fmt::format(" ({} under the floor)", value.unresolved) : "");
 }
 
-double measured_resolution(double power, double voltage) { return std::max(0.005 * power, 1e-14 * voltage); }
-
 std::string median_key(const CornerMedian& median) { return "audit:median:" + median.corner + "/" + median.netlist; }
 
 Findings compare_with_shipped(const ShippedSet& shipped, const std::vector<std::string>& netlists,
@@ -188,7 +188,7 @@ Findings compare_with_shipped(const ShippedSet& shipped, const std::vector<std::
                     for (auto state : states) sum += mine.power[state];
                     StateValue value{cell.name,  name,   netlist, whens[w], mine.inputs,
                                      states,     values[w], sum / double(states.size())};
-                    if (value.measured < floor_ampere * mine.corner.voltage) {
+                    if (value.measured < floor_power(mine.corner.voltage)) {
                         findings.unresolved.push_back(value);
                         continue;
                     }
@@ -197,7 +197,7 @@ Findings compare_with_shipped(const ShippedSet& shipped, const std::vector<std::
                     auto key = std::make_tuple(cell.name, netlist, whens[w]);
                     if (!by_when.count(key)) when_order.push_back(key);
                     by_when[key].push_back({name, value.shipped, value.measured,
-                                            measured_resolution(value.measured, mine.corner.voltage)});
+                                            playback_allowance(value.measured, mine.corner.voltage)});
                 }
             }
         }

@@ -22,9 +22,6 @@ struct MeasuredCorner {
     std::vector<double> power;        // W, one per state
 };
 
-// The bound within which our value of a state is known: playback's 0.5%, or 1e-14 A times the supply
-double measured_resolution(double power, double voltage);
-
 // State value, coverage, mean and order findings and the median of each corner and netlist. Every shipped
 // cell must be measured on each netlist, with the same inputs by name. A state whose measured value lies
 // under the floor goes to the unresolved values. Whatever cannot be compared goes to errors by name.

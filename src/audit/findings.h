@@ -104,13 +104,12 @@ struct CornerMedian {
 // One median per corner and netlist, in the order each pair first appears; throws as median_error does
 std::vector<CornerMedian> corner_medians(const std::vector<StateValue>& values);
 
-// Our value of a state is only a bound where it lies under the floor of the point checks, 1e-14 A times the
-// supply (design review B2), and there it may even come out negative. Such a state has no ratio.
-constexpr double floor_ampere = 1e-14;
-
 struct Findings {
     std::vector<StateValue> states;
-    std::vector<StateValue> unresolved;  // measured under the floor, so left out of ratios, medians and order
+    // Our value of a state is only a bound where it lies under the floor of the point checks, 1e-14 A times the
+    // supply (design review B2), and there it may even come out negative. Such a state has no ratio, so it is
+    // left out of the ratios, medians and order findings.
+    std::vector<StateValue> unresolved;
     std::vector<CoverageFinding> coverage;
     std::vector<MeanFinding> mean;
     std::vector<OrderFinding> order;

@@ -291,7 +291,7 @@ std::vector<WellDiodeCurrent> parse_well_diode_output(const std::string& output,
 
 std::vector<WellDiodeCurrent> measure_well_diodes(const WellDiodePlan& plan, const std::string& template_text,
                                                   const std::vector<MessagePattern>& patterns,
-                                                  const DeckRunner& runner) {
+                                                  const SessionRunner& runner) {
     auto deck = render_well_diode_deck(template_text, plan);
     return parse_well_diode_output(runner(fmt::format("well_diode_{}.sp", plan.process), deck), plan, patterns);
 }

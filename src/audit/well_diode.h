@@ -1,6 +1,7 @@
 // The n-well to substrate diode of a cell, for the audit's definition study
 #pragma once
 
+#include "leakage/measure.h"
 #include "sim/messages.h"
 
 #include <filesystem>
@@ -55,12 +56,9 @@ struct WellDiodeCurrent {
 std::vector<WellDiodeCurrent> parse_well_diode_output(const std::string& output, const WellDiodePlan& plan,
                                                       const std::vector<MessagePattern>& patterns);
 
-// (deck name, deck text) -> merged output stream, as the leakage sessions run their decks
-using DeckRunner = std::function<std::string(const std::string& deck_name, const std::string& deck_text)>;
-
 // Renders the plan's deck, runs it as well_diode_PROCESS.sp and parses its output
 std::vector<WellDiodeCurrent> measure_well_diodes(const WellDiodePlan& plan, const std::string& template_text,
                                                   const std::vector<MessagePattern>& patterns,
-                                                  const DeckRunner& runner);
+                                                  const SessionRunner& runner);
 
 }  // namespace idle_nadir

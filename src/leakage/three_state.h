@@ -10,6 +10,9 @@
 
 namespace idle_nadir {
 
+// Each output that the kit's Verilog model floats in some states, with those states
+using ThreeStateOutputs = std::vector<std::pair<std::string, std::vector<unsigned>>>;
+
 // States whose truth table entry is 'z'
 std::vector<unsigned> disabled_states(const std::string& truth);
 

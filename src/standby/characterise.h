@@ -5,6 +5,7 @@
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "leakage/measure.h"
+#include "leakage/three_state.h"
 #include "netlist/subckt.h"
 
 #include <filesystem>
@@ -54,9 +55,6 @@ struct CharacteriseResult {
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& written,
                                 const std::vector<Corner>& audited, unsigned workers = 2);
-
-// Each output that the kit's Verilog model floats in some states, with those states
-using ThreeStateOutputs = std::vector<std::pair<std::string, std::vector<unsigned>>>;
 
 // From the truth table of the kit's Verilog model, run in Icarus Verilog in folder. States follow
 // the plan's inputs, which are in the plain netlist's port order for every netlist.

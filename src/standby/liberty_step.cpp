@@ -3,6 +3,7 @@
 #include "capacitance/capacitance.h"
 #include "kit/lef.h"
 #include "kit/verilog.h"
+#include "leakage/recorded.h"
 #include "leakage/store.h"
 #include "leakage/three_state.h"
 #include "liberty/function.h"
@@ -24,42 +25,6 @@ char logic_level(double volts, double supply) {
     return '?';
 }
 
-namespace {
-
-// Levels and power of every state at one corner, or the reason there are none
-struct CornerStates {
-    std::vector<const MeasuredPoint*> by_state;
-    std::string error;
-};
-
-CornerStates states_at(const Measurement& measurement, const Corner& corner, std::size_t input_count) {
-    CornerStates result;
-    for (const auto& failure : measurement.failures)
-        if (failure.temperature == corner.temperature && failure.voltage == corner.voltage) {
-            result.error = "failed point " + failure.describe();
-            return result;
-        }
-    result.by_state.assign(std::size_t(1) << input_count, nullptr);
-    for (const auto& point : measurement.points) {
-        if (point.temperature != corner.temperature || point.voltage != corner.voltage) continue;
-        if (!point.held.empty()) continue;
-        if (point.state >= result.by_state.size() || result.by_state[point.state]) {
-            result.error = fmt::format("state {} out of range or stored twice", point.state);
-            return result;
-        }
-        result.by_state[point.state] = &point;
-    }
-    for (std::size_t state = 0; state < result.by_state.size(); ++state)
-        if (!result.by_state[state]) {
-            result.error = fmt::format("state {} was not measured", state);
-            return result;
-        }
-    return result;
-}
-
-}  // namespace
-
-std::string LeftOut::describe() const { return fmt::format("{} {} {} left out: {}", cell, netlist, corner, reason); }
 
 WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                   const std::string& netlist, const std::vector<Corner>& corners,
@@ -84,12 +49,30 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
             auto model = verilog_truth_table(kit, cell, inputs, outputs, paths.templates(),
                                              paths.runs() / "verilog" / cell);
 
+            // the three-state output, from the kit's Verilog model
+            std::string cell_problem, disabling_output;
+            ThreeStateOutputs three_state;
+            for (std::size_t o = 0; o < outputs.size(); ++o) {
+                auto off = disabled_states(model[o]);
+                if (off.empty()) continue;
+                if (!disabling_output.empty())
+                    cell_problem = fmt::format("{} and {} are both three-state, and only one is built",
+                                               disabling_output, outputs[o]);
+                disabling_output = outputs[o];
+                three_state.emplace_back(outputs[o], off);
+            }
+
             auto leave_out = [&](const Corner& corner, const std::string& reason) {
-                result.left_out.push_back({cell, netlist, corner.name, reason});
-                result.errors.push_back(result.left_out.back().describe());
+                result.errors.push_back(fmt::format("{} {} {} left out: {}", cell, netlist, corner.name, reason));
             };
             for (const auto& corner : corners) try {
-                auto states = states_at(by_process[corner.process], corner, inputs.size());
+                if (!cell_problem.empty()) {
+                    leave_out(corner, cell_problem);
+                    continue;
+                }
+
+                // the value of record of every state, which the audit compares too
+                auto states = recorded_states(by_process[corner.process], corner, inputs.size(), three_state);
                 if (!states.error.empty()) {
                     leave_out(corner, states.error);
                     continue;
@@ -101,23 +84,11 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                 view.area_um2 = macro.area_um2();
                 view.inputs = inputs;
                 std::string problem;
-                std::string disabling_output;
-                std::vector<unsigned> disabled;
                 for (std::size_t o = 0; o < outputs.size() && problem.empty(); ++o) {
-                    auto off = disabled_states(model[o]);
-                    if (!off.empty()) {
-                        if (!disabling_output.empty()) {
-                            problem = fmt::format("{} and {} are both three-state, and only one is built",
-                                                  disabling_output, outputs[o]);
-                            break;
-                        }
-                        disabling_output = outputs[o];
-                        disabled = off;
-                    }
-
                     // a disabled output floats, so its level there is no care
                     std::string truth, expected;
-                    for (const auto* point : states.by_state) {
+                    for (const auto& state : states.states) {
+                        const auto* point = state.free_point;
                         if (model[o][point->state] == 'z') {
                             truth += '-';
                             expected += '-';
@@ -138,28 +109,13 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                                               truth, model[o]);
                         break;
                     }
-                    std::string three_state;
-                    if (!off.empty()) {
+                    std::string enabled;
+                    if (outputs[o] == disabling_output) {
                         std::string enable;
                         for (char level : model[o]) enable += level == 'z' ? '1' : '0';
-                        three_state = liberty::derive_function(inputs, enable);
+                        enabled = liberty::derive_function(inputs, enable);
                     }
-                    view.outputs.push_back({outputs[o], liberty::derive_function(inputs, truth), three_state});
-                }
-
-                // disabled states carry the larger held value, once the floating one checks out
-                std::map<unsigned, double> held_power;
-                if (problem.empty() && !disabling_output.empty()) {
-                    auto found = disabled_at(by_process[corner.process], corner.temperature, corner.voltage,
-                                             disabling_output, disabled);
-                    problem = found.error;
-                    for (const auto& state : found.states) {
-                        if (auto failure = check_disabled_state(state, corner.voltage)) {
-                            problem = *failure;
-                            break;
-                        }
-                        held_power[state.state] = state.written_power();
-                    }
+                    view.outputs.push_back({outputs[o], liberty::derive_function(inputs, truth), enabled});
                 }
 
                 // capacitance of every input and three-state output at this corner
@@ -181,11 +137,10 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                     continue;
                 }
                 // a solve at or below zero lies within the floor of zero, and carries the floor as its bound
-                for (const auto* point : states.by_state) {
-                    auto held = held_power.find(point->state);
-                    double power = held == held_power.end() ? point->power : held->second;
-                    if (power <= 0.0) view.states.push_back({point->levels, floor_power(corner.voltage), true});
-                    else view.states.push_back({point->levels, power, false});
+                for (const auto& state : states.states) {
+                    const auto& levels = state.free_point->levels;
+                    if (state.power <= 0.0) view.states.push_back({levels, floor_power(corner.voltage), true});
+                    else view.states.push_back({levels, state.power, false});
                 }
 
                 std::ostringstream text;

@@ -10,19 +10,8 @@
 
 namespace idle_nadir {
 
-// A cell that the writer left out at one corner, and why
-struct LeftOut {
-    std::string cell;
-    std::string netlist;
-    std::string corner;
-    std::string reason;
-
-    std::string describe() const;  // as the errors give it
-};
-
 struct WriteResult {
     std::vector<std::string> written;  // files
-    std::vector<LeftOut> left_out;     // cells and corners left out, each also among the errors
     std::vector<std::string> errors;   // cells and corners left out, with the reason, and cells not read
 };
 

@@ -1,6 +1,6 @@
 // The audit's comparison, its pending rows and one shipped corner against a second simulation
 #include "audit/audit_step.h"
-#include "audit/recorded.h"
+#include "leakage/recorded.h"
 #include "kit/kit.h"
 #include "test_support.h"
 
@@ -244,17 +244,6 @@ TEST(AuditRecordedStates, OnlyAStudyPassesOverTheGminCheck) {
     EXPECT_FALSE(recorded_states(store, corner, 2, {{"Z", {2}}}, true).error.empty());
 }
 
-std::map<std::string, double> printed_currents(const std::string& output) {
-    std::map<std::string, double> current;
-    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
-    std::istringstream stream(output);
-    for (std::string text; std::getline(stream, text);) {
-        std::smatch match;
-        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
-    }
-    return current;
-}
-
 // One state at a shipped corner, measured as the audit measures it, against a deck written out in full,
 // and the audit's ratio against the shipped value over the second deck's
 TEST(AuditSecondSimulation, ShippedCornerStateAgreesWithASecondDeck) {
@@ -279,7 +268,7 @@ TEST(AuditSecondSimulation, ShippedCornerStateAgreesWithASecondDeck) {
 
     auto output = run_ngspice(folder, kit.spinit(), "second.sp",
                               read_text(cases() / "audit/second_a2111oi_1_tt_100C_1v80_B1.sp"));
-    auto current = printed_currents(output);
+    auto current = testing::printed_currents(output);
     ASSERT_EQ(current.size(), 4u) << output;
     double second = -1.8 * (current["vrail"] + current["vwell"]);
     EXPECT_NEAR(ours, second, std::max(0.005 * second, 1e-14 * 1.8));

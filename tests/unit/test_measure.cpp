@@ -64,18 +64,6 @@ double gmin_of(const std::string& deck_text) {
 CannedPoint good(double current) { return {{-current, 0, current, 0}, {-current, 0, current, 0}}; }
 CannedPoint unbalanced(double current) { return {{-current, 0, 0.5 * current, 0}, {-current, 0, 0.5 * current, 0}}; }
 
-// Source currents as a second deck's `print i(...)` gives them, by lower-case source name
-std::map<std::string, double> printed_currents(const std::string& output) {
-    std::map<std::string, double> current;
-    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
-    std::istringstream stream(output);
-    for (std::string text; std::getline(stream, text);) {
-        std::smatch match;
-        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
-    }
-    return current;
-}
-
 }  // namespace
 
 TEST(GminLadder, PointSolvedAtThirdStepKeepsThatGmin) {

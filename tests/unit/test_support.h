@@ -9,6 +9,9 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
+#include <regex>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -50,6 +53,18 @@ inline std::filesystem::path run_folder(const std::string& part = "") {
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;
+}
+
+// Source currents as a second deck's `print i(...)` gives them, by lower-case source name
+inline std::map<std::string, double> printed_currents(const std::string& output) {
+    std::map<std::string, double> current;
+    std::regex line(R"(^i\((v\w+)\) = ([-+0-9.eE]+)$)");
+    std::istringstream stream(output);
+    for (std::string text; std::getline(stream, text);) {
+        std::smatch match;
+        if (std::regex_match(text, match, line)) current[match[1]] = std::stod(match[2]);
+    }
+    return current;
 }
 
 }  // namespace idle_nadir::testing

@@ -1,4 +1,4 @@
-#include "audit/recorded.h"
+#include "leakage/recorded.h"
 
 #include "leakage/three_state.h"
 
@@ -50,7 +50,7 @@ RecordedCorner recorded_states(const Measurement& measurement, const Corner& cor
             result.error = fmt::format("state {} was not measured", state);
             return result;
         }
-        result.states.push_back({state, free[state], free[state]->power});
+        result.states.push_back({state, free[state], free[state], free[state]->power});
     }
 
     // disabled states carry the larger held value
@@ -81,7 +81,8 @@ RecordedCorner recorded_states(const Measurement& measurement, const Corner& cor
                 result.error = fmt::format("disabled state {} has no held point at {:g} V", entry.state, rail);
                 return result;
             }
-            result.states[entry.state] = {entry.state, held, written};
+            result.states[entry.state].point = held;
+            result.states[entry.state].power = written;
         }
     }
     return result;

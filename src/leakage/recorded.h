@@ -3,7 +3,7 @@
 
 #include "leakage/corner.h"
 #include "leakage/measure.h"
-#include "standby/characterise.h"
+#include "leakage/three_state.h"
 
 #include <string>
 #include <vector>
@@ -13,6 +13,7 @@ namespace idle_nadir {
 struct RecordedState {
     unsigned state = 0;
     const MeasuredPoint* point = nullptr;  // the free point, or the held point whose value is written
+    const MeasuredPoint* free_point = nullptr;  // with the output levels of the state
     double power = 0.0;                    // W, as the Liberty writer writes it
 };
 
@@ -21,7 +22,8 @@ struct RecordedCorner {
     std::string error;                  // a missing, doubled or failed point, or a failed check
 };
 
-// The value that the Liberty writer would write for every state at the corner. A disabled state of a
+// The value that the Liberty writer writes for every state at the corner, before a solve at or below zero
+// takes the floor. A disabled state of a
 // three-state output carries the larger of its two held values (design review S2), once the floating value
 // and the forced solve pass their checks (S3). With `study` set, for the definition study, a failure of the
 // gmin check alone is passed over, since a study at another gmin is expected to fail it, and the S3 checks
