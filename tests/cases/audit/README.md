@@ -10,7 +10,7 @@ The `header/` folder holds two small libraries written for `tests/unit/test_ship
 
 ## Coverage and histogram cases
 
-Both libraries were written by hand for `tests/unit/test_findings.cpp`. Each holds one cell of three inputs, A, B and C, with `leakage_power` groups whose values are made up. A state is written as the levels of A, B and C in that order.
+Both libraries were written for `tests/unit/test_findings.cpp` and are not generated. Each holds one cell of three inputs, A, B and C, with `leakage_power` groups whose values are made up. A state is written as the levels of A, B and C in that order.
 
 | File | What it is |
 |---|---|
