@@ -1,0 +1,58 @@
+// Single transistors of the hd flavours, off and in the subthreshold region
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+enum class Polarity { nmos, pmos };
+
+// A flavour as the device deck instantiates it
+struct Flavour {
+    std::string name;            // after sky130_fd_pr__, e.g. "nfet_01v8"
+    Polarity polarity = Polarity::nmos;
+    double width_um = 1.0;
+    double length_um = 0.15;
+};
+
+// Terminal currents of one solve in amperes, each positive in the direction that an off NMOS leaks:
+// into the drain, out of the source, out of the bulk and into the gate. A PMOS's are negated, so that
+// an off device of either polarity leaks positive currents, and the drain current is about source plus bulk.
+struct TerminalCurrents {
+    double drain = 0.0;
+    double gate = 0.0;
+    double source = 0.0;
+    double bulk = 0.0;
+
+    // the subthreshold channel current is the source current (design review F2)
+    double channel() const { return source; }
+};
+
+// The off device: gate at its off level, drain at the supply, source and bulk at the other rail
+struct OffPoint {
+    double temperature = 0.0;    // Celsius
+    double voltage = 0.0;        // across drain and source
+    TerminalCurrents current;
+};
+
+// A point of the gate sweep, the gate moved gate_drive volts from its off level toward on
+struct SweepPoint {
+    double temperature = 0.0;
+    double drain_voltage = 0.0;
+    double gate_drive = 0.0;
+    TerminalCurrents current;
+};
+
+// One session of one flavour and process
+struct DeviceMeasurement {
+    Flavour flavour;
+    std::string process;
+    double gmin = 0.0;
+    std::vector<OffPoint> off;       // plan order: temperature by temperature, each over the supplies
+    std::vector<SweepPoint> sweep;   // plan order: temperature by temperature, each over the gate drives
+    std::string simulator;           // as `ngspice --version` names itself
+    std::string finished_utc;        // when the store file was written
+};
+
+}  // namespace idle_nadir
