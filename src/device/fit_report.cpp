@@ -1,0 +1,578 @@
+#include "device/fit_report.h"
+
+#include "audit/histogram.h"
+#include "sim/text.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double zero_celsius = 273.15;
+
+// The first text_columns are left-aligned and the others right-aligned
+struct Table {
+    std::vector<std::string> header;
+    std::vector<std::vector<std::string>> rows;
+    std::size_t text_columns = 1;
+};
+
+std::string markdown(const Table& table) {
+    std::string text = "|";
+    for (const auto& column : table.header) text += " " + column + " |";
+    text += "\n|";
+    for (std::size_t i = 0; i < table.header.size(); ++i) text += i < table.text_columns ? "---|" : "---:|";
+    text += "\n";
+    for (const auto& row : table.rows) {
+        text += "|";
+        for (const auto& entry : row) text += " " + entry + " |";
+        text += "\n";
+    }
+    return text + "\n";
+}
+
+// Failure reasons often carry simulator output over several lines, which would break a table or a paragraph
+std::string one_line(const std::string& text) {
+    std::string line;
+    for (char character : text) {
+        if (character == '\n' || character == '\r') line += ' ';
+        else if (character == '|') line += "\\|";
+        else line += character;
+    }
+    return line;
+}
+
+std::string owner(const FittedFlavour& entry) { return entry.flavour + " at " + entry.process; }
+
+// A GitHub heading anchor
+std::string anchor(const std::string& heading) {
+    std::string text = "#";
+    for (unsigned char character : heading) {
+        if (character == ' ') text += '-';
+        else if (std::isalnum(character) || character == '_' || character == '-')
+            text += static_cast<char>(std::tolower(character));
+    }
+    return text;
+}
+
+std::string current_text(double ampere) { return fmt::format("{:.3e}", ampere); }
+std::string n_text(double n) { return fmt::format("{:.3f}", n); }
+std::string percent_text(double fraction) { return fmt::format("{:+.2f}", 100.0 * fraction); }
+std::string celsius_text(double celsius) { return fmt::format("{:g} C", celsius); }
+std::string volt_text(double volt) { return fmt::format("{:.2f} V", volt); }
+std::string ratio_text(double ratio) {
+    return ratio >= 100.0 ? fmt::format("{:.0f}", ratio) : fmt::format("{:.3g}", ratio);
+}
+
+std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "NMOS" : "PMOS"; }
+
+double paper_doubling(Polarity polarity) {
+    return polarity == Polarity::nmos ? paper_values().doubling_nmos : paper_values().doubling_pmos;
+}
+
+double paper_thermal_error(Polarity polarity) {
+    return polarity == Polarity::nmos ? paper_values().thermal_error_nmos : paper_values().thermal_error_pmos;
+}
+
+template <typename Error>
+const Error& worst_of(const std::vector<Error>& errors) {
+    return *std::max_element(errors.begin(), errors.end(), [](const Error& left, const Error& right) {
+        return std::fabs(left.error) < std::fabs(right.error);
+    });
+}
+
+std::vector<OffPoint> by_temperature(std::vector<OffPoint> points) {
+    std::stable_sort(points.begin(), points.end(),
+                     [](const OffPoint& left, const OffPoint& right) { return left.temperature < right.temperature; });
+    return points;
+}
+
+void check_fit(const FittedFlavour& entry) {
+    const auto& fit = *entry.fit;
+    auto where = owner(entry);
+    if (fit.flavour.name != entry.flavour || fit.process != entry.process)
+        throw std::runtime_error(fmt::format("{}: the fit is of {} at {}", where, fit.flavour.name, fit.process));
+    if (fit.slopes.empty() || fit.reference.empty() || fit.thermal.errors.empty() || fit.voltage.errors.empty())
+        throw std::runtime_error(fmt::format("{}: the fit lacks its slopes, reference points or errors", where));
+
+    // a sum is finite only when both its parts are
+    std::vector<double> values{fit.n_reference, fit.thermal.i0, fit.thermal.vth_eff, fit.doubling,
+                               fit.voltage.alpha, fit.voltage.beta};
+    for (const auto& slope : fit.slopes) values.push_back(slope.n);
+    for (const auto& error : fit.thermal.errors) values.push_back(error.error + error.model);
+    for (const auto& error : fit.voltage.errors) values.push_back(error.error + error.model + error.voltage);
+    for (const auto& point : fit.reference) values.push_back(point.current.channel() + point.current.bulk);
+    if (!std::all_of(values.begin(), values.end(), [](double value) { return std::isfinite(value); }))
+        throw std::runtime_error(fmt::format("{}: a figure, error or current is not finite", where));
+
+    // reference points, each with its slope
+    for (std::size_t i = 0; i < fit.reference.size(); ++i) {
+        const auto& point = fit.reference[i];
+        for (std::size_t j = 0; j < i; ++j)
+            if (fit.reference[j].temperature == point.temperature)
+                throw std::runtime_error(
+                    fmt::format("{}: two reference points at {}", where, celsius_text(point.temperature)));
+        if (std::none_of(fit.slopes.begin(), fit.slopes.end(),
+                         [&](const SlopeFit& slope) { return slope.temperature == point.temperature; }))
+            throw std::runtime_error(fmt::format("{}: no slope at {}", where, celsius_text(point.temperature)));
+    }
+    for (const auto& error : fit.thermal.errors)
+        if (std::none_of(fit.reference.begin(), fit.reference.end(),
+                         [&](const OffPoint& point) { return point.temperature == error.temperature; }))
+            throw std::runtime_error(fmt::format("{}: an fT error at {} without a reference point", where,
+                                                 celsius_text(error.temperature)));
+
+    // the worst errors as the fit recorded them
+    if (std::fabs(worst_of(fit.thermal.errors).error - fit.thermal.worst_error) > 1e-12 ||
+        std::fabs(worst_of(fit.voltage.errors).error - fit.voltage.worst_error) > 1e-12)
+        throw std::runtime_error(fmt::format("{}: a worst error is not the largest of its errors", where));
+}
+
+void check_entries(const std::vector<FittedFlavour>& entries) {
+    if (entries.empty()) throw std::runtime_error("fit report of no flavours");
+    for (std::size_t i = 0; i < entries.size(); ++i) {
+        const auto& entry = entries[i];
+        if (entry.fit.has_value() == !entry.failure.empty())
+            throw std::runtime_error(fmt::format("{}: needs either a fit or a failure", owner(entry)));
+        for (std::size_t j = 0; j < i; ++j)
+            if (entries[j].flavour == entry.flavour && entries[j].process == entry.process)
+                throw std::runtime_error(fmt::format("{}: given twice", owner(entry)));
+        if (entry.fit) check_fit(entry);
+    }
+}
+
+std::vector<std::string> flavour_order(const std::vector<FittedFlavour>& entries) {
+    std::vector<std::string> flavours;
+    for (const auto& entry : entries)
+        if (std::find(flavours.begin(), flavours.end(), entry.flavour) == flavours.end())
+            flavours.push_back(entry.flavour);
+    return flavours;
+}
+
+std::string plot_link(const std::string& plot_folder, const std::string& file) {
+    auto folder = plot_folder;
+    while (!folder.empty() && folder.back() == '/') folder.pop_back();
+    return fmt::format("[{}]({})", file, folder.empty() ? file : folder + "/" + file);
+}
+
+std::vector<std::string> summary_row(const FittedFlavour& entry) {
+    if (!entry.fit) {
+        std::vector<std::string> row{entry.flavour, entry.process,
+                                     fmt::format("failed ({}), see [{}]({})", one_line(entry.failure), owner(entry),
+                                                 anchor(owner(entry)))};
+        row.resize(8);
+        return row;
+    }
+    const auto& fit = *entry.fit;
+    return {entry.flavour, entry.process, n_text(fit.n_reference), fmt::format("{:.1f}", fit.doubling),
+            fmt::format("{:.4g}", fit.voltage.alpha), fmt::format("{:.4g}", fit.voltage.beta),
+            percent_text(fit.thermal.worst_error), percent_text(fit.voltage.worst_error)};
+}
+
+std::string figure_table(const DeviceFit& fit, const FitRules& rules) {
+    const auto& paper = paper_values();
+    auto polarity = fit.flavour.polarity;
+    auto [least, greatest] = std::minmax_element(fit.slopes.begin(), fit.slopes.end(),
+                                                 [](const auto& left, const auto& right) { return left.n < right.n; });
+    const auto& thermal_worst = worst_of(fit.thermal.errors);
+    const auto& voltage_worst = worst_of(fit.voltage.errors);
+    const auto& thermal = fit.thermal_range;
+    const auto& voltage = fit.voltage_range;
+
+    Table table{{"Figure", "sky130", "Paper, 70 nm"}, {}};
+    table.rows = {
+        {fmt::format("n at {}", celsius_text(rules.reference_temperature)), n_text(fit.n_reference),
+         fmt::format("{:g}", paper.n)},
+        {"n over the grid",
+         fmt::format("{} at {} to {} at {}", n_text(least->n), celsius_text(least->temperature), n_text(greatest->n),
+                     celsius_text(greatest->temperature)),
+         "not given"},
+        {"I0 (A)", current_text(fit.thermal.i0), "not given"},
+        {"Vth_eff (V)", fmt::format("{:.4f}", fit.thermal.vth_eff), "not given"},
+        {"Doubling temperature (K)", fmt::format("{:.1f}", fit.doubling), fmt::format("{:g}", paper_doubling(polarity))},
+        {"alpha_V (K/V)", fmt::format("{:.4g}", fit.voltage.alpha), fmt::format("about {:g}", paper.alpha)},
+        {"beta_V (K^2/V^2)", fmt::format("{:.4g}", fit.voltage.beta), fmt::format("about {:g}", paper.beta)},
+        {"Worst fT error (%)",
+         fmt::format("{} at {}", percent_text(thermal_worst.error), celsius_text(thermal_worst.temperature)),
+         fmt::format("{:g} between {:g} K and {:g} K", 100.0 * paper_thermal_error(polarity), paper.thermal_low,
+                     paper.thermal_high)},
+        {"Worst fV error (%)",
+         fmt::format("{} at {} and {}", percent_text(voltage_worst.error), celsius_text(voltage_worst.temperature),
+                     volt_text(voltage_worst.voltage)),
+         fmt::format("under {:g}", 100.0 * paper.voltage_error)},
+        {"Temperatures used by fT",
+         fmt::format("{} to {}, {} points with {} under the floor", celsius_text(thermal.temperature_low),
+                     celsius_text(thermal.temperature_high), thermal.used, thermal.under_floor),
+         fmt::format("{:g} K to {:g} K", paper.thermal_low, paper.thermal_high)},
+        {"Temperatures and supplies used by fV",
+         fmt::format("{} to {} and {} to {}, {} points with {} under the floor", celsius_text(voltage.temperature_low),
+                     celsius_text(voltage.temperature_high), volt_text(voltage.voltage_low),
+                     volt_text(voltage.voltage_high), voltage.used, voltage.under_floor),
+         "not given"},
+    };
+    return markdown(table);
+}
+
+// The paper's table 1 for one device, a row per grid temperature
+std::string table_one(const DeviceFit& fit) {
+    Table table{{"T (C)", "T (K)", "channel at V* (A)", "bulk at V* (A)", "fT model (A)", "error (%)", "n"}, {}};
+    for (const auto& point : by_temperature(fit.reference)) {
+        auto same = [&](const auto& item) { return item.temperature == point.temperature; };
+        auto error = std::find_if(fit.thermal.errors.begin(), fit.thermal.errors.end(), same);
+        auto slope = std::find_if(fit.slopes.begin(), fit.slopes.end(), same);
+        bool used = error != fit.thermal.errors.end();
+        table.rows.push_back({fmt::format("{:g}", point.temperature),
+                              fmt::format("{:.2f}", point.temperature + zero_celsius),
+                              current_text(point.current.channel()), current_text(point.current.bulk),
+                              used ? current_text(error->model) : "under the floor",
+                              used ? percent_text(error->error) : "under the floor", n_text(slope->n)});
+    }
+    return markdown(table);
+}
+
+std::string process_section(const FittedFlavour& entry, const FitRules& rules, const std::string& plot_folder) {
+    std::string text = fmt::format("### {}\n\n", owner(entry));
+    if (!entry.fit) {
+        text += fmt::format("We have no figures for {} at {}, because its session or its fit failed. The reason "
+                            "given is \"{}\".\n\n",
+                            entry.flavour, entry.process, one_line(entry.failure));
+        return text;
+    }
+    const auto& fit = *entry.fit;
+    text += fmt::format("From the session of {} written at {}, W = {:g} um, L = {:g} um.\n\n", entry.simulator,
+                        entry.finished_utc, fit.flavour.width_um, fit.flavour.length_um);
+    text += figure_table(fit, rules);
+    text += fmt::format("The table below follows the paper's table 1, with the channel and bulk currents at V* = {} "
+                        "beside the fT model.\n\n",
+                        volt_text(rules.reference_voltage));
+    text += table_one(fit);
+    text += fmt::format("The plots of fT's error over temperature and fV's error over supply for every process of {} "
+                        "are {} and {}.\n\n",
+                        entry.flavour, plot_link(plot_folder, "thermal_" + entry.flavour + ".png"),
+                        plot_link(plot_folder, "voltage_" + entry.flavour + ".png"));
+    return text;
+}
+
+// Temperatures at which the bulk current exceeds the channel current at V*, and by how much
+std::string bulk_sentence(const FittedFlavour& entry) {
+    auto points = by_temperature(entry.fit->reference);
+    std::vector<std::size_t> over;
+    double largest = 0.0;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const auto& current = points[i].current;
+        if (current.bulk <= current.channel()) continue;
+        over.push_back(i);
+        if (current.channel() > 0.0) largest = std::max(largest, current.bulk / current.channel());
+    }
+    if (over.empty()) return "";
+
+    // a run of neighbouring grid temperatures as a range, others one by one
+    auto where = "at " + celsius_text(points[over[0]].temperature);
+    for (std::size_t i = 1; i < over.size(); ++i)
+        where += (i + 1 == over.size() ? " and " : ", ") + celsius_text(points[over[i]].temperature);
+    if (over.size() > 1 && over.back() - over.front() + 1 == over.size())
+        where = fmt::format("from {} to {}", celsius_text(points[over.front()].temperature),
+                            celsius_text(points[over.back()].temperature));
+    auto by_how_much = largest > 0.0 ? fmt::format(", by up to {} times", ratio_text(largest)) : std::string();
+    return fmt::format("In {} at {} the bulk current exceeds the channel current {}{}.", entry.flavour, entry.process,
+                       where, by_how_much);
+}
+
+std::string departures(const std::vector<FittedFlavour>& entries) {
+    const auto& paper = paper_values();
+    std::vector<std::string> sentences;
+    for (const auto& entry : entries) {
+        if (!entry.fit) continue;
+        const auto& fit = *entry.fit;
+        auto bulk = bulk_sentence(entry);
+        if (!bulk.empty()) sentences.push_back(bulk);
+
+        const auto& thermal = worst_of(fit.thermal.errors);
+        auto polarity = fit.flavour.polarity;
+        if (std::fabs(thermal.error) > paper_thermal_error(polarity))
+            sentences.push_back(fmt::format(
+                "In {} at {} the worst fT error is {}% at {}, over the paper's {:g}% for {} between {:g} K and {:g} K.",
+                entry.flavour, entry.process, percent_text(thermal.error), celsius_text(thermal.temperature),
+                100.0 * paper_thermal_error(polarity), polarity_name(polarity), paper.thermal_low, paper.thermal_high));
+
+        const auto& voltage = worst_of(fit.voltage.errors);
+        if (std::fabs(voltage.error) > paper.voltage_error)
+            sentences.push_back(fmt::format("In {} at {} the worst fV error is {}% at {} and {}, over the paper's {:g}%.",
+                                            entry.flavour, entry.process, percent_text(voltage.error),
+                                            celsius_text(voltage.temperature), volt_text(voltage.voltage),
+                                            100.0 * paper.voltage_error));
+    }
+    if (sentences.empty())
+        return fmt::format("No fitted flavour and process has a bulk current over its channel current at V*, an fT "
+                           "error over the paper's for its polarity, or an fV error over {:g}%.\n\n",
+                           100.0 * paper.voltage_error);
+    std::string text;
+    for (const auto& sentence : sentences) text += sentence + "\n\n";
+    return text;
+}
+
+}  // namespace
+
+const PaperValues& paper_values() {
+    static const PaperValues values;
+    return values;
+}
+
+std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules& rules, const std::string& command,
+                       const std::string& plot_folder) {
+    check_entries(entries);
+    for (const auto& entry : entries)
+        if (entry.fit)
+            for (const auto& point : entry.fit->reference)
+                if (std::fabs(point.voltage - rules.reference_voltage) > 1e-9)
+                    throw std::runtime_error(fmt::format("{}: a reference point at {} is not at V* = {}", owner(entry),
+                                                         volt_text(point.voltage), volt_text(rules.reference_voltage)));
+
+    const auto& paper = paper_values();
+
+    // title and design
+    std::string text = "# Device fits\n\n";
+    text += fmt::format("This report is generated by `{}` from the device store. Do not edit it by hand. To change it, "
+                        "run the command again.\n\n", command);
+    text += fmt::format(
+        "We measure one transistor of each flavour at the width and length given in its sections, with every terminal on "
+        "its own source. Each device is held off at every temperature and supply of the grid, with the gate at its off "
+        "level and the drain at the supply. At every grid temperature its gate is also swept with the drain at "
+        "V* = {}. Every figure follows the channel current, which is the source current. The bulk current carries the "
+        "junction leakage and gate-induced drain leakage, and we report it beside the channel current but never fit it. "
+        "Points whose channel current is at or under {:g} times gmin ({:g} S) times the supply are left out. The model "
+        "is the separation model of \"Analysis and Modeling of Subthreshold Leakage of RT-Components under PTV and State "
+        "Variation\" (Helms, Ehmen and Nebel, ISLPED 2006), section 4. Its 70 nm values are printed beside ours and never "
+        "used in a computation.\n\n",
+        volt_text(rules.reference_voltage), rules.floor_factor, rules.gmin);
+
+    // summary
+    Table summary{{"Flavour", "Process", fmt::format("n at {}", celsius_text(rules.reference_temperature)),
+                   "Doubling (K)", "alpha_V (K/V)", "beta_V (K^2/V^2)", "Worst fT error (%)", "Worst fV error (%)"},
+                  {}, 2};
+    for (const auto& entry : entries) summary.rows.push_back(summary_row(entry));
+    summary.rows.push_back({"Paper, 70 nm", "", fmt::format("{:g}", paper.n),
+                            fmt::format("{:g} NMOS, {:g} PMOS", paper.doubling_nmos, paper.doubling_pmos),
+                            fmt::format("about {:g}", paper.alpha), fmt::format("about {:g}", paper.beta),
+                            fmt::format("{:g} NMOS, {:g} PMOS", 100.0 * paper.thermal_error_nmos,
+                                        100.0 * paper.thermal_error_pmos),
+                            fmt::format("under {:g}", 100.0 * paper.voltage_error)});
+    text += "## Summary\n\n" + markdown(summary);
+
+    // a section per flavour
+    for (const auto& flavour : flavour_order(entries)) {
+        text += fmt::format("## {}\n\n", flavour);
+        for (const auto& entry : entries)
+            if (entry.flavour == flavour && entry.fit) {
+                auto nmos = entry.fit->flavour.polarity == Polarity::nmos;
+                text += fmt::format("This flavour is {}, so the paper's {} values stand beside ours.\n\n",
+                                    nmos ? "an NMOS" : "a PMOS", nmos ? "NMOS" : "PMOS");
+                break;
+            }
+        for (const auto& entry : entries)
+            if (entry.flavour == flavour) text += process_section(entry, rules, plot_folder);
+    }
+
+    text += "## Where the paper's model does not describe sky130\n\n" + departures(entries);
+
+    // failed entries
+    Table failed{{"Flavour", "Process", "Reason"}, {}, 3};
+    for (const auto& entry : entries)
+        if (!entry.fit) failed.rows.push_back({entry.flavour, entry.process, one_line(entry.failure)});
+    if (!failed.rows.empty()) text += "## Failed\n\n" + markdown(failed);
+
+    while (text.size() > 1 && text.compare(text.size() - 2, 2, "\n\n") == 0) text.pop_back();
+    return text;
+}
+
+std::string fits_csv(const std::vector<FittedFlavour>& entries) {
+    check_entries(entries);
+    std::string text = "flavour,process,figure,temperature,voltage,value,unit\n";
+    for (const auto& entry : entries) {
+        if (!entry.fit) continue;
+        const auto& fit = *entry.fit;
+        auto row = [&](const std::string& figure, const std::string& temperature, const std::string& voltage,
+                       double value, const std::string& unit) {
+            text += fmt::format("{},{},{},{},{},{:.9g},{}\n", entry.flavour, entry.process, figure, temperature, voltage,
+                                value, unit);
+        };
+        auto at = [](double value) { return fmt::format("{:g}", value); };
+
+        row("n_reference", "", "", fit.n_reference, "1");
+        for (const auto& slope : fit.slopes) row("n", at(slope.temperature), "", slope.n, "1");
+        row("i0", "", "", fit.thermal.i0, "A");
+        row("vth_eff", "", "", fit.thermal.vth_eff, "V");
+        row("doubling", "", "", fit.doubling, "K");
+        row("alpha_v", "", "", fit.voltage.alpha, "K/V");
+        row("beta_v", "", "", fit.voltage.beta, "K^2/V^2");
+
+        const auto& thermal = worst_of(fit.thermal.errors);
+        const auto& voltage = worst_of(fit.voltage.errors);
+        row("ft_worst_error", at(thermal.temperature), "", 100.0 * thermal.error, "%");
+        row("fv_worst_error", at(voltage.temperature), at(voltage.voltage), 100.0 * voltage.error, "%");
+        row("ft_used", "", "", static_cast<double>(fit.thermal_range.used), "points");
+        row("ft_under_floor", "", "", static_cast<double>(fit.thermal_range.under_floor), "points");
+        row("fv_used", "", "", static_cast<double>(fit.voltage_range.used), "points");
+        row("fv_under_floor", "", "", static_cast<double>(fit.voltage_range.under_floor), "points");
+
+        for (const auto& point : by_temperature(fit.reference)) {
+            row("channel_at_reference", at(point.temperature), at(point.voltage), point.current.channel(), "A");
+            row("bulk_at_reference", at(point.temperature), at(point.voltage), point.current.bulk, "A");
+        }
+        for (const auto& error : fit.thermal.errors) {
+            row("ft_model", at(error.temperature), "", error.model, "A");
+            row("ft_error", at(error.temperature), "", 100.0 * error.error, "%");
+        }
+        for (const auto& error : fit.voltage.errors)
+            row("fv_error", at(error.temperature), at(error.voltage), 100.0 * error.error, "%");
+    }
+    return text;
+}
+
+namespace {
+
+std::string gnuplot_string(const std::string& text) {
+    std::string quoted = "'";
+    for (char character : text) quoted += character == '\'' ? std::string("''") : std::string(1, character);
+    return quoted + "'";
+}
+
+std::string joined(const std::vector<std::string>& items) {
+    std::string text;
+    for (const auto& item : items) text += (text.empty() ? "" : ", ") + item;
+    return text;
+}
+
+// Flavour names become file names, so we keep them to plain characters
+void check_file_part(const std::string& part) {
+    bool plain = !part.empty() && std::all_of(part.begin(), part.end(), [](unsigned char character) {
+        return std::isalnum(character) || character == '_' || character == '-' || character == '.';
+    });
+    if (!plain) throw std::runtime_error(fmt::format("'{}' cannot name a plot file", part));
+}
+
+// A range with room around it, never empty
+std::pair<double, double> padded(double low, double high) {
+    double room = high > low ? 0.05 * (high - low) : std::max(0.05 * std::fabs(low), 0.01);
+    return {low - room, high + room};
+}
+
+// Writes stem.dat and stem.gp in folder and plots stem.png
+fs::path plot(const fs::path& folder, const std::string& stem, const std::string& data, const std::string& template_text,
+              std::vector<std::pair<std::string, std::string>> values) {
+    values.push_back({"png", gnuplot_string(stem + ".png")});
+    values.push_back({"data", gnuplot_string(stem + ".dat")});
+    write_text(folder / (stem + ".dat"), data);
+    write_text(folder / (stem + ".gp"), fill_template(template_text, values));
+    run_gnuplot(folder, stem + ".gp", stem + ".png");
+    return folder / (stem + ".png");
+}
+
+fs::path plot_thermal(const fs::path& folder, const std::string& template_text, const std::string& flavour,
+                      const std::vector<const DeviceFit*>& fits) {
+    std::string data;
+    std::vector<std::string> processes;
+    for (const auto* fit : fits) {
+        auto errors = fit->thermal.errors;
+        std::sort(errors.begin(), errors.end(),
+                  [](const auto& left, const auto& right) { return left.temperature < right.temperature; });
+        for (const auto& error : errors) data += fmt::format("{:.9g} {:.9g}\n", error.temperature, 100.0 * error.error);
+        data += "\n\n";
+        processes.push_back(gnuplot_string(fit->process));
+    }
+    return plot(folder, "thermal_" + flavour, data, template_text,
+                {{"title", gnuplot_string(flavour + ", fT error over temperature at V*")},
+                 {"lines", std::to_string(fits.size())},
+                 {"processes", joined(processes)}});
+}
+
+fs::path plot_voltage(const fs::path& folder, const std::string& template_text, const std::string& flavour,
+                      const std::vector<const DeviceFit*>& fits) {
+    // every temperature of the flavour, for the line types
+    std::vector<double> temperatures, voltages, errors{0.0};
+    for (const auto* fit : fits)
+        for (const auto& error : fit->voltage.errors) {
+            temperatures.push_back(error.temperature);
+            voltages.push_back(error.voltage);
+            errors.push_back(100.0 * error.error);
+        }
+    std::sort(temperatures.begin(), temperatures.end());
+    temperatures.erase(std::unique(temperatures.begin(), temperatures.end()), temperatures.end());
+
+    // a block per process and temperature
+    std::string data;
+    std::vector<std::string> processes, first_blocks, block_counts, titles, line_types;
+    for (const auto* fit : fits) {
+        auto points = fit->voltage.errors;
+        std::sort(points.begin(), points.end(), [](const auto& left, const auto& right) {
+            return std::make_pair(left.temperature, left.voltage) < std::make_pair(right.temperature, right.voltage);
+        });
+        processes.push_back(gnuplot_string(fit->process));
+        first_blocks.push_back(std::to_string(titles.size()));
+        auto before = titles.size();
+        for (std::size_t i = 0; i < points.size(); ++i) {
+            if (i == 0 || points[i].temperature != points[i - 1].temperature) {
+                data += i == 0 ? "" : "\n\n";
+                auto type = std::find(temperatures.begin(), temperatures.end(), points[i].temperature) -
+                            temperatures.begin();
+                titles.push_back(gnuplot_string(celsius_text(points[i].temperature)));
+                line_types.push_back(std::to_string(type + 1));
+            }
+            data += fmt::format("{:.9g} {:.9g}\n", points[i].voltage, 100.0 * points[i].error);
+        }
+        data += "\n\n";
+        block_counts.push_back(std::to_string(titles.size() - before));
+    }
+
+    auto [xlow, xhigh] = padded(*std::min_element(voltages.begin(), voltages.end()),
+                                *std::max_element(voltages.begin(), voltages.end()));
+    auto [ylow, yhigh] = padded(*std::min_element(errors.begin(), errors.end()),
+                                *std::max_element(errors.begin(), errors.end()));
+    return plot(folder, "voltage_" + flavour, data, template_text,
+                {{"title", gnuplot_string(flavour + ", fV error over supply")},
+                 {"size", fmt::format("{},400", std::max<std::size_t>(640, 320 * fits.size()))},
+                 {"panels", std::to_string(fits.size())},
+                 {"blocks", std::to_string(titles.size())},
+                 {"processes", joined(processes)},
+                 {"first_blocks", joined(first_blocks)},
+                 {"block_counts", joined(block_counts)},
+                 {"titles", joined(titles)},
+                 {"line_types", joined(line_types)},
+                 {"xlow", fmt::format("{:.9g}", xlow)},
+                 {"xhigh", fmt::format("{:.9g}", xhigh)},
+                 {"ylow", fmt::format("{:.9g}", ylow)},
+                 {"yhigh", fmt::format("{:.9g}", yhigh)}});
+}
+
+}  // namespace
+
+std::vector<fs::path> plot_fits(const std::vector<FittedFlavour>& entries, const fs::path& folder,
+                                const fs::path& templates) {
+    auto thermal_template = read_text(templates / "fit_thermal.gp");
+    auto voltage_template = read_text(templates / "fit_voltage.gp");
+    check_entries(entries);
+
+    std::vector<fs::path> pngs;
+    fs::create_directories(folder);
+    for (const auto& flavour : flavour_order(entries)) {
+        std::vector<const DeviceFit*> fits;
+        for (const auto& entry : entries)
+            if (entry.flavour == flavour && entry.fit) fits.push_back(&*entry.fit);
+        if (fits.empty()) continue;
+
+        check_file_part(flavour);
+        pngs.push_back(plot_thermal(folder, thermal_template, flavour, fits));
+        pngs.push_back(plot_voltage(folder, voltage_template, flavour, fits));
+    }
+    return pngs;
+}
+
+}  // namespace idle_nadir

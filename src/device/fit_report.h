@@ -1,0 +1,62 @@
+// The device fit report, doc/fits.md, with its CSV and residual plots
+#pragma once
+
+#include "device/fits.h"
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// One flavour and process as the report sees it
+struct FittedFlavour {
+    std::string flavour;
+    std::string process;
+    std::string simulator;              // of its session, e.g. "ngspice-45"
+    std::string finished_utc;           // when its store file was written
+    std::optional<DeviceFit> fit;       // empty when the session or the fit failed
+    std::string failure;                // the reason, when it failed
+};
+
+// The reference paper's 70 nm values (sections 4.1 to 4.3 and table 1). The report prints them beside
+// ours and compares our worst errors with them, and no fit reads them.
+struct PaperValues {
+    double n = 1.598;
+    double doubling_nmos = 19.0;        // kelvin
+    double doubling_pmos = 16.0;
+    double thermal_error_nmos = 0.02;   // fT's error between the two temperatures below
+    double thermal_error_pmos = 0.13;
+    double thermal_low = 300.0;         // kelvin
+    double thermal_high = 400.0;
+    double voltage_error = 0.01;        // fV's separation error stays under this
+    double alpha = 188.5;               // K/V, about
+    double beta = 8460.0;               // K^2/V^2, about
+};
+
+// The one set of paper values, as above
+const PaperValues& paper_values();
+
+// doc/fits.md as Markdown, with the plots linked under plot_folder, relative to the report. Failed
+// entries are listed with their reasons and the others reported in full. Throws on an empty list, an
+// entry with neither a fit nor a failure or with both, a flavour and process given twice, a fit that
+// names another flavour or process, and a fit whose errors or reference points are missing or not finite.
+std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules& rules,
+                       const std::string& command, const std::string& plot_folder);
+
+// Every figure of every fitted flavour and process as CSV, one row per figure, for build/fits/fits.csv.
+// Columns are flavour, process, figure, temperature (C), voltage (V), value and unit, with the
+// temperature and voltage empty where a figure has none. Throws as fit_report does.
+std::string fits_csv(const std::vector<FittedFlavour>& entries);
+
+// Writes thermal_FLAVOUR.png (fT's error over temperature, a line per process) and voltage_FLAVOUR.png
+// (fV's error over supply, a panel per process and a line per temperature) for every flavour with at
+// least one fit, in folder, each beside its script and data file. Reads fit_thermal.gp and
+// fit_voltage.gp from templates. Returns the PNGs in flavour order. Throws as fit_report does, on a
+// missing template, and as run_gnuplot does.
+std::vector<std::filesystem::path> plot_fits(const std::vector<FittedFlavour>& entries,
+                                             const std::filesystem::path& folder,
+                                             const std::filesystem::path& templates);
+
+}  // namespace idle_nadir

@@ -1,0 +1,28 @@
+# fV's error over supply of one flavour, a panel per process and a line per temperature, rendered by plot_fits
+set terminal pngcairo noenhanced size {{size}} font 'sans,10'
+set output {{png}}
+
+array processes[{{panels}}] = [{{processes}}]
+array first_block[{{panels}}] = [{{first_blocks}}]
+array block_count[{{panels}}] = [{{block_counts}}]
+array titles[{{blocks}}] = [{{titles}}]
+array line_types[{{blocks}}] = [{{line_types}}]
+
+set xlabel 'supply (V)'
+set ylabel 'fV model over measured less one (%)'
+set xrange [{{xlow}}:{{xhigh}}]
+set yrange [{{ylow}}:{{yhigh}}]
+set grid
+set key below horizontal samplen 1
+
+# no error
+set arrow from graph 0, first 0 to graph 1, first 0 nohead back dashtype 2 linecolor rgb '#606060'
+
+# A temperature keeps its line type in every panel, so a panel without it shifts no colours.
+set multiplot layout 1,{{panels}} title {{title}}
+do for [panel = 1:{{panels}}] {
+    set title processes[panel]
+    plot for [block = first_block[panel]:first_block[panel] + block_count[panel] - 1] {{data}} index block \
+        using 1:2 with linespoints linetype line_types[block + 1] pointtype 7 pointsize 0.6 title titles[block + 1]
+}
+unset multiplot

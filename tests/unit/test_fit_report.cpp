@@ -1,0 +1,260 @@
+#include "device/fit_report.h"
+#include "sim/text.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+using namespace idle_nadir;
+
+namespace {
+
+struct Reference {
+    double temperature, channel, bulk;
+};
+
+// A fit set by hand on the grid -40, 25, 50 and 125 C, with -40 C under the floor for fT
+DeviceFit hand_fit(const std::string& name, Polarity polarity, const std::string& process, double n_reference,
+                   double doubling, const std::vector<Reference>& reference) {
+    DeviceFit fit;
+    fit.flavour = {name, polarity, 1.0, 0.15};
+    fit.process = process;
+    fit.n_reference = n_reference;
+    fit.doubling = doubling;
+    fit.slopes = {{-40, n_reference + 0.061, 5, 0.1, 0.3}, {25, n_reference, 5, 0.1, 0.3},
+                  {50, n_reference - 0.012, 5, 0.1, 0.3}, {125, n_reference + 0.107, 5, 0.1, 0.3}};
+    for (const auto& point : reference) {
+        OffPoint off;
+        off.temperature = point.temperature;
+        off.voltage = 1.80;
+        off.current.source = point.channel;
+        off.current.bulk = point.bulk;
+        off.current.drain = point.channel + point.bulk;
+        fit.reference.push_back(off);
+    }
+
+    fit.thermal.i0 = 2.345e-6;
+    fit.thermal.vth_eff = 0.4321;
+    fit.thermal.errors = {{25, 1.0e-11, 1.004e-11, 0.004}, {50, 3.0e-11, 2.97e-11, -0.01}, {125, 8.0e-10, 7.88e-10, -0.015}};
+    fit.thermal.worst_error = -0.015;
+    fit.thermal_range = {25, 125, 1.80, 1.80, 3, 1};
+
+    fit.voltage.alpha = 201.3;
+    fit.voltage.beta = 7712.0;
+    fit.voltage.errors = {{25, 1.60, 0.8, 0.8016, 0.002}, {25, 1.80, 1.0, 1.0, 0.0},
+                          {125, 1.60, 0.85, 0.8449, -0.006}, {125, 1.80, 1.0, 1.0, 0.0}};
+    fit.voltage.worst_error = -0.006;
+    fit.voltage_range = {25, 125, 1.60, 1.80, 4, 2};
+    return fit;
+}
+
+// Out of temperature order, with the bulk under the channel everywhere
+std::vector<Reference> quiet_reference() {
+    return {{125, 8.0e-10, 1e-13}, {-40, 1e-14, 1e-15}, {50, 3.0e-11, 1e-13}, {25, 1.0e-11, 1e-13}};
+}
+
+FittedFlavour fitted(const DeviceFit& fit) {
+    return {fit.flavour.name, fit.process, "ngspice-45", "2026-12-23 13:10 UTC", fit, ""};
+}
+
+FittedFlavour failed(const std::string& flavour, const std::string& process, const std::string& reason) {
+    return {flavour, process, "ngspice-45", "2026-12-23 13:10 UTC", std::nullopt, reason};
+}
+
+std::string report(const std::vector<FittedFlavour>& entries) {
+    return fit_report(entries, FitRules{}, "idle-nadir fits", "fits");
+}
+
+// From a heading up to the next heading of any level
+std::string section(const std::string& text, const std::string& heading) {
+    auto start = text.find(heading + "\n");
+    if (start == std::string::npos) return "";
+    auto end = text.find("\n#", start + heading.size());
+    return text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+}
+
+std::string line_starting(const std::string& text, const std::string& start) {
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(start, 0) == 0) return line;
+    return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+TEST(FitReport, TwoFlavoursEachOnTheirOwnRows) {
+    auto nmos = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto pmos = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference());
+    pmos.thermal.errors = {{25, 1.0e-11, 1.015e-11, 0.015}, {50, 3.0e-11, 2.97e-11, -0.01}, {125, 8.0e-10, 7.968e-10, -0.004}};
+    pmos.thermal.worst_error = 0.015;
+    pmos.voltage.errors[0].error = 0.007;
+    pmos.voltage.worst_error = 0.007;
+    auto text = report({fitted(nmos), fitted(pmos)});
+
+    // summary
+    auto nmos_row = line_starting(text, "| nfet_01v8 | tt |");
+    auto pmos_row = line_starting(text, "| pfet_01v8_hvt | tt |");
+    EXPECT_TRUE(has(nmos_row, "| 1.302 | 21.4 | 201.3 | 7712 | -1.50 | -0.60 |")) << nmos_row;
+    EXPECT_TRUE(has(pmos_row, "| 1.417 | 17.6 | 201.3 | 7712 | +1.50 | +0.70 |")) << pmos_row;
+    EXPECT_TRUE(has(line_starting(text, "| Paper, 70 nm |"), "| 1.598 | 19 NMOS, 16 PMOS |"));
+
+    // the paper's values by polarity, and the worst errors in both orders
+    auto nmos_section = section(text, "### nfet_01v8 at tt");
+    auto pmos_section = section(text, "### pfet_01v8_hvt at tt");
+    EXPECT_TRUE(has(nmos_section, "From the session of ngspice-45 written at 2026-12-23 13:10 UTC, W = 1 um, L = 0.15 um."));
+    EXPECT_EQ(line_starting(nmos_section, "| Doubling temperature (K) |"), "| Doubling temperature (K) | 21.4 | 19 |");
+    EXPECT_EQ(line_starting(pmos_section, "| Doubling temperature (K) |"), "| Doubling temperature (K) | 17.6 | 16 |");
+    EXPECT_EQ(line_starting(nmos_section, "| Worst fT error (%) |"),
+              "| Worst fT error (%) | -1.50 at 125 C | 2 between 300 K and 400 K |");
+    EXPECT_EQ(line_starting(pmos_section, "| Worst fT error (%) |"),
+              "| Worst fT error (%) | +1.50 at 25 C | 13 between 300 K and 400 K |");
+    EXPECT_EQ(line_starting(nmos_section, "| Worst fV error (%) |"), "| Worst fV error (%) | -0.60 at 125 C and 1.60 V | under 1 |");
+    EXPECT_EQ(line_starting(pmos_section, "| Worst fV error (%) |"), "| Worst fV error (%) | +0.70 at 25 C and 1.60 V | under 1 |");
+    EXPECT_TRUE(has(nmos_section, "| n over the grid | 1.290 at 50 C to 1.409 at 125 C |"));
+
+    // least and greatest n with the slopes in the other order
+    std::reverse(nmos.slopes.begin(), nmos.slopes.end());
+    EXPECT_TRUE(has(report({fitted(nmos)}), "| n over the grid | 1.290 at 50 C to 1.409 at 125 C |"));
+
+    // table 1 in temperature order, with -40 C under the floor
+    auto cold = nmos_section.find("| -40 | 233.15 | 1.000e-14 | 1.000e-15 | under the floor | under the floor | 1.363 |");
+    auto room = nmos_section.find("| 25 | 298.15 | 1.000e-11 | 1.000e-13 | 1.004e-11 | +0.40 | 1.302 |");
+    auto warm = nmos_section.find("| 50 | 323.15 |");
+    auto hot = nmos_section.find("| 125 | 398.15 | 8.000e-10 | 1.000e-13 | 7.880e-10 | -1.50 | 1.409 |");
+    ASSERT_NE(cold, std::string::npos) << nmos_section;
+    ASSERT_NE(hot, std::string::npos) << nmos_section;
+    EXPECT_LT(cold, room);
+    EXPECT_LT(room, warm);
+    EXPECT_LT(warm, hot);
+    EXPECT_TRUE(has(nmos_section, "[thermal_nfet_01v8.png](fits/thermal_nfet_01v8.png)"));
+
+    EXPECT_TRUE(has(text, "No fitted flavour and process has a bulk current over its channel current"));
+    EXPECT_FALSE(has(text, "## Failed"));
+}
+
+TEST(FitReport, BulkOverChannelNamesItsTemperaturesAndLargestRatio) {
+    std::vector<Reference> cold_worst{{-40, 1e-14, 3.3e-12}, {25, 1e-11, 3e-11}, {50, 3e-11, 4.5e-11}, {125, 8e-10, 1e-13}};
+    std::vector<Reference> warm_worst{{-40, 1e-14, 1.5e-14}, {25, 1e-11, 3e-11}, {50, 3e-11, 9.9e-9}, {125, 8e-10, 1e-13}};
+    for (const auto& reference : {cold_worst, warm_worst}) {
+        auto text = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, reference))});
+        auto where = section(text, "## Where the paper's model does not describe sky130");
+        EXPECT_TRUE(has(where, "In pfet_01v8_hvt at tt the bulk current exceeds the channel current from -40 C to 50 C, "
+                               "by up to 330 times.")) << where;
+    }
+
+    // bulk over channel at both ends only
+    std::vector<Reference> ends{{-40, 1e-14, 2e-14}, {25, 1e-11, 1e-13}, {50, 3e-11, 1e-13}, {125, 8e-10, 4e-9}};
+    auto text = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, ends))});
+    EXPECT_TRUE(has(text, "exceeds the channel current at -40 C and 125 C, by up to 5 times.")) << text;
+
+    auto quiet = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference()))});
+    EXPECT_FALSE(has(quiet, "bulk current exceeds"));
+}
+
+TEST(FitReport, ErrorsJustPastThePapersLimits) {
+    auto sentences = [](double thermal_error, Polarity polarity, double voltage_error) {
+        auto fit = hand_fit("nfet_01v8", polarity, "tt", 1.302, 21.4, quiet_reference());
+        if (thermal_error != 0.0) {
+            fit.thermal.errors[2].error = thermal_error;
+            fit.thermal.worst_error = thermal_error;
+        }
+        if (voltage_error != 0.0) {
+            fit.voltage.errors[2].error = voltage_error;
+            fit.voltage.worst_error = voltage_error;
+        }
+        return section(report({fitted(fit)}), "## Where the paper's model does not describe sky130");
+    };
+
+    EXPECT_TRUE(has(sentences(0.0201, Polarity::nmos, 0.0), "the worst fT error is +2.01% at 125 C, over the paper's 2% for NMOS"));
+    EXPECT_FALSE(has(sentences(0.0199, Polarity::nmos, 0.0), "worst fT"));
+    EXPECT_TRUE(has(sentences(-0.1301, Polarity::pmos, 0.0), "the worst fT error is -13.01% at 125 C, over the paper's 13% for PMOS"));
+    EXPECT_FALSE(has(sentences(-0.1299, Polarity::pmos, 0.0), "worst fT"));
+    EXPECT_TRUE(has(sentences(0.0, Polarity::nmos, -0.0101), "the worst fV error is -1.01% at 125 C and 1.60 V, over the paper's 1%"));
+    EXPECT_FALSE(has(sentences(0.0, Polarity::nmos, -0.0099), "worst fV"));
+}
+
+TEST(FitReport, FailedEntryIsListedAndTheOthersReported) {
+    auto fit = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto text = report({fitted(fit), failed("nfet_01v8", "ss", "fewer than 3 sweep points in the slope window at -40 C")});
+
+    auto row = line_starting(text, "| nfet_01v8 | ss |");
+    EXPECT_TRUE(has(row, "failed (fewer than 3 sweep points in the slope window at -40 C), see [nfet_01v8 at ss](#nfet_01v8-at-ss)")) << row;
+    EXPECT_TRUE(has(line_starting(text, "| nfet_01v8 | tt |"), "| 1.302 | 21.4 |"));
+    EXPECT_TRUE(has(section(text, "## Failed"), "| nfet_01v8 | ss | fewer than 3 sweep points in the slope window at -40 C |"));
+    EXPECT_TRUE(has(section(text, "### nfet_01v8 at ss"), "its session or its fit failed"));
+}
+
+TEST(FitReport, MissingDuplicateOrGarbledEntriesThrow) {
+    auto fit = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto neither = fitted(fit);
+    neither.fit.reset();
+    auto both = fitted(fit);
+    both.failure = "ngspice exited with 1";
+    auto other_process = fitted(fit);
+    other_process.process = "ff";
+    auto stale_worst = fit;
+    stale_worst.thermal.worst_error = 0.004;
+    auto not_finite = fit;
+    not_finite.thermal.errors[1].model = NAN;
+    auto no_slope = fit;
+    no_slope.slopes.pop_back();
+    auto off_reference = fit;
+    off_reference.reference[0].voltage = 1.60;
+
+    EXPECT_THROW(report({}), std::runtime_error);
+    EXPECT_THROW(report({neither}), std::runtime_error);
+    EXPECT_THROW(report({both}), std::runtime_error);
+    EXPECT_THROW(report({fitted(fit), fitted(fit)}), std::runtime_error);
+    EXPECT_THROW(report({fitted(fit), failed("nfet_01v8", "tt", "ngspice exited with 1")}), std::runtime_error);
+    EXPECT_THROW(report({other_process}), std::runtime_error);
+    EXPECT_THROW(report({fitted(stale_worst)}), std::runtime_error);
+    EXPECT_THROW(report({fitted(not_finite)}), std::runtime_error);
+    EXPECT_THROW(report({fitted(no_slope)}), std::runtime_error);
+    EXPECT_THROW(report({fitted(off_reference)}), std::runtime_error);
+    EXPECT_THROW(fits_csv({}), std::runtime_error);
+    EXPECT_THROW(fits_csv({neither}), std::runtime_error);
+}
+
+TEST(FitReportCsv, FiguresAndRowCount) {
+    auto nmos = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto pmos = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference());
+    auto csv = fits_csv({fitted(nmos), failed("nfet_01v8", "ss", "no store file"), fitted(pmos)});
+
+    EXPECT_TRUE(has(csv, "\nnfet_01v8,tt,doubling,,,21.4,K\n"));
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,fv_worst_error,125,1.6,-0.6,%\n"));
+    EXPECT_FALSE(has(csv, "nfet_01v8,ss"));
+
+    // header, then 12 single figures, 4 slopes, 4 channel and 4 bulk currents, 3 fT models and errors, 4 fV errors
+    auto rows = std::count(csv.begin(), csv.end(), '\n');
+    EXPECT_EQ(rows, 1 + 2 * (12 + 4 + 8 + 6 + 4));
+}
+
+TEST(FitReportPlot, WritesBothPngsOfAFlavour) {
+    auto tt = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto ss = hand_fit("nfet_01v8", Polarity::nmos, "ss", 1.311, 20.9, quiet_reference());
+    ss.voltage.errors.pop_back();
+    ss.voltage.errors.pop_back();
+    ss.voltage.worst_error = 0.002;
+    auto folder = idle_nadir::testing::run_folder();
+
+    auto pngs = plot_fits({fitted(tt), fitted(ss), failed("pfet_01v8_hvt", "tt", "no store file")}, folder,
+                          idle_nadir::testing::source_dir() / "templates");
+    ASSERT_EQ(pngs.size(), 2u);
+    EXPECT_EQ(pngs[0], folder / "thermal_nfet_01v8.png");
+    EXPECT_EQ(pngs[1], folder / "voltage_nfet_01v8.png");
+    for (const auto* file : {"thermal_nfet_01v8.png", "thermal_nfet_01v8.gp", "thermal_nfet_01v8.dat",
+                             "voltage_nfet_01v8.png", "voltage_nfet_01v8.gp", "voltage_nfet_01v8.dat"})
+        EXPECT_TRUE(std::filesystem::exists(folder / file)) << file;
+}
+
+TEST(FitReportPlot, MissingTemplateThrows) {
+    auto fit = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto templates = idle_nadir::testing::run_folder("templates");
+    std::filesystem::copy_file(idle_nadir::testing::source_dir() / "templates/fit_thermal.gp", templates / "fit_thermal.gp");
+    EXPECT_THROW(plot_fits({fitted(fit)}, idle_nadir::testing::run_folder("plots"), templates), std::runtime_error);
+}
