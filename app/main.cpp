@@ -1,6 +1,7 @@
 // idle-nadir: state-dependent leakage of sky130_fd_sc_hd cells
 #include "audit/audit_step.h"
 #include "audit/shipped.h"
+#include "device/fit_step.h"
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "report/leakage_report.h"
@@ -88,12 +89,16 @@ int main(int argc, char** argv) {
     audit_command->add_option("--pending", audit_pending, "pending list that carries each missed median")
         ->capture_default_str();
 
-    auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell and process");
+    auto* deck_command = app.add_subcommand("deck", "print the leakage deck of one cell, or the device deck of one flavour, and process");
     std::string deck_cell, deck_process = "tt";
     std::vector<unsigned> deck_states;
     std::vector<double> deck_temperatures{25}, deck_voltages{1.8};
     deck_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
-    deck_command->add_option("--cell", deck_cell, "cell")->required();
+    deck_command->add_option("--cell", deck_cell, "cell");
+    std::string deck_flavour;
+    std::vector<double> deck_drives{0.0};
+    deck_command->add_option("--flavour", deck_flavour, "device flavour of config/devices.toml, in place of a cell");
+    deck_command->add_option("--drive", deck_drives, "gate drives of a device deck's sweep, volts")->capture_default_str();
     deck_command->add_option("--process", deck_process, "model section")->capture_default_str();
     std::string deck_netlist = "plain";
     deck_command->add_option("--netlist", deck_netlist, "plain or extracted")->capture_default_str();
@@ -111,6 +116,20 @@ int main(int argc, char** argv) {
     extract_command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
     extract_command->add_option("--cell", options.cells, "cell to extract instead of the default list");
     extract_command->add_option("--workers", options.workers, "Magic workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+
+    auto* fits_command = app.add_subcommand(
+        "report-fits", "run one transistor of each flavour over the grid, fit the separation model and write the fit report");
+    fits_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
+    fits_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+    std::string fits_report = "doc/fits.md";
+    fits_command->add_option("--out", fits_report, "Markdown report; its plots go to the folder of its stem beside it")
+        ->capture_default_str();
+
+    auto* hand_command = app.add_subcommand(
+        "check-fits", "print the fitted n and doubling temperature of the store over their hand values");
+    hand_command->add_option("--kit", options.kit, "process kit")->capture_default_str();
+    std::string hand_file = "tests/cases/device/hand_check.toml";
+    hand_command->add_option("--hand", hand_file, "hand values with their working")->capture_default_str();
 
     auto* pending_command = app.add_subcommand("check-pending", "fail when an accuracy gate stands on the pending list");
     std::string pending_file = "signoff/pending";
@@ -135,7 +154,22 @@ int main(int argc, char** argv) {
         ProjectPaths paths;
         auto kit = open_kit(options.kit);
 
+        if (*deck_command && !deck_flavour.empty()) {
+            if (!deck_cell.empty()) throw std::runtime_error("deck: give --cell or --flavour, not both");
+            auto config = read_device_config(paths.config() / "devices.toml", paths.config() / "grid.toml");
+            auto flavour = std::find_if(config.flavours.begin(), config.flavours.end(),
+                                        [&](const Flavour& f) { return f.name == deck_flavour; });
+            if (flavour == config.flavours.end())
+                throw std::runtime_error(fmt::format("deck: no flavour {} in config/devices.toml", deck_flavour));
+            auto plan = plan_device(config, *flavour, deck_process, kit.deck_path(kit.models()));
+            plan.temperatures = deck_temperatures;
+            plan.voltages = deck_voltages;
+            plan.drives = deck_drives;
+            fmt::print("{}", render_device_deck(read_text(paths.templates() / "device.sp"), plan));
+            return 0;
+        }
         if (*deck_command) {
+            if (deck_cell.empty()) throw std::runtime_error("deck: give --cell or --flavour");
             if (deck_corners.empty() == deck_states.empty())
                 throw std::runtime_error("deck: give either --state or --corners");
             auto source = netlist_file(paths, kit, deck_netlist, deck_cell, paths.runs());
@@ -150,6 +184,53 @@ int main(int argc, char** argv) {
             fmt::print("{}", render_leakage_deck(read_text(paths.templates() / "leakage.sp"),
                                                  ladder_session(leakage_session(plan, three_state), 0)));
             return 0;
+        }
+
+        if (*fits_command || *hand_command) {
+            auto config = read_device_config(paths.config() / "devices.toml", paths.config() / "grid.toml");
+            if (*hand_command) {
+                auto hand = read_hand_check(hand_file);
+                auto measurement = load_device_measurement(device_store_file(paths.store(), hand.flavour, hand.process));
+                auto comparison = compare_with_hand(hand, measurement, fit_rules(config));
+                // only the two ratios are printed as figures, since signoff judges every "name = number" line
+                fmt::print("{} {} n at {:g} C: fitted {:.5g}, by hand {:.5g}\n", hand.flavour, hand.process,
+                           hand.slope_temperature, comparison.n_fitted, comparison.n_hand);
+                fmt::print("{} {} doubling temperature: fitted {:.5g} K, by hand {:.5g} K\n", hand.flavour, hand.process,
+                           comparison.doubling_fitted, comparison.doubling_hand);
+                fmt::print("n_over_hand = {:.6g}\ndoubling_over_hand = {:.6g}\n", comparison.n_ratio(),
+                           comparison.doubling_ratio());
+                return 0;
+            }
+
+            auto start = std::chrono::steady_clock::now();
+            auto result = run_device_fits(paths, kit, config, options.workers);
+            std::filesystem::path out = fits_report;
+            auto plots = out.parent_path() / out.stem();
+            auto rules = fit_rules(config);
+            auto relative = plots.lexically_relative(out.parent_path()).generic_string();
+            write_text(out, fit_report(result.entries, rules, "idle-nadir report-fits --out " + fits_report, relative));
+            // gnuplot works under build/fits, and only the PNGs go beside the report
+            const auto work = paths.root / "build/fits";
+            write_text(work / "fits.csv", fits_csv(result.entries));
+            auto pngs = plot_fits(result.entries, work / "plots", paths.templates());
+            std::filesystem::create_directories(plots);
+            for (const auto& png : pngs)
+                std::filesystem::copy_file(png, plots / png.filename(), std::filesystem::copy_options::overwrite_existing);
+            for (const auto& entry : result.entries) {
+                if (!entry.fit) continue;
+                const auto& fit = *entry.fit;
+                fmt::print("{} {}: n {:.4f} at 25 C, doubling {:.2f} K, fT worst {:+.2f}%, fV worst {:+.2f}%, "
+                           "fT over {:g} to {:g} C, fV over {} points\n",
+                           entry.flavour, entry.process, fit.n_reference, fit.doubling, 100 * fit.thermal.worst_error,
+                           100 * fit.voltage.worst_error, fit.thermal_range.temperature_low,
+                           fit.thermal_range.temperature_high, fit.voltage_range.used);
+            }
+            fmt::print("wrote {}, {} plots under {}\n", out.string(), pngs.size(), plots.string());
+            fmt::print("{}\n", result.pool);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            fmt::print("fits: {} sessions, {} flavours at {} processes, {:.1f} s\n", result.sessions,
+                       config.flavours.size(), config.processes.size(), seconds);
+            return report(result.errors);
         }
 
         auto cells = options.cells.empty() ? read_cell_list(options.cell_list) : options.cells;

@@ -170,8 +170,8 @@ double doubling_temperature(double t1, double i1, double t2, double i2) {
     return (t2 - t1) * std::log(2.0) / growth;
 }
 
-ThermalFit fit_thermal(const std::vector<OffPoint>& at_reference, const std::vector<SlopeFit>& slopes,
-                       const FitRules& rules) {
+ThermalFit fit_thermal(const std::vector<OffPoint>& at_reference, double n, const FitRules& rules) {
+    if (!std::isfinite(n) || n <= 0) throw std::runtime_error(fmt::format("thermal fit given n = {:g}", n));
     std::vector<OffPoint> used;
     for (std::size_t index = 0; index < at_reference.size(); ++index) {
         const auto& point = at_reference[index];
@@ -196,7 +196,7 @@ ThermalFit fit_thermal(const std::vector<OffPoint>& at_reference, const std::vec
     Eigen::VectorXd target(used.size());
     for (std::size_t row = 0; row < used.size(); ++row) {
         double absolute = kelvin(used[row].temperature);
-        slope_voltage.push_back(slope_at(slopes, used[row].temperature).n * thermal_voltage(absolute));
+        slope_voltage.push_back(n * thermal_voltage(absolute));
         design(row, 0) = 1.0;
         design(row, 1) = -1.0 / slope_voltage.back();
         target(row) = std::log(used[row].current.channel()) - 2.0 * std::log(absolute / reference);
@@ -289,6 +289,9 @@ DeviceFit fit_device(const DeviceMeasurement& measurement, const FitRules& rules
         for (const auto& point : measurement.off) check_finite(point);
         for (const auto& point : measurement.sweep) check_finite(point);
         if (measurement.sweep.empty()) throw std::runtime_error("no sweep points");
+        if (measurement.gmin != rules.gmin)
+            throw std::runtime_error(fmt::format("the session solved at gmin {:g} S, and the floor assumes {:g} S",
+                                                 measurement.gmin, rules.gmin));
 
         // Slopes
         std::vector<double> temperatures;
@@ -310,7 +313,7 @@ DeviceFit fit_device(const DeviceMeasurement& measurement, const FitRules& rules
             if (same(point.voltage, rules.reference_voltage)) fit.reference.push_back(point);
         std::stable_sort(fit.reference.begin(), fit.reference.end(),
                          [](const auto& a, const auto& b) { return a.temperature < b.temperature; });
-        fit.thermal = fit_thermal(fit.reference, fit.slopes, rules);
+        fit.thermal = fit_thermal(fit.reference, fit.n_reference, rules);
         fit.thermal_range = range_of(fit.thermal.errors, rules.reference_voltage, rules.reference_voltage,
                                      fit.reference.size());
 

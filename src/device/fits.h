@@ -42,7 +42,8 @@ struct TemperatureError {
     double error = 0.0;
 };
 
-// I(T) at V* = I0 (T/T*)^2 exp(-Vth_eff/(n(T) VT)), with n(T) from the sweep at each temperature
+// I(T) at V* = I0 (T/T*)^2 exp(-Vth_eff/(n VT)), with the one n of the sweep at T*, as the paper's equation 8
+// takes one characterised n
 struct ThermalFit {
     double i0 = 0.0;                    // amperes
     double vth_eff = 0.0;               // volts
@@ -102,13 +103,15 @@ SlopeFit fit_slope(const std::vector<SweepPoint>& sweep, const Flavour& flavour,
 // that falls as the temperature rises.
 double doubling_temperature(double t1, double i1, double t2, double i2);
 
-ThermalFit fit_thermal(const std::vector<OffPoint>& at_reference, const std::vector<SlopeFit>& slopes,
-                       const FitRules& rules);
+// Least squares for ln I0 and Vth_eff over the points above the floor. Throws on fewer than 3 of them, a
+// point off V*, two points at one temperature, or an n that is not finite and above 0.
+ThermalFit fit_thermal(const std::vector<OffPoint>& at_reference, double n, const FitRules& rules);
 
 VoltageFit fit_voltage(const std::vector<OffPoint>& off, const FitRules& rules);
 
 // Every figure of one flavour and process. Throws naming the flavour and process on a singular fit,
-// a value that is not finite, a temperature without a slope, or too few points above the floor.
+// a value that is not finite, a temperature without a slope, too few points above the floor, or a
+// session whose gmin is not the rules' gmin.
 DeviceFit fit_device(const DeviceMeasurement& measurement, const FitRules& rules);
 
 }  // namespace idle_nadir

@@ -22,8 +22,9 @@ struct SyntheticDevice {
     double alpha = 160.0;
     double beta = 9000.0;
     double bulk = 0.0;
+    double n_slope = 5e-4;   // per kelvin; 0 for a device that the thermal fit recovers exactly
 
-    double n(double celsius) const { return 1.45 + 5e-4 * celsius; }
+    double n(double celsius) const { return 1.45 + n_slope * celsius; }
 
     double f_v(double celsius, double voltage) const {
         double x = (voltage - 1.80) / kelvin(celsius);
@@ -102,10 +103,11 @@ std::vector<OffPoint> reference_points(const SyntheticDevice& device) {
     return points;
 }
 
-std::vector<SlopeFit> slopes_of(const SyntheticDevice& device) {
-    std::vector<SlopeFit> slopes;
-    for (double temperature : grid_temperatures) slopes.push_back({temperature, device.n(temperature), 10, 0.2, 0.4});
-    return slopes;
+// A device of constant n, whose off current the thermal fit describes exactly
+SyntheticDevice constant_slope_device() {
+    SyntheticDevice device;
+    device.n_slope = 0;
+    return device;
 }
 
 std::vector<OffPoint> voltage_points(const SyntheticDevice& device, const std::vector<double>& temperatures) {
@@ -208,72 +210,66 @@ TEST(FitsDoubling, BadPairsThrow) {
     EXPECT_THROW(doubling_temperature(25, 1e-14, NAN, 3e-14), std::runtime_error);
 }
 
-TEST(FitsThermal, RecoversI0AndThresholdWithSlopeVaryingWithTemperature) {
-    SyntheticDevice device;
-    auto fit = fit_thermal(reference_points(device), slopes_of(device), FitRules{});
+TEST(FitsThermal, RecoversI0AndThreshold) {
+    auto device = constant_slope_device();
+    auto fit = fit_thermal(reference_points(device), 1.45, FitRules{});
     EXPECT_NEAR(fit.i0, 3e-7, 3e-7 * 1e-9);
     EXPECT_NEAR(fit.vth_eff, 0.55, 0.55 * 1e-9);
     ASSERT_EQ(fit.errors.size(), 8u);
     EXPECT_DOUBLE_EQ(fit.errors.front().temperature, -40);
     EXPECT_DOUBLE_EQ(fit.errors.back().temperature, 125);
     EXPECT_NEAR(fit.worst_error, 0.0, 1e-9);
+
+    // another n reads the same currents with another threshold and leaves errors
+    auto other = fit_thermal(reference_points(device), 1.60, FitRules{});
+    EXPECT_GT(std::fabs(other.vth_eff - 0.55), 0.01);
 }
 
 TEST(FitsThermal, PointUnderFloorIsLeftOut) {
-    SyntheticDevice device;
+    auto device = constant_slope_device();
     auto points = reference_points(device);
     points[1].current.source = 1.7e-16;
-    auto fit = fit_thermal(points, slopes_of(device), FitRules{});
+    auto fit = fit_thermal(points, 1.45, FitRules{});
     EXPECT_EQ(fit.errors.size(), 7u);
     for (const auto& error : fit.errors) EXPECT_NE(error.temperature, -15);
     EXPECT_NEAR(fit.vth_eff, 0.55, 0.55 * 1e-9);
 }
 
 TEST(FitsThermal, ThreeTemperaturesAboveFloor) {
-    SyntheticDevice device;
+    auto device = constant_slope_device();
     auto points = reference_points(device);
     for (std::size_t index = 0; index < 5; ++index) points[index].current.source = 1e-16;
-    auto fit = fit_thermal(points, slopes_of(device), FitRules{});
+    auto fit = fit_thermal(points, 1.45, FitRules{});
     EXPECT_EQ(fit.errors.size(), 3u);
     EXPECT_NEAR(fit.i0, 3e-7, 3e-7 * 1e-9);
 
     points[5].current.source = 1e-16;
-    EXPECT_THROW(fit_thermal(points, slopes_of(device), FitRules{}), std::runtime_error);
+    EXPECT_THROW(fit_thermal(points, 1.45, FitRules{}), std::runtime_error);
 }
 
-TEST(FitsThermal, MissingSlopeOrGarbledPointsThrow) {
-    SyntheticDevice device;
-    auto slopes = slopes_of(device);
-    slopes.erase(slopes.begin() + 4);
-    auto failure = failure_of([&] { fit_thermal(reference_points(device), slopes, FitRules{}); });
-    EXPECT_NE(failure.find("50 C"), std::string::npos) << failure;
+TEST(FitsThermal, BadSlopeOrGarbledPointsThrow) {
+    auto device = constant_slope_device();
+    EXPECT_THROW(fit_thermal(reference_points(device), 0.0, FitRules{}), std::runtime_error);
+    EXPECT_THROW(fit_thermal(reference_points(device), -1.45, FitRules{}), std::runtime_error);
+    EXPECT_THROW(fit_thermal(reference_points(device), NAN, FitRules{}), std::runtime_error);
 
     auto points = reference_points(device);
     points[2].voltage = 1.70;
-    EXPECT_THROW(fit_thermal(points, slopes_of(device), FitRules{}), std::runtime_error);
+    EXPECT_THROW(fit_thermal(points, 1.45, FitRules{}), std::runtime_error);
     points = reference_points(device);
     points[2].current.source = NAN;
-    EXPECT_THROW(fit_thermal(points, slopes_of(device), FitRules{}), std::runtime_error);
+    EXPECT_THROW(fit_thermal(points, 1.45, FitRules{}), std::runtime_error);
     points = reference_points(device);
     points[2].temperature = points[3].temperature;
-    EXPECT_THROW(fit_thermal(points, slopes_of(device), FitRules{}), std::runtime_error);
-}
-
-TEST(FitsThermal, EqualSlopeVoltagesAreSingular) {
-    // n proportional to 1/T makes n VT, and so the Vth_eff column, the same at every temperature
-    SyntheticDevice device;
-    auto slopes = slopes_of(device);
-    for (auto& slope : slopes) slope.n = 1.45 * reference_kelvin / kelvin(slope.temperature);
-    auto failure = failure_of([&] { fit_thermal(reference_points(device), slopes, FitRules{}); });
-    EXPECT_NE(failure.find("singular"), std::string::npos) << failure;
+    EXPECT_THROW(fit_thermal(points, 1.45, FitRules{}), std::runtime_error);
 }
 
 TEST(FitsThermal, WorstErrorKeepsItsSignInBothDirections) {
-    SyntheticDevice device;
+    auto device = constant_slope_device();
     for (double factor : {1.2, 1 / 1.2}) {
         auto points = reference_points(device);
         points[4].current.source *= factor;
-        auto fit = fit_thermal(points, slopes_of(device), FitRules{});
+        auto fit = fit_thermal(points, 1.45, FitRules{});
         auto worst = std::max_element(fit.errors.begin(), fit.errors.end(),
                                       [](const auto& a, const auto& b) { return std::fabs(a.error) < std::fabs(b.error); });
         EXPECT_DOUBLE_EQ(worst->temperature, 50);
@@ -373,7 +369,7 @@ TEST(FitsVoltage, WorstErrorKeepsItsSignInBothDirections) {
 }
 
 TEST(FitsDevice, RecoversEveryFigureOnFullGrid) {
-    SyntheticDevice device;
+    auto device = constant_slope_device();
     auto measurement = device.measure("nfet_01v8", 0.65, 0.15);
     std::reverse(measurement.off.begin(), measurement.off.end());
     auto fit = fit_device(measurement, FitRules{});
@@ -383,7 +379,7 @@ TEST(FitsDevice, RecoversEveryFigureOnFullGrid) {
         EXPECT_DOUBLE_EQ(fit.slopes[index].temperature, grid_temperatures[index]);
         EXPECT_NEAR(fit.slopes[index].n, device.n(grid_temperatures[index]), 1e-9);
     }
-    EXPECT_NEAR(fit.n_reference, 1.4625, 1.4625 * 1e-6);
+    EXPECT_NEAR(fit.n_reference, 1.45, 1.45 * 1e-6);
     EXPECT_NEAR(fit.thermal.i0, 3e-7, 3e-7 * 1e-6);
     EXPECT_NEAR(fit.thermal.vth_eff, 0.55, 0.55 * 1e-6);
     EXPECT_NEAR(fit.voltage.alpha, 160.0, 160.0 * 1e-6);
@@ -412,8 +408,21 @@ TEST(FitsDevice, RecoversEveryFigureOnFullGrid) {
     }
 }
 
-TEST(FitsDevice, ColdChannelUnderFloorIsLeftOut) {
+TEST(FitsDevice, SlopesFollowTemperatureAndFTTakesTheSlopeAt25C) {
     SyntheticDevice device;
+    auto fit = fit_device(device.measure("nfet_01v8", 0.65, 0.15), FitRules{});
+    ASSERT_EQ(fit.slopes.size(), 8u);
+    for (std::size_t index = 0; index < 8; ++index)
+        EXPECT_NEAR(fit.slopes[index].n, device.n(grid_temperatures[index]), 1e-9);
+    EXPECT_NEAR(fit.n_reference, 1.4625, 1.4625 * 1e-6);
+
+    auto thermal = fit_thermal(fit.reference, fit.n_reference, FitRules{});
+    EXPECT_DOUBLE_EQ(fit.thermal.vth_eff, thermal.vth_eff);
+    EXPECT_DOUBLE_EQ(fit.thermal.worst_error, thermal.worst_error);
+}
+
+TEST(FitsDevice, ColdChannelUnderFloorIsLeftOut) {
+    auto device = constant_slope_device();
     device.vth0 = 0.70;
     for (double voltage : grid_voltages) {
         EXPECT_LT(device.channel(-15, voltage, 0), channel_floor(FitRules{}, voltage));
@@ -436,7 +445,7 @@ TEST(FitsDevice, ColdChannelUnderFloorIsLeftOut) {
 
 TEST(FitsDevice, DoublingFollowsChannelNotBulk) {
     // channel 4.6 fA at 25 C beside a flat bulk of 1.5 pA
-    SyntheticDevice device;
+    auto device = constant_slope_device();
     device.vth0 = device.n(25) * thermal_voltage(kelvin(25)) * std::log(device.i0 / 4.6e-15);
     device.bulk = 1.5e-12;
     ASSERT_NEAR(device.channel(25, 1.80, 0), 4.6e-15, 1e-20);
@@ -494,4 +503,11 @@ TEST(FitsDevice, FailureNamesFlavourAndProcess) {
     measurement.off.clear();
     measurement.sweep.clear();
     EXPECT_TRUE(starts(failure_of([&] { fit_device(measurement, FitRules{}); })));
+
+    // a session at another gmin than the floor assumes
+    measurement = base;
+    measurement.gmin = 1e-15;
+    failure = failure_of([&] { fit_device(measurement, FitRules{}); });
+    EXPECT_TRUE(starts(failure)) << failure;
+    EXPECT_NE(failure.find("gmin"), std::string::npos) << failure;
 }

@@ -1,0 +1,423 @@
+#include "device/session.h"
+
+#include "sim/text.h"
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace idle_nadir {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+bool is_word(const std::string& text) {
+    return !text.empty() &&
+           std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+bool positive(double value) { return std::isfinite(value) && value > 0; }
+
+toml::table parse_toml(const fs::path& file) {
+    try {
+        return toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw std::runtime_error(fmt::format("{}:{}: {}", file.string(), error.source().begin.line, error.description()));
+    }
+}
+
+void refuse_unknown_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str())))
+            throw std::runtime_error(fmt::format("{}: unknown key '{}'", where, key.str()));
+}
+
+const toml::table& section(const toml::table& table, const std::string& name, const fs::path& file) {
+    auto* found = table[name].as_table();
+    if (!found) throw std::runtime_error(fmt::format("{}: no [{}] table", file.string(), name));
+    return *found;
+}
+
+double number(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<double>();
+    if (!value) throw std::runtime_error(fmt::format("{}: no number '{}'", where, key));
+    return *value;
+}
+
+std::vector<double> ascending_list(const toml::table& table, const std::string& key, const std::string& where) {
+    auto* list = table[key].as_array();
+    if (!list || list->empty()) throw std::runtime_error(fmt::format("{}: no list '{}'", where, key));
+    std::vector<double> values;
+    for (auto& node : *list) {
+        auto value = node.value<double>();
+        if (!value || !std::isfinite(*value)) throw std::runtime_error(fmt::format("{}: '{}' holds a value that is not a number", where, key));
+        if (!values.empty() && *value <= values.back())
+            throw std::runtime_error(fmt::format("{}: '{}' is not strictly ascending at {:g}", where, key, *value));
+        values.push_back(*value);
+    }
+    return values;
+}
+
+// compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
+std::string padded(const std::vector<double>& values) {
+    std::string text;
+    for (double value : values) text += "(" + deck_number(value) + ") ";
+    return text + "(" + deck_number(values.back()) + ")";
+}
+
+std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "nmos" : "pmos"; }
+
+// An NMOS has its source and bulk at 0 V, a PMOS at the supply. `level` is the gate's move from off toward on.
+std::string terminal_alters(Polarity polarity) {
+    if (polarity == Polarity::nmos)
+        return "    alter VDRAIN dc = supply\n"
+               "    alter VGATE dc = level\n"
+               "    alter VSOURCE dc = 0\n"
+               "    alter VBULK dc = 0";
+    return "    let gate_level = supply - level\n"
+           "    alter VDRAIN dc = 0\n"
+           "    alter VGATE dc = gate_level\n"
+           "    alter VSOURCE dc = supply\n"
+           "    alter VBULK dc = supply";
+}
+
+// i(V...) is the current into a source's + terminal. An off NMOS draws it out of VDRAIN and VGATE and into
+// VSOURCE and VBULK, and a PMOS the other way round.
+TerminalCurrents terminal_currents(Polarity polarity, const std::vector<double>& printed) {
+    const double sign = polarity == Polarity::nmos ? 1.0 : -1.0;
+    TerminalCurrents current;
+    current.drain = -sign * printed[0];
+    current.gate = -sign * printed[1] + 0.0;  // no negative zero
+    current.source = sign * printed[2];
+    current.bulk = sign * printed[3];
+    return current;
+}
+
+}  // namespace
+
+DeviceConfig read_device_config(const fs::path& devices_file, const fs::path& grid_file) {
+    DeviceConfig config;
+
+    // grid
+    auto grid_table = parse_toml(grid_file);
+    refuse_unknown_keys(grid_table, {"grid"}, grid_file.string());
+    const auto& grid = section(grid_table, "grid", grid_file);
+    const auto grid_where = grid_file.string() + " [grid]";
+    refuse_unknown_keys(grid, {"processes", "temperatures", "voltages"}, grid_where);
+    auto* processes = grid["processes"].as_array();
+    if (!processes || processes->empty()) throw std::runtime_error(grid_where + ": no list 'processes'");
+    for (auto& node : *processes) {
+        auto name = node.value<std::string>();
+        if (!name || !is_word(*name)) throw std::runtime_error(grid_where + ": a process that is not a section name");
+        if (std::find(config.processes.begin(), config.processes.end(), *name) != config.processes.end())
+            throw std::runtime_error(fmt::format("{}: process {} is listed twice", grid_where, *name));
+        config.processes.push_back(*name);
+    }
+    config.temperatures = ascending_list(grid, "temperatures", grid_where);
+    config.voltages = ascending_list(grid, "voltages", grid_where);
+    if (config.voltages.front() <= 0) throw std::runtime_error(grid_where + ": a supply that is not above 0 V");
+
+    // session and sweep
+    auto table = parse_toml(devices_file);
+    refuse_unknown_keys(table, {"session", "sweep", "flavour"}, devices_file.string());
+    const auto& session = section(table, "session", devices_file);
+    const auto session_where = devices_file.string() + " [session]";
+    refuse_unknown_keys(session, {"gmin", "floor_factor"}, session_where);
+    config.gmin = number(session, "gmin", session_where);
+    config.floor_factor = number(session, "floor_factor", session_where);
+    if (!positive(config.gmin) || !positive(config.floor_factor))
+        throw std::runtime_error(session_where + ": gmin and floor_factor must be above 0");
+
+    const auto& sweep = section(table, "sweep", devices_file);
+    const auto sweep_where = devices_file.string() + " [sweep]";
+    refuse_unknown_keys(sweep, {"drain", "drive_step", "drive_stop"}, sweep_where);
+    config.sweep_drain = number(sweep, "drain", sweep_where);
+    config.drive_step = number(sweep, "drive_step", sweep_where);
+    config.drive_stop = number(sweep, "drive_stop", sweep_where);
+    if (!positive(config.drive_step) || !positive(config.drive_stop) || config.drive_step > config.drive_stop)
+        throw std::runtime_error(sweep_where + ": drive_step and drive_stop must be above 0, the step no larger");
+    if (std::none_of(config.voltages.begin(), config.voltages.end(),
+                     [&](double v) { return std::fabs(v - config.sweep_drain) < 1e-9; }))
+        throw std::runtime_error(fmt::format("{}: drain {:g} V is not a grid supply", sweep_where, config.sweep_drain));
+
+    // flavours
+    auto* flavours = table["flavour"].as_array();
+    if (!flavours || flavours->empty()) throw std::runtime_error(devices_file.string() + ": no [[flavour]]");
+    for (auto& node : *flavours) {
+        auto* entry = node.as_table();
+        if (!entry) throw std::runtime_error(devices_file.string() + ": a [[flavour]] that is not a table");
+        const auto where = devices_file.string() + " [[flavour]]";
+        refuse_unknown_keys(*entry, {"name", "polarity", "width", "length"}, where);
+        Flavour flavour;
+        auto name = (*entry)["name"].value<std::string>();
+        if (!name || !is_word(*name)) throw std::runtime_error(where + ": no name, or one that is not a model name");
+        flavour.name = *name;
+        const auto named = where + " " + flavour.name;
+        auto polarity = (*entry)["polarity"].value<std::string>();
+        if (polarity == std::optional<std::string>("nmos")) flavour.polarity = Polarity::nmos;
+        else if (polarity == std::optional<std::string>("pmos")) flavour.polarity = Polarity::pmos;
+        else throw std::runtime_error(named + ": polarity is nmos or pmos");
+        flavour.width_um = number(*entry, "width", named);
+        flavour.length_um = number(*entry, "length", named);
+        if (!positive(flavour.width_um) || !positive(flavour.length_um))
+            throw std::runtime_error(named + ": width and length must be above 0");
+        for (const auto& other : config.flavours)
+            if (other.name == flavour.name) throw std::runtime_error(named + ": named twice");
+        config.flavours.push_back(flavour);
+    }
+    return config;
+}
+
+std::vector<double> sweep_drives(const DeviceConfig& config) {
+    std::vector<double> drives;
+    auto steps = static_cast<long>(std::floor(config.drive_stop / config.drive_step + 1e-9));
+    for (long i = 0; i <= steps; ++i) drives.push_back(std::round(i * config.drive_step * 1e9) / 1e9);
+    return drives;
+}
+
+DevicePlan plan_device(const DeviceConfig& config, const Flavour& flavour, const std::string& process,
+                       const std::string& models) {
+    DevicePlan plan;
+    plan.flavour = flavour;
+    plan.process = process;
+    plan.models = models;
+    plan.gmin = config.gmin;
+    plan.temperatures = config.temperatures;
+    plan.voltages = config.voltages;
+    plan.sweep_drain = config.sweep_drain;
+    plan.drives = sweep_drives(config);
+    return plan;
+}
+
+std::string render_device_deck(const std::string& template_text, const DevicePlan& plan) {
+    auto fail = [&](const std::string& why) {
+        return std::runtime_error(fmt::format("device {} {}: {}", plan.flavour.name, plan.process, why));
+    };
+    if (!is_word(plan.flavour.name)) throw fail("the flavour is not a model name");
+    if (!is_word(plan.process)) throw fail("the process is not a section name of the models");
+    if (plan.models.empty()) throw fail("no model library");
+    if (!positive(plan.gmin)) throw fail(fmt::format("gmin {:g} S is not above 0 S", plan.gmin));
+    if (!positive(plan.flavour.width_um) || !positive(plan.flavour.length_um))
+        throw fail("a width or length that is not above 0");
+    if (plan.temperatures.empty() || plan.voltages.empty() || plan.drives.empty())
+        throw fail("a plan without temperatures, supplies or drives");
+
+    // compose takes fewer than 1000 arguments
+    for (const auto* list : {&plan.temperatures, &plan.voltages, &plan.drives})
+        if (list->size() > 900) throw fail(fmt::format("a list of {} values, more than a deck's lists hold", list->size()));
+    for (double temperature : plan.temperatures)
+        if (!std::isfinite(temperature)) throw fail("a temperature that is not finite");
+    for (double voltage : plan.voltages)
+        if (!positive(voltage)) throw fail(fmt::format("supply {:g} V is not above 0 V", voltage));
+    if (!positive(plan.sweep_drain)) throw fail("the sweep's drain voltage is not above 0 V");
+    for (double drive : plan.drives)
+        if (!std::isfinite(drive) || drive < 0 || drive > plan.sweep_drain)
+            throw fail(fmt::format("gate drive {:g} V lies outside 0 to {:g} V", drive, plan.sweep_drain));
+
+    auto alters = terminal_alters(plan.flavour.polarity);
+    return fill_template(template_text, {
+        {"flavour", plan.flavour.name},
+        {"polarity", polarity_name(plan.flavour.polarity)},
+        {"process", plan.process},
+        {"width", deck_number(plan.flavour.width_um)},
+        {"length", deck_number(plan.flavour.length_um)},
+        {"gmin", fmt::format("{:g}", plan.gmin)},
+        {"models", plan.models},
+        {"temperatures", padded(plan.temperatures)},
+        {"voltages", padded(plan.voltages)},
+        {"drives", padded(plan.drives)},
+        {"temperature_count", std::to_string(plan.temperatures.size())},
+        {"voltage_count", std::to_string(plan.voltages.size())},
+        {"drive_count", std::to_string(plan.drives.size())},
+        {"sweep_drain", deck_number(plan.sweep_drain)},
+        {"off_alters", alters},
+        {"sweep_alters", alters},
+    });
+}
+
+DeviceMeasurement parse_device_output(const std::string& output, const DevicePlan& plan,
+                                      const std::vector<MessagePattern>& patterns) {
+    const std::size_t per_temperature = plan.voltages.size() + plan.drives.size();
+    const std::size_t points = plan.point_count();
+    if (points == 0) throw std::runtime_error(fmt::format("device {} {}: an empty plan", plan.flavour.name, plan.process));
+
+    DeviceMeasurement measurement;
+    measurement.flavour = plan.flavour;
+    measurement.process = plan.process;
+    measurement.gmin = plan.gmin;
+
+    // the planned point: temperature, drain voltage and drive, and whether it is an off point
+    struct Planned {
+        double temperature, drain, drive;
+        bool off;
+    };
+    auto planned = [&](std::size_t point) {
+        const auto t = point / per_temperature;
+        const auto k = point % per_temperature;
+        if (k < plan.voltages.size()) return Planned{plan.temperatures[t], plan.voltages[k], 0.0, true};
+        return Planned{plan.temperatures[t], plan.sweep_drain, plan.drives[k - plan.voltages.size()], false};
+    };
+    auto point_name = [&](std::size_t point) {
+        auto p = planned(point);
+        if (p.off) return fmt::format("off point {} at {:g} C and {:g} V", point, p.temperature, p.drain);
+        return fmt::format("sweep point {} at {:g} C, drain {:g} V, drive {:g} V", point, p.temperature, p.drain, p.drive);
+    };
+
+    std::size_t next = 0;
+    bool done = false;
+    int line_number = 0;
+    auto fail = [&](const std::string& why, const std::string& line) {
+        return std::runtime_error(fmt::format("device {} {}, output line {}: {}: '{}'", plan.flavour.name, plan.process,
+                                              line_number, why, line));
+    };
+
+    std::istringstream stream(output);
+    for (std::string line; std::getline(stream, line);) {
+        ++line_number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (done) {
+            auto* known = classify(patterns, line);
+            if (!known || known->kind != MessageKind::Quiet) throw fail("line after the deck's end", line);
+            continue;
+        }
+        if (line.rfind("@@", 0) != 0) {
+            auto* known = classify(patterns, line);
+            if (!known) throw fail("message that no known pattern matches", line);
+            if (known->kind == MessageKind::Convergence)
+                throw fail(next < points ? "convergence message before the " + point_name(next)
+                                         : "convergence message after the last point",
+                           line);
+            continue;
+        }
+
+        auto fields = split_words(line);
+        const auto& marker = fields[0];
+        double index = -1;
+        if (marker == "@@done") {
+            if (fields.size() != 2 || !parse_number(fields[1], index) || index != double(points) || next != points)
+                throw fail(fmt::format("deck ended after {} of {} points", next, points), line);
+            done = true;
+            continue;
+        }
+        if (marker == "@@unsolved") {
+            if (next >= points) throw fail("unsolved marker after the last point", line);
+            throw fail("no operating point at the " + point_name(next), line);
+        }
+        if (marker != "@@off" && marker != "@@sweep") throw fail("unknown marker", line);
+        if (next >= points) throw fail("a row beyond the plan", line);
+
+        // @@off point T V id ig is ib, @@sweep point T V drive id ig is ib
+        const auto due = planned(next);
+        if (due.off != (marker == "@@off")) throw fail(fmt::format("{} row where the {} is due", marker, point_name(next)), line);
+        const std::size_t expected = due.off ? 8 : 9;
+        std::vector<double> values;
+        for (std::size_t i = 1; i < fields.size(); ++i) {
+            double value = 0;
+            if (!parse_number(fields[i], value)) throw fail(fmt::format("the {} has a value that does not parse", point_name(next)), line);
+            values.push_back(value);
+        }
+        if (fields.size() != expected) throw fail(fmt::format("the {} has the wrong count of values", point_name(next)), line);
+        if (values[0] != double(next) || !printed_equal(values[1], due.temperature) || !printed_equal(values[2], due.drain) ||
+            (!due.off && !printed_equal(values[3], due.drive)))
+            throw fail(fmt::format("row carries another point than the {}", point_name(next)), line);
+
+        const std::size_t first_current = due.off ? 3 : 4;
+        auto current = terminal_currents(plan.flavour.polarity, {values.begin() + first_current, values.end()});
+        if (due.off) measurement.off.push_back({due.temperature, due.drain, current});
+        else measurement.sweep.push_back({due.temperature, due.drain, due.drive, current});
+        ++next;
+    }
+
+    if (!done) {
+        if (next < points) throw fail("output ends before the " + point_name(next), "");
+        throw fail("output ends without the deck's end marker", "");
+    }
+    return measurement;
+}
+
+DeviceMeasurement measure_device(const DevicePlan& plan, const std::string& template_text,
+                                 const std::vector<MessagePattern>& patterns, const SessionRunner& runner) {
+    auto deck = render_device_deck(template_text, plan);
+    auto name = fmt::format("device_{}_{}.sp", plan.flavour.name, plan.process);
+    return parse_device_output(runner(name, deck), plan, patterns);
+}
+
+fs::path device_store_file(const fs::path& store, const std::string& flavour, const std::string& process) {
+    return store / "devices" / flavour / (process + ".json");
+}
+
+namespace {
+
+json currents_json(const TerminalCurrents& current) {
+    return {{"drain", current.drain}, {"gate", current.gate}, {"source", current.source}, {"bulk", current.bulk}};
+}
+
+TerminalCurrents currents_from(const json& entry) {
+    return {entry.at("drain").get<double>(), entry.at("gate").get<double>(), entry.at("source").get<double>(),
+            entry.at("bulk").get<double>()};
+}
+
+}  // namespace
+
+void save_device_measurement(const fs::path& file, const DeviceMeasurement& measurement) {
+    json off = json::array();
+    for (const auto& point : measurement.off)
+        off.push_back({{"temperature", point.temperature}, {"voltage", point.voltage}, {"current", currents_json(point.current)}});
+    json sweep = json::array();
+    for (const auto& point : measurement.sweep)
+        sweep.push_back({{"temperature", point.temperature}, {"drain_voltage", point.drain_voltage},
+                         {"gate_drive", point.gate_drive}, {"current", currents_json(point.current)}});
+    const auto& flavour = measurement.flavour;
+    json document = {
+        {"flavour", {{"name", flavour.name}, {"polarity", polarity_name(flavour.polarity)},
+                     {"width_um", flavour.width_um}, {"length_um", flavour.length_um}}},
+        {"process", measurement.process}, {"gmin", measurement.gmin},
+        {"off", off}, {"sweep", sweep},
+        {"simulator", measurement.simulator}, {"finished_utc", measurement.finished_utc},
+    };
+
+    // write then rename, so a crash leaves no half file
+    auto temporary = file;
+    temporary += ".partial";
+    write_text(temporary, document.dump(1) + "\n");
+    fs::rename(temporary, file);
+}
+
+DeviceMeasurement load_device_measurement(const fs::path& file) {
+    if (!fs::exists(file)) throw std::runtime_error(fmt::format("{}: no device measurement stored", file.string()));
+    DeviceMeasurement measurement;
+    try {
+        auto document = json::parse(read_text(file));
+        const auto& flavour = document.at("flavour");
+        measurement.flavour.name = flavour.at("name");
+        auto polarity = flavour.at("polarity").get<std::string>();
+        if (polarity != "nmos" && polarity != "pmos")
+            throw std::runtime_error(fmt::format("{}: polarity '{}' is neither nmos nor pmos", file.string(), polarity));
+        measurement.flavour.polarity = polarity == "nmos" ? Polarity::nmos : Polarity::pmos;
+        measurement.flavour.width_um = flavour.at("width_um");
+        measurement.flavour.length_um = flavour.at("length_um");
+        measurement.process = document.at("process");
+        measurement.gmin = document.at("gmin");
+        for (const auto& entry : document.at("off"))
+            measurement.off.push_back({entry.at("temperature"), entry.at("voltage"), currents_from(entry.at("current"))});
+        for (const auto& entry : document.at("sweep"))
+            measurement.sweep.push_back({entry.at("temperature"), entry.at("drain_voltage"), entry.at("gate_drive"),
+                                         currents_from(entry.at("current"))});
+        measurement.simulator = document.at("simulator");
+        measurement.finished_utc = document.at("finished_utc");
+    } catch (const json::exception& error) {
+        throw std::runtime_error(fmt::format("{}: garbled device measurement: {}", file.string(), error.what()));
+    }
+    return measurement;
+}
+
+}  // namespace idle_nadir

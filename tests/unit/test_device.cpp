@@ -1,0 +1,363 @@
+// Device sessions, their store and the hand check of the fits
+#include "device/fit_step.h"
+#include "device/fits.h"
+#include "device/session.h"
+#include "kit/kit.h"
+#include "sim/ngspice.h"
+#include "sim/text.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace idle_nadir {
+namespace {
+
+using testing::cases;
+using testing::run_folder;
+using testing::source_dir;
+
+DeviceConfig project_config() {
+    return read_device_config(source_dir() / "config/devices.toml", source_dir() / "config/grid.toml");
+}
+
+// The plan of the canned session, as make_cases.py renders it
+DevicePlan small_plan() {
+    auto config = project_config();
+    DevicePlan plan = plan_device(config, config.flavours[1], "tt", "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
+    plan.temperatures = {25, 50};
+    plan.voltages = {1.6, 1.8};
+    plan.drives = {0, 0.3, 0.6};
+    return plan;
+}
+
+std::string canned_output() { return read_text(cases() / "device/session_pfet_01v8_hvt_tt.out"); }
+
+// The text with its first line that starts with `starting` replaced by `with`, or dropped when `with` is
+// empty, and kept after it as well when twice is set
+std::string replace_line(const std::string& text, const std::string& starting, const std::string& with,
+                         bool twice = false) {
+    std::istringstream in(text);
+    std::string result;
+    bool done = false;
+    for (std::string line; std::getline(in, line);) {
+        if (!done && line.rfind(starting, 0) == 0) {
+            done = true;
+            if (!with.empty()) result += with + "\n";
+            if (twice) result += line + "\n";
+            continue;
+        }
+        result += line + "\n";
+    }
+    if (!done) throw std::logic_error("no line starts with " + starting);
+    return result;
+}
+
+std::string parse_error(const std::string& output) {
+    try {
+        parse_device_output(output, small_plan(), testing::patterns());
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// Rows of a committed CSV by column name
+std::vector<std::map<std::string, double>> read_csv(const std::filesystem::path& file) {
+    std::istringstream in(read_text(file));
+    std::string line;
+    std::getline(in, line);
+    std::vector<std::string> names;
+    std::stringstream header(line);
+    for (std::string name; std::getline(header, name, ',');) names.push_back(name);
+    std::vector<std::map<std::string, double>> rows;
+    while (std::getline(in, line)) {
+        std::stringstream fields(line);
+        std::map<std::string, double> row;
+        std::size_t i = 0;
+        for (std::string field; std::getline(fields, field, ',') && i < names.size(); ++i) {
+            double value = 0;
+            if (!parse_number(field, value)) throw std::runtime_error(file.string() + ": garbled field " + field);
+            row[names[i]] = value;
+        }
+        if (i != names.size()) throw std::runtime_error(file.string() + ": short row " + line);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+TerminalCurrents currents_of(const std::map<std::string, double>& row) {
+    return {row.at("drain"), row.at("gate"), row.at("source"), row.at("bulk")};
+}
+
+// The committed points of nfet_01v8 at tt as a measurement: every off point and the 25 C sweep
+DeviceMeasurement committed_measurement() {
+    DeviceMeasurement measurement;
+    measurement.flavour = project_config().flavours[0];
+    measurement.process = "tt";
+    measurement.gmin = 1e-18;
+    for (const auto& row : read_csv(cases() / "device/nfet_01v8_tt_off.csv"))
+        measurement.off.push_back({row.at("temperature"), row.at("voltage"), currents_of(row)});
+    for (const auto& row : read_csv(cases() / "device/nfet_01v8_tt_sweep_25C.csv"))
+        measurement.sweep.push_back({row.at("temperature"), row.at("drain_voltage"), row.at("gate_drive"), currents_of(row)});
+    return measurement;
+}
+
+// configuration
+
+TEST(DeviceConfigTest, ProjectConfigurationHoldsTheFourFlavoursAndTheGrid) {
+    auto config = project_config();
+    ASSERT_EQ(config.flavours.size(), 4u);
+    EXPECT_EQ(config.flavours[1].name, "pfet_01v8_hvt");
+    EXPECT_EQ(config.flavours[1].polarity, Polarity::pmos);
+    EXPECT_DOUBLE_EQ(config.flavours[2].width_um, 0.36);
+    EXPECT_EQ(config.temperatures.size(), 8u);
+    EXPECT_EQ(config.voltages.size(), 6u);
+    auto drives = sweep_drives(config);
+    ASSERT_EQ(drives.size(), 121u);
+    EXPECT_DOUBLE_EQ(drives.front(), 0.0);
+    EXPECT_DOUBLE_EQ(drives[37], 0.37);
+    EXPECT_DOUBLE_EQ(drives.back(), 1.2);
+}
+
+TEST(DeviceConfigTest, GarbledConfigurationsFail) {
+    auto folder = run_folder();
+    auto devices = read_text(source_dir() / "config/devices.toml");
+    auto grid = read_text(source_dir() / "config/grid.toml");
+    auto fails = [&](const std::string& devices_text, const std::string& grid_text, const std::string& says) {
+        write_text(folder / "devices.toml", devices_text);
+        write_text(folder / "grid.toml", grid_text);
+        try {
+            read_device_config(folder / "devices.toml", folder / "grid.toml");
+        } catch (const std::exception& error) {
+            EXPECT_NE(std::string(error.what()).find(says), std::string::npos) << error.what();
+            return;
+        }
+        ADD_FAILURE() << "no error for " << says;
+    };
+    auto replaced = [](std::string text, const std::string& from, const std::string& to) {
+        auto at = text.find(from);
+        if (at == std::string::npos) throw std::logic_error("no " + from);
+        return text.replace(at, from.size(), to);
+    };
+
+    fails(replaced(devices, "polarity = \"pmos\"", "polarity = \"cmos\""), grid, "polarity");
+    fails(replaced(devices, "name = \"pfet_01v8_hvt\"", "name = \"nfet_01v8\""), grid, "named twice");
+    fails(replaced(devices, "drive_step = 0.01", "drive_step = 0.01\ndrive_start = 0"), grid, "unknown key");
+    fails(replaced(devices, "drain = 1.80", "drain = 1.85"), grid, "not a grid supply");
+    fails(replaced(devices, "width = 0.36", "width = 0"), grid, "above 0");
+    fails(devices, replaced(grid, "10, 25", "25, 10"), "ascending");
+    fails(devices, replaced(grid, "voltages = [1.40", "voltages = [\"1.40\""), "not a number");
+    EXPECT_THROW(read_device_config(folder / "none.toml", folder / "grid.toml"), std::runtime_error);
+}
+
+// deck
+
+TEST(DeviceDeckTest, EachPolarityHasItsOwnTerminalLevels) {
+    auto plan = small_plan();
+    auto pmos = render_device_deck(read_text(source_dir() / "templates/device.sp"), plan);
+    EXPECT_NE(pmos.find("alter VSOURCE dc = supply"), std::string::npos);
+    EXPECT_NE(pmos.find("let gate_level = supply - level"), std::string::npos);
+    EXPECT_NE(pmos.find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"), std::string::npos);
+
+    plan.flavour = project_config().flavours[2];
+    auto nmos = render_device_deck(read_text(source_dir() / "templates/device.sp"), plan);
+    EXPECT_NE(nmos.find("alter VSOURCE dc = 0"), std::string::npos);
+    EXPECT_NE(nmos.find("alter VGATE dc = level"), std::string::npos);
+    EXPECT_NE(nmos.find("sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"), std::string::npos);
+
+    // the committed session is this rendering
+    EXPECT_EQ(render_device_deck(read_text(source_dir() / "templates/device.sp"), small_plan()),
+              read_text(cases() / "device/session_pfet_01v8_hvt_tt.sp"));
+}
+
+TEST(DeviceDeckTest, PlansOutsideTheirLimitsFail) {
+    auto text = read_text(source_dir() / "templates/device.sp");
+    auto plan = small_plan();
+    plan.drives = {0, 1.81};
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.drives = {-0.01};
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.flavour.name = "pfet 01v8";
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.voltages = {};
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.gmin = 0;
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+}
+
+// output
+
+TEST(DeviceOutputTest, CannedSessionGivesPositiveCurrentsThatAddUp) {
+    auto measurement = parse_device_output(canned_output(), small_plan(), testing::patterns());
+    ASSERT_EQ(measurement.off.size(), 4u);
+    ASSERT_EQ(measurement.sweep.size(), 6u);
+    for (const auto& point : measurement.off) {
+        EXPECT_GT(point.current.channel(), 0);
+        EXPECT_GT(point.current.bulk, 0);
+        EXPECT_NEAR(point.current.drain, point.current.source + point.current.bulk, 1e-4 * point.current.drain);
+    }
+
+    // pfet_01v8_hvt at 25 C leaks mostly into its n-well (design review F2)
+    const auto& cold = measurement.off[1];
+    ASSERT_DOUBLE_EQ(cold.temperature, 25);
+    ASSERT_DOUBLE_EQ(cold.voltage, 1.8);
+    EXPECT_GT(cold.current.bulk, 100 * cold.current.channel());
+
+    // the sweep's first point is the off device at the sweep's drain
+    EXPECT_DOUBLE_EQ(measurement.sweep[0].gate_drive, 0);
+    EXPECT_DOUBLE_EQ(measurement.sweep[0].current.channel(), cold.current.channel());
+    EXPECT_GT(measurement.sweep[2].current.channel(), 1000 * measurement.sweep[1].current.channel());
+}
+
+TEST(DeviceOutputTest, BrokenOutputsFailNamingThePoint) {
+    auto output = canned_output();
+    EXPECT_NE(parse_error(replace_line(output, "@@sweep 3 ", "")).find("sweep point 3"), std::string::npos);
+    EXPECT_NE(parse_error(replace_line(output, "@@off 6 ", "@@unsolved 6")).find("off point 6 at 50 C"), std::string::npos);
+    EXPECT_NE(parse_error(replace_line(output, "@@sweep 4 ", "Warning: singular matrix")).find("sweep point 4"),
+              std::string::npos);
+    EXPECT_NE(parse_error(replace_line(output, "@@off 0 ", "Error: no such device")).find("no known pattern"),
+              std::string::npos);
+    EXPECT_NE(parse_error(replace_line(output, "@@done", "")).find("end marker"), std::string::npos);
+
+    // a garbled value and a row of another point
+    auto row = [&](const std::string& starting) {
+        std::istringstream in(output);
+        for (std::string line; std::getline(in, line);)
+            if (line.rfind(starting, 0) == 0) return line;
+        throw std::logic_error("no row " + starting);
+    };
+    auto garbled = row("@@off 5 ");
+    garbled.replace(garbled.rfind(' ') + 1, std::string::npos, "1.2.3");
+    EXPECT_NE(parse_error(replace_line(output, "@@off 5 ", garbled)).find("does not parse"), std::string::npos);
+    auto moved = row("@@off 5 ");
+    moved.replace(moved.find(" 50 "), 4, " 25 ");
+    EXPECT_NE(parse_error(replace_line(output, "@@off 5 ", moved)).find("another point"), std::string::npos);
+
+    // a row twice
+    auto twice = row("@@off 1 ");
+    EXPECT_NE(parse_error(replace_line(output, "@@off 1 ", twice, true)).find("sweep point 2"), std::string::npos);
+}
+
+// store
+
+TEST(DeviceStoreTest, RoundTripKeepsEveryValue) {
+    auto measurement = parse_device_output(canned_output(), small_plan(), testing::patterns());
+    measurement.simulator = "ngspice-45";
+    measurement.finished_utc = "now";
+    auto file = run_folder() / "tt.json";
+    save_device_measurement(file, measurement);
+    auto loaded = load_device_measurement(file);
+    EXPECT_EQ(loaded.flavour.name, "pfet_01v8_hvt");
+    EXPECT_EQ(loaded.flavour.polarity, Polarity::pmos);
+    ASSERT_EQ(loaded.sweep.size(), measurement.sweep.size());
+    EXPECT_EQ(loaded.sweep[4].current.bulk, measurement.sweep[4].current.bulk);
+    EXPECT_EQ(loaded.off[3].current.source, measurement.off[3].current.source);
+
+    write_text(file, read_text(file).replace(read_text(file).find("\"pmos\""), 6, "\"cmos\""));
+    EXPECT_THROW(load_device_measurement(file), std::runtime_error);
+    write_text(file, "{\"flavour\": {}}");
+    EXPECT_THROW(load_device_measurement(file), std::runtime_error);
+    EXPECT_THROW(load_device_measurement(file.parent_path() / "none.json"), std::runtime_error);
+}
+
+// second simulation
+
+// The session's off device at one point against a deck written out in full, with its gate on node 0
+TEST(DeviceSecondSimulation, OffCurrentsAgreeWithASecondDeck) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    auto config = project_config();
+    auto plan = plan_device(config, config.flavours[0], "tt", kit.deck_path(kit.models()));
+    plan.temperatures = {25};
+    plan.voltages = {1.8};
+    plan.drives = {0};
+    auto runner = [&](const std::string& name, const std::string& deck) { return run_ngspice(folder, kit.spinit(), name, deck); };
+    auto measurement = measure_device(plan, read_text(source_dir() / "templates/device.sp"), testing::patterns(), runner);
+    ASSERT_EQ(measurement.off.size(), 1u);
+
+    auto output = run_ngspice(folder, kit.spinit(), "second.sp", read_text(cases() / "device/second_nfet_01v8_tt_25C.sp"));
+    auto current = testing::printed_currents(output);
+    ASSERT_EQ(current.size(), 3u) << output;
+    const auto& ours = measurement.off[0].current;
+    EXPECT_NEAR(ours.channel(), current["vsource"], 1e-3 * current["vsource"]);
+    EXPECT_NEAR(ours.bulk, current["vbody"], 1e-3 * current["vbody"]);
+    EXPECT_NEAR(ours.drain, -current["vsupply"], 1e-3 * -current["vsupply"]);
+}
+
+// hand check
+
+TEST(DeviceHandCheck, FittedSlopeFactorMatchesTheHandValue) {
+    auto hand = read_hand_check(cases() / "device/hand_check.toml");
+    auto measurement = committed_measurement();
+    auto rules = fit_rules(project_config());
+    auto slope = fit_slope(measurement.sweep, measurement.flavour, rules);
+    EXPECT_DOUBLE_EQ(slope.temperature, hand.slope_temperature);
+    EXPECT_NEAR(slope.n / hand.n, 1.0, 0.05);
+
+    // the hand value's own thermal voltage
+    EXPECT_NEAR(thermal_voltage(kelvin(hand.slope_temperature)), 0.02569, 5e-6);
+}
+
+TEST(DeviceHandCheck, DoublingTemperatureMatchesTheHandValueInBothOrders) {
+    auto hand = read_hand_check(cases() / "device/hand_check.toml");
+    auto measurement = committed_measurement();
+    double low = 0, high = 0;
+    for (const auto& point : measurement.off) {
+        if (point.voltage != hand.doubling_voltage) continue;
+        if (point.temperature == hand.temperature_low) low = point.current.channel();
+        if (point.temperature == hand.temperature_high) high = point.current.channel();
+    }
+    ASSERT_GT(low, 0);
+    ASSERT_GT(high, low);
+    auto forward = doubling_temperature(hand.temperature_low, low, hand.temperature_high, high);
+    auto backward = doubling_temperature(hand.temperature_high, high, hand.temperature_low, low);
+    EXPECT_NEAR(forward / hand.doubling, 1.0, 0.05);
+    EXPECT_DOUBLE_EQ(forward, backward);
+
+    // the drain current, which carries the bulk current too, gives another answer for pfet_01v8_hvt but
+    // agrees here, since nfet_01v8's bulk current is a twentieth of its channel at 25 C
+    EXPECT_LT(low / 10, high / 10);
+}
+
+TEST(DeviceHandCheck, CaseMustBelongToTheMeasurement) {
+    auto hand = read_hand_check(cases() / "device/hand_check.toml");
+    auto measurement = committed_measurement();
+    EXPECT_NO_THROW(check_hand_points(hand, measurement));
+
+    auto moved = measurement;
+    for (auto& point : moved.sweep)
+        if (std::fabs(point.gate_drive - hand.drive_high) < 1e-9) point.current.source *= 1.001;
+    EXPECT_THROW(check_hand_points(hand, moved), std::runtime_error);
+
+    auto other = measurement;
+    other.process = "ss";
+    EXPECT_THROW(check_hand_points(hand, other), std::runtime_error);
+}
+
+TEST(DeviceHandCheck, GarbledHandFilesFail) {
+    auto folder = run_folder();
+    auto text = read_text(cases() / "device/hand_check.toml");
+    auto fails = [&](const std::string& from, const std::string& to) {
+        auto changed = text;
+        auto at = changed.find(from);
+        ASSERT_NE(at, std::string::npos) << from;
+        write_text(folder / "hand.toml", changed.replace(at, from.size(), to));
+        EXPECT_THROW(read_hand_check(folder / "hand.toml"), std::runtime_error) << to;
+    };
+    fails("n = 1.5339", "n = -1.5339");
+    fails("n = 1.5339", "n_hand = 1.5339");
+    fails("doubling = 10.725", "");
+    fails("[doubling]", "[double]");
+    EXPECT_THROW(read_hand_check(folder / "none.toml"), std::runtime_error);
+}
+
+}  // namespace
+}  // namespace idle_nadir
