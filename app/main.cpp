@@ -219,11 +219,13 @@ int main(int argc, char** argv) {
             for (const auto& entry : result.entries) {
                 if (!entry.fit) continue;
                 const auto& fit = *entry.fit;
-                fmt::print("{} {}: n {:.4f} at 25 C, doubling {:.2f} K, fT worst {:+.2f}%, fV worst {:+.2f}%, "
-                           "fT over {:g} to {:g} C, fV over {} points\n",
+                const auto& used = fit.voltage_range;
+                fmt::print("{} {}: n {:.4f} at 25 C, doubling {:.2f} K, fT worst {:+.2f}% over {:g} to {:g} C, "
+                           "fV worst {:+.2f}% over {:g} to {:g} C and {:g} to {:g} V ({} points, {} under the floor)\n",
                            entry.flavour, entry.process, fit.n_reference, fit.doubling, 100 * fit.thermal.worst_error,
-                           100 * fit.voltage.worst_error, fit.thermal_range.temperature_low,
-                           fit.thermal_range.temperature_high, fit.voltage_range.used);
+                           fit.thermal_range.temperature_low, fit.thermal_range.temperature_high,
+                           100 * fit.voltage.worst_error, used.temperature_low, used.temperature_high, used.voltage_low,
+                           used.voltage_high, used.used, used.under_floor);
             }
             fmt::print("wrote {}, {} plots under {}\n", out.string(), pngs.size(), plots.string());
             fmt::print("{}\n", result.pool);

@@ -111,8 +111,10 @@ Findings
      - Fit the total leakage power, which is tens of femtowatts at least,
        and fail a cell on any value that is not finite.
      - Partly built. ``PointChecks.CurrentSumNotFiniteFails`` and
-       ``Writer.PicowattRejectsZeroNegativeAndNonFinite``. The fit is
-       ``idle-nadir:unbuilt:fits``.
+       ``Writer.PicowattRejectsZeroNegativeAndNonFinite``. The device fits
+       fail a flavour on any value that is not finite
+       (``FitsDevice.FailureNamesFlavourAndProcess``). The fit of the cells'
+       total power is ``idle-nadir:unbuilt:model-corners``.
    * - L2
      - Every shipped header says ``process : 1.0``, and the two
        ``_ccsnoise`` files repeat two corners, so the audit's process and
@@ -143,8 +145,11 @@ Findings
      - low
      - Compare n and the doubling temperature with hand calculations from
        the 25 C subthreshold slope.
-     - ``idle-nadir:unbuilt:fits/hand-check`` and
-       ``idle-nadir:unbuilt:fault/celsius-vt``
+     - Fixed. ``DeviceHandCheck.ComparisonGivesBothRatiosNearOne`` on the
+       committed case of nfet_01v8 at tt, and the specification rows
+       ``n_hand`` and ``doubling_hand`` of ``signoff/standby_plain.toml``,
+       which the planted fault ``tests/faults/celsius_vt.patch`` fails
+       (n comes out 11.9 times its hand value).
    * - L5
      - ngspice writes warnings to standard error and values to standard
        output, so the messages of three failing points all came before the
@@ -191,8 +196,8 @@ Findings
        points and VPB at 57, so a per-supply ln I fit breaks.
      - medium
      - As for L1, fit the total leakage power, at least 56 fW there.
-     - ``idle-nadir:unbuilt:fits``. The store keeps the total power of
-       every point.
+     - ``idle-nadir:unbuilt:model-corners``. The store keeps the total
+       power of every point.
    * - B4
      - One Monte Carlo deck per sample costs 100 model loads, about 2,400 s
        per netlist.
@@ -278,7 +283,10 @@ Findings
        terminal on its own source, report the bulk current as its own term,
        and fit only points where the channel current exceeds 100 times
        ``gmin`` times the supply.
-     - ``idle-nadir:unbuilt:fits``
+     - Fixed. ``FitsDevice.DoublingFollowsChannelNotBulk`` and
+       ``DeviceOutputTest.CannedSessionGivesPositiveCurrentsThatAddUp``.
+       ``doc/fits.md`` gives the bulk current beside the channel current
+       and the range of temperature and supply that each fit used.
    * - F3
      - A corner written from the model off the grid misses a 0.5% playback
        (ebufn_8 at tt, 56 C and 1.60 V: -2.86%) while it meets the model's

@@ -261,38 +261,51 @@ std::string process_section(const FittedFlavour& entry, const FitRules& rules, c
     return text;
 }
 
-// Temperatures at which the bulk current exceeds the channel current at V*, and by how much
-std::string bulk_sentence(const FittedFlavour& entry) {
+// Temperatures at which the bulk current exceeds the channel current at V*, and by how much where the channel
+// lies above the floor. A channel under the floor gives no ratio, since the model does not resolve it there.
+std::string bulk_sentence(const FittedFlavour& entry, const FitRules& rules) {
     auto points = by_temperature(entry.fit->reference);
     std::vector<std::size_t> over;
+    std::vector<std::string> under_floor;
     double largest = 0.0;
     for (std::size_t i = 0; i < points.size(); ++i) {
         const auto& current = points[i].current;
         if (current.bulk <= current.channel()) continue;
         over.push_back(i);
-        if (current.channel() > 0.0) largest = std::max(largest, current.bulk / current.channel());
+        if (current.channel() > channel_floor(rules, points[i].voltage))
+            largest = std::max(largest, current.bulk / current.channel());
+        else
+            under_floor.push_back(celsius_text(points[i].temperature));
     }
     if (over.empty()) return "";
 
     // a run of neighbouring grid temperatures as a range, others one by one
-    auto where = "at " + celsius_text(points[over[0]].temperature);
-    for (std::size_t i = 1; i < over.size(); ++i)
-        where += (i + 1 == over.size() ? " and " : ", ") + celsius_text(points[over[i]].temperature);
+    auto listed = [](const std::vector<std::string>& names) {
+        std::string text = names[0];
+        for (std::size_t i = 1; i < names.size(); ++i) text += (i + 1 == names.size() ? " and " : ", ") + names[i];
+        return text;
+    };
+    std::vector<std::string> names;
+    for (auto i : over) names.push_back(celsius_text(points[i].temperature));
+    auto where = "at " + listed(names);
     if (over.size() > 1 && over.back() - over.front() + 1 == over.size())
-        where = fmt::format("from {} to {}", celsius_text(points[over.front()].temperature),
-                            celsius_text(points[over.back()].temperature));
+        where = fmt::format("from {} to {}", names.front(), names.back());
     auto by_how_much = largest > 0.0 ? fmt::format(", by up to {} times", ratio_text(largest)) : std::string();
-    return fmt::format("In {} at {} the bulk current exceeds the channel current {}{}.", entry.flavour, entry.process,
-                       where, by_how_much);
+    auto floor_note = under_floor.empty()
+                          ? std::string()
+                          : fmt::format(" At {} the channel current lies under the floor, so no ratio is given there.",
+                                        listed(under_floor));
+    return fmt::format("In {} at {} the bulk current exceeds the channel current {}{}.{}", entry.flavour, entry.process,
+                       where, by_how_much, floor_note);
 }
 
-std::string departures(const std::vector<FittedFlavour>& entries) {
+std::string departures(const std::vector<FittedFlavour>& entries, const FitRules& rules) {
     const auto& paper = paper_values();
     std::vector<std::string> sentences;
     for (const auto& entry : entries) {
         if (!entry.fit) continue;
         const auto& fit = *entry.fit;
-        auto bulk = bulk_sentence(entry);
+        auto bulk = bulk_sentence(entry, rules);
         if (!bulk.empty()) sentences.push_back(bulk);
 
         const auto& thermal = worst_of(fit.thermal.errors);
@@ -381,7 +394,7 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
             if (entry.flavour == flavour) text += process_section(entry, rules, plot_folder);
     }
 
-    text += "## Where the paper's model does not describe sky130\n\n" + departures(entries);
+    text += "## Where the paper's model does not describe sky130\n\n" + departures(entries, rules);
 
     // failed entries
     Table failed{{"Flavour", "Process", "Reason"}, {}, 3};

@@ -217,20 +217,24 @@ void check_hand_points(const HandCheck& hand, const DeviceMeasurement& measureme
 
 HandComparison compare_with_hand(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules) {
     check_hand_points(hand, measurement, rules);
-    auto fit = fit_device(measurement, rules);
+
+    // the two figures as fit_device computes them, so that a fault in another temperature's fit does not
+    // stop this one
+    std::vector<SweepPoint> sweep;
+    for (const auto& point : measurement.sweep)
+        if (same_value(point.temperature, hand.slope_temperature)) sweep.push_back(point);
+    double low = 0, high = 0;
+    for (const auto& point : measurement.off) {
+        if (!same_value(point.voltage, rules.reference_voltage)) continue;
+        if (same_value(point.temperature, hand.temperature_low)) low = point.current.channel();
+        if (same_value(point.temperature, hand.temperature_high)) high = point.current.channel();
+    }
+
     HandComparison comparison;
     comparison.n_hand = hand.n;
     comparison.doubling_hand = hand.doubling;
-    comparison.doubling_fitted = fit.doubling;
-    bool found = false;
-    for (const auto& slope : fit.slopes)
-        if (same_value(slope.temperature, hand.slope_temperature)) {
-            comparison.n_fitted = slope.n;
-            found = true;
-        }
-    if (!found)
-        throw std::runtime_error(fmt::format("hand check of {} {}: the fit has no slope at {:g} C", hand.flavour,
-                                             hand.process, hand.slope_temperature));
+    comparison.n_fitted = fit_slope(sweep, measurement.flavour, rules).n;
+    comparison.doubling_fitted = doubling_temperature(hand.temperature_low, low, hand.temperature_high, high);
     return comparison;
 }
 

@@ -61,7 +61,8 @@ struct HandComparison {
 void check_hand_points(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules = {});
 
 // The fitted n at the slope's temperature and the fitted doubling temperature of the measurement, beside
-// the hand values, after check_hand_points
+// the hand values, after check_hand_points. Each figure is fitted as fit_device fits it, from its own
+// points alone.
 HandComparison compare_with_hand(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules);
 
 }  // namespace idle_nadir

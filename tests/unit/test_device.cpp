@@ -8,7 +8,9 @@
 #include "test_support.h"
 
 #include <gtest/gtest.h>
+#include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -325,6 +327,49 @@ TEST(DeviceHandCheck, DoublingTemperatureMatchesTheHandValueInBothOrders) {
     // the drain current, which carries the bulk current too, gives another answer for pfet_01v8_hvt but
     // agrees here, since nfet_01v8's bulk current is a twentieth of its channel at 25 C
     EXPECT_LT(low / 10, high / 10);
+}
+
+// The figures that check-fits prints for signoff's specification rows
+TEST(DeviceHandCheck, ComparisonGivesBothRatiosNearOne) {
+    auto hand = read_hand_check(cases() / "device/hand_check.toml");
+    auto comparison = compare_with_hand(hand, committed_measurement(), fit_rules(project_config()));
+    EXPECT_NEAR(comparison.n_ratio(), 1.0, 0.05);
+    EXPECT_NEAR(comparison.doubling_ratio(), 1.0, 0.05);
+    EXPECT_DOUBLE_EQ(comparison.n_hand, 1.5339);
+    EXPECT_DOUBLE_EQ(comparison.doubling_hand, 10.725);
+}
+
+// fV and fT at one point each, against values worked by hand from the committed currents
+TEST(DeviceHandCheck, VoltageAndThermalModelsAtOnePointMatchTheHandValues) {
+    auto hand = toml::parse_file((cases() / "device/hand_model.toml").string());
+    auto measurement = committed_measurement();
+    auto rules = fit_rules(project_config());
+
+    // fV at 1.40 V and 25 C, with its x worked in kelvin
+    auto voltage = fit_voltage(measurement.off, rules);
+    const double x = hand["voltage"]["x"].value_or(0.0);
+    const double measured = hand["voltage"]["f_v"].value_or(0.0);
+    ASSERT_NEAR(x, (1.40 - 1.80) / kelvin(25), 1e-7);
+    ASSERT_NEAR(measured, hand["voltage"]["channel"].value_or(0.0) / hand["voltage"]["reference_channel"].value_or(1.0), 1e-5);
+    const double model = 1 + voltage.alpha * x + voltage.beta * x * x;
+    EXPECT_NEAR(model / measured, 1.0, 0.05);
+    auto at = std::find_if(voltage.errors.begin(), voltage.errors.end(),
+                           [](const VoltageError& e) { return e.temperature == 25 && std::fabs(e.voltage - 1.40) < 1e-9; });
+    ASSERT_NE(at, voltage.errors.end());
+    EXPECT_NEAR(at->measured, measured, 1e-4);
+    EXPECT_NEAR(at->model, model, 1e-5);  // x is worked to five digits
+
+    // fT's rise from 25 C to 50 C, with the hand value of n
+    std::vector<OffPoint> reference;
+    for (const auto& point : measurement.off)
+        if (std::fabs(point.voltage - 1.80) < 1e-9) reference.push_back(point);
+    auto thermal = fit_thermal(reference, read_hand_check(cases() / "device/hand_check.toml").n, rules);
+    auto model_at = [&](double celsius) {
+        for (const auto& error : thermal.errors)
+            if (error.temperature == celsius) return error.model;
+        throw std::logic_error("no fT model at this temperature");
+    };
+    EXPECT_NEAR(model_at(50) / model_at(25) / hand["thermal"]["rise"].value_or(0.0), 1.0, 0.05);
 }
 
 TEST(DeviceHandCheck, CaseMustBelongToTheMeasurement) {

@@ -152,6 +152,12 @@ TEST(FitReport, BulkOverChannelNamesItsTemperaturesAndLargestRatio) {
     auto text = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, ends))});
     EXPECT_TRUE(has(text, "exceeds the channel current at -40 C and 125 C, by up to 5 times.")) << text;
 
+    // a channel under the floor of 1.8e-16 A gives no ratio
+    std::vector<Reference> floored{{-40, 1.7e-18, 1.5e-12}, {25, 4.6e-15, 1.5e-12}, {50, 7e-14, 1.5e-12}, {125, 3e-11, 1.5e-12}};
+    auto low = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, floored))});
+    EXPECT_TRUE(has(low, "exceeds the channel current from -40 C to 50 C, by up to 326 times. At -40 C the channel "
+                         "current lies under the floor, so no ratio is given there.")) << low;
+
     auto quiet = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference()))});
     EXPECT_FALSE(has(quiet, "bulk current exceeds"));
 }

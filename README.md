@@ -8,12 +8,13 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 
 | Command | What it does |
 |---|---|
-| `make all` | the main job: installs the Debian packages, builds, runs `make standby` and then `make audit` |
+| `make all` | the main job: installs the Debian packages, builds, runs `make standby`, `make audit` and `make fits` |
 | `make standby` | extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners and the audit's 16 shipped corners, and writes the standby Liberty under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
 | `make audit` | compares the kit's shipped leakage with the store, writes the findings under `build/audit` and the corrected Liberty of three shipped corners under `build/lib` |
+| `make fits` | runs one transistor of each hd flavour over the fit grid, fits the separation model and writes the fit report under `build/fits` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-The audit reads the store that the standby job leaves, so `make audit` runs after `make standby`. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+The audit reads the store that the standby job leaves, so `make audit` runs after `make standby`. `make fits` needs neither. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
@@ -68,9 +69,17 @@ For every cell, corner and netlist it compares each shipped `when` with the mean
 
 The definition study measures again under the definitions that a characteriser might have used: the power of VPWR alone, ngspice's default `gmin` of 1e-12 S (one more session per cell, netlist and process), and for the extracted netlist the n-well to substrate diode, whose area and perimeter Magic writes on the VPB node of its `.ext` file and whose current one small deck per process solves. It prints each median beside the one of record and changes nothing that we write. The audit then writes its measured values at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 (`signoff/audit.limits.toml`) as corrected Liberty with the same writer, and `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` judge them. `doc/audit.md` gives the medians, the largest findings and the study of a full run.
 
+## Device fits
+
+`idle-nadir report-fits` runs one transistor of each flavour that the hd netlist uses (`nfet_01v8`, `pfet_01v8_hvt`, `special_nfet_01v8` and `special_pfet_01v8_hvt`) at tt, ss and ff, one session per flavour and process from `templates/device.sp`, through the same pool, cache and message rules as the cells. Each terminal has its own source. At every point of the fit grid (`config/grid.toml`, 8 temperatures by 6 supplies) the device is off, with its gate at its off level and the drain at the supply, and at every grid temperature its gate is swept from off toward on in 10 mV steps with the drain at 1.80 V. The store keeps the drain, gate, source and bulk currents of every point under `build/store/devices`.
+
+The fits follow section 4 of the reference. n comes from the sweep where the channel (source) current lies between 1e-4 and 1e-2 times 0.1 uA W/L, fT with one n, the one at 25 C, as the paper's equation 8 takes one characterised n, the doubling temperature from the channel currents at 25 C and 50 C, and alpha_V and beta_V of fV over the grid. The bulk current is reported beside the channel current and never fitted. A point whose channel current is at or under 100 times `gmin` times its supply is left out, and each fit states the range it used. The special flavours run at 0.36 um, the width that the hd netlist draws, because their model bins hold 0.36 to 0.42 um only (`config/devices.toml`). `doc/fits.md` is the report of a full run with its residual plots under `doc/fits/`. It gives the paper's 70 nm values beside ours and says where the paper's model does not describe sky130.
+
+`idle-nadir check-fits` prints the fitted n at 25 C and the doubling temperature of nfet_01v8 at tt from the store, each over its value worked by hand in `tests/cases/device/hand_check.toml`. The specification rows `n_hand` and `doubling_hand` of `signoff/standby_plain.toml` bound both ratios at 5%, and the planted fault `tests/faults/celsius_vt.patch`, VT taken from the temperature in Celsius, must fail the first.
+
 ## Result cache
 
-Every ngspice run of `characterise` and `playback` goes through a cache under `build/cache/`. An entry holds the merged output of one run. Its key is the SHA-256 of the deck text, of the spinit that goes into the run folder as `.spiceinit`, of the contents of every file that the deck reaches through `.lib` and `.include`, and of the whole text that `ngspice --version` prints. We follow every reference in a file, not only the section that the deck selects, so an edit anywhere in the kit's model library misses every entry that loads it. The key holds contents and no paths, and a copy of the project at another path, with its `build/cache`, hits the same entries. The parsers run on the cached output, so a change of a parser or of `config/ngspice_messages.toml` needs no new key.
+Every ngspice run of `characterise`, `playback`, `audit` and `report-fits` goes through a cache under `build/cache/`. An entry holds the merged output of one run. Its key is the SHA-256 of the deck text, of the spinit that goes into the run folder as `.spiceinit`, of the contents of every file that the deck reaches through `.lib` and `.include`, and of the whole text that `ngspice --version` prints. We follow every reference in a file, not only the section that the deck selects, so an edit anywhere in the kit's model library misses every entry that loads it. The key holds contents and no paths, and a copy of the project at another path, with its `build/cache`, hits the same entries. The parsers run on the cached output, so a change of a parser or of `config/ngspice_messages.toml` needs no new key.
 
 An entry lies at `build/cache/KEY[0..1]/KEY.json` with its key, the simulator string, the output and the output's SHA-256. It is written to a temporary file in the same folder and renamed into place, so a crash leaves no half entry. An entry that does not parse, was written for another key or simulator, or whose output does not match its hash is removed, and its run happens again. A run that fails stores nothing. On a hit nothing is written into the run folder, so the deck and its log are there only for runs that missed.
 
@@ -89,10 +98,13 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 | `idle-nadir playback` | play every written value back against a direct run, at the standby and the audit's written corners |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
 | `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
+| `idle-nadir report-fits` | run the device sessions, fit them and write `doc/fits.md` with its plots (`--out` for another place) |
+| `idle-nadir check-fits` | print the fitted n and doubling temperature over their hand values, for signoff's specification rows |
 | `idle-nadir deck --cell CELL --state ...` | print the leakage deck of one cell, netlist and process |
+| `idle-nadir deck --flavour FLAVOUR ...` | print the device deck of one flavour and process |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
-The default cells are in `config/cells.toml`, the standby corners in `signoff/standby.limits.toml`, the audit's written corners in `signoff/audit.limits.toml` and its fixed set in `config/audit.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
+The default cells are in `config/cells.toml`, the device flavours in `config/devices.toml`, the fit grid in `config/grid.toml`, the standby corners in `signoff/standby.limits.toml`, the audit's written corners in `signoff/audit.limits.toml` and its fixed set in `config/audit.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
 
 ## Sign-off
 
@@ -100,7 +112,7 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
-`.ci/run` runs the tests, the standby job, the audit, playback, all four signoff configurations whole and the pending check, and prints the pending list.
+`.ci/run` runs the tests, the standby job, the audit, the device fits, playback, all four signoff configurations whole and the pending check, and prints the pending list.
 
 ## Layout
 
@@ -116,11 +128,12 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/playback/` | playback decks, their output and the comparison |
 | `src/standby/` | the standby use case and the extraction of its cells |
 | `src/audit/` | the audit: shipped headers and leakage, findings and medians, histograms, the n-well diode and the definition study |
+| `src/device/` | device sessions, the separation model's fits, the fit report and the hand check |
 | `src/report/` | the leakage report and the pending list |
-| `templates/` | the leakage, capacitance, playback and n-well diode decks, the truth table bench, the extraction script and the gnuplot scripts of the histograms |
-| `config/` | cells, the audit's fixed set of shipped corners and known ngspice messages |
+| `templates/` | the leakage, capacitance, playback, n-well diode and device decks, the truth table bench, the extraction script and the gnuplot scripts of the histograms and fit plots |
+| `config/` | cells, device flavours, the fit grid, the audit's fixed set of shipped corners and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/`, `lib/extracted/` | a committed sample of the written libraries |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
 | `bench/` | benchmarks of a session, of `destroy all`, of the result cache and of reading the kit's Liberty, reported in `doc/performance.md` |
-| `doc/` | the design review table (`design_review.rst`), performance, the leakage report, pin capacitance |
+| `doc/` | the design review table (`design_review.rst`), performance, the leakage report, pin capacitance, the audit and the device fits |

@@ -1,0 +1,14 @@
+# Device cases
+
+These files feed the tests of the device sessions and the hand check of the fits. `make_cases.py` writes the CSV files and the small session from a full run of `idle-nadir report-fits`. The hand values and the second deck are not generated.
+
+| File | What it is |
+|---|---|
+| `nfet_01v8_tt_sweep_25C.csv` | The 25 C gate sweep of nfet_01v8 at tt, W = 1 um and L = 0.15 um, drain at 1.80 V, cut from the device store: drive, then the drain, gate, source and bulk currents, signed so that an off device leaks positive currents |
+| `nfet_01v8_tt_off.csv` | Every off point of the same session over the fit grid |
+| `hand_model.toml` | fV at 1.40 V and 25 C, and the rise of the off channel current from 25 C to 50 C, each worked from `nfet_01v8_tt_off.csv`, against which the tests hold the fitted fV and fT models |
+| `hand_check.toml` | n at 25 C from two points of the sweep, and the doubling temperature from the off channel currents at 25 C and 50 C and 1.80 V, each with its working. `idle-nadir check-fits` and the tests compare the fits with them. |
+| `session_pfet_01v8_hvt_tt.sp`, `.out` | A small session of pfet_01v8_hvt at tt (25 C and 50 C, 1.60 V and 1.80 V, gate drives 0, 0.3 and 0.6 V) rendered by `idle-nadir deck --flavour`, and its merged output stream. The parser tests spoil copies of it in memory. |
+| `second_nfet_01v8_tt_25C.sp` | A deck written out in full with the gate of an nfet_01v8 on node 0, for the second simulation of one off point |
+
+After a change to the deck template or to the kit, run `build/idle-nadir report-fits` and then `python3 tests/cases/device/make_cases.py`. If the two sweep points or the two off currents of `hand_check.toml` move, work its values again from the new CSV files, since `idle-nadir check-fits` refuses a case whose points are not in the store.
