@@ -193,9 +193,9 @@ int main(int argc, char** argv) {
                 auto measurement = load_device_measurement(device_store_file(paths.store(), hand.flavour, hand.process));
                 auto comparison = compare_with_hand(hand, measurement, fit_rules(config));
                 // only the two ratios are printed as figures, since signoff judges every "name = number" line
-                fmt::print("{} {} n at {:g} C: fitted {:.5g}, by hand {:.5g}\n", hand.flavour, hand.process,
+                fmt::print("{} {} n at {:g} C: fitted {:.5g}, hand calculation {:.5g}\n", hand.flavour, hand.process,
                            hand.slope_temperature, comparison.n_fitted, comparison.n_hand);
-                fmt::print("{} {} doubling temperature: fitted {:.5g} K, by hand {:.5g} K\n", hand.flavour, hand.process,
+                fmt::print("{} {} doubling temperature: fitted {:.5g} K, hand calculation {:.5g} K\n", hand.flavour, hand.process,
                            comparison.doubling_fitted, comparison.doubling_hand);
                 fmt::print("n_over_hand = {:.6g}\ndoubling_over_hand = {:.6g}\n", comparison.n_ratio(),
                            comparison.doubling_ratio());

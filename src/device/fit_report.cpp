@@ -247,8 +247,8 @@ std::string process_section(const FittedFlavour& entry, const FitRules& rules, c
         return text;
     }
     const auto& fit = *entry.fit;
-    text += fmt::format("From the session of {} written at {}, W = {:g} um, L = {:g} um.\n\n", entry.simulator,
-                        entry.finished_utc, fit.flavour.width_um, fit.flavour.length_um);
+    text += fmt::format("From the {} session whose store file was written at {}, W = {:g} um, L = {:g} um.\n\n",
+                        entry.simulator, entry.finished_utc, fit.flavour.width_um, fit.flavour.length_um);
     text += figure_table(fit, rules);
     text += fmt::format("The table below follows the paper's table 1, with the channel and bulk currents at V* = {} "
                         "beside the fT model.\n\n",
@@ -366,6 +366,15 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
         "Variation\" (Helms, Ehmen and Nebel, ISLPED 2006), section 4. Its 70 nm values are printed beside ours and never "
         "used in a computation.\n\n",
         volt_text(rules.reference_voltage), rules.floor_factor, rules.gmin);
+    text += fmt::format(
+        "n is the slope of the gate drive over ln Is, divided by VT, where the channel current Is lies between {:g}% and "
+        "{:g}% of {:g} uA W/L, the constant-current threshold. fT takes the one n at {}, as the paper's equation 8 takes one characterised n, and fits "
+        "I0 and Vth_eff over the temperatures at V*. The doubling temperature comes from the channel currents at {} and "
+        "{} at V*. alpha_V and beta_V are fitted over every grid point whose channel current and whose current at V* "
+        "both lie above the floor, with T in kelvin.\n\n",
+        100 * rules.window_low, 100 * rules.window_high, 1e6 * rules.threshold_current,
+        celsius_text(rules.reference_temperature), celsius_text(rules.reference_temperature),
+        celsius_text(rules.reference_temperature + 25));
 
     // summary
     Table summary{{"Flavour", "Process", fmt::format("n at {}", celsius_text(rules.reference_temperature)),

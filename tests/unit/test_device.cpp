@@ -339,7 +339,7 @@ TEST(DeviceHandCheck, ComparisonGivesBothRatiosNearOne) {
     EXPECT_DOUBLE_EQ(comparison.doubling_hand, 10.725);
 }
 
-// fV and fT at one point each, against values worked by hand from the committed currents
+// fV and fT at one point each, against hand calculations from the committed currents
 TEST(DeviceHandCheck, VoltageAndThermalModelsAtOnePointMatchTheHandValues) {
     auto hand = toml::parse_file((cases() / "device/hand_model.toml").string());
     auto measurement = committed_measurement();

@@ -16,7 +16,7 @@ struct Reference {
     double temperature, channel, bulk;
 };
 
-// A fit set by hand on the grid -40, 25, 50 and 125 C, with -40 C under the floor for fT
+// A fit written out in the test on the grid -40, 25, 50 and 125 C, with -40 C under the floor for fT
 DeviceFit hand_fit(const std::string& name, Polarity polarity, const std::string& process, double n_reference,
                    double doubling, const std::vector<Reference>& reference) {
     DeviceFit fit;
@@ -106,7 +106,8 @@ TEST(FitReport, TwoFlavoursEachOnTheirOwnRows) {
     // the paper's values by polarity, and the worst errors in both orders
     auto nmos_section = section(text, "### nfet_01v8 at tt");
     auto pmos_section = section(text, "### pfet_01v8_hvt at tt");
-    EXPECT_TRUE(has(nmos_section, "From the session of ngspice-45 written at 2026-12-23 13:10 UTC, W = 1 um, L = 0.15 um."));
+    EXPECT_TRUE(has(nmos_section, "From the ngspice-45 session whose store file was written at 2026-12-23 13:10 UTC, W = 1 um, "
+                                     "L = 0.15 um."));
     EXPECT_EQ(line_starting(nmos_section, "| Doubling temperature (K) |"), "| Doubling temperature (K) | 21.4 | 19 |");
     EXPECT_EQ(line_starting(pmos_section, "| Doubling temperature (K) |"), "| Doubling temperature (K) | 17.6 | 16 |");
     EXPECT_EQ(line_starting(nmos_section, "| Worst fT error (%) |"),

@@ -75,7 +75,7 @@ The definition study measures again under the definitions that a characteriser m
 
 The fits follow section 4 of the reference. n comes from the sweep where the channel (source) current lies between 1e-4 and 1e-2 times 0.1 uA W/L, fT with one n, the one at 25 C, as the paper's equation 8 takes one characterised n, the doubling temperature from the channel currents at 25 C and 50 C, and alpha_V and beta_V of fV over the grid. The bulk current is reported beside the channel current and never fitted. A point whose channel current is at or under 100 times `gmin` times its supply is left out, and each fit states the range it used. The special flavours run at 0.36 um, the width that the hd netlist draws, because their model bins hold 0.36 to 0.42 um only (`config/devices.toml`). `doc/fits.md` is the report of a full run with its residual plots under `doc/fits/`. It gives the paper's 70 nm values beside ours and says where the paper's model does not describe sky130.
 
-`idle-nadir check-fits` prints the fitted n at 25 C and the doubling temperature of nfet_01v8 at tt from the store, each over its value worked by hand in `tests/cases/device/hand_check.toml`. The specification rows `n_hand` and `doubling_hand` of `signoff/standby_plain.toml` bound both ratios at 5%, and the planted fault `tests/faults/celsius_vt.patch`, VT taken from the temperature in Celsius, must fail the first.
+`idle-nadir check-fits` prints the fitted n at 25 C and the doubling temperature of nfet_01v8 at tt from the store, each over its hand calculation in `tests/cases/device/hand_check.toml`, which shows its working. The specification rows `n_hand` and `doubling_hand` of `signoff/standby_plain.toml` bound both ratios at 5%, and the planted fault `tests/faults/celsius_vt.patch`, VT taken from the temperature in Celsius, must fail the first.
 
 ## Result cache
 
