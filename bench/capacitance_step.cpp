@@ -89,7 +89,7 @@ struct Checks {
     double leakage_share = 0.0;
 };
 
-std::string utc_now() {
+std::string utc_seconds() {
     auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
     std::tm parts{};
     gmtime_r(&now, &parts);
@@ -243,7 +243,7 @@ int main(int argc, char** argv) {
         fs::remove_all(runs_root);
         fs::create_directories(runs_root);
         auto simulator = ngspice_version(runs_root / "version");
-        auto started = utc_now();
+        auto started = utc_seconds();
         auto load_before = load_average();
 
         // plans as characterise builds them
@@ -320,7 +320,7 @@ int main(int argc, char** argv) {
         auto errors = run_pool(jobs, runs_root / "pool", 2);
         std::chrono::duration<double> pool_wall = std::chrono::steady_clock::now() - pool_start;
         for (const auto& error : errors) fmt::print(stderr, "FAILED {}: {}\n", error.job, error.message);
-        auto finished = utc_now();
+        auto finished = utc_seconds();
 
         // compare every run with its 5 ps run
         auto find_run = [&](const std::string& cell, const std::string& netlist, std::size_t variant) -> const Run& {

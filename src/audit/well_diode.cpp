@@ -26,18 +26,6 @@ constexpr std::size_t node_fields = 7;
 
 const std::string diode_model = "sky130_fd_pr__model__parasitic__diode_pd2nw";
 
-bool is_word(const std::string& text) {
-    return !text.empty() &&
-           std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
-}
-
-// compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
-std::string padded(const std::vector<double>& values) {
-    std::string text;
-    for (double value : values) text += "(" + deck_number(value) + ") ";
-    return text + "(" + deck_number(values.back()) + ")";
-}
-
 // Equal to within the six digits that echo prints of each
 bool returns_current(double well, double substrate) {
     return std::fabs(well + substrate) <= 1e-5 * std::max(std::fabs(well), std::fabs(substrate));
@@ -166,8 +154,8 @@ std::string render_well_diode_deck(const std::string& template_text, const WellD
         {"gmin", fmt::format("{:g}", plan.gmin)},
         {"models", plan.models},
         {"diodes", diodes},
-        {"corner_temp", padded(temperatures)},
-        {"corner_vdd", padded(voltages)},
+        {"corner_temp", compose_values(temperatures)},
+        {"corner_vdd", compose_values(voltages)},
         {"corner_count", std::to_string(plan.corners.size())},
         {"supply_alters", supply_alters},
         {"first_source", "VWELL0"},

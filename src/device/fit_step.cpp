@@ -26,15 +26,6 @@ namespace {
 constexpr double model_load_seconds = 3.4;
 constexpr double op_seconds = 0.0025;
 
-std::string utc_now() {
-    auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
-    std::tm parts{};
-    gmtime_r(&now, &parts);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &parts);
-    return text;
-}
-
 // Five digits, as the case file gives them
 bool same_to_five_digits(double a, double b) { return std::fabs(a - b) <= 5e-5 * std::max(std::fabs(a), std::fabs(b)); }
 

@@ -20,11 +20,6 @@ using nlohmann::json;
 
 namespace {
 
-bool is_word(const std::string& text) {
-    return !text.empty() &&
-           std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
-}
-
 bool positive(double value) { return std::isfinite(value) && value > 0; }
 
 toml::table parse_toml(const fs::path& file) {
@@ -65,13 +60,6 @@ std::vector<double> ascending_list(const toml::table& table, const std::string& 
         values.push_back(*value);
     }
     return values;
-}
-
-// compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
-std::string padded(const std::vector<double>& values) {
-    std::string text;
-    for (double value : values) text += "(" + deck_number(value) + ") ";
-    return text + "(" + deck_number(values.back()) + ")";
 }
 
 std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "nmos" : "pmos"; }
@@ -232,9 +220,9 @@ std::string render_device_deck(const std::string& template_text, const DevicePla
         {"length", deck_number(plan.flavour.length_um)},
         {"gmin", fmt::format("{:g}", plan.gmin)},
         {"models", plan.models},
-        {"temperatures", padded(plan.temperatures)},
-        {"voltages", padded(plan.voltages)},
-        {"drives", padded(plan.drives)},
+        {"temperatures", compose_values(plan.temperatures)},
+        {"voltages", compose_values(plan.voltages)},
+        {"drives", compose_values(plan.drives)},
         {"temperature_count", std::to_string(plan.temperatures.size())},
         {"voltage_count", std::to_string(plan.voltages.size())},
         {"drive_count", std::to_string(plan.drives.size())},

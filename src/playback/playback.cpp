@@ -85,13 +85,6 @@ std::string label_text(const std::vector<double>& labels) {
     return text;
 }
 
-// compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
-std::string padded_list(const std::vector<double>& values) {
-    std::string text;
-    for (double value : values) text += "(" + deck_number(value) + ") ";
-    return text + "(" + deck_number(values.back()) + ")";
-}
-
 std::string corner_names(const PlaybackBench& bench, const std::vector<std::size_t>& corners) {
     std::string text;
     for (auto corner : corners) text += (text.empty() ? "" : ", ") + bench.corners.at(corner).name;
@@ -329,13 +322,13 @@ std::string render_leakage_playback(const std::string& template_text, const Leak
         {"input_sources", input_sources},
         {"hold_source", hold_source},
         {"instance", instance_line("Xplay", bench, "")},
-        {"run_temp", padded_list(run_temp)},
-        {"run_vdd", padded_list(run_vdd)},
-        {"run_last", padded_list(run_last)},
-        {"case_state", padded_list(states)},
-        {"case_held", padded_list(held)},
-        {"case_hold", padded_list(holds)},
-        {"ladder", padded_list(deck.ladder)},
+        {"run_temp", compose_values(run_temp)},
+        {"run_vdd", compose_values(run_vdd)},
+        {"run_last", compose_values(run_last)},
+        {"case_state", compose_values(states)},
+        {"case_held", compose_values(held)},
+        {"case_hold", compose_values(holds)},
+        {"ladder", compose_values(deck.ladder)},
         {"run_count", std::to_string(run_corners.size())},
         {"step_count", std::to_string(deck.ladder.size())},
         {"input_alters", input_alters},

@@ -63,18 +63,11 @@ std::vector<Run> runs_of(const SessionPlan& plan) {
     return runs;
 }
 
-// compose reads its values as expressions, so "125 -40" would be one value, 85; bracket each
-std::string padded(const std::vector<double>& values) {
-    std::string text;
-    for (double value : values) text += "(" + deck_number(value) + ") ";
-    return text + "(" + deck_number(values.back()) + ")";
-}
-
 template <typename Field>
 std::string padded_list(const std::vector<Run>& runs, Field field) {
     std::vector<double> values;
     for (const auto& run : runs) values.push_back(field(run));
-    return padded(values);
+    return compose_values(values);
 }
 
 }  // namespace
@@ -202,7 +195,7 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         {"hold_source", hold_source},
         {"hold_lists", hold_lists},
         {"instance", instance},
-        {"attempt_gmin", padded(attempt_gmin(plan))},
+        {"attempt_gmin", compose_values(attempt_gmin(plan))},
         {"attempts", std::to_string(attempt_gmin(plan).size())},
         {"run_temp", padded_list(runs, [](const Run& run) { return run.temperature; })},
         {"run_vdd", padded_list(runs, [](const Run& run) { return run.voltage; })},

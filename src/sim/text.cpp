@@ -3,6 +3,8 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <chrono>
+#include <ctime>
 #include <cctype>
 #include <cmath>
 #include <fstream>
@@ -50,6 +52,27 @@ std::string fill_template(const std::string& text, const std::vector<std::pair<s
 }
 
 std::string deck_number(double value) { return fmt::format("{:.12g}", value); }
+
+std::string compose_values(const std::vector<double>& values) {
+    if (values.empty()) throw std::runtime_error("compose of no values");
+    std::string text;
+    for (double value : values) text += "(" + deck_number(value) + ") ";
+    return text + "(" + deck_number(values.back()) + ")";
+}
+
+bool is_word(const std::string& text) {
+    return !text.empty() &&
+           std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+std::string utc_now() {
+    auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
+    std::tm parts{};
+    gmtime_r(&now, &parts);
+    char text[32];
+    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &parts);
+    return text;
+}
 
 std::string node_name(const std::string& port) {
     std::string node = port;

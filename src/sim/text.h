@@ -17,6 +17,17 @@ std::string fill_template(const std::string& text, const std::vector<std::pair<s
 // A value as decks write it, with twelve significant digits
 std::string deck_number(double value);
 
+// The values of a control script's compose, each bracketed, since compose reads "125 -40" as one value,
+// 85. The last value is repeated, because compose of a single value gives a scalar that cannot be indexed.
+std::string compose_values(const std::vector<double>& values);
+
+// Letters, digits and underscores only, and at least one: a model, section or cell name that a deck line
+// or an echoed row can carry
+bool is_word(const std::string& text);
+
+// The time now, as stores record it: "2026-12-23 13:10 UTC"
+std::string utc_now();
+
 // The node of a port, in lower case
 std::string node_name(const std::string& port);
 

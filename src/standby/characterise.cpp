@@ -29,15 +29,6 @@ namespace {
 // one load of the combined model library, from the session benchmark in doc/performance.md
 constexpr double model_load_seconds = 3.4;
 
-std::string utc_now() {
-    auto now = std::chrono::system_clock::to_time_t(std::chrono::system_clock::now());
-    std::tm parts{};
-    gmtime_r(&now, &parts);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &parts);
-    return text;
-}
-
 }  // namespace
 
 std::vector<std::string> read_cell_list(const fs::path& file, const std::string& table_name) {

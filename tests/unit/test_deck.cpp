@@ -7,6 +7,15 @@
 using namespace idle_nadir;
 using namespace idle_nadir::testing;
 
+TEST(Deck, ComposeValuesBracketsEachAndRepeatsTheLast) {
+    EXPECT_EQ(compose_values({125, -40}), "(125) (-40) (-40)");
+    EXPECT_EQ(compose_values({1.95}), "(1.95) (1.95)");
+    EXPECT_THROW(compose_values({}), std::runtime_error);
+    EXPECT_TRUE(is_word("nfet_01v8"));
+    EXPECT_FALSE(is_word("pfet 01v8"));
+    EXPECT_FALSE(is_word(""));
+}
+
 TEST(Deck, StateLevelsPutTheFirstInputFirst) {
     EXPECT_EQ(state_levels(0b00010, 5), "01000");
     EXPECT_EQ(state_levels(0b01000, 5), "00010");
