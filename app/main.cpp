@@ -154,6 +154,7 @@ int main(int argc, char** argv) {
         ProjectPaths paths;
         auto kit = open_kit(options.kit);
 
+        if (*deck_command) kit.require_model_section(deck_process);
         if (*deck_command && !deck_flavour.empty()) {
             if (!deck_cell.empty()) throw std::runtime_error("deck: give --cell or --flavour, not both");
             auto config = read_device_config(paths.config() / "devices.toml", paths.config() / "grid.toml");
@@ -211,7 +212,7 @@ int main(int argc, char** argv) {
             write_text(out, fit_report(result.entries, rules, "idle-nadir report-fits --out " + fits_report, relative));
             // gnuplot works under build/fits, and only the PNGs go beside the report
             const auto work = paths.root / "build/fits";
-            write_text(work / "fits.csv", fits_csv(result.entries));
+            write_text(work / "fits.csv", fits_csv(result.entries, rules));
             auto pngs = plot_fits(result.entries, work / "plots", paths.templates());
             std::filesystem::create_directories(plots);
             for (const auto& png : pngs)

@@ -22,6 +22,8 @@ let voltage_count = {{voltage_count}}
 let drive_count = {{drive_count}}
 let sweep_drain = {{sweep_drain}}
 
+* Off rows also print the BSIM4 instance quantities of {{instance}}, the device inside the kit's
+* subcircuit as ngspice's `show` names it.
 * Name no vector after a node. After an op, the op's plot answers first, and its node vectors would stand in
 * for the vectors of the same name below.
 let point = 0
@@ -40,7 +42,7 @@ while t < temperature_count
     let solved = 0
     let solved = length(i(VSOURCE))
     if solved > 0
-      echo "@@off $&point $&temperature $&supply $&i(VDRAIN) $&i(VGATE) $&i(VSOURCE) $&i(VBULK)"
+      echo "@@off $&point $&temperature $&supply $&i(VDRAIN) $&i(VGATE) $&i(VSOURCE) $&i(VBULK) $&@{{instance}}[id] $&@{{instance}}[igidl] $&@{{instance}}[igisl] $&@{{instance}}[ibd] $&@{{instance}}[ibs] $&@{{instance}}[isub]"
     else
       echo "@@unsolved $&point"
     end

@@ -29,11 +29,34 @@ struct TerminalCurrents {
     double channel() const { return source; }
 };
 
+// The BSIM4 instance currents of one solve, as ngspice prints them. ngspice normalises a PMOS's values by
+// type, so both polarities read alike: a positive `gidl` flows from drain to bulk of an NMOS and from bulk
+// to drain of a PMOS, and a reverse-biased junction reads negative. `ibd` and `ibs` hold each junction's
+// gmin conductance as well.
+struct DeviceParts {
+    double channel = 0.0;        // id
+    double gidl = 0.0;           // igidl
+    double gisl = 0.0;           // igisl
+    double drain_junction = 0.0; // ibd
+    double source_junction = 0.0;  // ibs
+    double impact = 0.0;         // isub, leaving at the effective drain
+
+    // gate-induced drain and source leakage into the bulk
+    double gate_induced() const { return gidl + gisl; }
+
+    // reverse current of both junctions into the bulk
+    double junctions() const { return -(drain_junction + source_junction); }
+
+    // the bulk terminal current that the parts add up to, signed as TerminalCurrents::bulk
+    double bulk() const { return gate_induced() + junctions() + impact; }
+};
+
 // The off device: gate at its off level, drain at the supply, source and bulk at the other rail
 struct OffPoint {
     double temperature = 0.0;    // Celsius
     double voltage = 0.0;        // across drain and source
     TerminalCurrents current;
+    DeviceParts parts;
 };
 
 // A point of the gate sweep, the gate moved gate_drive volts from its off level toward on

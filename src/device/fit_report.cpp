@@ -1,6 +1,7 @@
 #include "device/fit_report.h"
 
 #include "audit/histogram.h"
+#include "device/session.h"
 #include "sim/text.h"
 
 #include <fmt/format.h>
@@ -8,6 +9,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace idle_nadir {
@@ -64,6 +66,12 @@ std::string anchor(const std::string& heading) {
 }
 
 std::string current_text(double ampere) { return fmt::format("{:.3e}", ampere); }
+
+// A channel current at or under the floor is a bound, not a value: the PMOS channels there read as one or two
+// steps of 2^-60 A (design review J2)
+std::string channel_text(double ampere, double floor) {
+    return ampere <= floor ? fmt::format("under {:.2g}", floor) : current_text(ampere);
+}
 std::string n_text(double n) { return fmt::format("{:.3f}", n); }
 std::string percent_text(double fraction) { return fmt::format("{:+.2f}", 100.0 * fraction); }
 std::string celsius_text(double celsius) { return fmt::format("{:g} C", celsius); }
@@ -89,6 +97,13 @@ const Error& worst_of(const std::vector<Error>& errors) {
     });
 }
 
+const SlopeFit& slope_at_reference(const DeviceFit& fit, const FitRules& rules) {
+    for (const auto& slope : fit.slopes)
+        if (std::fabs(slope.temperature - rules.reference_temperature) < 1e-9) return slope;
+    throw std::runtime_error(fmt::format("{} at {}: no slope at {}", fit.flavour.name, fit.process,
+                                         celsius_text(rules.reference_temperature)));
+}
+
 std::vector<OffPoint> by_temperature(std::vector<OffPoint> points) {
     std::stable_sort(points.begin(), points.end(),
                      [](const OffPoint& left, const OffPoint& right) { return left.temperature < right.temperature; });
@@ -109,7 +124,9 @@ void check_fit(const FittedFlavour& entry) {
     for (const auto& slope : fit.slopes) values.push_back(slope.n);
     for (const auto& error : fit.thermal.errors) values.push_back(error.error + error.model);
     for (const auto& error : fit.voltage.errors) values.push_back(error.error + error.model + error.voltage);
-    for (const auto& point : fit.reference) values.push_back(point.current.channel() + point.current.bulk);
+    for (const auto& point : fit.reference)
+        values.push_back(point.current.channel() + point.current.bulk + point.parts.gate_induced() +
+                         point.parts.junctions() + point.parts.impact);
     if (!std::all_of(values.begin(), values.end(), [](double value) { return std::isfinite(value); }))
         throw std::runtime_error(fmt::format("{}: a figure, error or current is not finite", where));
 
@@ -191,6 +208,10 @@ std::string figure_table(const DeviceFit& fit, const FitRules& rules) {
     table.rows = {
         {fmt::format("n at {}", celsius_text(rules.reference_temperature)), n_text(fit.n_reference),
          fmt::format("{:g}", paper.n)},
+        {fmt::format("local n over the window at {}", celsius_text(rules.reference_temperature)),
+         fmt::format("{} to {}", n_text(slope_at_reference(fit, rules).local_low),
+                     n_text(slope_at_reference(fit, rules).local_high)),
+         "not given"},
         {"n over the grid",
          fmt::format("{} at {} to {} at {}", n_text(least->n), celsius_text(least->temperature), n_text(greatest->n),
                      celsius_text(greatest->temperature)),
@@ -221,9 +242,11 @@ std::string figure_table(const DeviceFit& fit, const FitRules& rules) {
     return markdown(table);
 }
 
-// The paper's table 1 for one device, a row per grid temperature
-std::string table_one(const DeviceFit& fit) {
-    Table table{{"T (C)", "T (K)", "channel at V* (A)", "bulk at V* (A)", "fT model (A)", "error (%)", "n"}, {}};
+// The paper's table 1 for one device, a row per grid temperature, with the bulk current by its parts
+std::string table_one(const DeviceFit& fit, const FitRules& rules) {
+    Table table{{"T (C)", "T (K)", "channel at V* (A)", "GIDL at V* (A)", "junctions at V* (A)",
+                 "impact ionisation at V* (A)", "fT model (A)", "error (%)", "n"},
+                {}};
     for (const auto& point : by_temperature(fit.reference)) {
         auto same = [&](const auto& item) { return item.temperature == point.temperature; };
         auto error = std::find_if(fit.thermal.errors.begin(), fit.thermal.errors.end(), same);
@@ -231,8 +254,9 @@ std::string table_one(const DeviceFit& fit) {
         bool used = error != fit.thermal.errors.end();
         table.rows.push_back({fmt::format("{:g}", point.temperature),
                               fmt::format("{:.2f}", point.temperature + zero_celsius),
-                              current_text(point.current.channel()), current_text(point.current.bulk),
-                              used ? current_text(error->model) : "under the floor",
+                              channel_text(point.current.channel(), channel_floor(rules, point.voltage)),
+                              current_text(point.parts.gate_induced()), current_text(point.parts.junctions()),
+                              current_text(point.parts.impact), used ? current_text(error->model) : "under the floor",
                               used ? percent_text(error->error) : "under the floor", n_text(slope->n)});
     }
     return markdown(table);
@@ -250,10 +274,10 @@ std::string process_section(const FittedFlavour& entry, const FitRules& rules, c
     text += fmt::format("From the {} session whose store file was written at {}, W = {:g} um, L = {:g} um.\n\n",
                         entry.simulator, entry.finished_utc, fit.flavour.width_um, fit.flavour.length_um);
     text += figure_table(fit, rules);
-    text += fmt::format("The table below follows the paper's table 1, with the channel and bulk currents at V* = {} "
-                        "beside the fT model.\n\n",
+    text += fmt::format("The table below follows the paper's table 1, with the channel current and the three parts of "
+                        "the bulk current at V* = {} beside the fT model.\n\n",
                         volt_text(rules.reference_voltage));
-    text += table_one(fit);
+    text += table_one(fit, rules);
     text += fmt::format("The plots of fT's error over temperature and fV's error over supply for every process of {} "
                         "are {} and {}.\n\n",
                         entry.flavour, plot_link(plot_folder, "thermal_" + entry.flavour + ".png"),
@@ -261,19 +285,22 @@ std::string process_section(const FittedFlavour& entry, const FitRules& rules, c
     return text;
 }
 
-// Temperatures at which the bulk current exceeds the channel current at V*, and by how much where the channel
-// lies above the floor. A channel under the floor gives no ratio, since the model does not resolve it there.
-std::string bulk_sentence(const FittedFlavour& entry, const FitRules& rules) {
+// Temperatures at which one part of the bulk current exceeds the channel current at V*, and by how much where
+// the channel lies above the floor. A channel under the floor gives no ratio, since the model does not resolve
+// it there.
+std::string part_sentence(const FittedFlavour& entry, const FitRules& rules, const std::string& part_name,
+                          double (*part_of)(const DeviceParts&)) {
     auto points = by_temperature(entry.fit->reference);
     std::vector<std::size_t> over;
     std::vector<std::string> under_floor;
     double largest = 0.0;
     for (std::size_t i = 0; i < points.size(); ++i) {
-        const auto& current = points[i].current;
-        if (current.bulk <= current.channel()) continue;
+        double part = part_of(points[i].parts);
+        double channel = points[i].current.channel();
+        if (part <= channel) continue;
         over.push_back(i);
-        if (current.channel() > channel_floor(rules, points[i].voltage))
-            largest = std::max(largest, current.bulk / current.channel());
+        if (channel > channel_floor(rules, points[i].voltage))
+            largest = std::max(largest, part / channel);
         else
             under_floor.push_back(celsius_text(points[i].temperature));
     }
@@ -295,9 +322,13 @@ std::string bulk_sentence(const FittedFlavour& entry, const FitRules& rules) {
                           ? std::string()
                           : fmt::format(" At {} the channel current lies under the floor, so no ratio is given there.",
                                         listed(under_floor));
-    return fmt::format("In {} at {} the bulk current exceeds the channel current {}{}.{}", entry.flavour, entry.process,
-                       where, by_how_much, floor_note);
+    return fmt::format("In {} at {} the {} exceeds the channel current {}{}.{}", entry.flavour, entry.process,
+                       part_name, where, by_how_much, floor_note);
 }
+
+double gate_induced_part(const DeviceParts& parts) { return parts.gate_induced(); }
+double junction_part(const DeviceParts& parts) { return parts.junctions(); }
+double impact_part(const DeviceParts& parts) { return parts.impact; }
 
 std::string departures(const std::vector<FittedFlavour>& entries, const FitRules& rules) {
     const auto& paper = paper_values();
@@ -305,8 +336,10 @@ std::string departures(const std::vector<FittedFlavour>& entries, const FitRules
     for (const auto& entry : entries) {
         if (!entry.fit) continue;
         const auto& fit = *entry.fit;
-        auto bulk = bulk_sentence(entry, rules);
-        if (!bulk.empty()) sentences.push_back(bulk);
+        for (auto sentence : {part_sentence(entry, rules, "gate-induced drain and source leakage", gate_induced_part),
+                              part_sentence(entry, rules, "junction current", junction_part),
+                              part_sentence(entry, rules, "impact ionisation current", impact_part)})
+            if (!sentence.empty()) sentences.push_back(sentence);
 
         const auto& thermal = worst_of(fit.thermal.errors);
         auto polarity = fit.flavour.polarity;
@@ -324,12 +357,47 @@ std::string departures(const std::vector<FittedFlavour>& entries, const FitRules
                                             100.0 * paper.voltage_error));
     }
     if (sentences.empty())
-        return fmt::format("No fitted flavour and process has a bulk current over its channel current at V*, an fT "
+        return fmt::format("No fitted flavour and process has a part of its bulk current over its channel current at V*, an fT "
                            "error over the paper's for its polarity, or an fV error over {:g}%.\n\n",
                            100.0 * paper.voltage_error);
     std::string text;
     for (const auto& sentence : sentences) text += sentence + "\n\n";
     return text;
+}
+
+// What each part of the bulk current holds, with its range at V* taken from the fits
+std::string bulk_parts_text(const std::vector<FittedFlavour>& entries) {
+    double junction_low = std::numeric_limits<double>::infinity();
+    double junction_high = -junction_low;
+    const OffPoint* impact = nullptr;
+    const FittedFlavour* impact_owner = nullptr;
+    for (const auto& entry : entries) {
+        if (!entry.fit) continue;
+        for (const auto& point : entry.fit->reference) {
+            junction_low = std::min(junction_low, point.parts.junctions());
+            junction_high = std::max(junction_high, point.parts.junctions());
+            if (!impact || point.parts.impact > impact->parts.impact) {
+                impact = &point;
+                impact_owner = &entry;
+            }
+        }
+    }
+    if (!impact) return "";
+    auto low = fmt::format("{:.5e}", junction_low);
+    auto high = fmt::format("{:.5e}", junction_high);
+    auto junction_range = low == high ? fmt::format("is {} A", low) : fmt::format("lies between {} and {} A", low, high);
+    return fmt::format(
+        "The bulk current is reported by its parts and never fitted. ngspice prints each part as an instance quantity of "
+        "the BSIM4 model at every off point, and a session fails at a point whose parts miss its bulk terminal current "
+        "by more than {:g} A per volt of supply. Gate-induced drain and source leakage (GIDL, `igidl` and `igisl`) flows "
+        "from the drain and source into the bulk, and the kit's GIDL equation has no temperature term. The junction "
+        "current (`ibd` and `ibs`) is the reverse current of both junctions, with their `gmin` conductance. Our devices "
+        "draw no junction geometry, as no device of the kit's plain netlist does, so ngspice gives each junction its "
+        "fixed saturation current of 1e-14 A, whatever the width and temperature. At V* the junction current {} in "
+        "every flavour, process and temperature below. Impact ionisation (`isub`) is the third part, at most {} A at "
+        "V* ({} at {}, {}).\n\n",
+        part_tolerance, junction_range, current_text(impact->parts.impact),
+        impact_owner->flavour, impact_owner->process, celsius_text(impact->temperature));
 }
 
 }  // namespace
@@ -359,13 +427,13 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
         "We measure one transistor of each flavour at the width and length given in its sections, with every terminal on "
         "its own source. Each device is held off at every temperature and supply of the grid, with the gate at its off "
         "level and the drain at the supply. At every grid temperature its gate is also swept with the drain at "
-        "V* = {}. Every figure follows the channel current, which is the source current. The bulk current carries the "
-        "junction leakage and gate-induced drain leakage, and we report it beside the channel current but never fit it. "
+        "V* = {}. Every figure follows the channel current, which is the source current. "
         "Points whose channel current is at or under {:g} times gmin ({:g} S) times the supply are left out. The model "
         "is the separation model of \"Analysis and Modeling of Subthreshold Leakage of RT-Components under PTV and State "
         "Variation\" (Helms, Ehmen and Nebel, ISLPED 2006), section 4. Its 70 nm values are printed beside ours and never "
         "used in a computation.\n\n",
         volt_text(rules.reference_voltage), rules.floor_factor, rules.gmin);
+    text += bulk_parts_text(entries);
     text += fmt::format(
         "n is the slope of the gate drive over ln Is, divided by VT, where the channel current Is lies between {:g}% and "
         "{:g}% of {:g} uA W/L, the constant-current threshold. fT takes the one n at {}, as the paper's equation 8 takes one characterised n, and fits "
@@ -415,7 +483,7 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
     return text;
 }
 
-std::string fits_csv(const std::vector<FittedFlavour>& entries) {
+std::string fits_csv(const std::vector<FittedFlavour>& entries, const FitRules& rules) {
     check_entries(entries);
     std::string text = "flavour,process,figure,temperature,voltage,value,unit\n";
     for (const auto& entry : entries) {
@@ -429,6 +497,8 @@ std::string fits_csv(const std::vector<FittedFlavour>& entries) {
         auto at = [](double value) { return fmt::format("{:g}", value); };
 
         row("n_reference", "", "", fit.n_reference, "1");
+        row("n_local_low", at(rules.reference_temperature), "", slope_at_reference(fit, rules).local_low, "1");
+        row("n_local_high", at(rules.reference_temperature), "", slope_at_reference(fit, rules).local_high, "1");
         for (const auto& slope : fit.slopes) row("n", at(slope.temperature), "", slope.n, "1");
         row("i0", "", "", fit.thermal.i0, "A");
         row("vth_eff", "", "", fit.thermal.vth_eff, "V");
@@ -446,8 +516,15 @@ std::string fits_csv(const std::vector<FittedFlavour>& entries) {
         row("fv_under_floor", "", "", static_cast<double>(fit.voltage_range.under_floor), "points");
 
         for (const auto& point : by_temperature(fit.reference)) {
-            row("channel_at_reference", at(point.temperature), at(point.voltage), point.current.channel(), "A");
-            row("bulk_at_reference", at(point.temperature), at(point.voltage), point.current.bulk, "A");
+            // a channel at or under the floor is given as its bound
+            double floor = channel_floor(rules, point.voltage);
+            if (point.current.channel() <= floor)
+                row("channel_at_reference_under", at(point.temperature), at(point.voltage), floor, "A");
+            else
+                row("channel_at_reference", at(point.temperature), at(point.voltage), point.current.channel(), "A");
+            row("gidl_at_reference", at(point.temperature), at(point.voltage), point.parts.gate_induced(), "A");
+            row("junctions_at_reference", at(point.temperature), at(point.voltage), point.parts.junctions(), "A");
+            row("impact_at_reference", at(point.temperature), at(point.voltage), point.parts.impact, "A");
         }
         for (const auto& error : fit.thermal.errors) {
             row("ft_model", at(error.temperature), "", error.model, "A");

@@ -47,8 +47,9 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
 
 // Every figure of every fitted flavour and process as CSV, one row per figure, for build/fits/fits.csv.
 // Columns are flavour, process, figure, temperature (C), voltage (V), value and unit, with the
-// temperature and voltage empty where a figure has none. Throws as fit_report does.
-std::string fits_csv(const std::vector<FittedFlavour>& entries);
+// temperature and voltage empty where a figure has none. A channel current at or under the floor is given as
+// its bound, under the figure channel_at_reference_under. Throws as fit_report does.
+std::string fits_csv(const std::vector<FittedFlavour>& entries, const FitRules& rules);
 
 // Writes thermal_FLAVOUR.png (fT's error over temperature, a line per process) and voltage_FLAVOUR.png
 // (fV's error over supply, a panel per process and a line per temperature) for every flavour with at

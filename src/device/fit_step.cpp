@@ -154,7 +154,7 @@ HandCheck read_hand_check(const fs::path& file) {
         throw std::runtime_error(fmt::format("{} [slope]: 'temperature' is missing or not a number", file.string()));
     hand.slope_temperature = *temperature;
     hand.slope_drain = number(*slope, "drain", " [slope]");
-    number(*slope, "thermal_voltage", " [slope]");
+    hand.thermal_voltage = number(*slope, "thermal_voltage", " [slope]");
     hand.drive_low = number(*slope, "drive_low", " [slope]");
     hand.channel_low = number(*slope, "channel_low", " [slope]");
     hand.drive_high = number(*slope, "drive_high", " [slope]");
@@ -172,6 +172,26 @@ HandCheck read_hand_check(const fs::path& file) {
     hand.doubling_channel_high = number(*doubling, "channel_high", " [doubling]");
     hand.doubling = number(*doubling, "doubling", " [doubling]");
     return hand;
+}
+
+void check_hand_working(const HandCheck& hand) {
+    auto check = [&](const std::string& name, double stated, double worked) {
+        if (!std::isfinite(worked) || std::fabs(stated - worked) > hand_working_tolerance * std::fabs(worked))
+            throw std::runtime_error(fmt::format("hand check of {} {}: the stated {} is {:.6g}, but its working from the "
+                                                 "stated points gives {:.6g}",
+                                                 hand.flavour, hand.process, name, stated, worked));
+    };
+
+    // VT from the constants, apart from thermal_voltage(), so that a fault there cannot move the working too
+    constexpr double boltzmann = 1.380649e-23;
+    constexpr double charge = 1.602176634e-19;
+    check("thermal voltage", hand.thermal_voltage, boltzmann * (hand.slope_temperature + 273.15) / charge);
+
+    check("n", hand.n,
+          (hand.drive_high - hand.drive_low) / (hand.thermal_voltage * std::log(hand.channel_high / hand.channel_low)));
+    check("doubling temperature", hand.doubling,
+          (hand.temperature_high - hand.temperature_low) * std::log(2.0) /
+              std::log(hand.doubling_channel_high / hand.doubling_channel_low));
 }
 
 void check_hand_points(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules) {
@@ -207,6 +227,7 @@ void check_hand_points(const HandCheck& hand, const DeviceMeasurement& measureme
 }
 
 HandComparison compare_with_hand(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules) {
+    check_hand_working(hand);
     check_hand_points(hand, measurement, rules);
 
     // the two figures as fit_device computes them, so that a fault in another temperature's fit does not

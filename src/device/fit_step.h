@@ -34,6 +34,7 @@ struct HandCheck {
     std::string process;
     double slope_temperature = 0.0;
     double slope_drain = 0.0;
+    double thermal_voltage = 0.0;
     double drive_low = 0.0, channel_low = 0.0;
     double drive_high = 0.0, channel_high = 0.0;
     double n = 0.0;
@@ -45,6 +46,13 @@ struct HandCheck {
 
 // Throws on a missing or garbled file, an unknown key, or a value that is not finite and above 0
 HandCheck read_hand_check(const std::filesystem::path& file);
+
+// Each stated value against its own working from the stated points may differ by this share of the working
+constexpr double hand_working_tolerance = 1e-4;
+
+// Works VT, n and the doubling temperature again from the points that the file states, and throws with both
+// numbers where a stated value differs from its working by more than hand_working_tolerance of it
+void check_hand_working(const HandCheck& hand);
 
 struct HandComparison {
     double n_fitted = 0.0;
@@ -61,7 +69,7 @@ struct HandComparison {
 void check_hand_points(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules = {});
 
 // The fitted n at the slope's temperature and the fitted doubling temperature of the measurement, beside
-// the hand values, after check_hand_points. Each figure is fitted as fit_device fits it, from its own
+// the hand values, after check_hand_working and check_hand_points. Each figure is fitted as fit_device fits it, from its own
 // points alone.
 HandComparison compare_with_hand(const HandCheck& hand, const DeviceMeasurement& measurement, const FitRules& rules);
 

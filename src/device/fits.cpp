@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace idle_nadir {
@@ -149,6 +150,23 @@ SlopeFit fit_slope(const std::vector<SweepPoint>& sweep, const Flavour& flavour,
     fit.points = used.size();
     fit.drive_low = drive.minCoeff();
     fit.drive_high = drive.maxCoeff();
+
+    // local n, which the least squares averages
+    std::vector<const SweepPoint*> ordered = used;
+    std::stable_sort(ordered.begin(), ordered.end(),
+                     [](const SweepPoint* left, const SweepPoint* right) { return left->gate_drive < right->gate_drive; });
+    fit.local_low = std::numeric_limits<double>::infinity();
+    fit.local_high = -std::numeric_limits<double>::infinity();
+    for (std::size_t i = 1; i < ordered.size(); ++i) {
+        double rise = std::log(ordered[i]->current.channel() / ordered[i - 1]->current.channel());
+        double local = (ordered[i]->gate_drive - ordered[i - 1]->gate_drive) / (rise * thermal_voltage(kelvin(temperature)));
+        if (!std::isfinite(local) || !(local > 0))
+            throw std::runtime_error(fmt::format("channel current at {:g} C does not rise from {:g} V to {:g} V of gate "
+                                                 "drive",
+                                                 temperature, ordered[i - 1]->gate_drive, ordered[i]->gate_drive));
+        fit.local_low = std::min(fit.local_low, local);
+        fit.local_high = std::max(fit.local_high, local);
+    }
     return fit;
 }
 

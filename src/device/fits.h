@@ -32,6 +32,8 @@ struct SlopeFit {
     std::size_t points = 0;
     double drive_low = 0.0;             // gate drives of the first and last point used
     double drive_high = 0.0;
+    double local_low = 0.0;             // least and greatest n between neighbouring points of the window
+    double local_high = 0.0;
 };
 
 // The paper's table 1: fT's error at one temperature, model over measured less one

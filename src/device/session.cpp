@@ -64,6 +64,10 @@ std::vector<double> ascending_list(const toml::table& table, const std::string& 
 
 std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "nmos" : "pmos"; }
 
+DeviceParts device_parts(const std::vector<double>& printed) {
+    return {printed[0], printed[1], printed[2], printed[3], printed[4], printed[5]};
+}
+
 // An NMOS has its source and bulk at 0 V, a PMOS at the supply. `level` is the gate's move from off toward on.
 std::string terminal_alters(Polarity polarity) {
     if (polarity == Polarity::nmos)
@@ -165,6 +169,8 @@ DeviceConfig read_device_config(const fs::path& devices_file, const fs::path& gr
     return config;
 }
 
+std::string device_instance(const std::string& flavour) { return "m.xdevice.msky130_fd_pr__" + flavour; }
+
 std::vector<double> sweep_drives(const DeviceConfig& config) {
     std::vector<double> drives;
     auto steps = static_cast<long>(std::floor(config.drive_stop / config.drive_step + 1e-9));
@@ -214,6 +220,7 @@ std::string render_device_deck(const std::string& template_text, const DevicePla
     auto alters = terminal_alters(plan.flavour.polarity);
     return fill_template(template_text, {
         {"flavour", plan.flavour.name},
+        {"instance", device_instance(plan.flavour.name)},
         {"polarity", polarity_name(plan.flavour.polarity)},
         {"process", plan.process},
         {"width", deck_number(plan.flavour.width_um)},
@@ -303,10 +310,10 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
         if (marker != "@@off" && marker != "@@sweep") throw fail("unknown marker", line);
         if (next >= points) throw fail("a row beyond the plan", line);
 
-        // @@off point T V id ig is ib, @@sweep point T V drive id ig is ib
+        // @@off point T V, the terminals, then id igidl igisl ibd ibs isub; @@sweep point T V drive, the terminals
         const auto due = planned(next);
         if (due.off != (marker == "@@off")) throw fail(fmt::format("{} row where the {} is due", marker, point_name(next)), line);
-        const std::size_t expected = due.off ? 8 : 9;
+        const std::size_t expected = due.off ? 14 : 9;
         std::vector<double> values;
         for (std::size_t i = 1; i < fields.size(); ++i) {
             double value = 0;
@@ -319,9 +326,21 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
             throw fail(fmt::format("row carries another point than the {}", point_name(next)), line);
 
         const std::size_t first_current = due.off ? 3 : 4;
-        auto current = terminal_currents(plan.flavour.polarity, {values.begin() + first_current, values.end()});
-        if (due.off) measurement.off.push_back({due.temperature, due.drain, current});
-        else measurement.sweep.push_back({due.temperature, due.drain, due.drive, current});
+        auto current = terminal_currents(plan.flavour.polarity,
+                                         {values.begin() + first_current, values.begin() + first_current + 4});
+        if (!due.off) {
+            measurement.sweep.push_back({due.temperature, due.drain, due.drive, current});
+            ++next;
+            continue;
+        }
+
+        // the parts must add up to the bulk terminal current
+        auto parts = device_parts({values.begin() + 7, values.end()});
+        if (std::fabs(parts.bulk() - current.bulk) > part_tolerance * due.drain)
+            throw fail(fmt::format("the {} sends {:.6g} A into its bulk, where its parts add up to {:.6g} A",
+                                   point_name(next), current.bulk, parts.bulk()),
+                       line);
+        measurement.off.push_back({due.temperature, due.drain, current, parts});
         ++next;
     }
 
@@ -349,6 +368,16 @@ json currents_json(const TerminalCurrents& current) {
     return {{"drain", current.drain}, {"gate", current.gate}, {"source", current.source}, {"bulk", current.bulk}};
 }
 
+json parts_json(const DeviceParts& parts) {
+    return {{"id", parts.channel}, {"igidl", parts.gidl}, {"igisl", parts.gisl}, {"ibd", parts.drain_junction},
+            {"ibs", parts.source_junction}, {"isub", parts.impact}};
+}
+
+DeviceParts parts_from(const json& entry) {
+    return {entry.at("id").get<double>(), entry.at("igidl").get<double>(), entry.at("igisl").get<double>(),
+            entry.at("ibd").get<double>(), entry.at("ibs").get<double>(), entry.at("isub").get<double>()};
+}
+
 TerminalCurrents currents_from(const json& entry) {
     return {entry.at("drain").get<double>(), entry.at("gate").get<double>(), entry.at("source").get<double>(),
             entry.at("bulk").get<double>()};
@@ -359,7 +388,8 @@ TerminalCurrents currents_from(const json& entry) {
 void save_device_measurement(const fs::path& file, const DeviceMeasurement& measurement) {
     json off = json::array();
     for (const auto& point : measurement.off)
-        off.push_back({{"temperature", point.temperature}, {"voltage", point.voltage}, {"current", currents_json(point.current)}});
+        off.push_back({{"temperature", point.temperature}, {"voltage", point.voltage},
+                       {"current", currents_json(point.current)}, {"parts", parts_json(point.parts)}});
     json sweep = json::array();
     for (const auto& point : measurement.sweep)
         sweep.push_back({{"temperature", point.temperature}, {"drain_voltage", point.drain_voltage},
@@ -396,7 +426,8 @@ DeviceMeasurement load_device_measurement(const fs::path& file) {
         measurement.process = document.at("process");
         measurement.gmin = document.at("gmin");
         for (const auto& entry : document.at("off"))
-            measurement.off.push_back({entry.at("temperature"), entry.at("voltage"), currents_from(entry.at("current"))});
+            measurement.off.push_back({entry.at("temperature"), entry.at("voltage"), currents_from(entry.at("current")),
+                                       parts_from(entry.at("parts"))});
         for (const auto& entry : document.at("sweep"))
             measurement.sweep.push_back({entry.at("temperature"), entry.at("drain_voltage"), entry.at("gate_drive"),
                                          currents_from(entry.at("current"))});

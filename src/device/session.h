@@ -32,6 +32,13 @@ DeviceConfig read_device_config(const std::filesystem::path& devices_file, const
 // The gate drives of the sweep, 0 to drive_stop in drive_step, each computed from its index
 std::vector<double> sweep_drives(const DeviceConfig& config);
 
+// The BSIM4 instance of a flavour inside XDEVICE, as ngspice's `show` names it
+std::string device_instance(const std::string& flavour);
+
+// An off point's instance currents must add up to its bulk terminal current within this many amperes per volt
+// of supply, as the leakage points' current sum does
+constexpr double part_tolerance = 1e-14;
+
 // One session
 struct DevicePlan {
     Flavour flavour;
@@ -54,8 +61,8 @@ DevicePlan plan_device(const DeviceConfig& config, const Flavour& flavour, const
 std::string render_device_deck(const std::string& template_text, const DevicePlan& plan);
 
 // Every planned row once, in plan order, with finite currents. A line that no pattern knows, a convergence
-// message, a point without an operating point, a row out of order or with other voltages, or a missing end
-// fails the session, naming the point.
+// message, a point without an operating point, a row out of order or with other voltages, an off point whose
+// instance currents do not add up to its bulk current, or a missing end fails the session, naming the point.
 DeviceMeasurement parse_device_output(const std::string& output, const DevicePlan& plan,
                                       const std::vector<MessagePattern>& patterns);
 

@@ -2,7 +2,11 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
+#include <cctype>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 namespace idle_nadir {
@@ -23,6 +27,32 @@ std::string Kit::deck_path(const fs::path& file) const {
     if (relative.empty() || *relative.begin() == "..")
         throw std::runtime_error(fmt::format("{} is not a file of kit {}", file.string(), name));
     return "$PDK_ROOT/" + relative.generic_string();
+}
+
+std::vector<std::string> Kit::model_sections() const {
+    std::ifstream in(models());
+    if (!in) throw std::runtime_error(fmt::format("kit {}: cannot read {}", name, models().string()));
+
+    // a section opens with `.lib NAME` alone, where an include reads `.lib "FILE" NAME`
+    std::vector<std::string> sections;
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string keyword, section, rest;
+        if (!(words >> keyword >> section) || (words >> rest)) continue;
+        std::transform(keyword.begin(), keyword.end(), keyword.begin(), [](unsigned char c) { return std::tolower(c); });
+        if (keyword == ".lib") sections.push_back(section);
+    }
+    if (sections.empty()) throw std::runtime_error(fmt::format("kit {}: {} defines no section", name, models().string()));
+    return sections;
+}
+
+void Kit::require_model_section(const std::string& process) const {
+    auto sections = model_sections();
+    if (std::find(sections.begin(), sections.end(), process) != sections.end()) return;
+    std::string known;
+    for (const auto& section : sections) known += (known.empty() ? "" : ", ") + section;
+    throw std::runtime_error(fmt::format("process {} is not a section of the model library {} ({})", process,
+                                         models().string(), known));
 }
 
 Kit open_kit(const std::string& name) {

@@ -3,6 +3,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 namespace idle_nadir {
 
@@ -21,6 +22,12 @@ struct Kit {
 
     // The same files as decks name them, through $PDK_ROOT, so that deck text holds no absolute path
     std::string deck_path(const std::filesystem::path& file) const;
+
+    // The sections that the combined model library defines with `.lib NAME`, tt, ss, ff and the rest
+    std::vector<std::string> model_sections() const;
+
+    // Throws naming the process and the sections when the model library does not define it
+    void require_model_section(const std::string& process) const;
 };
 
 // Accepts the signoff kit name sky130 or the directory name sky130A; anything else is an error

@@ -102,7 +102,7 @@ DeviceMeasurement committed_measurement() {
     measurement.process = "tt";
     measurement.gmin = 1e-18;
     for (const auto& row : read_csv(cases() / "device/nfet_01v8_tt_off.csv"))
-        measurement.off.push_back({row.at("temperature"), row.at("voltage"), currents_of(row)});
+        measurement.off.push_back({row.at("temperature"), row.at("voltage"), currents_of(row), {}});
     for (const auto& row : read_csv(cases() / "device/nfet_01v8_tt_sweep_25C.csv"))
         measurement.sweep.push_back({row.at("temperature"), row.at("drain_voltage"), row.at("gate_drive"), currents_of(row)});
     return measurement;
@@ -219,6 +219,53 @@ TEST(DeviceOutputTest, CannedSessionGivesPositiveCurrentsThatAddUp) {
     EXPECT_GT(measurement.sweep[2].current.channel(), 1000 * measurement.sweep[1].current.channel());
 }
 
+// pfet_01v8_hvt at tt, 25 C and 1.80 V: the parts as ngspice prints them, normalised by type
+TEST(DeviceOutputTest, InstanceCurrentsAddUpToTheBulkCurrent) {
+    auto measurement = parse_device_output(canned_output(), small_plan(), testing::patterns());
+    const auto& point = measurement.off[1];
+    ASSERT_DOUBLE_EQ(point.temperature, 25);
+    ASSERT_DOUBLE_EQ(point.voltage, 1.8);
+    EXPECT_NEAR(point.parts.bulk(), point.current.bulk, part_tolerance * 1.8);
+
+    // GIDL flows from the bulk into the drain and the drain junction is reverse-biased
+    EXPECT_NEAR(point.parts.gidl, 1.49908e-12, 1e-17);
+    EXPECT_NEAR(point.parts.drain_junction, -1.00018e-14, 1e-19);
+    EXPECT_NEAR(point.parts.junctions(), 1.00018e-14, 1e-19);
+    EXPECT_NEAR(point.parts.channel, point.current.channel(), 1e-3 * point.current.channel());
+    EXPECT_GT(point.parts.gate_induced(), 100 * point.parts.junctions());
+
+    // every off point closes
+    for (const auto& off : measurement.off)
+        EXPECT_NEAR(off.parts.bulk(), off.current.bulk, part_tolerance * off.voltage) << off.temperature;
+}
+
+TEST(DeviceOutputTest, PartsThatMissTheBulkCurrentFailThePoint) {
+    auto output = canned_output();
+    auto row = [&](const std::string& starting) {
+        std::istringstream in(output);
+        for (std::string line; std::getline(in, line);)
+            if (line.rfind(starting, 0) == 0) return line;
+        throw std::logic_error("no row " + starting);
+    };
+
+    // GIDL moved by 1.9e-14 A and by 1.7e-14 A, just past and just inside 1e-14 A times 1.80 V
+    auto moved = [&](const std::string& gidl) {
+        auto line = row("@@off 1 ");
+        auto at = line.find("1.49908E-12");
+        if (at == std::string::npos) throw std::logic_error("no GIDL in " + line);
+        return replace_line(output, "@@off 1 ", line.replace(at, 11, gidl));
+    };
+    auto failure = parse_error(moved("1.51808E-12"));
+    EXPECT_NE(failure.find("off point 1 at 25 C and 1.8 V"), std::string::npos) << failure;
+    EXPECT_NE(failure.find("its parts add up to"), std::string::npos) << failure;
+    EXPECT_EQ(parse_error(moved("1.51608E-12")), "");
+
+    // a row without its parts
+    auto short_row = row("@@off 5 ");
+    short_row.erase(short_row.rfind(' '));
+    EXPECT_NE(parse_error(replace_line(output, "@@off 5 ", short_row)).find("wrong count"), std::string::npos);
+}
+
 TEST(DeviceOutputTest, BrokenOutputsFailNamingThePoint) {
     auto output = canned_output();
     EXPECT_NE(parse_error(replace_line(output, "@@sweep 3 ", "")).find("sweep point 3"), std::string::npos);
@@ -294,6 +341,48 @@ TEST(DeviceSecondSimulation, OffCurrentsAgreeWithASecondDeck) {
     EXPECT_NEAR(ours.drain, -current["vsupply"], 1e-3 * -current["vsupply"]);
 }
 
+// instance currents at two widths
+
+// The parts of one off point of a flavour at a width, from a session of our deck
+DeviceParts parts_at(const std::string& flavour_name, double width, double temperature, const std::string& folder_name) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder() / folder_name;
+    std::filesystem::create_directories(folder);
+    auto config = project_config();
+    auto flavour = *std::find_if(config.flavours.begin(), config.flavours.end(),
+                                 [&](const Flavour& item) { return item.name == flavour_name; });
+    flavour.width_um = width;
+    auto plan = plan_device(config, flavour, "tt", kit.deck_path(kit.models()));
+    plan.temperatures = {temperature};
+    plan.voltages = {1.8};
+    plan.drives = {0};
+    auto runner = [&](const std::string& name, const std::string& deck) { return run_ngspice(folder, kit.spinit(), name, deck); };
+    auto measurement = measure_device(plan, read_text(source_dir() / "templates/device.sp"), testing::patterns(), runner);
+    if (measurement.off.size() != 1) throw std::logic_error("one off point expected");
+    return measurement.off[0].parts;
+}
+
+// With no junction geometry, as in the kit's plain netlist, ngspice gives each junction a fixed current
+// (design review J1)
+TEST(DeviceParts, UndrawnJunctionDoesNotScaleWithWidth) {
+    auto narrow = parts_at("nfet_01v8", 0.42, 125, "narrow");
+    auto wide = parts_at("nfet_01v8", 2.0, 125, "wide");
+    EXPECT_NEAR(narrow.junctions(), 1.00018e-14, 1e-18);
+    EXPECT_NEAR(wide.junctions(), narrow.junctions(), 1e-4 * narrow.junctions());
+    EXPECT_GT(wide.channel, 3 * narrow.channel);
+    EXPECT_EQ(narrow.gidl, 0.0);
+}
+
+// GIDL is binned by width, so it is no current per micron (design review M1)
+TEST(DeviceParts, GidlIsNoCurrentPerMicron) {
+    auto narrow = parts_at("pfet_01v8_hvt", 0.42, 25, "narrow");
+    auto wide = parts_at("pfet_01v8_hvt", 2.0, 25, "wide");
+    EXPECT_NEAR(narrow.gidl, 2.249e-12, 2e-15);
+    EXPECT_NEAR(wide.gidl, 1.241e-12, 2e-15);
+    EXPECT_GT(narrow.gidl / 0.42, 4 * wide.gidl / 2.0);
+    EXPECT_NEAR(wide.junctions(), narrow.junctions(), 1e-4 * narrow.junctions());
+}
+
 // hand check
 
 TEST(DeviceHandCheck, FittedSlopeFactorMatchesTheHandValue) {
@@ -305,7 +394,7 @@ TEST(DeviceHandCheck, FittedSlopeFactorMatchesTheHandValue) {
     EXPECT_NEAR(slope.n / hand.n, 1.0, 0.05);
 
     // the hand value's own thermal voltage
-    EXPECT_NEAR(thermal_voltage(kelvin(hand.slope_temperature)), 0.02569, 5e-6);
+    EXPECT_NEAR(thermal_voltage(kelvin(hand.slope_temperature)) / hand.thermal_voltage, 1.0, 1e-5);
 }
 
 TEST(DeviceHandCheck, DoublingTemperatureMatchesTheHandValueInBothOrders) {
@@ -335,7 +424,7 @@ TEST(DeviceHandCheck, ComparisonGivesBothRatiosNearOne) {
     auto comparison = compare_with_hand(hand, committed_measurement(), fit_rules(project_config()));
     EXPECT_NEAR(comparison.n_ratio(), 1.0, 0.05);
     EXPECT_NEAR(comparison.doubling_ratio(), 1.0, 0.05);
-    EXPECT_DOUBLE_EQ(comparison.n_hand, 1.5339);
+    EXPECT_DOUBLE_EQ(comparison.n_hand, 1.5337);
     EXPECT_DOUBLE_EQ(comparison.doubling_hand, 10.725);
 }
 
@@ -387,6 +476,44 @@ TEST(DeviceHandCheck, CaseMustBelongToTheMeasurement) {
     EXPECT_THROW(check_hand_points(hand, other), std::runtime_error);
 }
 
+// A stated value must be its own working: 1.6106 beside a working of 1.5337 passed before (design review J3)
+TEST(DeviceHandCheck, StatedValueMustEqualItsWorking) {
+    auto hand = read_hand_check(cases() / "device/hand_check.toml");
+    EXPECT_NO_THROW(check_hand_working(hand));
+    const double worked_n = hand.n;
+
+    auto failure = [](const HandCheck& changed) {
+        try {
+            check_hand_working(changed);
+        } catch (const std::exception& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    auto wrong = hand;
+    wrong.n = 1.6106;
+    auto text = failure(wrong);
+    EXPECT_NE(text.find("the stated n is 1.6106, but its working from the stated points gives 1.53373"),
+              std::string::npos) << text;
+    EXPECT_THROW(compare_with_hand(wrong, committed_measurement(), fit_rules(project_config())), std::runtime_error);
+
+    // just inside and just past 1e-4 of the working, either way
+    for (double sign : {1.0, -1.0}) {
+        auto near = hand;
+        near.n = 1.53373 * (1 + sign * 0.8e-4);
+        EXPECT_EQ(failure(near), "") << near.n;
+        near.n = 1.53373 * (1 + sign * 1.3e-4);
+        EXPECT_NE(failure(near), "") << near.n;
+    }
+    auto doubling = hand;
+    doubling.doubling = 10.72541 * (1 + 1.3e-4);
+    EXPECT_NE(failure(doubling).find("doubling temperature"), std::string::npos);
+    auto thermal = hand;
+    thermal.thermal_voltage = 0.02569 * (1 - 1.3e-4);
+    EXPECT_NE(failure(thermal).find("thermal voltage"), std::string::npos);
+    EXPECT_DOUBLE_EQ(worked_n, 1.5337);
+}
+
 TEST(DeviceHandCheck, GarbledHandFilesFail) {
     auto folder = run_folder();
     auto text = read_text(cases() / "device/hand_check.toml");
@@ -397,8 +524,8 @@ TEST(DeviceHandCheck, GarbledHandFilesFail) {
         write_text(folder / "hand.toml", changed.replace(at, from.size(), to));
         EXPECT_THROW(read_hand_check(folder / "hand.toml"), std::runtime_error) << to;
     };
-    fails("n = 1.5339", "n = -1.5339");
-    fails("n = 1.5339", "n_hand = 1.5339");
+    fails("n = 1.5337", "n = -1.5337");
+    fails("n = 1.5337", "n_hand = 1.5337");
     fails("doubling = 10.725", "");
     fails("[doubling]", "[double]");
     EXPECT_THROW(read_hand_check(folder / "none.toml"), std::runtime_error);

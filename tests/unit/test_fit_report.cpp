@@ -12,8 +12,9 @@ using namespace idle_nadir;
 
 namespace {
 
+// An off point at V*, its bulk current given as GIDL and junction current
 struct Reference {
-    double temperature, channel, bulk;
+    double temperature, channel, gidl, junction;
 };
 
 // A fit written out in the test on the grid -40, 25, 50 and 125 C, with -40 C under the floor for fT
@@ -24,15 +25,21 @@ DeviceFit hand_fit(const std::string& name, Polarity polarity, const std::string
     fit.process = process;
     fit.n_reference = n_reference;
     fit.doubling = doubling;
-    fit.slopes = {{-40, n_reference + 0.061, 5, 0.1, 0.3}, {25, n_reference, 5, 0.1, 0.3},
-                  {50, n_reference - 0.012, 5, 0.1, 0.3}, {125, n_reference + 0.107, 5, 0.1, 0.3}};
+    fit.slopes = {{-40, n_reference + 0.061, 5, 0.1, 0.3, n_reference + 0.02, n_reference + 0.09},
+                  {25, n_reference, 5, 0.1, 0.3, n_reference - 0.113, n_reference + 0.241},
+                  {50, n_reference - 0.012, 5, 0.1, 0.3, n_reference - 0.03, n_reference},
+                  {125, n_reference + 0.107, 5, 0.1, 0.3, n_reference + 0.1, n_reference + 0.11}};
     for (const auto& point : reference) {
         OffPoint off;
         off.temperature = point.temperature;
         off.voltage = 1.80;
         off.current.source = point.channel;
-        off.current.bulk = point.bulk;
-        off.current.drain = point.channel + point.bulk;
+        off.parts.channel = point.channel;
+        off.parts.gidl = point.gidl;
+        off.parts.drain_junction = -point.junction;
+        off.parts.impact = 2.5e-19;
+        off.current.bulk = off.parts.bulk();
+        off.current.drain = point.channel + off.current.bulk;
         fit.reference.push_back(off);
     }
 
@@ -51,9 +58,9 @@ DeviceFit hand_fit(const std::string& name, Polarity polarity, const std::string
     return fit;
 }
 
-// Out of temperature order, with the bulk under the channel everywhere
+// Out of temperature order, with each part of the bulk under the channel everywhere
 std::vector<Reference> quiet_reference() {
-    return {{125, 8.0e-10, 1e-13}, {-40, 1e-14, 1e-15}, {50, 3.0e-11, 1e-13}, {25, 1.0e-11, 1e-13}};
+    return {{125, 8.0e-10, 1e-13, 2e-14}, {-40, 1e-14, 1e-15, 3e-15}, {50, 3.0e-11, 1e-13, 1e-14}, {25, 1.0e-11, 1e-13, 1e-14}};
 }
 
 FittedFlavour fitted(const DeviceFit& fit) {
@@ -117,16 +124,18 @@ TEST(FitReport, TwoFlavoursEachOnTheirOwnRows) {
     EXPECT_EQ(line_starting(nmos_section, "| Worst fV error (%) |"), "| Worst fV error (%) | -0.60 at 125 C and 1.60 V | under 1 |");
     EXPECT_EQ(line_starting(pmos_section, "| Worst fV error (%) |"), "| Worst fV error (%) | +0.70 at 25 C and 1.60 V | under 1 |");
     EXPECT_TRUE(has(nmos_section, "| n over the grid | 1.290 at 50 C to 1.409 at 125 C |"));
+    EXPECT_TRUE(has(nmos_section, "| local n over the window at 25 C | 1.189 to 1.543 |"));
 
     // least and greatest n with the slopes in the other order
     std::reverse(nmos.slopes.begin(), nmos.slopes.end());
     EXPECT_TRUE(has(report({fitted(nmos)}), "| n over the grid | 1.290 at 50 C to 1.409 at 125 C |"));
 
     // table 1 in temperature order, with -40 C under the floor
-    auto cold = nmos_section.find("| -40 | 233.15 | 1.000e-14 | 1.000e-15 | under the floor | under the floor | 1.363 |");
-    auto room = nmos_section.find("| 25 | 298.15 | 1.000e-11 | 1.000e-13 | 1.004e-11 | +0.40 | 1.302 |");
+    auto cold = nmos_section.find("| -40 | 233.15 | 1.000e-14 | 1.000e-15 | 3.000e-15 | 2.500e-19 | under the floor | "
+                                  "under the floor | 1.363 |");
+    auto room = nmos_section.find("| 25 | 298.15 | 1.000e-11 | 1.000e-13 | 1.000e-14 | 2.500e-19 | 1.004e-11 | +0.40 | 1.302 |");
     auto warm = nmos_section.find("| 50 | 323.15 |");
-    auto hot = nmos_section.find("| 125 | 398.15 | 8.000e-10 | 1.000e-13 | 7.880e-10 | -1.50 | 1.409 |");
+    auto hot = nmos_section.find("| 125 | 398.15 | 8.000e-10 | 1.000e-13 | 2.000e-14 | 2.500e-19 | 7.880e-10 | -1.50 | 1.409 |");
     ASSERT_NE(cold, std::string::npos) << nmos_section;
     ASSERT_NE(hot, std::string::npos) << nmos_section;
     EXPECT_LT(cold, room);
@@ -134,33 +143,66 @@ TEST(FitReport, TwoFlavoursEachOnTheirOwnRows) {
     EXPECT_LT(warm, hot);
     EXPECT_TRUE(has(nmos_section, "[thermal_nfet_01v8.png](fits/thermal_nfet_01v8.png)"));
 
-    EXPECT_TRUE(has(text, "No fitted flavour and process has a bulk current over its channel current"));
+    EXPECT_TRUE(has(text, "No fitted flavour and process has a part of its bulk current over its channel current"));
     EXPECT_FALSE(has(text, "## Failed"));
 }
 
-TEST(FitReport, BulkOverChannelNamesItsTemperaturesAndLargestRatio) {
-    std::vector<Reference> cold_worst{{-40, 1e-14, 3.3e-12}, {25, 1e-11, 3e-11}, {50, 3e-11, 4.5e-11}, {125, 8e-10, 1e-13}};
-    std::vector<Reference> warm_worst{{-40, 1e-14, 1.5e-14}, {25, 1e-11, 3e-11}, {50, 3e-11, 9.9e-9}, {125, 8e-10, 1e-13}};
+TEST(FitReport, BulkPartsOverChannelNameTheirTemperaturesAndLargestRatio) {
+    std::vector<Reference> cold_worst{{-40, 1e-14, 3.3e-12, 1e-14}, {25, 1e-11, 3e-11, 1e-14}, {50, 3e-11, 4.5e-11, 1e-14},
+                                      {125, 8e-10, 1e-13, 1e-14}};
+    std::vector<Reference> warm_worst{{-40, 1e-14, 1.5e-14, 1e-14}, {25, 1e-11, 3e-11, 1e-14}, {50, 3e-11, 9.9e-9, 1e-14},
+                                      {125, 8e-10, 1e-13, 1e-14}};
     for (const auto& reference : {cold_worst, warm_worst}) {
         auto text = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, reference))});
         auto where = section(text, "## Where the paper's model does not describe sky130");
-        EXPECT_TRUE(has(where, "In pfet_01v8_hvt at tt the bulk current exceeds the channel current from -40 C to 50 C, "
-                               "by up to 330 times.")) << where;
+        EXPECT_TRUE(has(where, "In pfet_01v8_hvt at tt the gate-induced drain and source leakage exceeds the channel "
+                               "current from -40 C to 50 C, by up to 330 times.")) << where;
+        EXPECT_FALSE(has(where, "junction current exceeds")) << where;
     }
 
-    // bulk over channel at both ends only
-    std::vector<Reference> ends{{-40, 1e-14, 2e-14}, {25, 1e-11, 1e-13}, {50, 3e-11, 1e-13}, {125, 8e-10, 4e-9}};
-    auto text = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, ends))});
-    EXPECT_TRUE(has(text, "exceeds the channel current at -40 C and 125 C, by up to 5 times.")) << text;
+    // the junctions over the channel at both ends only
+    std::vector<Reference> ends{{-40, 1e-14, 0, 2e-14}, {25, 1e-11, 0, 1e-14}, {50, 3e-11, 0, 1e-14}, {125, 8e-10, 0, 4e-9}};
+    auto text = report({fitted(hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.417, 17.6, ends))});
+    EXPECT_TRUE(has(text, "the junction current exceeds the channel current at -40 C and 125 C, by up to 5 times.")) << text;
+    EXPECT_FALSE(has(text, "leakage exceeds")) << text;
 
     // a channel under the floor of 1.8e-16 A gives no ratio
-    std::vector<Reference> floored{{-40, 1.7e-18, 1.5e-12}, {25, 4.6e-15, 1.5e-12}, {50, 7e-14, 1.5e-12}, {125, 3e-11, 1.5e-12}};
+    std::vector<Reference> floored{{-40, 1.7e-18, 1.5e-12, 1e-14}, {25, 4.6e-15, 1.5e-12, 1e-14}, {50, 7e-14, 1.5e-12, 1e-14},
+                                   {125, 3e-11, 1.5e-12, 1e-14}};
     auto low = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, floored))});
-    EXPECT_TRUE(has(low, "exceeds the channel current from -40 C to 50 C, by up to 326 times. At -40 C the channel "
+    EXPECT_TRUE(has(low, "leakage exceeds the channel current from -40 C to 50 C, by up to 326 times. At -40 C the channel "
                          "current lies under the floor, so no ratio is given there.")) << low;
 
     auto quiet = report({fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference()))});
-    EXPECT_FALSE(has(quiet, "bulk current exceeds"));
+    EXPECT_FALSE(has(quiet, " exceeds the channel current"));
+}
+
+TEST(FitReport, ChannelAtOrUnderTheFloorIsPrintedAsABound) {
+    // the floor at V* is 100 times 1e-18 S times 1.80 V
+    std::vector<Reference> reference{{-40, 1.79e-16, 1.5e-12, 1e-14}, {25, 1.81e-16, 1.5e-12, 1e-14},
+                                     {50, 3e-11, 1.5e-12, 1e-14}, {125, 8e-10, 1.5e-12, 1e-14}};
+    auto fit = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, reference);
+    auto text = section(report({fitted(fit)}), "### pfet_01v8_hvt at tt");
+    EXPECT_TRUE(has(text, "| -40 | 233.15 | under 1.8e-16 | 1.500e-12 |")) << text;
+    EXPECT_TRUE(has(text, "| 25 | 298.15 | 1.810e-16 | 1.500e-12 |")) << text;
+    EXPECT_FALSE(has(text, "1.790e-16"));
+
+    auto csv = fits_csv({fitted(fit)}, FitRules{});
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,channel_at_reference_under,-40,1.8,1.8e-16,A\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,channel_at_reference,25,1.8,1.81e-16,A\n")) << csv;
+    EXPECT_FALSE(has(csv, "1.79e-16"));
+}
+
+TEST(FitReport, OpeningSaysWhatEachBulkPartHolds) {
+    auto nmos = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
+    auto pmos = hand_fit("pfet_01v8_hvt", Polarity::pmos, "ff", 1.417, 17.6, quiet_reference());
+    pmos.reference[2].parts.impact = 7.5e-17;
+    auto text = report({fitted(nmos), fitted(pmos)});
+    EXPECT_TRUE(has(text, "At V* the junction current lies between 3.00000e-15 and 2.00000e-14 A")) << text;
+    EXPECT_TRUE(has(text, "at most 7.500e-17 A at V* (pfet_01v8_hvt at ff, 50 C)")) << text;
+
+    // the same impact current in the other order of the entries
+    EXPECT_TRUE(has(report({fitted(pmos), fitted(nmos)}), "at most 7.500e-17 A at V* (pfet_01v8_hvt at ff, 50 C)"));
 }
 
 TEST(FitReport, ErrorsJustPastThePapersLimits) {
@@ -223,22 +265,25 @@ TEST(FitReport, MissingDuplicateOrGarbledEntriesThrow) {
     EXPECT_THROW(report({fitted(not_finite)}), std::runtime_error);
     EXPECT_THROW(report({fitted(no_slope)}), std::runtime_error);
     EXPECT_THROW(report({fitted(off_reference)}), std::runtime_error);
-    EXPECT_THROW(fits_csv({}), std::runtime_error);
-    EXPECT_THROW(fits_csv({neither}), std::runtime_error);
+    EXPECT_THROW(fits_csv({}, FitRules{}), std::runtime_error);
+    EXPECT_THROW(fits_csv({neither}, FitRules{}), std::runtime_error);
 }
 
 TEST(FitReportCsv, FiguresAndRowCount) {
     auto nmos = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
     auto pmos = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference());
-    auto csv = fits_csv({fitted(nmos), failed("nfet_01v8", "ss", "no store file"), fitted(pmos)});
+    auto csv = fits_csv({fitted(nmos), failed("nfet_01v8", "ss", "no store file"), fitted(pmos)}, FitRules{});
 
     EXPECT_TRUE(has(csv, "\nnfet_01v8,tt,doubling,,,21.4,K\n"));
     EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,fv_worst_error,125,1.6,-0.6,%\n"));
     EXPECT_FALSE(has(csv, "nfet_01v8,ss"));
 
-    // header, then 12 single figures, 4 slopes, 4 channel and 4 bulk currents, 3 fT models and errors, 4 fV errors
+    // header, then 14 single figures, 4 slopes, 4 channel currents with 3 parts each, 3 fT models and errors,
+    // 4 fV errors
     auto rows = std::count(csv.begin(), csv.end(), '\n');
-    EXPECT_EQ(rows, 1 + 2 * (12 + 4 + 8 + 6 + 4));
+    EXPECT_EQ(rows, 1 + 2 * (14 + 4 + 16 + 6 + 4));
+    EXPECT_TRUE(has(csv, "\nnfet_01v8,tt,n_local_high,25,,1.543,1\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,junctions_at_reference,-40,1.8,3e-15,A\n")) << csv;
 }
 
 TEST(FitReportPlot, WritesBothPngsOfAFlavour) {

@@ -53,7 +53,7 @@ struct SyntheticDevice {
         measurement.gmin = 1e-18;
         for (double temperature : grid_temperatures) {
             for (double voltage : grid_voltages)
-                measurement.off.push_back({temperature, voltage, currents(temperature, voltage, 0.0)});
+                measurement.off.push_back({temperature, voltage, currents(temperature, voltage, 0.0), {}});
             for (int step = 0; step <= 120; ++step) {
                 double drive = step * 0.01;
                 measurement.sweep.push_back({temperature, 1.80, drive, currents(temperature, 1.80, drive)});
@@ -83,7 +83,7 @@ OffPoint off_point(double celsius, double voltage, double channel) {
     TerminalCurrents current;
     current.source = channel;
     current.drain = channel;
-    return {celsius, voltage, current};
+    return {celsius, voltage, current, {}};
 }
 
 // An exponential sweep of slope n at 75 C, 0 to 1.2 V in 10 mV, from 1e-14 A to past the window
@@ -99,7 +99,7 @@ std::vector<SweepPoint> sweep_at_75(double n, double start = 1e-14) {
 std::vector<OffPoint> reference_points(const SyntheticDevice& device) {
     std::vector<OffPoint> points;
     for (double temperature : grid_temperatures)
-        points.push_back({temperature, 1.80, device.currents(temperature, 1.80, 0.0)});
+        points.push_back({temperature, 1.80, device.currents(temperature, 1.80, 0.0), {}});
     return points;
 }
 
@@ -113,7 +113,7 @@ SyntheticDevice constant_slope_device() {
 std::vector<OffPoint> voltage_points(const SyntheticDevice& device, const std::vector<double>& temperatures) {
     std::vector<OffPoint> points;
     for (double temperature : temperatures)
-        for (double voltage : grid_voltages) points.push_back({temperature, voltage, device.currents(temperature, voltage, 0.0)});
+        for (double voltage : grid_voltages) points.push_back({temperature, voltage, device.currents(temperature, voltage, 0.0), {}});
     return points;
 }
 
@@ -141,6 +141,31 @@ TEST(FitsSlope, RecoversSlopeAt75C) {
     EXPECT_EQ(fit.points, static_cast<std::size_t>(last - first + 1));
     EXPECT_NEAR(fit.drive_low, first * 0.01, 1e-12);
     EXPECT_NEAR(fit.drive_high, last * 0.01, 1e-12);
+}
+
+TEST(FitsSlope, LocalSlopesOfABentSweepInBothOrders) {
+    // n of 1.3 over the first five steps of the window, then 1.6
+    double step_voltage = thermal_voltage(kelvin(75));
+    std::vector<SweepPoint> sweep;
+    double channel = 1.01 * 1e-4 * 2.4e-7;
+    for (int step = 0; step < 12; ++step) {
+        sweep.push_back(sweep_point(75, 0.2 + 0.01 * step, channel));
+        channel *= std::exp(0.01 / ((step < 5 ? 1.3 : 1.6) * step_voltage));
+    }
+    auto fit = fit_slope(sweep, narrow, FitRules{});
+    EXPECT_NEAR(fit.local_low, 1.3, 1e-9);
+    EXPECT_NEAR(fit.local_high, 1.6, 1e-9);
+    EXPECT_GT(fit.n, 1.3);
+    EXPECT_LT(fit.n, 1.6);
+
+    std::reverse(sweep.begin(), sweep.end());
+    auto reversed = fit_slope(sweep, narrow, FitRules{});
+    EXPECT_NEAR(reversed.local_low, 1.3, 1e-9);
+    EXPECT_NEAR(reversed.local_high, 1.6, 1e-9);
+
+    auto straight = fit_slope(sweep_at_75(1.37), narrow, FitRules{});
+    EXPECT_NEAR(straight.local_low, 1.37, 1e-6);
+    EXPECT_NEAR(straight.local_high, 1.37, 1e-6);
 }
 
 TEST(FitsSlope, SweepNeverInWindowThrowsNamingTemperature) {
@@ -305,20 +330,20 @@ TEST(FitsVoltage, CelsiusDataDoesNotFit) {
 TEST(FitsVoltage, PointLimitAndSingularSets) {
     SyntheticDevice device;
     std::vector<OffPoint> points;
-    for (double temperature : {25.0, 75.0}) points.push_back({temperature, 1.80, device.currents(temperature, 1.80, 0)});
+    for (double temperature : {25.0, 75.0}) points.push_back({temperature, 1.80, device.currents(temperature, 1.80, 0), {}});
     EXPECT_THROW(fit_voltage(points, FitRules{}), std::runtime_error);
 
-    points.push_back({25, 1.40, device.currents(25, 1.40, 0)});
-    points.push_back({75, 1.95, device.currents(75, 1.95, 0)});
+    points.push_back({25, 1.40, device.currents(25, 1.40, 0), {}});
+    points.push_back({75, 1.95, device.currents(75, 1.95, 0), {}});
     EXPECT_THROW(fit_voltage(points, FitRules{}), std::runtime_error);
 
-    points.push_back({75, 1.50, device.currents(75, 1.50, 0)});
+    points.push_back({75, 1.50, device.currents(75, 1.50, 0), {}});
     auto fit = fit_voltage(points, FitRules{});
     EXPECT_NEAR(fit.alpha, 160.0, 160.0 * 1e-9);
     EXPECT_EQ(fit.errors.size(), 5u);
 
     // a point given twice, within the parse tolerance
-    points.push_back({75 + 1e-12, 1.50, device.currents(75, 1.50, 0)});
+    points.push_back({75 + 1e-12, 1.50, device.currents(75, 1.50, 0), {}});
     EXPECT_THROW(fit_voltage(points, FitRules{}), std::runtime_error);
 }
 

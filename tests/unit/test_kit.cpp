@@ -1,8 +1,11 @@
 #include "kit/kit.h"
 #include "netlist/subckt.h"
+#include "sim/text.h"
 #include "test_support.h"
 
 #include <gtest/gtest.h>
+
+#include <algorithm>
 
 using namespace idle_nadir;
 using namespace idle_nadir::testing;
@@ -20,6 +23,33 @@ TEST(Kit, DeckPathsGoThroughPdkRoot) {
     auto kit = open_kit("sky130");
     EXPECT_EQ(kit.deck_path(kit.models()), "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
     EXPECT_THROW(kit.deck_path(source_dir() / "templates/leakage.sp"), std::runtime_error);
+}
+
+TEST(Kit, ModelSectionsOfTheCombinedLibrary) {
+    auto kit = open_kit("sky130");
+    auto sections = kit.model_sections();
+    for (const auto* process : {"tt", "ss", "ff", "tt_mm"})
+        EXPECT_NE(std::find(sections.begin(), sections.end(), process), sections.end()) << process;
+    EXPECT_NO_THROW(kit.require_model_section("ss"));
+    try {
+        kit.require_model_section("nokit");
+        FAIL() << "nokit accepted as a process";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("process nokit is not a section"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Kit, LibraryWithoutSectionsOrFileFails) {
+    auto root = run_folder() / "sky130A";
+    std::filesystem::create_directories(root / "libs.tech/combined");
+    Kit kit{"sky130A", root};
+    EXPECT_THROW(kit.model_sections(), std::runtime_error);
+
+    // includes only, which name a file before the section
+    write_text(kit.models(), ".lib \"models/all.spice\" tt\n* .lib ss\n");
+    EXPECT_THROW(kit.model_sections(), std::runtime_error);
+    write_text(kit.models(), ".LIB ss\n.lib \"models/all.spice\" ss\n.endl\n");
+    EXPECT_EQ(kit.model_sections(), std::vector<std::string>{"ss"});
 }
 
 TEST(Subckt, ReadsPortsAndDevicesOfTheKitNetlist) {

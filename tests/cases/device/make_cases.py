@@ -34,11 +34,14 @@ def cut_store():
                                  current["gate"], current["source"], current["bulk"]])
     with open(here / "nfet_01v8_tt_off.csv", "w", newline="") as out:
         writer = csv.writer(out, lineterminator="\n")
-        writer.writerow(["temperature", "voltage", "drain", "gate", "source", "bulk"])
+        writer.writerow(["temperature", "voltage", "drain", "gate", "source", "bulk", "id", "igidl", "igisl", "ibd",
+                         "ibs", "isub"])
         for point in document["off"]:
             current = point["current"]
+            parts = point["parts"]
             writer.writerow([point["temperature"], point["voltage"], current["drain"], current["gate"],
-                             current["source"], current["bulk"]])
+                             current["source"], current["bulk"], parts["id"], parts["igidl"], parts["igisl"],
+                             parts["ibd"], parts["ibs"], parts["isub"]])
 
 
 def small_session():

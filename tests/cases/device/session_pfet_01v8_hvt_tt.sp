@@ -22,6 +22,8 @@ let voltage_count = 2
 let drive_count = 3
 let sweep_drain = 1.8
 
+* Off rows also print the BSIM4 instance quantities of m.xdevice.msky130_fd_pr__pfet_01v8_hvt, the device inside the kit's
+* subcircuit as ngspice's `show` names it.
 * Name no vector after a node. After an op, the op's plot answers first, and its node vectors would stand in
 * for the vectors of the same name below.
 let point = 0
@@ -44,7 +46,7 @@ while t < temperature_count
     let solved = 0
     let solved = length(i(VSOURCE))
     if solved > 0
-      echo "@@off $&point $&temperature $&supply $&i(VDRAIN) $&i(VGATE) $&i(VSOURCE) $&i(VBULK)"
+      echo "@@off $&point $&temperature $&supply $&i(VDRAIN) $&i(VGATE) $&i(VSOURCE) $&i(VBULK) $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[id] $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[igidl] $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[igisl] $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[ibd] $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[ibs] $&@m.xdevice.msky130_fd_pr__pfet_01v8_hvt[isub]"
     else
       echo "@@unsolved $&point"
     end
