@@ -1,6 +1,6 @@
 #include "audit/audit_step.h"
 
-#include "audit/histogram.h"
+#include "report/histogram.h"
 #include "leakage/recorded.h"
 #include "audit/well_diode.h"
 #include "leakage/checks.h"

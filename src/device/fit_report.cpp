@@ -1,6 +1,6 @@
 #include "device/fit_report.h"
 
-#include "audit/histogram.h"
+#include "report/gnuplot.h"
 #include "sim/text.h"
 
 #include <fmt/format.h>

@@ -1,4 +1,5 @@
-#include "audit/histogram.h"
+#include "report/gnuplot.h"
+#include "report/histogram.h"
 #include "sim/text.h"
 #include "test_support.h"
 

@@ -1,6 +1,6 @@
-#include "audit/histogram.h"
+#include "report/histogram.h"
 
-#include "sim/process.h"
+#include "report/gnuplot.h"
 #include "sim/text.h"
 
 #include <fmt/format.h>
@@ -8,8 +8,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
 
 namespace idle_nadir {
@@ -20,9 +18,6 @@ namespace {
 
 constexpr std::size_t max_bins = 10000;
 constexpr double edge_snap = 1e-9;  // of a bin
-
-// Lines that gnuplot may print and that we know to be harmless. None has been seen on this machine.
-const std::vector<std::string> harmless_starts{};
 
 // Bin index on the grid of multiples of width, an edge taking the bin above it
 double grid_index(double decades, double width) {
@@ -101,32 +96,6 @@ Histogram log_ratio_histogram(const std::vector<StateValue>& values, double widt
     histogram.counts.assign(static_cast<std::size_t>(*most - *least) + 1, 0);
     for (double index : indices) ++histogram.counts[static_cast<std::size_t>(index - *least)];
     return histogram;
-}
-
-void run_gnuplot(const fs::path& folder, const fs::path& script, const fs::path& png, const std::string& program) {
-    fs::remove(folder / png);
-    auto log = folder / (script.stem().string() + ".log");
-    auto result = run_process({program, script.filename().string()}, folder, log);
-    auto output = read_text(log);
-
-    if (result.exit_code != 0)
-        throw std::runtime_error(fmt::format("{} {} exited with {}:\n{}", program, script.filename().string(),
-                                             result.exit_code, output));
-    std::istringstream lines(output);
-    for (std::string line; std::getline(lines, line);) {
-        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-        bool harmless = std::any_of(harmless_starts.begin(), harmless_starts.end(),
-                                    [&](const std::string& start) { return line.rfind(start, 0) == 0; });
-        if (!harmless)
-            throw std::runtime_error(fmt::format("{} {} printed:\n{}", program, script.filename().string(), output));
-    }
-
-    // a PNG starts with its eight-byte signature
-    std::ifstream in(folder / png, std::ios::binary);
-    std::string signature(8, '\0');
-    if (!in || !in.read(signature.data(), 8) || signature != "\x89PNG\r\n\x1a\n")
-        throw std::runtime_error(fmt::format("{} {} wrote no PNG {}:\n{}", program, script.filename().string(),
-                                             png.string(), output));
 }
 
 fs::path plot_histogram(const fs::path& folder, const std::string& template_text, const CornerMedian& median,

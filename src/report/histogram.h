@@ -22,11 +22,6 @@ struct Histogram {
 // non-positive value, a width that is not finite and positive, or more than 10000 bins.
 Histogram log_ratio_histogram(const std::vector<StateValue>& values, double width = 0.25);
 
-// Runs `program SCRIPT` in folder, which writes png there. Throws with gnuplot's output when it cannot
-// start, exits other than 0, prints anything, or leaves no PNG.
-void run_gnuplot(const std::filesystem::path& folder, const std::filesystem::path& script,
-                 const std::filesystem::path& png, const std::string& program = "gnuplot");
-
 // Renders templates/histogram.gp for one corner and netlist into histogram_CORNER_NETLIST.gp with its
 // data file beside it, and plots histogram_CORNER_NETLIST.png in folder (640x400). Returns the PNG path.
 // Throws as run_gnuplot does, on an empty histogram, and on one whose counts do not add up to the

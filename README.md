@@ -125,11 +125,11 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/leakage/` | corners, point checks, the `gmin` ladder, three-state outputs, the store |
 | `src/capacitance/` | pin capacitance as charge over swing, its session, parser and store (`doc/capacitance.md`) |
 | `src/liberty/` | functions from truth tables, the Liberty writer, the Liberty reader and the boolean parser |
-| `src/playback/` | playback decks, their output and the comparison |
+| `src/playback/` | playback: the written files read back, the decks, their rows through the `gmin` ladder, and the judging of each value against its bound |
 | `src/standby/` | the standby use case and the extraction of its cells |
-| `src/audit/` | the audit: shipped headers and leakage, findings and medians, histograms, the n-well diode and the definition study |
+| `src/audit/` | the audit: shipped headers and leakage, findings and medians, the n-well diode and the definition study |
 | `src/device/` | device sessions, the separation model's fits, the fit report and the hand check |
-| `src/report/` | the leakage report and the pending list |
+| `src/report/` | the leakage report, the pending list, the gnuplot runner and the audit's histograms |
 | `templates/` | the leakage, capacitance, playback, n-well diode and device decks, the truth table bench, the extraction script and the gnuplot scripts of the histograms and fit plots |
 | `config/` | cells, device flavours, the fit grid, the audit's fixed set of shipped corners and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
