@@ -1,7 +1,7 @@
 #include "device/fit_report.h"
 
-#include "audit/histogram.h"
 #include "device/session.h"
+#include "report/gnuplot.h"
 #include "sim/text.h"
 
 #include <fmt/format.h>
