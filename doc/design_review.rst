@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan ("Idle-Nadir architecture") went through four reviews. The first
+The plan ("Idle-Nadir architecture") went through five reviews. The first
 looked for faults in ordinary operation (O1 to O5), in limits, errors and mode
 changes (L1 to L5), and in budgets (B1 to B5). The second looked at the
 disabled three-state output (S1 to S3), and the third at the device fits and
 the corners written from the model (F1 to F3). The fourth looked at the load
 structure of the sessions, the state model, the Monte Carlo check and block
-standby (N1 to N5), and its rows join this table as their issues are built. This table gives one row per
+standby (N1 to N5), and its rows join this table as their issues are built.
+The fifth ran the audit and the device fits as built again with decks of its
+own (J1 to J3), and then the changed plan for the bulk current, leakage by
+mechanism and the state model (M1 to M5). This table gives one row per
 finding: the failing case, its severity, the fix or the reason for none, and
 the test or run that shows the fix. A part that is not built yet names its
 row in ``signoff/pending``, whose reason carries the rule that the fix sets.
@@ -285,8 +288,9 @@ Findings
        ``gmin`` times the supply.
      - Fixed. ``FitsDevice.DoublingFollowsChannelNotBulk`` and
        ``DeviceOutputTest.CannedSessionGivesPositiveCurrentsThatAddUp``.
-       ``doc/fits.md`` gives the bulk current beside the channel current
-       and the range of temperature and supply that each fit used.
+       ``doc/fits.md`` gives the parts of the bulk current beside the
+       channel current (J1) and the range of temperature and supply that
+       each fit used.
    * - F3
      - A corner written from the model off the grid misses a 0.5% playback
        (ebufn_8 at tt, 56 C and 1.60 V: -2.86%) while it meets the model's
@@ -316,3 +320,95 @@ Findings
        ``doc/performance.md`` playback loaded the model 72 times and took
        312 s, 359 s and 315 s. The time table there is the plan's, with the
        measured time of each step.
+   * - J1
+     - The plan called the bulk current drain junction and GIDL, and the
+       state model would add width times a unit bulk current. The parts
+       scale apart. ``pfet_01v8_hvt`` carries 1.499 pA of GIDL at 1 um,
+       flat in temperature, and every undrawn junction gets ngspice's fixed
+       1.00018e-14 A at any width and temperature. a2111oi_1 plain at ss,
+       -40 C and 1.60 V with every input low is four undrawn junctions, the
+       whole 64.7 fW written, and extracted over plain reaches 48 at 125 C.
+     - high
+     - The device sessions print ``id``, ``igidl``, ``igisl``, ``ibd``,
+       ``ibs`` and ``isub`` at every off point, and a point whose parts miss
+       its bulk terminal current by more than 1e-14 A times the supply
+       fails. The fit report gives GIDL, junction and impact ionisation
+       columns in place of the bulk column. The leakage report and the
+       README say that the extracted library is the one for a standby
+       budget. The breakdown of each state and the state model's terms
+       follow.
+     - Fixed for the devices and the reports.
+       ``DeviceOutputTest.InstanceCurrentsAddUpToTheBulkCurrent``,
+       ``DeviceOutputTest.PartsThatMissTheBulkCurrentFailThePoint`` and
+       ``DeviceParts.UndrawnJunctionDoesNotScaleWithWidth``. The breakdown
+       is ``idle-nadir:unbuilt:mechanism`` and the terms are
+       ``idle-nadir:unbuilt:state-model``.
+   * - J2
+     - The fit report printed the PMOS channel at -40 C and -15 C as
+       8.674e-19 and 1.735e-18 A, one and two steps of 2^-60 A, where a
+       deck with the source at 0 V gives 2.3e-19 and 7.9e-21 A.
+     - low
+     - Print every channel current at or under the floor (100 times
+       ``gmin`` times the supply) as a bound, in the report and in the CSV.
+     - Fixed. ``FitReport.ChannelAtOrUnderTheFloorIsPrintedAsABound``.
+   * - J3
+     - ``check-fits`` compared the fit with the stated hand value only. A
+       stated n of 1.6106 beside a working that gives 1.5339 printed a ratio
+       of 0.9495 and exited 0.
+     - medium
+     - ``check-fits`` works VT, n and the doubling temperature again from
+       the points that the case states, with VT from the physical constants
+       apart from the product's own, and fails with both numbers where a
+       stated value differs from its working by more than 1e-4 of it. The
+       case now states VT to six digits, and n is 1.5337.
+     - Fixed. ``DeviceHandCheck.StatedValueMustEqualItsWorking``.
+   * - M1
+     - GIDL of ``pfet_01v8_hvt`` at tt, 25 C and 1.80 V is 2.249, 1.428,
+       1.499 and 1.241 pA at 0.42, 0.64, 1.0 and 2.0 um, because the model
+       is binned by width. A per-micron term would give mux4_1, whose state
+       is 99% GIDL, 0.43 of its measured value.
+     - high
+     - The unit GIDL is a table over the drawn widths and lengths of the
+       cells, each measured as its own instance, with a hand check at
+       0.42 um.
+     - ``DeviceParts.GidlIsNoCurrentPerMicron`` shows the binning. The
+       table is ``idle-nadir:unbuilt:state-model``.
+   * - M2
+     - In a2111oi_1 with A1 and A2 high, a 0 passed through PMOS sits at
+       0.443 V and its two PMOS carry 34.6 fA of GIDL each, where a strong
+       0 would give 1.5 pA, 20 times the whole state.
+     - high
+     - Levels of the switch-level pass carry a strength, a weak level adds
+       no GIDL, and drain and source count apart.
+     - ``idle-nadir:unbuilt:state-model``.
+   * - M3
+     - BSIM4's ``id`` keeps its sign in reverse conduction, ``isub`` leaves
+       at the effective drain, a PMOS's ``igidl`` and ``ibd`` are normalised
+       by type, and ``ibd`` already holds the junction's ``gmin``. Taken as
+       terminal signs with extra ``gmin`` shunts, a2111oi_1 misses
+       Tellegen's sum by 8.1e-13 W against 1.8e-14 W.
+     - high
+     - The plan states the conventions, and the device sessions read the
+       parts by them. Unit cases in forward and reverse conduction for both
+       polarities come with the breakdown.
+     - The off points of both polarities close within 1e-14 A times the
+       supply (``DeviceOutputTest.InstanceCurrentsAddUpToTheBulkCurrent``,
+       and every point of the fit run). Reverse conduction is
+       ``idle-nadir:unbuilt:mechanism``.
+   * - M4
+     - Every bin sets ``permod`` 1 and ``jswgs`` 0, so the sidewall runs
+       along P - W nf. A junction solve in (A, P) predicted -0.17 to -2.3
+       times the simulated ``ibd`` of a2111oi_1's extracted devices.
+     - high
+     - Solve the junction currents in (A, P - W nf) on two drawn geometries
+       and check them on a third of another width.
+     - ``idle-nadir:unbuilt:state-model``.
+   * - M5
+     - At ``reltol`` 1e-3 the instance currents of the last Newton iterate
+       missed Tellegen's bound in 6 of 32 states of o32ai_4 at ff, 125 C and
+       1.60 V, by up to 1.13e-13 W against 1.6e-14 W.
+     - medium
+     - Solve the breakdown points again at ``reltol`` 1e-6 with the same
+       convergence checks and print nine digits. The bound stays 1e-14 A
+       times the supply.
+     - ``idle-nadir:unbuilt:mechanism``.
