@@ -5,6 +5,7 @@
 #include "leakage/store.h"
 #include "leakage/three_state.h"
 #include "liberty/writer.h"
+#include "report/netlist_comparison.h"
 #include "sim/deck.h"
 
 #include <fmt/format.h>
@@ -237,6 +238,9 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
                            const std::string& command) {
     std::set<std::string> simulators, finished;
     std::string body;
+    const bool both = std::count(netlists.begin(), netlists.end(), "plain") &&
+                      std::count(netlists.begin(), netlists.end(), "extracted");
+    std::vector<StatePair> pairs;
 
     for (const auto& cell : cells) {
         body += fmt::format("## {}\n\n", cell);
@@ -255,13 +259,18 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
             Table ratio{"Extracted over plain, per state", {"State"}, {}};
             for (const auto& corner : corners) ratio.header.push_back(corner.name);
             for (unsigned state = 0; state < (1u << plain.inputs.size()); ++state) {
-                std::vector<std::string> row{"`" + liberty::when_string(plain.inputs, state_levels(state, plain.inputs.size())) + "`"};
+                auto when = liberty::when_string(plain.inputs, state_levels(state, plain.inputs.size()));
+                std::vector<std::string> row{"`" + when + "`"};
                 for (const auto& corner : corners) {
                     auto a = plain.written.find({corner.name, state});
                     auto b = extracted.written.find({corner.name, state});
-                    row.push_back(a == plain.written.end() || b == extracted.written.end()
-                                      ? "not measured"
-                                      : fmt::format("{:.3f}", b->second / a->second));
+                    // a missing state would leave the comparison's median short, so it fails
+                    if (a == plain.written.end() || b == extracted.written.end())
+                        throw std::runtime_error(fmt::format("{}: `{}` has no {} value at {}", cell, when,
+                                                             a == plain.written.end() ? "plain" : "extracted",
+                                                             corner.name));
+                    row.push_back(fmt::format("{:.3f}", b->second / a->second));
+                    pairs.push_back({cell, when, corner.name, a->second, b->second, corner.voltage});
                 }
                 ratio.rows.push_back(row);
             }
@@ -280,6 +289,12 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
                               gmin_rows});
     }
 
+
+    // both netlists over every cell, ahead of the cells
+    std::string comparison;
+    if (both)
+        comparison = netlist_comparison_section(compare_netlists(pairs, corners),
+                                                parse_junction_output(read_text(paths.root / junction_output)));
 
     auto join = [](const std::set<std::string>& items) {
         std::string text;
@@ -304,9 +319,11 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         "held value within 1e-14 A times the supply, with Z forced to its floating level drawing under "
         "1e-14 A. Pin capacitance is the mean over the side states of the charge over swing on a 2 ns ramp "
         "(`doc/capacitance.md`), and the library writes the mean of rise and fall. The closing section on three-state outputs comes from a bench run of its own, which it "
-        "names, and this command carries it over unchanged.\n\n",
+        "names, and this command carries it over unchanged.\n\n"
+        "When both netlists are reported, the section on them comes first. It compares their values over every "
+        "cell and explains the difference from the recorded output of a one-device deck.\n\n",
         command, join(simulators), join(finished));
-    return head + body;
+    return head + comparison + body;
 }
 
 }  // namespace idle_nadir

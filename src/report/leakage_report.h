@@ -11,7 +11,10 @@ namespace idle_nadir {
 
 // Markdown tables from the store, per cell and netlist: the power of every state at each corner, the
 // share of that power delivered through VPB, the share of the return current through VNB, pin
-// capacitance and disabled states; then extracted over plain, and every point solved above 1e-18 S
+// capacitance and disabled states; then extracted over plain, and every point solved above 1e-18 S.
+// With both netlists, a section ahead of the cells compares them over every cell at each corner and quotes
+// the junction deck's recorded output under paths.root. A cell without either store, or a state missing at
+// a corner, is then an error.
 std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
                            const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
                            const std::string& command);

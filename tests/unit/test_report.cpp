@@ -1,6 +1,7 @@
 #include "capacitance/capacitance.h"
 #include "leakage/store.h"
 #include "report/leakage_report.h"
+#include "report/netlist_comparison.h"
 #include "test_support.h"
 
 #include <gtest/gtest.h>
@@ -8,6 +9,59 @@
 #include <cmath>
 
 using namespace idle_nadir;
+
+namespace {
+
+// The junction deck's recorded output under a test's own root, where the report reads it
+void copy_junction_output(const ProjectPaths& paths) {
+    write_text(paths.root / junction_output, read_text(idle_nadir::testing::source_dir() / junction_output));
+}
+
+// One netlist of a canned cell at tt: every state's power at each corner, in pW, corner by corner.
+// A NaN leaves its state out.
+void save_canned_cell(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
+                      const std::vector<std::string>& inputs, const std::vector<Corner>& corners,
+                      const std::vector<double>& picowatts) {
+    Measurement measurement;
+    std::size_t index = 0;
+    for (const auto& corner : corners)
+        for (unsigned state = 0; state < (1u << inputs.size()); ++state) {
+            double power = picowatts.at(index++) * 1e-12;
+            if (std::isnan(power)) continue;
+            MeasuredPoint point;
+            point.cell = cell;
+            point.netlist = netlist;
+            point.process = "tt";
+            point.temperature = corner.temperature;
+            point.voltage = corner.voltage;
+            point.state = state;
+            point.levels = state_levels(state, inputs.size());
+            point.inputs = inputs;
+            point.input_current = std::vector<double>(inputs.size(), 0.0);
+            point.outputs = {"Y"};
+            point.output_voltage = {0.0};
+            point.supply_current = {-power / corner.voltage, 0.0, power / corner.voltage, 0.0};
+            point.power = point.power_at_ten_gmin = power;
+            point.gmin = 1e-18;
+            measurement.points.push_back(point);
+        }
+    save_measurement(store_file(paths.store(), netlist, cell, "tt"), measurement);
+
+    CapacitanceMeasurement loads;
+    for (const auto& corner : corners)
+        for (const auto& input : inputs) {
+            PinCapacitance pin;
+            pin.pin = input;
+            pin.temperature = corner.temperature;
+            pin.voltage = corner.voltage;
+            pin.rise_farad = pin.fall_farad = 2e-15;
+            pin.sides = {{0, 2e-15, 2e-15}};
+            loads.pins.push_back(pin);
+        }
+    save_capacitance(capacitance_file(paths.store(), netlist, cell, "tt"), loads);
+}
+
+}  // namespace
 
 TEST(LeakageReport, ShareOfACurrentAboveTheFloor) {
     EXPECT_EQ(share_text(2.5e-12, 10e-12), "25.0%");
@@ -207,6 +261,7 @@ TEST(LeakageReport, ExtractedOverPlainAndRaisedGminAreListed) {
         }
         save_capacitance(capacitance_file(paths.store(), netlist, "canned_inv", "tt"), loads);
     };
+    copy_junction_output(paths);
     store("plain", {10e-12, 20e-12, 1e-12, 4e-12}, 1e-18);
     store("extracted", {15e-12, 10e-12, 3e-12, 1e-12}, 1e-16);
 
@@ -223,4 +278,90 @@ TEST(LeakageReport, ExtractedOverPlainAndRaisedGminAreListed) {
     auto plain_only = leakage_report(paths, {"canned_inv"}, {"plain"}, corners, "idle-nadir test");
     EXPECT_EQ(plain_only.find("Extracted over plain"), std::string::npos);
     EXPECT_NE(plain_only.find("Every point of canned_inv converged at gmin 1e-18 S."), std::string::npos) << plain_only;
+}
+
+// the section on both netlists
+
+namespace {
+
+const std::vector<Corner> comparison_corners{{"tt_125C_1v60", "tt", 125, 1.6}, {"tt_n40C_1v95", "tt", -40, 1.95}};
+
+// Two canned cells whose extracted over plain is, at 125 C, 2 and 0.5 (inv) and 4, 1, 3 and 0.25 (nand), and
+// at -40 C, 5 and 0.1 (inv) and 1, 2, 0.5 and 1.2 (nand). The largest and smallest lie in the second cell at
+// the hot corner and in the first at the cold one. Plain inv with A high at -40 C lies under the floor.
+ProjectPaths comparison_store() {
+    ProjectPaths paths;
+    paths.root = idle_nadir::testing::run_folder();
+    copy_junction_output(paths);
+    save_canned_cell(paths, "canned_inv", "plain", {"A"}, comparison_corners, {10, 10, 10, 0.01});
+    save_canned_cell(paths, "canned_inv", "extracted", {"A"}, comparison_corners, {20, 5, 50, 0.001});
+    save_canned_cell(paths, "canned_nand", "plain", {"A", "B"}, comparison_corners, {10, 10, 10, 10, 10, 10, 10, 10});
+    save_canned_cell(paths, "canned_nand", "extracted", {"A", "B"}, comparison_corners, {40, 10, 30, 2.5, 10, 20, 5, 12});
+    return paths;
+}
+
+}  // namespace
+
+TEST(NetlistComparison, MedianAndExtremesOverEveryCell) {
+    auto paths = comparison_store();
+    auto report = leakage_report(paths, {"canned_inv", "canned_nand"}, {"plain", "extracted"}, comparison_corners,
+                                 "idle-nadir test");
+
+    // median of six, the mean of the middle two
+    EXPECT_NE(report.find("| tt_125C_1v60 | 6 | 0 | 1.50 | 0.250 | canned_nand | `A&B` | 4.00 | canned_nand | `!A&!B` |"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("| tt_n40C_1v95 | 6 | 1 | 1.10 | 0.100 | canned_inv | `A`, under the floor | 5.00 | canned_inv | `!A` |"),
+              std::string::npos) << report;
+
+    // ahead of the cells, and its figures from the data
+    EXPECT_LT(report.find("## Plain and extracted netlists"), report.find("## canned_inv")) << report;
+    EXPECT_NE(report.find("a median of 1.50 at tt at the hot corners, and of 1.10 at tt at the cold ones"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("carries 1.00018e-14 A (`ibd`)"), std::string::npos) << report;
+    EXPECT_NE(report.find("1.8e-18 A at -40 C, 0.51 fA at 25 C and 7.1 pA at 125 C"), std::string::npos) << report;
+}
+
+TEST(NetlistComparison, SmallestAndLargestInEitherOrder) {
+    std::vector<Corner> corners{comparison_corners[0]};
+    std::vector<StatePair> rising{{"a", "s0", corners[0].name, 1, 0.5, 1.6}, {"a", "s1", corners[0].name, 1, 3, 1.6},
+                                  {"b", "s0", corners[0].name, 1, 2, 1.6}};
+    auto forward = compare_netlists(rising, corners);
+    ASSERT_EQ(forward.size(), 1u);
+    EXPECT_EQ(forward[0].smallest.cell + forward[0].smallest.state, "as0");
+    EXPECT_EQ(forward[0].largest.cell + forward[0].largest.state, "as1");
+    EXPECT_DOUBLE_EQ(forward[0].median, 2);
+
+    std::vector<StatePair> falling(rising.rbegin(), rising.rend());
+    auto backward = compare_netlists(falling, corners);
+    EXPECT_EQ(backward[0].smallest.cell + backward[0].smallest.state, "as0");
+    EXPECT_EQ(backward[0].largest.cell + backward[0].largest.state, "as1");
+    EXPECT_DOUBLE_EQ(backward[0].median, 2);
+}
+
+TEST(NetlistComparison, MissingNetlistOrStateFails) {
+    auto paths = comparison_store();
+    const std::vector<std::string> cells{"canned_inv", "canned_nand"};
+    const std::vector<std::string> both{"plain", "extracted"};
+
+    auto error = [&]() -> std::string {
+        try {
+            leakage_report(paths, cells, both, comparison_corners, "idle-nadir test");
+        } catch (const std::runtime_error& failure) {
+            return failure.what();
+        }
+        return "no error";
+    };
+
+    // nand extracted without !A&B at -40 C
+    save_canned_cell(paths, "canned_nand", "extracted", {"A", "B"}, comparison_corners, {40, 10, 30, 2.5, 10, 20, NAN, 12});
+    EXPECT_EQ(error(), "canned_nand: `!A&B` has no extracted value at tt_n40C_1v95");
+
+    // nand without its extracted store
+    std::filesystem::remove(store_file(paths.store(), "extracted", "canned_nand", "tt"));
+    EXPECT_NE(error().find("no measurement stored"), std::string::npos) << error();
+
+    // a power with no ratio, and a corner without states
+    std::vector<Corner> corners{comparison_corners[0]};
+    EXPECT_THROW(compare_netlists({{"a", "s0", corners[0].name, 0.0, 1.0, 1.6}}, corners), std::runtime_error);
+    EXPECT_THROW(compare_netlists({}, corners), std::runtime_error);
 }

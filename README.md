@@ -28,6 +28,13 @@ Beside each leakage session runs a capacitance session from `templates/capacitan
 
 Leakage power is the power that VPWR, VPB, VGND and VNB deliver together. The store under `build/store/NETLIST/CELL/PROCESS.json` keeps, for every point, the current of every supply and input source, the output levels, the `gmin` used and the power.
 
+We write a Liberty library from each netlist, and the extracted one is the one for a standby budget. The kit's plain netlist draws no drain or source junctions, so ngspice gives each of them a fixed 1e-14 A, too much at the cold corner and far too little at the hot one. `doc/leakage.md` compares the two netlists and explains the difference from a one-device deck. In the run whose `idle-nadir standby` store finished between 17:04 and 17:08 UTC on 2026-12-23, the extracted value over the plain one had these medians over the 148 states of the six cells.
+
+| Corner | tt | ss | ff |
+|---|---:|---:|---:|
+| hot, 125 C and 1.60 V | 2.15 | 7.48 | 1.09 |
+| cold, -40 C and 1.95 V | 0.991 | 0.991 | 0.992 |
+
 The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. A state whose solve comes out at or below zero lies within the 1e-14 A floor of zero, where no current is more than a bound (design review B2), so the writer gives it the floor, 1e-14 A times the supply, and names it in the file's comment. Playback judges such a value as an upper bound: the direct run must lie no higher than it. Of the written files, only o32ai_4 extracted at ss_n40C_1v60 has such states, 11 of its 32. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
 
 ## Extracted netlists
@@ -96,7 +103,7 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 | `idle-nadir write-liberty` | write Liberty from the store |
 | `idle-nadir audit` | map the shipped headers, compare their leakage with the store, run the definition study and write the corrected Liberty |
 | `idle-nadir playback` | play every written value back against a direct run, at the standby and the audit's written corners |
-| `idle-nadir report-leakage` | write `doc/leakage.md` from the store, carrying its three-state section over |
+| `idle-nadir report-leakage` | write `doc/leakage.md` from the store, with the comparison of the two netlists, carrying its three-state section over |
 | `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
 | `idle-nadir report-fits` | run the device sessions, fit them and write `doc/fits.md` with its plots (`--out` for another place) |
 | `idle-nadir check-fits` | print the fitted n and doubling temperature over their hand values, for signoff's specification rows |
