@@ -22,6 +22,18 @@ std::string run_case(const std::string& deck) {
     return run_ngspice(run_folder(), kit.spinit(), path.filename().string(), read_text(path));
 }
 
+// Rows of a deck's output that start with the marker, split into words after it
+std::vector<std::vector<std::string>> rows_of(const std::string& output, const std::string& marker) {
+    std::vector<std::vector<std::string>> rows;
+    std::istringstream stream(output);
+    for (std::string line; std::getline(stream, line);) {
+        auto words = split_words(line);
+        if (words.empty() || words[0] != marker) continue;
+        rows.emplace_back(words.begin() + 1, words.end());
+    }
+    return rows;
+}
+
 }  // namespace
 
 // undrawn and drawn junctions
@@ -80,4 +92,34 @@ TEST(JunctionGeometry, GarbledOrShortOutputFails) {
     EXPECT_THROW(parse_junction_output("@@ibd -40 -1e-14 -1e-14 -1.8e-18\n"), std::runtime_error);
     EXPECT_THROW(parse_junction_output(good + "@@ibd 25 -1e-14 -1e-14\n"), std::runtime_error);
     EXPECT_THROW(parse_junction_output(good + "@@ibd 25 -1e-14 -1e-14 -5.O5e-16\n"), std::runtime_error);
+}
+
+// mux4_1's cold corner
+
+TEST(MuxColdCorner, GidlCarriesTheWellCurrent) {
+    auto output = run_case("audit/mux4_1_cold_gidl.sp");
+    auto supply = rows_of(output, "@@supply");
+    ASSERT_EQ(supply.size(), 1u) << output;
+    ASSERT_EQ(supply[0].size(), 4u) << output;
+    const double well = -std::stod(supply[0][1]);
+    ASSERT_GT(well, 0) << output;
+
+    // igidl and igisl, each positive from VPB into the device
+    auto devices = rows_of(output, "@@gidl");
+    ASSERT_EQ(devices.size(), 13u) << output;
+    double gidl = 0;
+    std::map<std::string, double> large;
+    for (const auto& device : devices) {
+        ASSERT_EQ(device.size(), 3u) << output;
+        double current = std::stod(device[1]) + std::stod(device[2]);
+        EXPECT_GE(current, 0) << device[0];
+        gidl += current;
+        if (current > 0.01 * well) large[device[0]] = current / well;
+    }
+    EXPECT_GE(gidl / well, 0.99);
+    EXPECT_LE(gidl / well, 1.005);
+
+    // X0 carries it at drain and source, X1, X7, X18 and X20 at one side each
+    EXPECT_EQ(large.size(), 5u);
+    for (const char* name : {"x0", "x1", "x7", "x18", "x20"}) EXPECT_TRUE(large.count(name)) << name;
 }

@@ -91,7 +91,7 @@ The state values furthest from ours, five each way, are these.
 | mux4_1 | ff_n40C_1v95 | extracted | `A0&A1&!A2&A3&S0&S1` | 0.1961 | 56.25 | 0.003486 |
 | mux4_1 | ff_n40C_1v95 | plain | `!A0&A1&A2&A3&S0&S1` | 0.1989 | 56.53 | 0.003518 |
 
-The shipped mux4_1 leaks 24 nW at ss_100C_1v40 in states where the kit's own models give 2 pW. At ff_n40C_1v95 it is the other way round: the kit ships 0.18 pW where we measure 56 pW, and 99.95% of ours flows from VPB into the n-well.
+The shipped mux4_1 leaks 24 nW at ss_100C_1v40 in states where the kit's own models give 2 pW. At ff_n40C_1v95 it is the other way round: the kit ships 0.18 pW where we measure 56 pW. 99.95% of ours comes through VPB, and nearly all of that is gate-induced drain leakage of the cell's `pfet_01v8_hvt`, which the section on the cold corner of mux4_1 below takes apart.
 
 No `when` set of the six cells misses or repeats a state at any corner, and every `cell_leakage_power` is the mean of its cell's `when` values within 0.1%, so there are no coverage or mean findings. There are 2,904 order findings. The largest pair a hot ss corner with the cold ff corner.
 
@@ -103,7 +103,33 @@ No `when` set of the six cells misses or repeats a state at any corner, and ever
 | mux4_1 | plain | `A0&A1&A2&A3&S0&S1` | ss_100C_1v40 | ff_n40C_1v95 | 8.079e+04 | 0.08279 |
 | mux4_1 | plain | `A0&!A1&A2&!A3&!S0&S1` | ss_100C_1v40 | ff_n40C_1v95 | 6.802e+04 | 0.09884 |
 
-In our measurement, mux4_1 leaks more at -40 C and 1.95 V than at 100 C and 1.40 V, because the n-well current of the kit's `pfet_01v8_hvt` grows with the supply and hardly moves with temperature. The shipped values rise by five decades from the cold corner to the hot one instead.
+In our measurement, mux4_1 leaks more at -40 C and 1.95 V than at 100 C and 1.40 V, because the gate-induced drain leakage of the kit's `pfet_01v8_hvt` grows with the supply and does not move with temperature. The shipped values rise by five decades from the cold corner to the hot one instead.
+
+### The cold corner of mux4_1
+
+The leakage of mux4_1 at ff_n40C_1v95 is gate-induced drain leakage (GIDL), and five of its `pfet_01v8_hvt` carry nearly all of it. BSIM4 prints it as the instance quantity `igidl`, and as `igisl` where it flows at the source side. The deck `tests/cases/audit/mux4_1_cold_gidl.sp` solves the kit's plain mux4_1 at ff, -40 C and 1.95 V with every input high (`A0&A1&A2&A3&S0&S1`), each supply on its own source, and prints VPB's current and both GIDL currents of all 13 `pfet_01v8_hvt`. For a PMOS both are normalised by type, so a positive value flows from the bulk, VPB, into the device's drain or source. VPB delivers 28.977 pA, and GIDL carries 28.838 pA of it, 99.5%. Each of the five devices below has its gate high and a drain or source held within 40 nV of 0 V.
+
+| Device | Gate | GIDL at the drain (pA) | GIDL at the source (pA) | Share of VPB's current |
+|---|---|---:|---:|---:|
+| X0 | S1 | 4.761 | 4.761 | 32.9% |
+| X1 | S0 | 0 | 4.761 | 16.4% |
+| X7 | S0 | 4.761 | 0 | 16.4% |
+| X18 | S0 | 4.761 | 0 | 16.4% |
+| X20 | S1 | 0 | 4.761 | 16.4% |
+
+Together these five carry 98.6%. X8 and X15 carry 0.137 pA each at the drain, 0.5% apiece, since their drains, a_923_363# and a_27_413#, sit at 0.48 V, and fourteen undrawn junctions of the `pfet_01v8_hvt` carry the remaining 0.14 pA at 1.0e-14 A each, as their `ibd` and `ibs` in the same deck show. `MuxColdCorner.GidlCarriesTheWellCurrent` runs the deck in every test run and checks that the GIDL of all 13 devices sums to between 99% and 100.5% of VPB's current, and that exactly these five carry more than 1% each.
+
+Every `pfet_01v8_hvt` of the cell but X9 is 0.42 um wide and 0.15 um long, so ngspice takes it from the bin `phighvt_model.48` (L 0.15 to 0.18 um, W 0.42 to 0.55 um) of `libs.tech/combined/continuous/models_fet.spice`, the model file of the combined library that our decks load. Every section of the library loads this file, so the bin and its GIDL parameters are the same at tt, ss and ff. They are these, with lagidl, wagidl and pagidl the length, width and area terms of agidl.
+
+| Parameter | Value |
+|---|---:|
+| agidl | 1.1204e-8 |
+| lagidl, wagidl, pagidl | -2.658e-15, -5.019e-15, 1.412e-21 |
+| bgidl | 1e9 |
+| cgidl | 300 |
+| egidl | 0.1 |
+
+The card sets `version = 4.5`, and the GIDL equation of BSIM4.5 has no temperature term, so GIDL stays flat from -40 C to 125 C. It rises steeply with the supply, because the drain-to-gate voltage enters its exponent. With the deck's temperature set to 125 C, X0 carries 4.761 pA at each side as at -40 C, and with its supplies and inputs at 1.60 V it carries 0.435 pA at each side, eleven times less. The kit's other ngspice library, under `libs.tech/ngspice`, takes `pfet_01v8_hvt` at ff from `sky130_fd_pr__pfet_01v8_hvt__ff.pm3.spice` instead, where this size falls in `sky130_fd_pr__pfet_01v8_hvt__model.188` with agidl = 4.609e-8. Our decks do not load that file.
 
 ### Definition study
 

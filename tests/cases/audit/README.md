@@ -8,6 +8,8 @@ The `header/` folder holds two small libraries written for `tests/unit/test_ship
 
 `second_a2111oi_1_tt_100C_1v80_B1.sp` is a plain op deck of its own for a2111oi_1 at the shipped corner tt_100C_1v80 with B1 high, written out in full, for `AuditSecondSimulation.ShippedCornerStateAgreesWithASecondDeck`.
 
+`mux4_1_cold_gidl.sp` solves the kit's plain mux4_1 at ff, -40 C and 1.95 V with every input high, each supply on its own source, and prints the four supply currents and `igidl` and `igisl` of each of the cell's 13 pfet_01v8_hvt, for `MuxColdCorner.GidlCarriesTheWellCurrent`. It is not generated.
+
 ## Coverage and histogram cases
 
 Both libraries were written for `tests/unit/test_findings.cpp` and are not generated. Each holds one cell of three inputs, A, B and C, with `leakage_power` groups whose values are made up. A state is written as the levels of A, B and C in that order.
