@@ -129,7 +129,7 @@ Every `pfet_01v8_hvt` of the cell but X9 is 0.42 um wide and 0.15 um long, so ng
 | cgidl | 300 |
 | egidl | 0.1 |
 
-The card sets `version = 4.5`, and the GIDL equation of BSIM4.5 has no temperature term, so GIDL stays flat from -40 C to 125 C. It rises steeply with the supply, because the drain-to-gate voltage enters its exponent. With the deck's temperature set to 125 C, X0 carries 4.761 pA at each side as at -40 C, and with its supplies and inputs at 1.60 V it carries 0.435 pA at each side, eleven times less. The kit's other ngspice library, under `libs.tech/ngspice`, takes `pfet_01v8_hvt` at ff from `sky130_fd_pr__pfet_01v8_hvt__ff.pm3.spice` instead, where this size falls in `sky130_fd_pr__pfet_01v8_hvt__model.188` with agidl = 4.609e-8. Our decks do not load that file.
+The card sets `version = 4.5`, and the GIDL equation of BSIM4.5 has no temperature term, so GIDL stays flat from -40 C to 125 C. It rises steeply with the supply, because the drain-to-gate voltage enters its exponent. Two runs of the same deck with one change each, which we did not commit, gave this. With the temperature at 125 C, X0 carries 4.761 pA at each side as at -40 C, and with its supplies and inputs at 1.60 V it carries 0.435 pA at each side, eleven times less. The kit's other ngspice library, under `libs.tech/ngspice`, takes `pfet_01v8_hvt` at ff from `sky130_fd_pr__pfet_01v8_hvt__ff.pm3.spice` instead, where this size falls in `sky130_fd_pr__pfet_01v8_hvt__model.188` with agidl = 4.609e-8. Our decks do not load that file.
 
 ### Definition study
 
