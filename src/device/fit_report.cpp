@@ -97,13 +97,6 @@ const Error& worst_of(const std::vector<Error>& errors) {
     });
 }
 
-const SlopeFit& slope_at_reference(const DeviceFit& fit, const FitRules& rules) {
-    for (const auto& slope : fit.slopes)
-        if (std::fabs(slope.temperature - rules.reference_temperature) < 1e-9) return slope;
-    throw std::runtime_error(fmt::format("{} at {}: no slope at {}", fit.flavour.name, fit.process,
-                                         celsius_text(rules.reference_temperature)));
-}
-
 std::vector<OffPoint> by_temperature(std::vector<OffPoint> points) {
     std::stable_sort(points.begin(), points.end(),
                      [](const OffPoint& left, const OffPoint& right) { return left.temperature < right.temperature; });
@@ -209,8 +202,8 @@ std::string figure_table(const DeviceFit& fit, const FitRules& rules) {
         {fmt::format("n at {}", celsius_text(rules.reference_temperature)), n_text(fit.n_reference),
          fmt::format("{:g}", paper.n)},
         {fmt::format("local n over the window at {}", celsius_text(rules.reference_temperature)),
-         fmt::format("{} to {}", n_text(slope_at_reference(fit, rules).local_low),
-                     n_text(slope_at_reference(fit, rules).local_high)),
+         fmt::format("{} to {}", n_text(slope_at(fit.slopes, rules.reference_temperature).local_low),
+                     n_text(slope_at(fit.slopes, rules.reference_temperature).local_high)),
          "not given"},
         {"n over the grid",
          fmt::format("{} at {} to {} at {}", n_text(least->n), celsius_text(least->temperature), n_text(greatest->n),
@@ -497,8 +490,8 @@ std::string fits_csv(const std::vector<FittedFlavour>& entries, const FitRules& 
         auto at = [](double value) { return fmt::format("{:g}", value); };
 
         row("n_reference", "", "", fit.n_reference, "1");
-        row("n_local_low", at(rules.reference_temperature), "", slope_at_reference(fit, rules).local_low, "1");
-        row("n_local_high", at(rules.reference_temperature), "", slope_at_reference(fit, rules).local_high, "1");
+        row("n_local_low", at(rules.reference_temperature), "", slope_at(fit.slopes, rules.reference_temperature).local_low, "1");
+        row("n_local_high", at(rules.reference_temperature), "", slope_at(fit.slopes, rules.reference_temperature).local_high, "1");
         for (const auto& slope : fit.slopes) row("n", at(slope.temperature), "", slope.n, "1");
         row("i0", "", "", fit.thermal.i0, "A");
         row("vth_eff", "", "", fit.thermal.vth_eff, "V");

@@ -72,12 +72,6 @@ double worst_of(const std::vector<Error>& errors) {
     return worst;
 }
 
-const SlopeFit& slope_at(const std::vector<SlopeFit>& slopes, double temperature) {
-    for (const auto& slope : slopes)
-        if (same(slope.temperature, temperature)) return slope;
-    throw std::runtime_error(fmt::format("no subthreshold slope at {:g} C", temperature));
-}
-
 template <typename Error>
 FitRange range_of(const std::vector<Error>& errors, double voltage_low, double voltage_high, std::size_t total) {
     auto [low, high] = std::minmax_element(errors.begin(), errors.end(),
@@ -100,6 +94,12 @@ void check_result(const DeviceFit& fit) {
 double kelvin(double celsius) { return celsius + 273.15; }
 
 double thermal_voltage(double kelvin) { return boltzmann * kelvin / charge; }
+
+const SlopeFit& slope_at(const std::vector<SlopeFit>& slopes, double temperature) {
+    for (const auto& slope : slopes)
+        if (same(slope.temperature, temperature)) return slope;
+    throw std::runtime_error(fmt::format("no subthreshold slope at {:g} C", temperature));
+}
 
 double channel_floor(const FitRules& rules, double voltage) { return rules.floor_factor * rules.gmin * voltage; }
 

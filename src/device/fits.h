@@ -93,6 +93,9 @@ struct DeviceFit {
     std::vector<OffPoint> reference;    // the off points at V*, channel beside bulk, every temperature
 };
 
+// The slope fitted at a temperature; throws when there is none
+const SlopeFit& slope_at(const std::vector<SlopeFit>& slopes, double temperature);
+
 // The channel floor of a supply: floor_factor * gmin * voltage
 double channel_floor(const FitRules& rules, double voltage);
 

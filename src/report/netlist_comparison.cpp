@@ -64,20 +64,9 @@ std::vector<JunctionRow> parse_junction_output(const std::string& output) {
         if (words.empty() || words[0] != "@@ibd") continue;
         if (words.size() != 5) throw std::runtime_error("junction deck: garbled row '" + line + "'");
         JunctionRow row;
-        try {
-            std::size_t used = 0;
-            auto number = [&](const std::string& word) {
-                double value = std::stod(word, &used);
-                if (used != word.size() || !std::isfinite(value)) throw std::invalid_argument(word);
-                return value;
-            };
-            row.temperature = number(words[1]);
-            row.narrow = number(words[2]);
-            row.wide = number(words[3]);
-            row.drawn = number(words[4]);
-        } catch (const std::logic_error&) {
+        if (!parse_number(words[1], row.temperature) || !parse_number(words[2], row.narrow) ||
+            !parse_number(words[3], row.wide) || !parse_number(words[4], row.drawn))
             throw std::runtime_error("junction deck: garbled row '" + line + "'");
-        }
         rows.push_back(row);
     }
     if (rows.size() < 2) throw std::runtime_error(fmt::format("junction deck: {} rows, where it prints three", rows.size()));
