@@ -9,6 +9,8 @@
 #include "sim/deck.h"
 #include "sim/ngspice.h"
 #include "standby/characterise.h"
+#include "standby/corner_step.h"
+#include "standby/model_step.h"
 #include "standby/extract_step.h"
 #include "standby/liberty_step.h"
 #include "standby/playback_step.h"
@@ -32,6 +34,7 @@ struct Options {
     std::string audit_corners = "signoff/audit.limits.toml";
     std::string audit_set = "config/audit.toml";
     std::string cell_list = "config/cells.toml";
+    std::string model_corners = "config/model_corners.toml";
     std::vector<std::string> cells;
     unsigned workers = 2;
 };
@@ -48,6 +51,9 @@ void add_common(CLI::App* command, Options& options) {
         ->capture_default_str();
     command->add_option("--cell-list", options.cell_list, "TOML file with the default cells")->capture_default_str();
     command->add_option("--cell", options.cells, "cell to run instead of the default list");
+    command->add_option("--model-corners", options.model_corners,
+                        "TOML file with the corners that the model writes off its grid")
+        ->capture_default_str();
 }
 
 int report(const std::vector<std::string>& errors) {
@@ -80,6 +86,16 @@ int main(int argc, char** argv) {
     playback_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
     std::vector<std::string> playback_corners;
     playback_command->add_option("--corner", playback_corners, "corner to play back instead of every standby corner");
+
+    auto* corner_command = app.add_subcommand(
+        "corner", "write any corner of every cell from the state-resolved model, with pin capacitance run at the corner");
+    add_common(corner_command, options);
+    corner_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
+    std::string corner_process;
+    double corner_temperature = 0.0, corner_voltage = 0.0;
+    corner_command->add_option("--process", corner_process, "model section, tt, ss or ff")->required();
+    corner_command->add_option("--temperature", corner_temperature, "Celsius")->required();
+    corner_command->add_option("--voltage", corner_voltage, "VPWR and VPB, volts")->required();
 
     auto* audit_command = app.add_subcommand(
         "audit", "compare the kit's shipped leakage with the store at every shipped corner, and write its corrected Liberty");
@@ -296,20 +312,31 @@ int main(int argc, char** argv) {
         }
 
         if (*playback_command) {
-            // every written corner, the standby ones and the audit's
-            corners = merge_corners(corners, read_corners(options.audit_corners));
+            // every written corner, the standby ones, the audit's and those that the model writes off its grid
+            auto model_corners = read_model_corners(options.model_corners);
+            corners = merge_corners(merge_corners(corners, read_corners(options.audit_corners)), model_corners);
+            std::vector<std::string> from_model;
+            for (const auto& corner : model_corners) from_model.push_back(corner.name);
             if (!playback_corners.empty()) {
                 std::vector<Corner> chosen;
                 for (const auto& name : playback_corners) {
                     auto found = std::find_if(corners.begin(), corners.end(), [&](const Corner& c) { return c.name == name; });
-                    if (found == corners.end())
-                        throw std::runtime_error(fmt::format("playback: no corner {} in {} or {}", name, options.corners,
-                                                             options.audit_corners));
-                    chosen.push_back(*found);
+                    if (found != corners.end()) {
+                        chosen.push_back(*found);
+                        continue;
+                    }
+                    // any other corner is one that `idle-nadir corner` wrote from the model
+                    auto parsed = parse_corner_name(name);
+                    if (!parsed)
+                        throw std::runtime_error(fmt::format("playback: no corner {} in {}, {} or {}, and no name of a "
+                                                             "corner written from the model", name, options.corners,
+                                                             options.audit_corners, options.model_corners));
+                    chosen.push_back(*parsed);
+                    from_model.push_back(name);
                 }
                 corners = chosen;
             }
-            auto result = play_back_library(paths, kit, cells, options.netlists, corners, options.workers);
+            auto result = play_back_library(paths, kit, cells, options.netlists, corners, from_model, options.workers);
             std::size_t values = 0, misses = 0;
             for (const auto& file : result.files) {
                 values += file.values;
@@ -344,19 +371,79 @@ int main(int argc, char** argv) {
             fmt::print("mapped {} shipped corners from {} files in {:.2f} s\n", audited.size(),
                        audited.size() + shipped.twins.size(), reading);
 
+            // the model's grid, midpoints and unseen points join the same sessions
+            auto model_plan = read_model_plan(paths);
+            ModelSessions model{model_plan.grid.processes, session_points(model_plan),
+                                read_model_corners(options.model_corners)};
+
             start = std::chrono::steady_clock::now();
-            auto result = characterise(paths, kit, cells, options.netlists, written, audited, options.workers);
+            auto result = characterise(paths, kit, cells, options.netlists, written, audited, model, options.workers);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            fmt::print("characterised {} cells at {} written and {} audited corners in {} sessions, {:.1f} s on {} workers\n",
+            fmt::print("characterised {} cells at {} written and {} audited corners and {} model points in {} sessions, "
+                       "{:.1f} s on {} workers\n",
                        cells.size(), written.size(), merge_corners(written, audited).size() - written.size(),
-                       result.sessions, seconds, options.workers);
+                       model.points.size(), result.sessions, seconds, options.workers);
             fmt::print("{}\n", result.pool);
             errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+
+            // refinement of each model at its midpoints
+            if (result.errors.empty()) {
+                std::vector<std::string> processes;
+                for (const auto& process : processes_of(merge_corners(written, audited)))
+                    if (std::count(model.processes.begin(), model.processes.end(), process)) processes.push_back(process);
+                start = std::chrono::steady_clock::now();
+                auto refined = refine_models(paths, kit, cells, options.netlists, processes, model_plan, options.workers);
+                seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                std::size_t added = 0;
+                for (const auto& netlist : options.netlists)
+                    for (const auto& cell : cells)
+                        for (const auto& process : processes) {
+                            auto file = model_record_file(paths.store(), netlist, cell, process);
+                            if (!std::filesystem::exists(file)) continue;
+                            auto record = load_model_record(file);
+                            for (const auto& round : record.rounds) {
+                                if (round.added_temperatures.empty() && round.added_voltages.empty()) continue;
+                                added += round.misses.size();
+                                fmt::print("model {} {} {} round {}: {} values missed at {} midpoints, added {} C and {} V\n",
+                                           cell, netlist, process, round.round, round.misses.size(), round.midpoints,
+                                           fmt::join(round.added_temperatures, ", "), fmt::join(round.added_voltages, ", "));
+                            }
+                        }
+                fmt::print("refined the models in {} sessions, {} missed midpoint values, {:.1f} s on {} workers\n",
+                           refined.sessions, added, seconds, options.workers);
+                fmt::print("{}\n", refined.pool);
+                errors.insert(errors.end(), refined.errors.begin(), refined.errors.end());
+            }
         }
+        if (*corner_command) {
+            auto name = model_corner_name(corner_process, corner_temperature, corner_voltage);
+            Corner corner{name, corner_process, corner_temperature, corner_voltage};
+            kit.require_model_section(corner_process);
+            auto model_plan = read_model_plan(paths);
+            auto capacitance = capacitance_at(paths, kit, cells, options.netlists, corner, options.workers);
+            fmt::print("capacitance at {}: {} sessions\n{}\n", name, capacitance.sessions, capacitance.pool);
+            errors.insert(errors.end(), capacitance.errors.begin(), capacitance.errors.end());
+            auto command = fmt::format("idle-nadir corner --process {} --temperature {:g} --voltage {:g}", corner_process,
+                                       corner_temperature, corner_voltage);
+            for (const auto& netlist : options.netlists) {
+                auto result = write_standby_liberty(paths, kit, cells, netlist, {corner}, command, &model_plan);
+                fmt::print("wrote {} Liberty files under {}\n", result.written.size(),
+                           (paths.libraries() / netlist / name).string());
+                errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+            }
+            if (ModelRange{}.extrapolated(corner_temperature, corner_voltage))
+                fmt::print("{} lies outside the model's grid of -40 to 125 C and 1.40 to 1.95 V, so its leakage is "
+                           "extrapolated\n", name);
+            return report(errors);
+        }
+
         if (*standby || *write_command) {
             auto command = *standby ? "idle-nadir standby" : "idle-nadir write-liberty";
+            // the standby corners and the model's corners off the grid, all from the model
+            auto model_plan = read_model_plan(paths);
+            corners = merge_corners(corners, read_model_corners(options.model_corners));
             for (const auto& netlist : options.netlists) {
-                auto result = write_standby_liberty(paths, kit, cells, netlist, corners, command);
+                auto result = write_standby_liberty(paths, kit, cells, netlist, corners, command, &model_plan);
                 fmt::print("wrote {} Liberty files under {}\n", result.written.size(),
                            (paths.libraries() / netlist).string());
                 errors.insert(errors.end(), result.errors.begin(), result.errors.end());

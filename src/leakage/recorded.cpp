@@ -19,7 +19,7 @@ bool same_point(const PointFailure& failure, const MeasuredPoint& point) {
 }  // namespace
 
 RecordedCorner recorded_states(const Measurement& measurement, const Corner& corner, std::size_t input_count,
-                               const ThreeStateOutputs& three_state, bool study) {
+                               const ThreeStateOutputs& three_state, bool study, bool floating_checks) {
     RecordedCorner result;
     auto here = [&](double temperature, double voltage) {
         return temperature == corner.temperature && voltage == corner.voltage;
@@ -65,7 +65,7 @@ RecordedCorner recorded_states(const Measurement& measurement, const Corner& cor
             return result;
         }
         for (const auto& entry : found.states) {
-            if (!study)
+            if (!study && floating_checks)
                 if (auto failure = check_disabled_state(entry, corner.voltage)) {
                     result.error = *failure;
                     return result;

@@ -27,8 +27,9 @@ struct RecordedCorner {
 // three-state output carries the larger of its two held values (design review S2), once the floating value
 // and the forced solve pass their checks (S3). With `study` set, for the definition study, a failure of the
 // gmin check alone is passed over, since a study at another gmin is expected to fail it, and the S3 checks
-// are not made. Every other failure at the corner is an error.
+// are not made. Every other failure at the corner is an error. With `floating_checks` clear the S3 checks are
+// not made either, for a point whose floating value is written nowhere, such as a point of the model's grid.
 RecordedCorner recorded_states(const Measurement& measurement, const Corner& corner, std::size_t input_count,
-                               const ThreeStateOutputs& three_state, bool study = false);
+                               const ThreeStateOutputs& three_state, bool study = false, bool floating_checks = true);
 
 }  // namespace idle_nadir

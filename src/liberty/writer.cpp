@@ -64,6 +64,9 @@ void check_cell(const LibraryHeader& header, const CellView& cell) {
     if (header.command.empty() || header.command.find("*/") != std::string::npos ||
         header.command.find('\n') != std::string::npos)
         throw std::runtime_error(fmt::format("Liberty writer: command '{}' cannot go in a comment", header.command));
+    if (header.comment.find('"') != std::string::npos || header.comment.find('\n') != std::string::npos ||
+        header.comment.find('\\') != std::string::npos)
+        throw std::runtime_error(fmt::format("Liberty writer: comment '{}' cannot go in a string", header.comment));
     if (!std::isfinite(header.corner.voltage) || header.corner.voltage <= 0.0)
         throw std::runtime_error(fmt::format("Liberty writer: corner {} has voltage {}", header.corner.name,
                                              header.corner.voltage));
@@ -209,6 +212,7 @@ void write_library(std::ostream& out, const LibraryHeader& header, const CellVie
 
     // Units and thresholds
     fmt::print(out, "    technology (\"cmos\");\n");
+    if (!header.comment.empty()) fmt::print(out, "    comment : \"{}\";\n", header.comment);
     fmt::print(out, "    delay_model : \"table_lookup\";\n");
     fmt::print(out, "    time_unit : \"1ns\";\n");
     fmt::print(out, "    voltage_unit : \"1V\";\n");

@@ -48,6 +48,7 @@ struct LibraryHeader {
     std::string netlist;  // plain or extracted
     Corner corner;
     std::string command;  // the Idle-Nadir command that made the file
+    std::string comment;  // the library's comment attribute, where the values need one
 };
 
 // "!A1&A2&!B1&!C1&!D1" for levels "01000"; an empty string for a cell without inputs

@@ -62,7 +62,7 @@ struct StateModel {
     // Throws naming `what` when the value is not finite
     ModelValue at(double temperature, double voltage, const std::string& what = "model") const;
 
-    // Largest |residual| in ln over the grid, and where
+    // Largest |residual| in ln over the grid
     double largest_residual() const;
 };
 

@@ -59,6 +59,7 @@ std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std
         const auto& written = group.written[f];
         const auto& corner = group.leakage.bench.corners[f];
         const auto file = group.files[f].string();
+        const auto bound = f < group.bounds.size() ? group.bounds[f] : PlaybackBound{};
         PlaybackResult result;
         result.file = file;
 
@@ -74,16 +75,17 @@ std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std
         };
         auto compare = [&](double written_watt, double played_watt, const std::string& what, int line) {
             ++result.values;
-            bool bound = written_as_floor(written_watt, corner.voltage);
-            double allowed = playback_allowance(played_watt, corner.voltage);
-            if (bound)
+            // the writer's floor is that of the point checks, whatever the bound of the corner
+            bool floor = written_as_floor(written_watt, corner.voltage);
+            double allowed = playback_allowance(played_watt, corner.voltage, bound);
+            if (floor)
                 worst(0.0, std::max(0.0, played_watt - written_watt) / allowed, what);
             else
                 worst(std::fabs(written_watt - played_watt) / std::fabs(played_watt),
                       std::fabs(written_watt - played_watt) / allowed, what);
-            auto miss = bound
-                            ? check_playback_bound(written_watt, played_watt, corner.voltage)
-                            : check_playback(written_watt, played_watt, corner.voltage);
+            auto miss = floor
+                            ? check_playback_bound(written_watt, played_watt, corner.voltage, bound)
+                            : check_playback(written_watt, played_watt, corner.voltage, bound);
             if (miss) result.misses.push_back(fmt::format("{}:{}: {}: {}", file, line, what, *miss));
         };
         auto unplayed = [&](const std::string& what, int line, const std::string& why) {
@@ -186,8 +188,9 @@ std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std
 
 std::vector<PlaybackResult> play_back(const std::vector<std::pair<fs::path, Corner>>& files, const Kit& kit,
                                       const NetlistFile& netlist, const PlaybackTemplates& templates,
-                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner) {
-    auto group = plan_playback(files, kit, netlist);
+                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner,
+                                      const std::vector<std::string>& model_corners) {
+    auto group = plan_playback(files, kit, netlist, model_corners);
     auto leakage = play_leakage(group, templates.leakage, patterns, runner);
     auto capacitance = play_capacitance(group, templates.capacitance, patterns, runner);
     return judge_playback(group, leakage, capacitance);

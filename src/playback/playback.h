@@ -23,6 +23,10 @@ struct PlaybackBound {
     double floor_ampere = 1e-14;
 };
 
+// A corner that the model writes off its grid plays back against the model's own bound, 5% or 0.5 pA times
+// the supply (design review F3)
+inline PlaybackBound model_playback_bound() { return {0.05, 0.5e-12}; }
+
 // The larger of the share and the floor, in watts
 double playback_allowance(double played_watt, double voltage, const PlaybackBound& bound = {});
 
@@ -58,6 +62,7 @@ struct WrittenLoad {
 
 struct WrittenLeakage {
     std::string cell;
+    std::string comment;                // the library's comment attribute, or empty
     std::vector<std::string> inputs;    // the file's input pins, in its order
     std::string three_state_output;     // empty where none
     std::vector<WrittenState> states;   // every input state once, in state order
@@ -187,13 +192,16 @@ struct PlaybackTemplates {
 struct PlaybackGroup {
     std::vector<std::filesystem::path> files;
     std::vector<WrittenLeakage> written;    // one per file
+    std::vector<PlaybackBound> bounds;      // of each file's leakage values
     LeakageDeck leakage;
     CapacitanceDeck capacitance;
 };
 
-// Reads every file; a file that cannot be read, or that disagrees with the others or with the netlist, throws
+// Reads every file; a file that cannot be read, or that disagrees with the others or with the netlist, throws.
+// The leakage of a file at one of the model's corners plays back against the model's bound, and its comment
+// must say that its values come from the model; every other file plays back at 0.5%.
 PlaybackGroup plan_playback(const std::vector<std::pair<std::filesystem::path, Corner>>& files, const Kit& kit,
-                            const NetlistFile& netlist);
+                            const NetlistFile& netlist, const std::vector<std::string>& model_corners = {});
 
 std::vector<CaseResult> play_leakage(const PlaybackGroup& group, const std::string& template_text,
                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
@@ -219,6 +227,7 @@ std::vector<PlaybackResult> judge_playback(const PlaybackGroup& group, const std
 // The three steps above in one
 std::vector<PlaybackResult> play_back(const std::vector<std::pair<std::filesystem::path, Corner>>& files,
                                       const Kit& kit, const NetlistFile& netlist, const PlaybackTemplates& templates,
-                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner);
+                                      const std::vector<MessagePattern>& patterns, const DeckRunner& runner,
+                                      const std::vector<std::string>& model_corners = {});
 
 }  // namespace idle_nadir

@@ -86,6 +86,10 @@ WrittenLeakage read_written_leakage(const fs::path& file) {
 
     WrittenLeakage written;
     written.cell = cell.names[0];
+    if (auto* comment = library.attribute("comment")) {
+        if (comment->values.size() != 1) fail_at(file, comment->line, "the comment is not one string");
+        written.comment = comment->values[0];
+    }
 
     // pins
     std::vector<std::pair<std::string, const liberty::Attribute*>> three_state;
@@ -179,12 +183,17 @@ WrittenLeakage read_written_leakage(const fs::path& file) {
 }
 
 PlaybackGroup plan_playback(const std::vector<std::pair<fs::path, Corner>>& files, const Kit& kit,
-                            const NetlistFile& netlist) {
+                            const NetlistFile& netlist, const std::vector<std::string>& model_corners) {
     if (files.empty()) throw std::runtime_error("a playback group with no file");
     PlaybackGroup group;
     for (const auto& [file, corner] : files) {
         group.files.push_back(file);
         group.written.push_back(read_written_leakage(file));
+        bool from_model = std::find(model_corners.begin(), model_corners.end(), corner.name) != model_corners.end();
+        if (from_model && group.written.back().comment.find("from the state-resolved model") == std::string::npos)
+            throw std::runtime_error(fmt::format("{}: corner {} is written from the model, but the library's comment "
+                                                 "does not say so", file.string(), corner.name));
+        group.bounds.push_back(from_model ? model_playback_bound() : PlaybackBound{});
         const auto& first = group.written.front();
         const auto& written = group.written.back();
         if (written.cell != first.cell || written.inputs != first.inputs ||

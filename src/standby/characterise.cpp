@@ -61,7 +61,8 @@ NetlistFile netlist_file(const ProjectPaths& paths, const Kit& kit, const std::s
 }
 
 SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistFile& netlist,
-                         const std::string& process, const std::vector<Corner>& corners) {
+                         const std::string& process, const std::vector<Corner>& corners,
+                         const std::vector<std::pair<double, double>>& further) {
     auto subckt = read_subckt(netlist.file, cell);
     auto macro = read_lef_macro(kit.hd_lef(), cell);
 
@@ -99,13 +100,15 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistF
     std::vector<std::pair<double, double>> points;
     for (const auto& corner : corners)
         if (corner.process == process) points.emplace_back(corner.temperature, corner.voltage);
+    for (const auto& point : further)
+        if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
     plan.points = full_plan(plan.inputs.size(), points);
     return plan;
 }
 
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& written,
-                                const std::vector<Corner>& audited, unsigned workers) {
+                                const std::vector<Corner>& audited, const ModelSessions& model, unsigned workers) {
     auto corners = merge_corners(written, audited);
     auto template_text = read_text(paths.templates() / "leakage.sp");
     auto capacitance_template = read_text(paths.templates() / "capacitance.sp");
@@ -123,8 +126,11 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
         for (const auto& cell : cells) {
             auto source = netlist_file(paths, kit, netlist, cell, paths.runs());
             std::vector<SessionPlan> plans;
-            for (const auto& process : processes_of(corners))
-                plans.push_back(plan_session(kit, cell, source, process, corners));
+            for (const auto& process : processes_of(corners)) {
+                bool gridded = std::count(model.processes.begin(), model.processes.end(), process) > 0;
+                plans.push_back(plan_session(kit, cell, source, process, corners,
+                                             gridded ? model.points : std::vector<std::pair<double, double>>{}));
+            }
 
             // three-state outputs, once a cell, since both netlists share the state numbering
             if (!three_state_of.count(cell))
@@ -153,7 +159,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                 jobs.back().cost = model_load_seconds + 0.004 * plan.points.size();
 
                 // a process that is only audited gets no Liberty, so it needs no capacitance
-                auto capacitance = plan_capacitance(plan, three_state, written);
+                auto capacitance = plan_capacitance(plan, three_state, merge_corners(written, model.corners));
                 if (capacitance.corners.empty()) continue;
                 jobs.push_back({name + " capacitance", [=, &paths, &kit, &patterns, &capacitance_template, &cache,
                                                         &result, &lock](const fs::path& folder) {

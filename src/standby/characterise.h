@@ -39,9 +39,11 @@ NetlistFile netlist_file(const ProjectPaths& paths, const Kit& kit, const std::s
 
 std::vector<std::string> read_cell_list(const std::filesystem::path& file, const std::string& table = "standby");
 
-// The plan of one leakage session: the cell's ports from the netlist, its inputs and outputs from the LEF
+// The plan of one leakage session: the cell's ports from the netlist, its inputs and outputs from the LEF,
+// every state at each corner of the process and then at each further point that no corner holds
 SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistFile& netlist,
-                         const std::string& process, const std::vector<Corner>& corners);
+                         const std::string& process, const std::vector<Corner>& corners,
+                         const std::vector<std::pair<double, double>>& further = {});
 
 struct CharacteriseResult {
     std::vector<std::string> errors;      // session errors and failed points, by name
@@ -49,12 +51,21 @@ struct CharacteriseResult {
     std::string pool;                     // jobs, ngspice runs, cache hits and wall time
 };
 
+// What the model adds to the sessions: its points at each of its processes, and the corners that are
+// written from it off the grid, which get pin capacitance but no leakage point of their own
+struct ModelSessions {
+    std::vector<std::string> processes;
+    std::vector<std::pair<double, double>> points;
+    std::vector<Corner> corners;
+};
+
 // One job per cell, netlist and process on the pool; each result goes to the store. Every state is measured
-// at the written corners and at the audited ones, in the same session, and pin capacitance at the written
-// corners only.
+// at the written corners, at the audited ones and at the model's points, in the same session, and pin
+// capacitance at the written corners and the model's corners.
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& written,
-                                const std::vector<Corner>& audited, unsigned workers = 2);
+                                const std::vector<Corner>& audited, const ModelSessions& model = {},
+                                unsigned workers = 2);
 
 // From the truth table of the kit's Verilog model, run in Icarus Verilog in folder. States follow
 // the plan's inputs, which are in the plain netlist's port order for every netlist.

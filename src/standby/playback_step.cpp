@@ -29,7 +29,7 @@ struct Group {
 
 PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                      const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                                     unsigned workers) {
+                                     const std::vector<std::string>& model_corners, unsigned workers) {
     PlaybackTemplates templates{read_text(paths.templates() / "playback.sp"),
                                 read_text(paths.templates() / "playback_capacitance.sp")};
     auto patterns = read_message_patterns(paths.config() / "ngspice_messages.toml");
@@ -51,7 +51,7 @@ PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, 
                 auto group = std::make_unique<Group>();
                 group->name = fmt::format("playback {} {} {}", cell, netlist, process);
                 try {
-                    group->plan = plan_playback(files, kit, source);
+                    group->plan = plan_playback(files, kit, source, model_corners);
                 } catch (const std::exception& error) {
                     result.errors.push_back(fmt::format("{}: {}", group->name, error.what()));
                     result.unplayed += files.size();

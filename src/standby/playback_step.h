@@ -19,9 +19,10 @@ struct PlaybackStepResult {
 };
 
 // Every file build/lib/NETLIST/CORNER/CELL.lib of the given cells, netlists and corners. The files of one cell,
-// netlist and process share a leakage job and a capacitance job, each with its deck.
+// netlist and process share a leakage job and a capacitance job, each with its deck. The corners named in
+// model_corners were written from the model off its grid, and their leakage plays back against its bound.
 PlaybackStepResult play_back_library(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                      const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                                     unsigned workers = 2);
+                                     const std::vector<std::string>& model_corners = {}, unsigned workers = 2);
 
 }  // namespace idle_nadir

@@ -315,7 +315,7 @@ TEST(Cache, CharacteriseAndPlaybackDecksHoldNoAbsolutePath) {
     view.loads = {{"A", {4.2e-15, 4.2e-15}}, {"TE_B", {9.9e-15, 9.9e-15}}, {"Z", {12e-15, 11.8e-15}}};
     view.states = {{"00", 473e-12}, {"10", 399e-12}, {"01", 331e-12}, {"11", 431e-12}};
     std::ostringstream written;
-    liberty::write_library(written, {"plain", corners.front(), "idle-nadir test"}, view);
+    liberty::write_library(written, {"plain", corners.front(), "idle-nadir test", ""}, view);
     auto file = folder / (cell + ".lib");
     write_text(file, written.str());
     auto runner = [&](const std::string& name, const std::string& deck) {

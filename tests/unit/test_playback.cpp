@@ -32,7 +32,7 @@ std::string written_buffer(double scale = 1.0, const Corner& corner = hot) {
                   {"Z", {scale * 12.085e-15, scale * 11.754e-15}}};
     cell.states = {{"00", scale * 473e-12}, {"10", scale * 399e-12}, {"01", scale * 331e-12}, {"11", scale * 431e-12}};
     std::ostringstream out;
-    liberty::write_library(out, {"plain", corner, "idle-nadir test"}, cell);
+    liberty::write_library(out, {"plain", corner, "idle-nadir test", ""}, cell);
     return out.str();
 }
 

@@ -23,7 +23,7 @@ namespace {
 namespace fs = std::filesystem;
 
 LibraryHeader typical_header() {
-    return {"plain", Corner{"tt_025C_1v80", "tt", 25.0, 1.8}, "idle-nadir standby --cell sky130_fd_sc_hd__nand2_1"};
+    return {"plain", Corner{"tt_025C_1v80", "tt", 25.0, 1.8}, "idle-nadir standby --cell sky130_fd_sc_hd__nand2_1", ""};
 }
 
 // Made-up powers, unequal in every state
