@@ -1,14 +1,15 @@
-# Idle-Nadir: set-up, build, the main job (standby, the audit and the device fits) and the tests
+# Idle-Nadir: set-up, build, the main job (standby with its model, the audit and the device fits) and the tests
 BUILD ?= build
 JOBS ?= 2
 # one test process per core, so that tests sharing a file clash at once
 TEST_JOBS ?= $(shell nproc)
 
-.PHONY: all packages build standby audit fits test
+.PHONY: all packages build standby model audit fits test
 
-# the main job: the standby characterisation, then the audit, which reads the store that it leaves, and the
-# device fits, whose report goes under build/fits (`idle-nadir report-fits` alone renews doc/fits.md)
-all: standby audit fits
+# the main job: the standby characterisation with its model, the model's report and unseen-point gate, then the
+# audit, which reads the store that it leaves, and the device fits, whose report goes under build/fits
+# (`idle-nadir report-fits` and `idle-nadir report-model` alone renew doc/fits.md and doc/model.md)
+all: standby model audit fits
 
 packages:
 	scripts/install-packages
@@ -19,6 +20,9 @@ build: packages
 
 standby: build
 	$(BUILD)/idle-nadir standby
+
+model: build
+	$(BUILD)/idle-nadir report-model --out $(BUILD)/model/model.md
 
 audit: build
 	$(BUILD)/idle-nadir audit

@@ -5,6 +5,7 @@
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "report/leakage_report.h"
+#include "report/model_report.h"
 #include "report/pending.h"
 #include "sim/deck.h"
 #include "sim/ngspice.h"
@@ -86,6 +87,12 @@ int main(int argc, char** argv) {
     playback_command->add_option("--workers", options.workers, "simulation workers")->check(CLI::Range(1u, 64u))->capture_default_str();
     std::vector<std::string> playback_corners;
     playback_command->add_option("--corner", playback_corners, "corner to play back instead of every standby corner");
+
+    auto* model_command = app.add_subcommand(
+        "report-model", "write the model report, and fail where a model misses its bound at the unseen points");
+    add_common(model_command, options);
+    std::string model_file = "doc/model.md";
+    model_command->add_option("--out", model_file, "Markdown file")->capture_default_str();
 
     auto* corner_command = app.add_subcommand(
         "corner", "write any corner of every cell from the state-resolved model, with pin capacitance run at the corner");
@@ -415,6 +422,15 @@ int main(int argc, char** argv) {
                 errors.insert(errors.end(), refined.errors.begin(), refined.errors.end());
             }
         }
+        if (*model_command) {
+            auto model_plan = read_model_plan(paths);
+            auto result = model_report(paths, kit, cells, options.netlists, model_plan,
+                                       "idle-nadir report-model --out " + model_file);
+            write_text(model_file, result.markdown);
+            fmt::print("wrote {}, {} models failing\n", model_file, result.failures.size());
+            return report(result.failures);
+        }
+
         if (*corner_command) {
             auto name = model_corner_name(corner_process, corner_temperature, corner_voltage);
             Corner corner{name, corner_process, corner_temperature, corner_voltage};

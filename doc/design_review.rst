@@ -113,11 +113,13 @@ Findings
      - high
      - Fit the total leakage power, which is tens of femtowatts at least,
        and fail a cell on any value that is not finite.
-     - Partly built. ``PointChecks.CurrentSumNotFiniteFails`` and
+     - Fixed. ``PointChecks.CurrentSumNotFiniteFails`` and
        ``Writer.PicowattRejectsZeroNegativeAndNonFinite``. The device fits
        fail a flavour on any value that is not finite
-       (``FitsDevice.FailureNamesFlavourAndProcess``). The fit of the cells'
-       total power is ``idle-nadir:unbuilt:model-corners``.
+       (``FitsDevice.FailureNamesFlavourAndProcess``). The cells' model fits
+       the total power, and a power that is not finite or not positive
+       fails it by name (``Separation.BadPowerThrowsNamingThePoint``,
+       ``CellModel.FailedGridPointThrowsNamingTheCell``).
    * - L2
      - Every shipped header says ``process : 1.0``, and the two
        ``_ccsnoise`` files repeat two corners, so the audit's process and
@@ -199,8 +201,8 @@ Findings
        points and VPB at 57, so a per-supply ln I fit breaks.
      - medium
      - As for L1, fit the total leakage power, at least 56 fW there.
-     - ``idle-nadir:unbuilt:model-corners``. The store keeps the total
-       power of every point.
+     - Fixed. The cells' model fits the total power of every point, as
+       for L1.
    * - B4
      - One Monte Carlo deck per sample costs 100 model loads, about 2,400 s
        per netlist.
@@ -298,9 +300,13 @@ Findings
      - medium
      - Play grid corners back at 0.5%, and corners written from the model
        against the model's bound, with a ``comment`` saying so.
-     - Partly built. Playback of the grid corners at 0.5% is built
-       (``Playback.JustInsideAndPastHalfAPercent``). Corners written from the
-       model are ``idle-nadir:unbuilt:model-corners``.
+     - Fixed. Playback of the grid corners at 0.5%
+       (``Playback.JustInsideAndPastHalfAPercent``), and of a corner written
+       from the model off the grid at 5% or 0.5 pA times the supply
+       (``ModelPlayback.*``). Playback fails such a file whose ``comment``
+       does not say that its values come from the model. The standby job
+       writes ``tt_085C_1v72`` from the model, and both signoff
+       configurations judge it.
    * - N5
      - Playback repeats the characterisation's 36 leakage and 36
        capacitance sessions, whose time past the model loads is mostly the

@@ -1,5 +1,6 @@
 #include "model/cell_model.h"
 
+#include "leakage/checks.h"
 #include "leakage/corner.h"
 #include "leakage/recorded.h"
 #include "sim/deck.h"
@@ -158,7 +159,10 @@ CellModel fit_cell_model(const Measurement& measurement, const std::string& cell
     auto disabled = disabled_set(three_state);
     const unsigned states = 1u << input_count;
 
-    // values of every condition over the grid
+    // Values of every condition over the grid. A solve at or below zero lies within the floor of the point
+    // checks, where a value is only a bound (design review B2), so the model takes the floor there, as the
+    // writer does. The extracted netlists reach it at -40 C.
+    auto bounded = [](double power, double voltage) { return power > 0.0 ? power : floor_power(voltage); };
     std::map<std::pair<unsigned, Condition>, std::vector<GridValue>> values;
     std::vector<std::string> levels(states);
     for (const auto& [temperature, voltage] : grid_points(temperatures, voltages)) {
@@ -166,11 +170,12 @@ CellModel fit_cell_model(const Measurement& measurement, const std::string& cell
         for (unsigned state = 0; state < states; ++state) {
             levels[state] = direct.levels.at(state);
             if (!disabled.count(state)) {
-                values[{state, Condition::free}].push_back({temperature, voltage, direct.free.at(state)});
+                values[{state, Condition::free}].push_back({temperature, voltage, bounded(direct.free.at(state), voltage)});
                 continue;
             }
             for (auto condition : {Condition::held_low, Condition::held_high})
-                values[{state, condition}].push_back({temperature, voltage, direct_of(direct, state, condition)});
+                values[{state, condition}].push_back(
+                    {temperature, voltage, bounded(direct_of(direct, state, condition), voltage)});
         }
     }
 
@@ -219,7 +224,7 @@ Comparison compare_with_direct(const CellModel& model, const Measurement& measur
         for (const auto& entry : model.fitted) {
             auto value = entry.model.at(temperature, voltage, fmt::format("{} state {}", model.name(), entry.state));
             double measured = direct_of(direct, entry.state, entry.condition);
-            if (!(measured > 0.0) || !std::isfinite(measured))
+            if (!std::isfinite(measured))
                 throw std::runtime_error(fmt::format("{} state {} {} at {:g} C and {:g} V: direct power {:g} W",
                                                      model.name(), entry.state, condition_name(entry.condition),
                                                      temperature, voltage, measured));
@@ -231,7 +236,8 @@ Comparison compare_with_direct(const CellModel& model, const Measurement& measur
             error.condition = entry.condition;
             error.model_watt = value.power;
             error.direct_watt = measured;
-            error.relative = (value.power - measured) / measured;
+            // a direct run at or below zero has no relative error, so it is taken over the floor there
+            error.relative = (value.power - measured) / (measured > 0.0 ? measured : floor_power(voltage));
             error.share = std::fabs(value.power - measured) / bound.allowance(measured, voltage);
             error.extrapolated = value.extrapolated;
             comparison.errors.push_back(error);

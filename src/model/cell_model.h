@@ -75,8 +75,9 @@ struct CellModel {
 };
 
 // Fits every state from the points of `measurement` that lie on the two axes, and reads no other point.
-// A grid point that is missing or failed, and a power that is not finite or not positive, throw naming the
-// cell, netlist, process and point. The checks of a floating three-state value (design review S3) belong to
+// A grid point that is missing or failed, and a power that is not finite, throw naming the cell, netlist,
+// process and point. A power at or below zero is taken as the floor of the point checks, 1e-14 A times the
+// supply, as the writer takes it. The checks of a floating three-state value (design review S3) belong to
 // the corners where it is written, so they are not made here.
 CellModel fit_cell_model(const Measurement& measurement, const std::string& cell, const std::string& netlist,
                          const std::string& process, const std::vector<double>& temperatures,
@@ -102,7 +103,7 @@ struct PointError {
     Condition condition = Condition::free;
     double model_watt = 0.0;
     double direct_watt = 0.0;
-    double relative = 0.0;     // (model - direct) / direct
+    double relative = 0.0;     // (model - direct) / direct, or over the floor of the point checks where direct <= 0
     double share = 0.0;        // |model - direct| over the allowance, so 1 is the bound
     bool extrapolated = false;
 

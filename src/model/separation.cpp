@@ -113,9 +113,10 @@ ModelValue StateModel::at(double temperature, double voltage, const std::string&
     value.power = std::exp(fitted + correction);
     value.separation_power = std::exp(fitted);
     value.extrapolated = range.extrapolated(temperature, voltage);
-    if (!std::isfinite(value.power) || !std::isfinite(value.separation_power))
+    // exp can also round down to zero far outside the grid, which is no value either
+    if (!std::isfinite(value.power) || !std::isfinite(value.separation_power) || !(value.power > 0.0))
         throw std::runtime_error(
-            fmt::format("{}: model power at {:g} C, {:g} V is not finite", what, temperature, voltage));
+            fmt::format("{}: model power at {:g} C, {:g} V is not finite and positive", what, temperature, voltage));
     return value;
 }
 

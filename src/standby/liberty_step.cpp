@@ -56,7 +56,7 @@ std::string model_corner_name(const std::string& process, double temperature, do
 }
 
 std::optional<Corner> parse_corner_name(const std::string& name) {
-    static const std::regex pattern(R"(^([a-z]+)_(n?)([0-9]+)(?:p([0-9]+))?C_([0-9]+)v([0-9]+)$)");
+    static const std::regex pattern(R"(^([a-z]+)_(n?)([0-9]+)(?:p([0-9]+))?C_([0-9]+)v([0-9]+)(?:_extrapolated)?$)");
     std::smatch match;
     if (!std::regex_match(name, match, pattern)) return std::nullopt;
     double temperature = std::stod(match[3].str() + (match[4].matched ? "." + match[4].str() : ""));
@@ -243,7 +243,9 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
                 // a solve at or below zero lies within the floor of zero, and carries the floor as its bound
                 for (const auto& state : level_sources.front().states) {
                     const auto& levels = state.free_point->levels;
-                    if (cell_model)
+                    if (measured_here && state.power <= 0.0)
+                        view.states.push_back({levels, floor_power(corner.voltage), true});
+                    else if (cell_model)
                         view.states.push_back(
                             {levels, cell_model->written(state.state, corner.temperature, corner.voltage).power, false});
                     else if (state.power <= 0.0) view.states.push_back({levels, floor_power(corner.voltage), true});

@@ -36,7 +36,7 @@ std::string model_comment(const CellModel& model, const Corner& corner);
 std::string model_corner_name(const std::string& process, double temperature, double voltage,
                               const ModelRange& range = {});
 
-// Parses a name of model_corner_name, without the suffix; nothing for another name
+// Parses a name of model_corner_name, with or without its suffix; nothing for another name
 std::optional<Corner> parse_corner_name(const std::string& name);
 
 // '0' or '1' for a level within 10% of a rail, else '?'

@@ -272,6 +272,18 @@ TEST(CellModel, FitReadsOnlyThePointsOnItsAxes) {
     EXPECT_EQ(comparison.misses().size(), 2 * unseen.size());
 }
 
+TEST(CellModel, SolveAtOrBelowZeroTakesTheFloor) {
+    // the extracted netlists solve some states at -40 C to a few fW of either sign
+    auto measurement = inverter_measurement();
+    for (auto& point : measurement.points)
+        if (point.state == 1 && point.temperature == -40.0) point.power = point.voltage == 1.40 ? 0.0 : -1.4e-15;
+    auto model = inverter_model(measurement);
+
+    for (double voltage : voltages)
+        EXPECT_NEAR(model.written(1, -40.0, voltage).power, 1e-14 * voltage, 1e-9 * 1e-14 * voltage);
+    EXPECT_NEAR(model.written(1, 25.0, 1.80).power, inverter_power(1, 25.0, 1.80), 1e-12 * inverter_power(1, 25.0, 1.80));
+}
+
 TEST(CellModel, MissingGridPointThrowsNamingTheCell) {
     auto measurement = inverter_measurement();
     auto& points = measurement.points;
@@ -500,7 +512,13 @@ TEST(CornerName, ParsedNamesGiveTheCornerBack) {
         EXPECT_DOUBLE_EQ(corner->voltage, voltage) << name;
     }
     EXPECT_FALSE(parse_corner_name("nokit"));
-    EXPECT_FALSE(parse_corner_name("tt_130C_1v80_extrapolated"));
+    EXPECT_FALSE(parse_corner_name("tt_130C_1v80_clamped"));
+
+    // playback takes the name that `idle-nadir corner` gave an extrapolated corner
+    auto extrapolated = parse_corner_name("tt_130C_1v80_extrapolated");
+    ASSERT_TRUE(extrapolated);
+    EXPECT_EQ(extrapolated->temperature, 130.0);
+    EXPECT_EQ(extrapolated->voltage, 1.80);
 }
 
 TEST(CornerName, SupplyTheNameCannotCarryThrows) {

@@ -715,3 +715,59 @@ TEST(PlaybackLadder, UnknownLineFailsAtOnce) {
     EXPECT_EQ(rows[1].reasons, std::vector<std::string>{"deck stem.sp failed: ngspice exited with 1"});
     EXPECT_EQ(decks, 2);
 }
+
+TEST(PlaybackGroup, ModelCornerTakesTheModelBoundAndNeedsItsComment) {
+    auto kit = open_kit("sky130");
+    NetlistFile plain{"plain", kit.hd_netlist(), kit.deck_path(kit.hd_netlist())};
+    const Corner model_corner{"tt_085C_1v72", "tt", 85, 1.72};
+    auto folder = run_folder();
+    auto write = [&](const Corner& corner, const std::string& comment) {
+        auto file = folder / corner.name / "sky130_fd_sc_hd__ebufn_8.lib";
+        std::filesystem::create_directories(file.parent_path());
+        auto text = written_buffer(1.0, corner);
+        if (!comment.empty()) text = replaced(text, "    delay_model", "    comment : \"" + comment + "\";\n    delay_model");
+        write_text(file, text);
+        return file;
+    };
+    const std::vector<std::string> from_model{model_corner.name};
+
+    // a file at a model corner must say where its values come from
+    auto silent = write(model_corner, "");
+    EXPECT_THROW(plan_playback({{silent, model_corner}}, kit, plain, from_model), std::runtime_error);
+
+    auto labelled = write(model_corner, "Leakage from the state-resolved model between its grid points.");
+    auto grid = write(hot, "");
+    auto group = plan_playback({{grid, hot}, {labelled, model_corner}}, kit, plain, from_model);
+    ASSERT_EQ(group.bounds.size(), 2u);
+    EXPECT_EQ(group.bounds[0].fraction, PlaybackBound{}.fraction);
+    EXPECT_EQ(group.bounds[1].fraction, model_playback_bound().fraction);
+    EXPECT_EQ(group.bounds[1].floor_ampere, model_playback_bound().floor_ampere);
+
+    // every case played back 3% under its written value, inside 5% and past 0.5%
+    std::vector<std::vector<double>> labels, rows;
+    for (std::size_t i = 0; i < group.leakage.cases.size(); ++i) {
+        const auto& entry = group.leakage.cases[i];
+        labels.push_back(leakage_labels(group.leakage, i));
+        rows.push_back({group.written[entry.corner].states[entry.state].written_watt / 1.03});
+    }
+    auto leakage = deck_output(labels, rows);
+    labels.clear();
+    rows.clear();
+    for (std::size_t i = 0; i < group.capacitance.cases.size(); ++i) {
+        const auto& entry = group.capacitance.cases[i];
+        double voltage = group.capacitance.bench.corners[entry.corner].voltage;
+        for (const auto& load : group.written[entry.corner].loads) {
+            if (load.pin != entry.pin) continue;
+            labels.push_back(capacitance_labels(group.capacitance, i));
+            rows.push_back({-(load.rise_farad > 0 ? load.rise_farad : load.farad) * voltage,
+                            (load.fall_farad > 0 ? load.fall_farad : load.farad) * voltage});
+        }
+    }
+    auto capacitance = deck_output(labels, rows);
+    auto answer = [](const std::string& text) { return [text](const std::string&, const std::string&) { return text; }; };
+    auto results = judge_playback(group, play_leakage(group, playback_template(), patterns(), answer(leakage)),
+                                  play_capacitance(group, capacitance_playback_template(), patterns(), answer(capacitance)));
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_EQ(results[0].misses.size(), 5u);
+    EXPECT_TRUE(results[1].misses.empty()) << results[1].misses.front();
+}

@@ -8,17 +8,18 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 
 | Command | What it does |
 |---|---|
-| `make all` | the main job: installs the Debian packages, builds, runs `make standby`, `make audit` and `make fits` |
-| `make standby` | extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners and the audit's 16 shipped corners, and writes the standby Liberty under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
+| `make all` | the main job: installs the Debian packages, builds, runs `make standby`, `make model`, `make audit` and `make fits` |
+| `make standby` | extracts the default cells from the kit's layout, characterises them from both netlists at the six standby corners, the audit's 16 shipped corners and the model's grid, refines the model, and writes the standby Liberty and the model's corner `tt_085C_1v72` under `build/lib/NETLIST/CORNER/CELL.lib`, NETLIST being `plain` or `extracted` |
+| `make model` | writes the model report under `build/model` and fails where a model misses its bound at the unseen points |
 | `make audit` | compares the kit's shipped leakage with the store, writes the findings under `build/audit` and the corrected Liberty of three shipped corners under `build/lib` |
 | `make fits` | runs one transistor of each hd flavour over the fit grid, fits the separation model and writes the fit report under `build/fits` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-The audit reads the store that the standby job leaves, so `make audit` runs after `make standby`. `make fits` needs neither. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+The audit and the model report read the store that the standby job leaves, so `make model` and `make audit` run after `make standby`. `make fits` needs neither. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
-Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point, every (T, V) point of the audit's shipped corners of that process, and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
+Every cell is measured from two netlists: the kit's plain netlist, included as it is, and our own extraction of the kit's layout (below). Decks connect the cell by port name, and states are numbered in the plain netlist's port order for both, so a state means the same in each. For each cell, netlist and process, `idle-nadir` renders one ngspice session from `templates/leakage.sp`. The session loads the kit's combined model library once and loops over every standby (T, V) point, every (T, V) point of the audit's shipped corners of that process, every point of the model's grid with the centres of its intervals and the unseen points (below), and every input state with `alter` and `op`. Each point prints a start marker, one row with the state, T, V and the current of every supply and input source, a second row solved at ten times `gmin`, and an end marker. Then the point frees its plot with `destroy all`. ngspice runs under `stdbuf -oL -eL` with its output and error merged into one stream, one thread per run, and two workers run the sessions, each in its own folder under `build/runs/`.
 
 Each row gives an output's level as whole millivolts and the rest, because `echo` prints six digits and the level that the store records for a forced point needs more. The parser expects exactly the planned rows in the planned order. Every other line must match a known pattern in `config/ngspice_messages.toml`. A convergence message fails the point it lies in, and any other line fails the session. A point is accepted when it printed no convergence message, its supply currents sum to zero within 1% of the largest or 1e-14 A, and no input source carries more than that. A point whose `op` finds no operating point is solved again in the same session at `gmin` 1e-17, 1e-16 and then 1e-15 S. Such an `op` fails its point at that step in any case, since it prints "Dynamic gmin stepping failed". The deck turns off what ngspice would try next, true gmin stepping (`set dyngmin`), source stepping and the transient fallback (`optran 1 1 0 0 10u 0`), so that the `op` stops there and leaves no vectors, and the script tells that from a probe of `i(VVPWR)`. Before a retry, and before the next point after any failed `op`, the script rebuilds the circuit with `reset` and sets the temperature and every source again, because a failed `op` leaves the solver in a state that moves later solutions in their fifth digit. `GminLadder.RetryInTheSessionRepeatsAFreshSession` shows on review O2's case that a retry made this way prints the same six digits as a fresh session. A point that converged but printed a convergence message, or fails a check, is solved again in a fresh session at the next step. A point that fails every step fails its cell and corner by name, and that corner is not written. The least-leaking state of each corner must also move by no more than 1% or 0.1 pA (times the supply) per step of `gmin`, estimated from its solve at ten times `gmin`.
 
@@ -35,7 +36,15 @@ We write a Liberty library from each netlist, and the extracted one is the one f
 | hot, 125 C and 1.60 V | 2.15 | 7.48 | 1.09 |
 | cold, -40 C and 1.95 V | 0.991 | 0.991 | 0.992 |
 
-The Liberty writer reads only the store. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. A state whose solve comes out at or below zero lies within the 1e-14 A floor of zero, where no current is more than a bound (design review B2), so the writer gives it the floor, 1e-14 A times the supply, and names it in the file's comment. Playback judges such a value as an upper bound: the direct run must lie no higher than it. Of the written files, only o32ai_4 extracted at ss_n40C_1v60 has such states, 11 of its 32. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
+The Liberty writer reads only the store. The standby libraries take each state's leakage from the state-resolved model, which returns the measurement at the standby corners since they lie on its grid, and the audit's corrected libraries take the measurement at their corners. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. A state whose solve comes out at or below zero lies within the 1e-14 A floor of zero, where no current is more than a bound (design review B2), so the writer gives it the floor, 1e-14 A times the supply, and names it in the file's comment. Playback judges such a value as an upper bound: the direct run must lie no higher than it. Of the written files, only o32ai_4 extracted at ss_n40C_1v60 has such states, 11 of its 32. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
+
+## The state-resolved model
+
+The written corners come from a model of each cell, netlist and process that holds between the measured points. For every state we fit ln of the leakage power over the grid of `config/grid.toml` (-40 to 125 C in eight steps, 1.40 to 1.95 V in six) on the separation terms of the reference (section 4): a constant, 1/T, ln T, (V - V*)/T and its square, with T in kelvin and V* = 1.80 V. We fit the total power of the supplies, never a single supply's current, because a supply at the noise floor can read zero or the wrong sign (design review L1 and B3). The fit's residual at each grid point is kept as a table over 1/T and V and interpolated by a tensor-product natural cubic spline, so the model returns the measurement at every grid point. A disabled three-state state is fitted with its output held at 0 V and at the supply, and the larger model value is written (design review S2). Outside the grid the residual is held at its edge, and the value is labelled extrapolated in the library's `comment`, its file name and the report.
+
+The model checks itself at the centre of every grid interval in both axes against a direct run from the same session, at half of its bound. A centre that misses adds its temperature and supply to the axes of that cell, netlist and process, the new points run in one more session, and the check repeats, at most three times. A centre that still misses fails the cell by name. The acceptance is the worst error at the fixed unseen points of `config/unseen.toml`, at most 5% or 0.5 pA times the supply, whichever is larger. No fit reads them, and `make model` fails when a model misses. A cell whose model misses is not written.
+
+`idle-nadir corner --process ss --temperature 85 --voltage 1.72` writes any corner of every cell from the model, with pin capacitance from a run at that corner, under `build/lib/NETLIST/ss_085C_1v72/`. The standby job also writes `tt_085C_1v72` this way (`config/model_corners.toml`), and both signoff configurations judge it, so signoff simulates a corner that no run of ours measured. Playback judges such a corner against the model's bound, since the model can't meet 0.5% between points (design review F3), and checks that its `comment` says that its values come from the model. `doc/model.md` gives the residuals of the separation terms, the points that refinement added and the worst unseen-point error of every model.
 
 ## Extracted netlists
 
@@ -100,9 +109,11 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 |---|---|
 | `idle-nadir standby` | `extract`, then `characterise` and `write-liberty` for both netlists |
 | `idle-nadir characterise` | measure every state at every corner into the store |
-| `idle-nadir write-liberty` | write Liberty from the store |
+| `idle-nadir write-liberty` | write Liberty from the store's model |
+| `idle-nadir corner --process P --temperature T --voltage V` | write any corner of every cell from the model, named as the kit names its files (`ss_085C_1v72`), with pin capacitance run at that corner |
+| `idle-nadir report-model` | write `doc/model.md` with the grid residuals, the refinement and the unseen-point gate, and fail where a model misses it |
 | `idle-nadir audit` | map the shipped headers, compare their leakage with the store, run the definition study and write the corrected Liberty |
-| `idle-nadir playback` | play every written value back against a direct run, at the standby and the audit's written corners |
+| `idle-nadir playback` | play every written value back against a direct run, at the standby corners, the audit's written corners and the model's corners off the grid; `--corner NAME` also takes a corner that `idle-nadir corner` wrote |
 | `idle-nadir report-leakage` | write `doc/leakage.md` from the store, with the comparison of the two netlists, carrying its three-state section over |
 | `idle-nadir extract` | extract the cells from the kit's GDS with Magic and check every transistor against the plain netlist |
 | `idle-nadir report-fits` | run the device sessions, fit them and write `doc/fits.md` with its plots (`--out` for another place) |
@@ -111,7 +122,7 @@ Only `.lib` and `.include` are followed. A deck that reads a file in any other w
 | `idle-nadir deck --flavour FLAVOUR ...` | print the device deck of one flavour and process; `deck` refuses a process that the kit's model library does not define |
 | `idle-nadir check-pending` | fail when an accuracy gate stands on `signoff/pending` |
 
-The default cells are in `config/cells.toml`, the device flavours in `config/devices.toml`, the fit grid in `config/grid.toml`, the standby corners in `signoff/standby.limits.toml`, the audit's written corners in `signoff/audit.limits.toml` and its fixed set in `config/audit.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
+The default cells are in `config/cells.toml`, the device flavours in `config/devices.toml`, the fit grid in `config/grid.toml`, the model's unseen points in `config/unseen.toml` and its corners off the grid in `config/model_corners.toml`, the standby corners in `signoff/standby.limits.toml`, the audit's written corners in `signoff/audit.limits.toml` and its fixed set in `config/audit.toml`. `--cell` runs other cells, and `--netlist plain` or `--netlist extracted` one netlist only.
 
 ## Sign-off
 
@@ -119,7 +130,7 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 
 `signoff/pending` lists every row, cell and fault of the specification that is not met or not built yet, one row each. Parts not built yet stand under the check `unbuilt`. The design review table, `doc/design_review.rst`, names the test or run behind each finding of the review, or the row that still has to be built. An accuracy gate that is built and missed may not stand there, and `idle-nadir check-pending` fails when one does.
 
-`.ci/run` runs the tests, the standby job, the audit, the device fits, playback, all four signoff configurations whole and the pending check, and prints the pending list.
+`.ci/run` runs the tests, the standby job, the model's unseen-point gate, the audit, the device fits, playback, all four signoff configurations whole and the pending check, and prints the pending list.
 
 ## Layout
 
@@ -136,9 +147,10 @@ The project needs the `signoff` tool, which judges what we build and simulates o
 | `src/standby/` | the standby use case and the extraction of its cells |
 | `src/audit/` | the audit: shipped headers and leakage, findings and medians, the n-well diode and the definition study |
 | `src/device/` | device sessions, the separation model's fits, the fit report and the hand check |
-| `src/report/` | the leakage report, the pending list, the gnuplot runner and the audit's histograms |
+| `src/model/` | the state-resolved model: natural cubic splines, the separation fit with its residual table, a cell's model, its midpoint check and the unseen points |
+| `src/report/` | the leakage report, the model report, the pending list, the gnuplot runner and the audit's histograms |
 | `templates/` | the leakage, capacitance, playback, n-well diode and device decks, the truth table bench, the extraction script and the gnuplot scripts of the histograms and fit plots |
-| `config/` | cells, device flavours, the fit grid, the audit's fixed set of shipped corners and known ngspice messages |
+| `config/` | cells, device flavours, the fit grid, the unseen points, the model's corners, the audit's fixed set of shipped corners and known ngspice messages |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `lib/plain/`, `lib/extracted/` | a committed sample of the written libraries |
 | `tests/` | unit tests, `cases/` written here, `faults/` |
