@@ -1,6 +1,8 @@
 # Idle-Nadir: set-up, build, the main job (standby with its model, the audit and the device fits) and the tests
 BUILD ?= build
 JOBS ?= 2
+# simulation workers of the job pool; the plan's floor counts two
+WORKERS ?= 2
 # one test process per core, so that tests sharing a file clash at once
 TEST_JOBS ?= $(shell nproc)
 
@@ -19,16 +21,16 @@ build: packages
 	cmake --build $(BUILD) -j$(JOBS)
 
 standby: build
-	$(BUILD)/idle-nadir standby
+	$(BUILD)/idle-nadir standby --workers $(WORKERS)
 
 model: build
 	$(BUILD)/idle-nadir report-model --out $(BUILD)/model/model.md
 
 audit: build
-	$(BUILD)/idle-nadir audit
+	$(BUILD)/idle-nadir audit --workers $(WORKERS)
 
 fits: build
-	$(BUILD)/idle-nadir report-fits --out $(BUILD)/fits/fits.md
+	$(BUILD)/idle-nadir report-fits --workers $(WORKERS) --out $(BUILD)/fits/fits.md
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j$(TEST_JOBS)

@@ -26,13 +26,14 @@ run_characterise() {
     fi
 }
 
-# Wall seconds from the last pool line, "pool: ... 0 removed, 1.8 s"
+# Wall seconds over every pool line, "pool: ... 0 removed, 1.8 s", since characterise runs its sessions and then
+# the model's refinement on a pool each
 pool_seconds() {
-    grep '^pool: ' "$1" | tail -n 1 | awk '{ print $(NF - 1) }'
+    grep '^pool: ' "$1" | awk '{ total += $(NF - 1) } END { print total }'
 }
 
 pool_line() {
-    grep '^pool: ' "$1" | tail -n 1
+    grep '^pool: ' "$1" | paste -sd ';' -
 }
 
 # Cold

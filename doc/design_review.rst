@@ -117,9 +117,14 @@ Findings
        ``Writer.PicowattRejectsZeroNegativeAndNonFinite``. The device fits
        fail a flavour on any value that is not finite
        (``FitsDevice.FailureNamesFlavourAndProcess``). The cells' model fits
-       the total power, and a power that is not finite or not positive
-       fails it by name (``Separation.BadPowerThrowsNamingThePoint``,
-       ``CellModel.FailedGridPointThrowsNamingTheCell``).
+       the total power, and a power that is not finite fails it by name
+       (``Separation.BadPowerThrowsNamingThePoint``,
+       ``CellModel.FailedGridPointThrowsNamingTheCell``). The total power
+       is not always tens of femtowatts: the extracted o32ai_4 solves state
+       00000 at -40 C to -1.4 fW at tt, so the model takes the floor of the
+       point checks for a value at or below zero, as the writer does
+       (``CellModel.SolveAtOrBelowZeroTakesTheFloor``, and the floor
+       column of ``doc/model.md``).
    * - L2
      - Every shipped header says ``process : 1.0``, and the two
        ``_ccsnoise`` files repeat two corners, so the audit's process and

@@ -1,10 +1,13 @@
 #include "capacitance/capacitance.h"
 #include "kit/kit.h"
 #include "leakage/store.h"
+#include "liberty/writer.h"
 #include "standby/liberty_step.h"
 #include "test_support.h"
 
 #include <gtest/gtest.h>
+
+#include <cmath>
 
 using namespace idle_nadir;
 using namespace idle_nadir::testing;
@@ -251,4 +254,79 @@ TEST(LibertyStep, SolveAtOrBelowZeroCarriesTheFloor) {
     EXPECT_NE(cold.find("when : \"!A1&!A2&!B1&!C1&!D1\";\n            value : 0.01950;"), std::string::npos);
     EXPECT_NE(cold.find("when : \"!A1&A2&!B1&!C1&!D1\";\n            value : 0.00000001000;"), std::string::npos);
     EXPECT_EQ(read_text(result.written[0]).find("upper bound"), std::string::npos);
+}
+
+// Corners written from the model
+
+namespace {
+
+const std::vector<double> model_temperatures{-40, 25, 125};
+const std::vector<double> model_voltages{1.60, 1.80, 1.95};
+const std::vector<GridPoint> model_unseen{{-10, 1.66}, {90, 1.86}};
+
+// a2111oi_1 at every grid and unseen point, with a smooth power of 0.1 to 30 nA times the supply
+Measurement gridded_measurement(double unseen_scale) {
+    std::vector<Corner> points;
+    for (const auto& [temperature, voltage] : grid_points(model_temperatures, model_voltages))
+        points.push_back({"grid", "tt", temperature, voltage});
+    for (const auto& [temperature, voltage] : model_unseen) points.push_back({"unseen", "tt", temperature, voltage});
+    auto measurement = stored_measurement(points);
+    for (auto& point : measurement.points) {
+        double current = 1e-10 * (1 + point.state) * std::exp(point.temperature / 50.0) * (1 + 0.3 * point.voltage);
+        if (point.temperature == -10.0 || point.temperature == 90.0) current *= unseen_scale;
+        point.supply_current = {-current, 0.0, current, 0.0};
+        point.power = current * point.voltage;
+        point.power_at_ten_gmin = point.power;
+    }
+    return measurement;
+}
+
+struct ModelFixture : Fixture {
+    ModelPlan plan{{{"tt"}, model_temperatures, model_voltages}, model_unseen};
+    Corner between{"tt_085C_1v72", "tt", 85, 1.72};
+
+    WriteResult write_from_model(const Measurement& measurement) {
+        save_measurement(store_file(paths.store(), "plain", cell, "tt"), measurement);
+        auto loaded = corners;
+        loaded.push_back(between);
+        save_capacitance(capacitance_file(paths.store(), "plain", cell, "tt"),
+                         stored_loads(loaded, {"A1", "A2", "B1", "C1", "D1"}));
+        save_model_record(model_record_file(paths.store(), "plain", cell, "tt"),
+                          {model_temperatures, model_voltages, {}, {}});
+        auto written = corners;
+        written.push_back(between);
+        return write_standby_liberty(paths, kit, {cell}, "plain", written, "idle-nadir test", &plan);
+    }
+};
+
+}  // namespace
+
+TEST(LibertyStep, ModelWritesTheGridCornersAsMeasuredAndSaysWhereValuesComeFrom) {
+    ModelFixture fixture;
+    auto measurement = gridded_measurement(1.0);
+    auto result = fixture.write_from_model(measurement);
+    ASSERT_TRUE(result.errors.empty()) << result.errors[0];
+    ASSERT_EQ(result.written.size(), 3u);
+
+    // state 0 at 125 C and 1.60 V as the store holds it, in picowatts
+    auto hot = read_text(result.written[0]);
+    double stored = 0.0;
+    for (const auto& point : measurement.points)
+        if (point.temperature == 125.0 && point.voltage == 1.60 && point.state == 0) stored = point.power;
+    EXPECT_NE(hot.find(liberty::format_picowatt(stored)), std::string::npos) << stored;
+    EXPECT_NE(hot.find("at one of its grid points, where it returns our measurement"), std::string::npos);
+
+    auto between = read_text(result.written[2]);
+    EXPECT_NE(result.written[2].find("tt_085C_1v72"), std::string::npos);
+    EXPECT_NE(between.find("between its grid points, with no run at this corner"), std::string::npos);
+    EXPECT_NE(between.find("function : \"!((A1&A2)|B1|C1|D1)\""), std::string::npos);
+}
+
+TEST(LibertyStep, ModelThatMissesAnUnseenPointLeavesTheCellOut) {
+    ModelFixture fixture;
+    // the direct runs at the unseen points lie 10% over any smooth model, far past its 5%
+    auto result = fixture.write_from_model(gridded_measurement(1.10));
+    EXPECT_TRUE(result.written.empty());
+    ASSERT_EQ(result.errors.size(), 3u);
+    for (const auto& error : result.errors) EXPECT_NE(error.find("misses"), std::string::npos) << error;
 }

@@ -15,7 +15,7 @@ On a fresh machine, from the project's root, two commands do all of the set-up a
 | `make fits` | runs one transistor of each hd flavour over the fit grid, fits the separation model and writes the fit report under `build/fits` |
 | `make test` | installs the Debian packages, builds, and runs the unit tests with ctest, one test process per core, each test in its own folder under `build/test-runs/` |
 
-The audit and the model report read the store that the standby job leaves, so `make model` and `make audit` run after `make standby`. `make fits` needs neither. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
+The audit and the model report read the store that the standby job leaves, so `make model` and `make audit` run after `make standby`. The simulations run on two workers of the job pool, the plan's count, and `WORKERS=4` gives `make standby`, `make audit` and `make fits` four. CI runs them on four, since the sessions of the model's grid take about 20 minutes on two on this machine. `make fits` needs neither. Both expect ngspice, Icarus Verilog (`iverilog`, `vvp`) and Magic on PATH for our own runs, OpenSTA (`sta`) and Yosys for signoff, and `PDK_ROOT` holding the sky130A kit. `scripts/install-packages` checks for them and fails when one is missing.
 
 ## How a cell is measured
 
