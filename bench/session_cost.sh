@@ -68,7 +68,7 @@ harvest() {
 pool_field() {
     local log=$1 field=$2
     local line
-    # the first pool line is the step's sessions; characterise prints its refinement's pool after it
+    # The first pool line is the step's sessions, since characterise prints its refinement's pool after it.
     line=$(grep '^pool: ' "$log" | head -n 1) || { echo "session_cost: $log has no pool line" >&2; return 1; }
     case $field in
         wall) echo "$line" | awk '{ print $(NF - 1) }' ;;
