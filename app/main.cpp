@@ -402,20 +402,16 @@ int main(int argc, char** argv) {
                 auto refined = refine_models(paths, kit, cells, options.netlists, processes, model_plan, options.workers);
                 seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
                 std::size_t added = 0;
-                for (const auto& netlist : options.netlists)
-                    for (const auto& cell : cells)
-                        for (const auto& process : processes) {
-                            auto file = model_record_file(paths.store(), netlist, cell, process);
-                            if (!std::filesystem::exists(file)) continue;
-                            auto record = load_model_record(file);
-                            for (const auto& round : record.rounds) {
-                                if (round.added_temperatures.empty() && round.added_voltages.empty()) continue;
-                                added += round.misses.size();
-                                fmt::print("model {} {} {} round {}: {} values missed at {} midpoints, added {} C and {} V\n",
-                                           cell, netlist, process, round.round, round.misses.size(), round.midpoints,
-                                           fmt::join(round.added_temperatures, ", "), fmt::join(round.added_voltages, ", "));
-                            }
-                        }
+                std::sort(refined.records.begin(), refined.records.end(),
+                          [](const auto& a, const auto& b) { return a.first < b.first; });
+                for (const auto& [name, record] : refined.records)
+                    for (const auto& round : record.rounds) {
+                        if (round.added_temperatures.empty() && round.added_voltages.empty()) continue;
+                        added += round.misses.size();
+                        fmt::print("model {} round {}: {} values missed at {} midpoints, added {} C and {} V\n", name,
+                                   round.round, round.misses.size(), round.midpoints,
+                                   fmt::join(round.added_temperatures, ", "), fmt::join(round.added_voltages, ", "));
+                    }
                 fmt::print("refined the models in {} sessions, {} missed midpoint values, {:.1f} s on {} workers\n",
                            refined.sessions, added, seconds, options.workers);
                 fmt::print("{}\n", refined.pool);

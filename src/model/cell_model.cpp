@@ -155,14 +155,18 @@ CellModel fit_cell_model(const Measurement& measurement, const std::string& cell
                          const std::string& process, const std::vector<double>& temperatures,
                          const std::vector<double>& voltages, std::size_t input_count,
                          const ThreeStateOutputs& three_state) {
-    CellModel model{cell, netlist, process, temperatures, voltages, input_count, {}};
+    CellModel model{cell, netlist, process, temperatures, voltages, input_count, {}, 0};
     auto disabled = disabled_set(three_state);
     const unsigned states = 1u << input_count;
 
     // Values of every condition over the grid. A solve at or below zero lies within the floor of the point
     // checks, where a value is only a bound (design review B2), so the model takes the floor there, as the
     // writer does. The extracted netlists reach it at -40 C.
-    auto bounded = [](double power, double voltage) { return power > 0.0 ? power : floor_power(voltage); };
+    auto bounded = [&model](double power, double voltage) {
+        if (power > 0.0) return power;
+        ++model.floor_values;
+        return floor_power(voltage);
+    };
     std::map<std::pair<unsigned, Condition>, std::vector<GridValue>> values;
     std::vector<std::string> levels(states);
     for (const auto& [temperature, voltage] : grid_points(temperatures, voltages)) {

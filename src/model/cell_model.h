@@ -58,6 +58,7 @@ struct CellModel {
     std::vector<double> voltages;
     std::size_t input_count = 0;
     std::vector<FittedCondition> fitted;  // free states, then each disabled state held low and held high
+    std::size_t floor_values = 0;         // grid values at or below zero, which the fit took as the floor
 
     std::string name() const;  // "CELL NETLIST PROCESS"
 

@@ -55,9 +55,9 @@ ModelReport model_report(const ProjectPaths& paths, const Kit& kit, const std::v
                 auto name = fmt::format("{} {} {}", cell, netlist, process);
                 ++models;
                 try {
-                    auto model = load_cell_model(paths, cell, netlist, process, shape);
-                    auto record = load_model_record(model_record_file(paths.store(), netlist, cell, process));
                     auto measurement = load_measurement(store_file(paths.store(), netlist, cell, process));
+                    auto model = load_cell_model(paths, measurement, cell, netlist, process, shape);
+                    auto record = load_model_record(model_record_file(paths.store(), netlist, cell, process));
                     finished.insert(measurement.finished_utc);
 
                     // the separation terms alone over the grid
@@ -65,18 +65,8 @@ ModelReport model_report(const ProjectPaths& paths, const Kit& kit, const std::v
                     std::string levels;
                     for (const auto& fitted : model.fitted)
                         if (fitted.state == largest.state) levels = fitted.levels;
-                    // grid values at or below zero, which the model takes as the floor
-                    std::set<unsigned> disabled;
-                    for (const auto& [output, states] : shape.three_state) disabled.insert(states.begin(), states.end());
-                    std::size_t floored = 0;
-                    for (const auto& point : measurement.points) {
-                        bool on_grid = std::count(model.temperatures.begin(), model.temperatures.end(), point.temperature) &&
-                                       std::count(model.voltages.begin(), model.voltages.end(), point.voltage);
-                        bool fitted = point.condition == "held" || (point.condition.empty() && !disabled.count(point.state));
-                        floored += on_grid && fitted && point.power <= 0.0;
-                    }
                     residuals += fmt::format("| {} | {} | {} | {} | {} | {:.3f} | {:.2f} | {} ({}){} |\n", short_cell(cell),
-                                             netlist, process, model.fitted.size(), floored, largest.value,
+                                             netlist, process, model.fitted.size(), model.floor_values, largest.value,
                                              std::exp(largest.value), largest.state, levels,
                                              largest.condition == Condition::free
                                                  ? ""
@@ -107,7 +97,7 @@ ModelReport model_report(const ProjectPaths& paths, const Kit& kit, const std::v
                                               record.temperatures.size(), record.voltages.size(), worst_mid);
 
                     // the gate
-                    auto judged = judge_unseen(paths, cell, netlist, process, shape, plan);
+                    auto judged = judge_unseen(model, measurement, shape, plan);
                     if (!judged.error.empty()) throw std::runtime_error(judged.error);
                     std::string verdict = judged.passed() ? "met" : fmt::format("missed in {} values", judged.misses.size());
                     if (judged.passed()) ++passed;

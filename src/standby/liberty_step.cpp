@@ -126,13 +126,14 @@ WriteResult write_standby_liberty(const ProjectPaths& paths, const Kit& kit, con
             if (model_plan) {
                 CellShape shape{inputs.size(), three_state};
                 for (const auto& process : processes_of(corners)) try {
-                    auto unseen = judge_unseen(paths, cell, netlist, process, shape, *model_plan);
+                    auto model = load_cell_model(paths, by_process[process], cell, netlist, process, shape);
+                    auto unseen = judge_unseen(model, by_process[process], shape, *model_plan);
                     if (!unseen.error.empty()) throw std::runtime_error("unseen points: " + unseen.error);
                     if (!unseen.misses.empty())
                         throw std::runtime_error(fmt::format("the model misses {} of {} values at the unseen points, "
                                                              "worst {}", unseen.misses.size(), unseen.compared,
                                                              unseen.worst->describe()));
-                    models[process] = load_cell_model(paths, cell, netlist, process, shape);
+                    models[process] = std::move(model);
                 } catch (const std::exception& error) {
                     model_problems[process] = error.what();
                 }

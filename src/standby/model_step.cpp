@@ -124,10 +124,9 @@ CellShape cell_shape(const ProjectPaths& paths, const Kit& kit, const std::strin
     return {plan.inputs.size(), three_state_outputs(kit, plan, paths.templates(), paths.runs() / "verilog" / cell)};
 }
 
-CellModel load_cell_model(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
-                          const std::string& process, const CellShape& shape) {
+CellModel load_cell_model(const ProjectPaths& paths, const Measurement& measurement, const std::string& cell,
+                          const std::string& netlist, const std::string& process, const CellShape& shape) {
     auto record = load_model_record(model_record_file(paths.store(), netlist, cell, process));
-    auto measurement = load_measurement(store_file(paths.store(), netlist, cell, process));
     return fit_cell_model(measurement, cell, netlist, process, record.temperatures, record.voltages,
                           shape.input_count, shape.three_state);
 }
@@ -209,6 +208,7 @@ RefineResult refine_models(const ProjectPaths& paths, const Kit& kit, const std:
 
                     std::lock_guard<std::mutex> guard(lock);
                     result.sessions += sessions;
+                    result.records.emplace_back(fmt::format("{} {} {}", cell, netlist, process), record);
                     if (!record.rounds.back().misses.empty())
                         result.errors.push_back(fmt::format("{}: a midpoint still misses half the model's bound after "
                                                             "{} rounds of refinement: {}",
@@ -226,18 +226,16 @@ RefineResult refine_models(const ProjectPaths& paths, const Kit& kit, const std:
     return result;
 }
 
-UnseenResult judge_unseen(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
-                          const std::string& process, const CellShape& shape, const ModelPlan& plan) {
-    UnseenResult result{cell, netlist, process, 0, {}, {}, {}};
+UnseenResult judge_unseen(const CellModel& model, const Measurement& measurement, const CellShape& shape,
+                          const ModelPlan& plan) {
+    UnseenResult result{model.cell, model.netlist, model.process, 0, {}, {}, {}};
     try {
-        auto model = load_cell_model(paths, cell, netlist, process, shape);
         // refinement adds midpoints only, but a point on the model's axes would no longer be unseen
         for (const auto& [temperature, voltage] : plan.unseen)
             if (std::count(model.temperatures.begin(), model.temperatures.end(), temperature) ||
                 std::count(model.voltages.begin(), model.voltages.end(), voltage))
                 throw std::runtime_error(fmt::format("unseen point {:g} C, {:g} V lies on the model's grid",
                                                      temperature, voltage));
-        auto measurement = load_measurement(store_file(paths.store(), netlist, cell, process));
         auto comparison = compare_with_direct(model, measurement, plan.unseen, shape.three_state, ModelBound{});
         result.compared = comparison.errors.size();
         result.worst = comparison.worst();

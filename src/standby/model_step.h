@@ -55,6 +55,7 @@ struct RefineResult {
     std::vector<std::string> errors;
     int sessions = 0;
     std::string pool;
+    std::vector<std::pair<std::string, ModelRecord>> records;  // "CELL NETLIST PROCESS" and its record, as saved
 };
 
 // Checks each model at its midpoints at half the model's bound, and where one misses, adds its temperature
@@ -71,9 +72,10 @@ struct CellShape {
 };
 CellShape cell_shape(const ProjectPaths& paths, const Kit& kit, const std::string& cell, const std::string& netlist);
 
-// The model of one cell, netlist and process over the axes of its record
-CellModel load_cell_model(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
-                          const std::string& process, const CellShape& shape);
+// The model of one cell, netlist and process over the axes of its record, fitted on the store's measurement
+// of that cell, netlist and process
+CellModel load_cell_model(const ProjectPaths& paths, const Measurement& measurement, const std::string& cell,
+                          const std::string& netlist, const std::string& process, const CellShape& shape);
 
 // The model at the unseen points against the direct runs of the store
 struct UnseenResult {
@@ -87,7 +89,7 @@ struct UnseenResult {
     bool passed() const { return error.empty() && misses.empty() && worst.has_value(); }
 };
 
-UnseenResult judge_unseen(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
-                          const std::string& process, const CellShape& shape, const ModelPlan& plan);
+UnseenResult judge_unseen(const CellModel& model, const Measurement& measurement, const CellShape& shape,
+                          const ModelPlan& plan);
 
 }  // namespace idle_nadir
