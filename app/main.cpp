@@ -36,6 +36,7 @@ struct Options {
     std::string audit_set = "config/audit.toml";
     std::string cell_list = "config/cells.toml";
     std::string model_corners = "config/model_corners.toml";
+    std::string mechanism_corners = "config/mechanism.toml";
     std::vector<std::string> cells;
     unsigned workers = 2;
 };
@@ -54,6 +55,9 @@ void add_common(CLI::App* command, Options& options) {
     command->add_option("--cell", options.cells, "cell to run instead of the default list");
     command->add_option("--model-corners", options.model_corners,
                         "TOML file with the corners that the model writes off its grid")
+        ->capture_default_str();
+    command->add_option("--mechanism-corners", options.mechanism_corners,
+                        "TOML file with the corners whose every state is split into its leakage mechanisms")
         ->capture_default_str();
 }
 
@@ -126,6 +130,8 @@ int main(int argc, char** argv) {
     std::string deck_netlist = "plain";
     deck_command->add_option("--netlist", deck_netlist, "plain or extracted")->capture_default_str();
     std::string deck_corners;
+    bool deck_breakdown = false;
+    deck_command->add_flag("--breakdown", deck_breakdown, "split every point into its leakage mechanisms");
     deck_command->add_option("--state", deck_states, "input states, bit i for input i in port order");
     deck_command->add_option("--corners", deck_corners,
                              "TOML file with [[corner]] entries: every state at each corner of the process, "
@@ -202,6 +208,7 @@ int main(int argc, char** argv) {
             for (auto temperature : deck_temperatures)
                 for (auto voltage : deck_voltages)
                     for (auto state : deck_states) plan.points.push_back({state, temperature, voltage});
+            for (auto& point : plan.points) point.breakdown = deck_breakdown;
 
             // a three-state output is held and forced in the same session, as characterise runs it
             auto three_state = three_state_outputs(kit, plan, paths.templates(), paths.runs() / "verilog" / deck_cell);
@@ -384,7 +391,9 @@ int main(int argc, char** argv) {
                                 read_model_corners(options.model_corners)};
 
             start = std::chrono::steady_clock::now();
-            auto result = characterise(paths, kit, cells, options.netlists, written, audited, model, options.workers);
+            auto breakdown = read_corners(options.mechanism_corners);
+            auto result = characterise(paths, kit, cells, options.netlists, written, audited, model, breakdown,
+                                       options.workers);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             fmt::print("characterised {} cells at {} written and {} audited corners and {} model points in {} sessions, "
                        "{:.1f} s on {} workers\n",

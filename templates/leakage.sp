@@ -17,6 +17,9 @@ VVNB vnb 0 0
 
 .control
 set num_threads=1
+* print gives nine digits and one line a vector, for the breakdown rows
+set numdgt=9
+set width=100000
 * End an op at a failed dynamic gmin stepping, which fails its point anyway, so that it leaves no vectors and the
 * script can retry it. dyngmin drops the true gmin stepping, and optran drops source stepping and the transient
 * fallback.
@@ -30,6 +33,7 @@ compose run_temp values {{run_temp}}
 compose run_vdd values {{run_vdd}}
 compose run_first values {{run_first}}
 compose run_last values {{run_last}}
+compose run_parts values {{run_parts}}
 {{hold_lists}}let attempts = {{attempts}}
 let runs = {{run_count}}
 let point_limit = {{point_count}}
@@ -88,6 +92,9 @@ while run < runs
         let solved = length(i(VVPWR))
         if solved > 0
           echo "@@check $&point {{supply_vectors}}"
+          * a breakdown point runs once more for its instance quantities, which are those of the last Newton
+          * iterate and so need a tight reltol
+{{breakdown}}
           break
         end
       end

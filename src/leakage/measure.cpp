@@ -35,6 +35,37 @@ std::string PointFailure::describe() const {
     return text;
 }
 
+Breakdown breakdown_of(const SessionPlan& plan, const PlannedPoint& point, const std::vector<double>& parts) {
+    auto layout = breakdown_layout(plan);
+    if (parts.size() != layout.vectors.size())
+        throw std::runtime_error(fmt::format("{}: a breakdown row of {} values where the plan prints {}", plan.cell,
+                                             parts.size(), layout.vectors.size()));
+
+    // sources: VPWR and VPB at the supply, VGND and VNB at 0 V, then VHOLD, then the inputs
+    Breakdown breakdown;
+    double delivered = -point.voltage * (parts[0] + parts[1]);
+    std::size_t at = supply_names().size();
+    if (!plan.held.empty()) {
+        delivered -= parts[at + 1] * parts[at];
+        at += 2;
+    }
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i, ++at)
+        delivered -= ((point.state >> i) & 1u ? point.voltage : 0.0) * parts[at];
+    breakdown.delivered = delivered;
+
+    std::map<std::string, double> voltage;
+    for (const auto& net : layout.nets) voltage[net] = parts[at++];
+    const auto quantities = instance_quantities().size();
+    for (const auto& device : plan.devices) {
+        TerminalVoltages terminals{voltage.at(device.nets[0]), voltage.at(device.nets[1]), voltage.at(device.nets[2]),
+                                   voltage.at(device.nets[3])};
+        std::vector<double> printed(parts.begin() + static_cast<long>(at), parts.begin() + static_cast<long>(at + quantities));
+        at += quantities;
+        breakdown.power += device_power(is_pmos_model(device.model), terminals, instance_currents(printed));
+    }
+    return breakdown;
+}
+
 void append_measurement(Measurement& into, const Measurement& more) {
     into.points.insert(into.points.end(), more.points.begin(), more.points.end());
     into.failures.insert(into.failures.end(), more.failures.begin(), more.failures.end());
@@ -51,6 +82,7 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
     std::vector<std::size_t> next(count, 0);   // the ladder step of each point's next attempt
     std::vector<std::vector<std::string>> reasons(count);
     std::vector<std::optional<MeasuredPoint>> accepted(count);
+    std::vector<std::optional<std::string>> breakdown_failure(count);
 
     auto source_of = [&](std::size_t index) -> std::optional<std::size_t> {
         const auto& point = plan.points[index];
@@ -97,6 +129,7 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
         // judge each point at its last attempt, free points first, since a forced point needs its level
         std::vector<std::optional<MeasuredPoint>> solved(original.size());
         std::vector<std::optional<std::string>> failed(original.size());
+        std::vector<std::optional<std::string>> breakdown_failed(original.size());
         for (std::size_t k = 0; k < original.size(); ++k) {
             auto index = original[k];
             const auto& point = reading.points[k];
@@ -154,6 +187,29 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             measured.power = leakage_power(point.supply, planned.voltage, measured.held_current, measured.hold_voltage);
             measured.power_at_ten_gmin =
                 leakage_power(point.supply_check, planned.voltage, point.held_check, measured.hold_voltage);
+
+            // the breakdown, with the point's own convergence checks and then Tellegen's sum
+            if (planned.breakdown) {
+                std::optional<std::string> why;
+                if (!point.breakdown_convergence.empty()) why = "no convergence: " + point.breakdown_convergence;
+                else if (point.parts.empty()) why = "no operating point";
+                std::vector<double> parts_sources, parts_inputs;
+                if (!why) {
+                    parts_sources.assign(point.parts.begin(), point.parts.begin() + 4);
+                    if (holds) parts_sources.push_back(point.parts[4]);
+                    auto first_input = point.parts.begin() + static_cast<long>(holds ? 6 : 4);
+                    parts_inputs.assign(first_input, first_input + static_cast<long>(plan.inputs.size()));
+                    why = check_current_sum(parts_sources);
+                }
+                if (!why) why = check_input_currents(parts_sources, parts_inputs, plan.inputs);
+                if (!why) {
+                    auto breakdown = breakdown_of(plan, planned, point.parts);
+                    why = check_tellegen(breakdown.power.total(), breakdown.delivered, planned.voltage);
+                    measured.breakdown = breakdown;
+                }
+                if (why) breakdown_failed[k] = fmt::format("gmin {:g}, breakdown at reltol {:g}: {}", gmin,
+                                                           breakdown_reltol, *why);
+            }
             solved[k] = measured;
         }
 
@@ -162,6 +218,7 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             if (!member[index]) continue;
             if (solved[k]) {
                 accepted[index] = solved[k];
+                breakdown_failure[index] = breakdown_failed[k];
                 continue;
             }
             reasons[index].push_back(*failed[k]);
@@ -177,8 +234,10 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
                             holds ? plan.held : std::string(), planned.condition,
                             planned.condition == "held" ? planned.hold_voltage : 0.0, std::move(why)};
     };
-    for (std::size_t i = 0; i < count; ++i)
+    for (std::size_t i = 0; i < count; ++i) {
         if (!accepted[i]) measurement.failures.push_back(failure_of(i, reasons[i]));
+        else if (breakdown_failure[i]) measurement.failures.push_back(failure_of(i, {*breakdown_failure[i]}));
+    }
 
     // gmin check on the least-leaking state of each (T, V) and condition
     std::map<std::tuple<double, double, std::string>, std::size_t> least;

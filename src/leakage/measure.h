@@ -1,16 +1,24 @@
 // Leakage of every planned point, through the gmin ladder
 #pragma once
 
+#include "leakage/mechanism.h"
 #include "sim/deck.h"
 #include "sim/messages.h"
 
 #include <array>
 #include <functional>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
 namespace idle_nadir {
+
+// A breakdown point solved again at breakdown_reltol, its devices' powers summed by mechanism
+struct Breakdown {
+    MechanismPower power;
+    double delivered = 0.0;              // by every source at that solve, the input sources included
+};
 
 struct MeasuredPoint {
     std::string cell;
@@ -32,6 +40,7 @@ struct MeasuredPoint {
     double gmin = 0.0;
     double power = 0.0;                  // delivered by the four supplies and the holding source
     double power_at_ten_gmin = 0.0;
+    std::optional<Breakdown> breakdown;  // at the plan's breakdown points
 };
 
 // A point that no step of the ladder accepts, or a corner whose gmin check fails
@@ -59,6 +68,10 @@ struct Measurement {
     std::string simulator;               // as `ngspice --version` names itself
     std::string finished_utc;            // when the store file was written
 };
+
+// The breakdown of one point from its printed row in breakdown_layout order. The sources' power uses the
+// planned supply and input levels and the printed hold voltage. Throws on a row of another length.
+Breakdown breakdown_of(const SessionPlan& plan, const PlannedPoint& point, const std::vector<double>& parts);
 
 // Points, failures, messages and sessions of `more` added to `into`
 void append_measurement(Measurement& into, const Measurement& more);

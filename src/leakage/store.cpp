@@ -26,6 +26,13 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
         for (std::size_t i = 0; i < point.inputs.size(); ++i) inputs[point.inputs[i]] = point.input_current[i];
         json outputs = json::object();
         for (std::size_t i = 0; i < point.outputs.size(); ++i) outputs[point.outputs[i]] = point.output_voltage[i];
+        json breakdown = nullptr;
+        if (point.breakdown) {
+            const auto& power = point.breakdown->power;
+            breakdown = {{"channel", power.channel}, {"gidl", power.gidl}, {"gisl", power.gisl},
+                         {"junction", power.junction}, {"impact", power.impact}, {"gate", power.gate},
+                         {"delivered", point.breakdown->delivered}};
+        }
         points.push_back({
             {"cell", point.cell}, {"netlist", point.netlist}, {"process", point.process},
             {"temperature", point.temperature}, {"voltage", point.voltage},
@@ -34,6 +41,7 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
             {"supply_current", supplies}, {"input_current", inputs}, {"output_voltage", outputs},
             {"held", point.held}, {"condition", point.condition}, {"hold_voltage", point.hold_voltage}, {"held_current", point.held_current},
             {"gmin", point.gmin}, {"power", point.power}, {"power_at_ten_gmin", point.power_at_ten_gmin},
+            {"breakdown", breakdown},
         });
     }
     json failures = json::array();
@@ -80,6 +88,18 @@ Measurement load_measurement(const fs::path& file) {
             point.gmin = entry.at("gmin");
             point.power = entry.at("power");
             point.power_at_ten_gmin = entry.at("power_at_ten_gmin");
+            const auto& breakdown = entry.at("breakdown");
+            if (!breakdown.is_null()) {
+                Breakdown parts;
+                parts.power.channel = breakdown.at("channel");
+                parts.power.gidl = breakdown.at("gidl");
+                parts.power.gisl = breakdown.at("gisl");
+                parts.power.junction = breakdown.at("junction");
+                parts.power.impact = breakdown.at("impact");
+                parts.power.gate = breakdown.at("gate");
+                parts.delivered = breakdown.at("delivered");
+                point.breakdown = parts;
+            }
             measurement.points.push_back(point);
         }
         for (const auto& entry : document.at("failures")) {

@@ -1,5 +1,7 @@
 #include "sim/deck.h"
 
+#include "leakage/mechanism.h"
+
 #include <fmt/format.h>
 
 #include <algorithm>
@@ -16,6 +18,7 @@ struct Run {
     int mode;           // 0 free, 1 held at a rail, 2 forced to a floating level
     double hold_voltage;
     long source;        // the free point of the first state, in a forced run
+    bool breakdown;
     unsigned first;
     unsigned last;
 };
@@ -51,14 +54,14 @@ std::vector<Run> runs_of(const SessionPlan& plan) {
         if (!runs.empty()) {
             auto& run = runs.back();
             if (run.temperature == point.temperature && run.voltage == point.voltage && run.mode == mode &&
-                run.hold_voltage == hold && point.state == run.last + 1 &&
+                run.hold_voltage == hold && run.breakdown == point.breakdown && point.state == run.last + 1 &&
                 (mode != 2 || point.source == run.source + long(point.state - run.first))) {
                 run.last = point.state;
                 continue;
             }
         }
-        runs.push_back({point.temperature, point.voltage, mode, hold, mode == 2 ? point.source : -1L, point.state,
-                        point.state});
+        runs.push_back({point.temperature, point.voltage, mode, hold, mode == 2 ? point.source : -1L,
+                        point.breakdown, point.state, point.state});
     }
     return runs;
 }
@@ -70,7 +73,47 @@ std::string padded_list(const std::vector<Run>& runs, Field field) {
     return compose_values(values);
 }
 
+std::string lower(std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
 }  // namespace
+
+BreakdownLayout breakdown_layout(const SessionPlan& plan) {
+    BreakdownLayout layout;
+    for (const auto& supply : supply_names()) layout.vectors.push_back(fmt::format("i(V{})", supply));
+    if (!plan.held.empty()) {
+        layout.vectors.push_back(fmt::format("i({})", hold_source_name()));
+        layout.vectors.push_back("v(hold_node)");
+    }
+    for (const auto& input : plan.inputs) layout.vectors.push_back(fmt::format("i(V{})", input));
+    layout.sources = layout.vectors.size();
+
+    // a port is a node of the deck, any other net lives inside the instance
+    for (const auto& device : plan.devices)
+        for (const auto& net : device.nets) {
+            if (net.empty() || !is_word(std::string(1, net[0])) || net.find_first_of(" \t()[]") != std::string::npos)
+                throw std::runtime_error(fmt::format("{}: device {} has a terminal net '{}' that a deck cannot name",
+                                                     plan.cell, device.name, net));
+            if (std::find(layout.nets.begin(), layout.nets.end(), net) == layout.nets.end()) layout.nets.push_back(net);
+        }
+    for (const auto& net : layout.nets) {
+        bool port = std::find(plan.ports.begin(), plan.ports.end(), net) != plan.ports.end();
+        layout.vectors.push_back(port ? fmt::format("v({})", node_name(net)) : fmt::format("v(xdut.{})", lower(net)));
+    }
+
+    for (const auto& device : plan.devices) {
+        if (!is_word(device.name) || !is_word(device.model))
+            throw std::runtime_error(fmt::format("{}: device '{}' of model '{}' cannot be named in a deck", plan.cell,
+                                                 device.name, device.model));
+        is_pmos_model(device.model);
+        for (const auto& quantity : instance_quantities())
+            layout.vectors.push_back(
+                fmt::format("@m.xdut.{}.m{}[{}]", lower(device.name), lower(device.model), quantity));
+    }
+    return layout;
+}
 
 std::size_t source_count(const SessionPlan& plan) { return supply_names().size() + (plan.held.empty() ? 0 : 1); }
 
@@ -101,7 +144,8 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     // the script's own vectors, which a node of the same name would hide after an op
     static const std::vector<std::string> script_names{
         "point", "run", "runs", "state", "temperature", "supply", "step_gmin", "input_level", "hold_mode",
-        "hold_level", "attempt", "attempts", "dirty", "solved", "point_limit", "floating_level", "hold_node"};
+        "hold_level", "attempt", "attempts", "dirty", "solved", "point_limit", "floating_level", "hold_node",
+        "parts", "parts_run"};
     refuse_ports_named_like(plan.cell, plan.ports, script_names, "session");
 
     auto runs = runs_of(plan);
@@ -172,6 +216,36 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     supply_vectors.pop_back();
     row_vectors.pop_back();
 
+    // breakdown at reltol 1e-6, printed by print, which gives nine digits where echo gives six
+    std::string breakdown;
+    bool any_breakdown = std::any_of(runs.begin(), runs.end(), [](const Run& run) { return run.breakdown; });
+    if (any_breakdown) {
+        if (plan.devices.empty())
+            throw std::runtime_error(fmt::format("{}: breakdown points in a plan without its devices", plan.cell));
+        auto layout = breakdown_layout(plan);
+        breakdown += "let parts_run = run_parts[run]\n"
+                     "if parts_run > 0\n"
+                     "  let step_gmin = attempt_gmin[attempt]\n"
+                     "  option gmin = $&step_gmin\n";
+        breakdown += fmt::format("  option reltol = {:g}\n", breakdown_reltol);
+        breakdown += "  echo \"@@solve $&point\"\n"
+                     "  op\n"
+                     "  let solved = 0\n"
+                     "  let solved = length(i(VVPWR))\n"
+                     "  if solved > 0\n";
+        breakdown += fmt::format("    let parts = vector({})\n", layout.vectors.size());
+        for (std::size_t k = 0; k < layout.vectors.size(); ++k)
+            breakdown += fmt::format("    let parts[{}] = {}\n", k, layout.vectors[k]);
+        breakdown += "    echo \"@@parts $&point\"\n"
+                     "    print line parts\n"
+                     "  else\n"
+                     "    let dirty = 1\n"
+                     "  end\n"
+                     "  option reltol = 0.001\n"
+                     "  echo \"@@solved $&point\"\n"
+                     "end\n";
+    }
+
     auto indent = [](const std::string& text, std::size_t spaces) {
         std::string out, pad(spaces, ' ');
         std::size_t begin = 0;
@@ -201,12 +275,14 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         {"run_vdd", padded_list(runs, [](const Run& run) { return run.voltage; })},
         {"run_first", padded_list(runs, [](const Run& run) { return double(run.first); })},
         {"run_last", padded_list(runs, [](const Run& run) { return double(run.last); })},
+        {"run_parts", padded_list(runs, [](const Run& run) { return run.breakdown ? 1.0 : 0.0; })},
         {"run_count", std::to_string(runs.size())},
         {"point_count", std::to_string(plan.points.size())},
         {"point_alters", indent(point_alters, 4)},
         {"retry_alters", indent(point_alters, 8)},
         {"level_lets", indent(level_lets, 8)},
         {"level_store", indent(level_store, 8)},
+        {"breakdown", indent(breakdown, 10)},
         {"row_vectors", row_vectors},
         {"supply_vectors", supply_vectors},
     });

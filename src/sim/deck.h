@@ -3,6 +3,7 @@
 
 #include "sim/text.h"
 
+#include <array>
 #include <string>
 #include <vector>
 
@@ -15,6 +16,14 @@ struct PlannedPoint {
     double hold_voltage = 0.0;  // the rail that holds the plan's held output, in a "held" point
     std::string condition{};    // empty where the output is free, "held" at a rail, "forced" to a floating level
     long source = -1;           // a forced point's free point in the same plan, whose level it forces
+    bool breakdown = false;     // solved again at breakdown reltol, with every transistor's instance quantities
+};
+
+// A transistor of the cell's subcircuit, as the breakdown reads it
+struct PlanDevice {
+    std::string name;                  // X0, as the netlist names it
+    std::string model;                 // sky130_fd_pr__nfet_01v8
+    std::array<std::string, 4> nets;   // drain gate source bulk, as the subcircuit names them
 };
 
 struct SessionPlan {
@@ -31,7 +40,20 @@ struct SessionPlan {
     double gmin = 1e-18;        // of every point's first attempt
     std::vector<double> retries;  // gmin of each further attempt after an op that finds no operating point
     std::vector<PlannedPoint> points;  // the order the deck runs them in
+    std::vector<PlanDevice> devices;   // every transistor, for the breakdown points
 };
+
+// What a breakdown row prints, in order: the current of each source (the supplies, VHOLD and then the
+// voltage behind it where the plan holds an output, then each input), the voltage of each net, and then
+// every device's instance quantities
+struct BreakdownLayout {
+    std::size_t sources = 0;           // currents, with the hold voltage where there is one
+    std::vector<std::string> nets;     // subcircuit nets in the order of their first terminal
+    std::vector<std::string> vectors;  // the expression of every value
+};
+
+// Throws on a device whose terminals are not four nets, or whose model is neither an nfet nor a pfet
+BreakdownLayout breakdown_layout(const SessionPlan& plan);
 
 // The source that holds an output of a plan
 inline const char* hold_source_name() { return "VHOLD"; }

@@ -2,15 +2,11 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
 namespace idle_nadir {
-
-namespace {
-
-
-}  // namespace
 
 SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
                                     const std::vector<MessagePattern>& patterns) {
@@ -21,6 +17,9 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
     const std::size_t outputs = plan.outputs.size();
     const std::size_t sources = source_count(plan);
     const std::size_t attempts = attempt_gmin(plan).size();
+    bool any_breakdown = std::any_of(plan.points.begin(), plan.points.end(),
+                                     [](const PlannedPoint& point) { return point.breakdown; });
+    const std::size_t part_count = any_breakdown ? breakdown_layout(plan).vectors.size() : 0;
     long current = -1;        // point whose markers are open
     std::size_t next = 0;     // next planned point
     bool done = false;
@@ -80,9 +79,30 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
                 ++point.attempt;
                 continue;
             }
+            if (marker == "@@solve") {
+                if (!planned.breakdown) fail("breakdown of a point that the plan does not break down", line);
+                if (!point.has_check || point.breakdown_open || point.has_breakdown)
+                    fail("breakdown marker out of order", line);
+                point.breakdown_open = true;
+                continue;
+            }
+            if (marker == "@@parts") {
+                if (!point.breakdown_open || point.parts_next || !point.parts.empty())
+                    fail("breakdown row marker out of order", line);
+                point.parts_next = true;
+                continue;
+            }
+            if (marker == "@@solved") {
+                if (!point.breakdown_open || point.parts_next) fail("breakdown closed out of order", line);
+                point.breakdown_open = false;
+                point.has_breakdown = true;
+                continue;
+            }
             if (marker == "@@end") {
                 if (point.convergence.empty() && (!point.has_row || !point.has_check))
                     fail("point ended without its rows", line);
+                if (point.breakdown_open || (planned.breakdown && point.has_check && !point.has_breakdown))
+                    fail("point ended without its breakdown", line);
                 if (!point.has_row && point.attempt + 1 < attempts)
                     fail("point ended after an op that found no operating point, without its retries", line);
                 current = -1;
@@ -135,6 +155,33 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
                 continue;
             }
             fail("unknown marker", line);
+        }
+
+        if (current >= 0 && reading.points[static_cast<std::size_t>(current)].breakdown_open) {
+            auto& point = reading.points[static_cast<std::size_t>(current)];
+            if (point.parts_next) {
+                // print line gives "parts = ( v0 v1 ... )"
+                auto fields = split_words(line);
+                if (fields.size() < 4 || fields[0] != "parts" || fields[1] != "=" || fields[2] != "(" ||
+                    fields.back() != ")")
+                    fail("breakdown row that is not the parts vector", line);
+                for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
+                    double value = 0;
+                    if (!parse_number(fields[i], value)) fail("breakdown value that does not parse", line);
+                    point.parts.push_back(value);
+                }
+                if (point.parts.size() != part_count)
+                    fail(fmt::format("breakdown row of {} values where the plan prints {}", point.parts.size(),
+                                     part_count), line);
+                point.parts_next = false;
+                continue;
+            }
+            if (!point.breakdown_convergence.empty()) continue;
+            auto* known = classify(patterns, line);
+            if (!known) fail("message that no known pattern matches", line);
+            if (known->kind == MessageKind::Convergence) point.breakdown_convergence = line;
+            else if (known->kind == MessageKind::Counted) ++reading.counted[known->text];
+            continue;
         }
 
         auto* known = classify(patterns, line);

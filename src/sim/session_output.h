@@ -29,6 +29,11 @@ struct PointReading {
     bool has_check = false;
     std::array<double, 4> supply_check{};  // the same at ten times gmin
     double held_check = 0.0;
+    bool breakdown_open = false;         // between its @@solve and @@solved markers
+    bool has_breakdown = false;          // the breakdown's markers came and closed
+    std::string breakdown_convergence;   // first convergence message of the breakdown's op, if any
+    std::vector<double> parts;           // the breakdown row, empty where its op found no operating point
+    bool parts_next = false;             // the next line is the breakdown row
 };
 
 struct SessionReading {
@@ -37,7 +42,8 @@ struct SessionReading {
 };
 
 // Every line must be a marker, a row, or a known message; rows come in the planned order. A point may
-// make further attempts at the plan's retries, each after an op that found no operating point.
+// make further attempts at the plan's retries, each after an op that found no operating point. A breakdown
+// point that printed its check row must then print its breakdown, with breakdown_layout's count of values.
 SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
                                     const std::vector<MessagePattern>& patterns);
 

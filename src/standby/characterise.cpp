@@ -103,12 +103,31 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistF
     for (const auto& point : further)
         if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
     plan.points = full_plan(plan.inputs.size(), points);
+    for (const auto& device : subckt.devices) {
+        if (device.nodes.size() != 4)
+            throw std::runtime_error(fmt::format("{}: device {} has {} terminals, not four", cell, device.name,
+                                                 device.nodes.size()));
+        plan.devices.push_back({device.name, device.model, {device.nodes[0], device.nodes[1], device.nodes[2], device.nodes[3]}});
+    }
     return plan;
+}
+
+void mark_breakdown(SessionPlan& plan, const std::vector<Corner>& breakdown) {
+    for (const auto& corner : breakdown) {
+        if (corner.process != plan.process) continue;
+        bool found = false;
+        for (auto& point : plan.points)
+            if (point.temperature == corner.temperature && point.voltage == corner.voltage) point.breakdown = found = true;
+        if (!found)
+            throw std::runtime_error(fmt::format("{} {}: breakdown corner {} is not a point of the session", plan.cell,
+                                                 plan.netlist, corner.name));
+    }
 }
 
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& written,
-                                const std::vector<Corner>& audited, const ModelSessions& model, unsigned workers) {
+                                const std::vector<Corner>& audited, const ModelSessions& model,
+                                const std::vector<Corner>& breakdown, unsigned workers) {
     auto corners = merge_corners(written, audited);
     auto template_text = read_text(paths.templates() / "leakage.sp");
     auto capacitance_template = read_text(paths.templates() / "capacitance.sp");
@@ -130,6 +149,7 @@ CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const
                 bool gridded = std::count(model.processes.begin(), model.processes.end(), process) > 0;
                 plans.push_back(plan_session(kit, cell, source, process, corners,
                                              gridded ? model.points : std::vector<std::pair<double, double>>{}));
+                mark_breakdown(plans.back(), breakdown);
             }
 
             // three-state outputs, once a cell, since both netlists share the state numbering

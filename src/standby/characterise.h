@@ -45,6 +45,10 @@ SessionPlan plan_session(const Kit& kit, const std::string& cell, const NetlistF
                          const std::string& process, const std::vector<Corner>& corners,
                          const std::vector<std::pair<double, double>>& further = {});
 
+// Marks every point of the plan at a breakdown corner of its process. A corner of the process that the plan
+// does not hold throws, since the breakdown adds no session of its own.
+void mark_breakdown(SessionPlan& plan, const std::vector<Corner>& breakdown);
+
 struct CharacteriseResult {
     std::vector<std::string> errors;      // session errors and failed points, by name
     int sessions = 0;
@@ -61,11 +65,12 @@ struct ModelSessions {
 
 // One job per cell, netlist and process on the pool; each result goes to the store. Every state is measured
 // at the written corners, at the audited ones and at the model's points, in the same session, and pin
-// capacitance at the written corners and the model's corners.
+// capacitance at the written corners and the model's corners. Every state at a breakdown corner is also
+// split into its mechanisms.
 CharacteriseResult characterise(const ProjectPaths& paths, const Kit& kit, const std::vector<std::string>& cells,
                                 const std::vector<std::string>& netlists, const std::vector<Corner>& written,
                                 const std::vector<Corner>& audited, const ModelSessions& model = {},
-                                unsigned workers = 2);
+                                const std::vector<Corner>& breakdown = {}, unsigned workers = 2);
 
 // From the truth table of the kit's Verilog model, run in Icarus Verilog in folder. States follow
 // the plan's inputs, which are in the plain netlist's port order for every netlist.

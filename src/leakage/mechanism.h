@@ -1,0 +1,84 @@
+// Leakage of one state by mechanism, from the BSIM4 instance currents of every transistor
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace idle_nadir {
+
+// The instance quantities of one transistor as ngspice prints them after an op. ngspice normalises a PMOS's
+// values by type, so neither polarity follows terminal signs. `id` flows from the effective drain (the
+// higher terminal of an NMOS, the lower of a PMOS) and keeps its sign in reverse conduction. `isub` leaves
+// at the effective drain into the bulk. A positive `igidl` flows from drain to bulk of an NMOS and from
+// bulk to drain of a PMOS, `igisl` likewise at the source, and a reverse-biased junction reads negative.
+// `ibd` and `ibs` already hold the junction's gmin conductance.
+struct InstanceCurrents {
+    double channel = 0.0;          // id
+    double gidl = 0.0;             // igidl
+    double gisl = 0.0;             // igisl
+    double drain_junction = 0.0;   // ibd
+    double source_junction = 0.0;  // ibs
+    double impact = 0.0;           // isub
+    double gate_source = 0.0;      // igs
+    double gate_drain = 0.0;       // igd
+    double gate_bulk = 0.0;        // igb
+    double gate_channel_source = 0.0;  // igcs
+    double gate_channel_drain = 0.0;   // igcd
+};
+
+// The quantities in the order that a breakdown row prints them for each device
+const std::vector<std::string>& instance_quantities();
+
+// From the printed quantities in instance_quantities() order; a count that differs throws
+InstanceCurrents instance_currents(const std::vector<double>& printed);
+
+struct TerminalVoltages {
+    double drain = 0.0;
+    double gate = 0.0;
+    double source = 0.0;
+    double bulk = 0.0;
+};
+
+// Power of each mechanism in watts, each current times the voltage across the terminals that it joins
+struct MechanismPower {
+    double channel = 0.0;
+    double gidl = 0.0;
+    double gisl = 0.0;
+    double junction = 0.0;
+    double impact = 0.0;
+    double gate = 0.0;
+
+    double gate_induced() const { return gidl + gisl; }
+    double other() const { return impact + gate; }
+    double total() const { return channel + gidl + gisl + junction + impact + gate; }
+    MechanismPower& operator+=(const MechanismPower& more);
+};
+
+// The gate currents are zero throughout this kit (`igcmod` and `igbmod` are 0). They count from the gate
+// to the terminal that each one names, as BSIM4 defines them for an NMOS, and no deck has checked that
+// sign on a model that computes them.
+MechanismPower device_power(bool pmos, const TerminalVoltages& voltage, const InstanceCurrents& current);
+
+// A transistor's polarity from its kit model name; a name with neither nfet nor pfet throws
+bool is_pmos_model(const std::string& model);
+
+// The mechanisms that the report shares a state among. GIDL holds GISL too.
+enum class Mechanism { channel, gate_induced, junction, other };
+
+std::string mechanism_name(Mechanism mechanism);
+
+// The mechanism with the largest power; the first of equal ones in enum order
+Mechanism dominant_mechanism(const MechanismPower& power);
+
+// Tellegen's sum: the devices' powers against the power that all sources deliver, the input sources
+// included, within tellegen_ampere times the supply
+constexpr double tellegen_ampere = 1e-14;
+
+// The breakdown points are solved again at this reltol, since the instance quantities are those of the
+// last Newton iterate (design review M5)
+constexpr double breakdown_reltol = 1e-6;
+
+std::optional<std::string> check_tellegen(double devices, double delivered, double supply);
+
+}  // namespace idle_nadir
