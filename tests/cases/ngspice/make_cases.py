@@ -17,11 +17,11 @@ tool = root / "build" / "idle-nadir"
 cell = "sky130_fd_sc_hd__a2111oi_1"
 
 
-def session(process):
-    deck = subprocess.run([str(tool), "deck", "--cell", cell, "--process", process, "--state", "0", "1", "2",
-                           "--temperature", "125", "--voltage", "1.6"],
+def session(process, name=None, states=("0", "1", "2"), temperature="125", voltage="1.6", extra=()):
+    deck = subprocess.run([str(tool), "deck", "--cell", cell, "--process", process, "--state", *states,
+                           "--temperature", temperature, "--voltage", voltage, *extra],
                           cwd=root, check=True, capture_output=True, text=True).stdout
-    (here / f"session_{process}.sp").write_text(deck)
+    (here / f"{name or 'session_' + process}.sp").write_text(deck)
     with tempfile.TemporaryDirectory() as folder:
         shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/spinit",
                     pathlib.Path(folder) / ".spiceinit")
@@ -119,3 +119,18 @@ save("true_gmin_completed.out", [x for line in lines for x in (
 ff = session("ff").split("\n")
 first = ff.index("@@start 0")
 save("eta0_ff.out", ff[:first] + ["Warning: Eta0 = -0.0328 is negative."] * 6 + ff[first:])
+
+# the breakdown of every input high and every input low at tt, 25 C and 1.80 V, and its faults
+breakdown = session("tt", "breakdown_tt", ("31", "0"), "25", "1.8", ("--breakdown",))
+(here / "breakdown_tt.out").write_text(breakdown)
+lines = breakdown.split("\n")
+parts0 = lines[lines.index("@@parts 0") + 1]
+values = parts0.split()
+save("breakdown_missing_row.out", [line for line in lines if line != parts0])
+save("breakdown_garbled_row.out", [line.replace(values[5], values[5][:-1] + "l") if line == parts0 else line
+                                   for line in lines])
+save("breakdown_short_row.out", [" ".join(values[:-2] + [values[-1]]) if line == parts0 else line for line in lines])
+solve, solved = lines.index("@@solve 0"), lines.index("@@solved 0")
+save("breakdown_left_out.out", lines[:solve] + lines[solved + 1:])
+save("breakdown_failed_op.out", lines[:solve + 1] + [line.replace("125.000000", "25.000000") for line in failed_op] +
+     lines[solved:])

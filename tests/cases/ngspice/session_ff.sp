@@ -22,6 +22,9 @@ Xdut a1 a2 b1 c1 d1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a2111oi_1
 
 .control
 set num_threads=1
+* print gives nine digits and one line a vector, for the breakdown rows
+set numdgt=9
+set width=100000
 * End an op at a failed dynamic gmin stepping, which fails its point anyway, so that it leaves no vectors and the
 * script can retry it. dyngmin drops the true gmin stepping, and optran drops source stepping and the transient
 * fallback.
@@ -35,6 +38,7 @@ compose run_temp values (125) (125)
 compose run_vdd values (1.6) (1.6)
 compose run_first values (0) (0)
 compose run_last values (2) (2)
+compose run_parts values (0) (0)
 let attempts = 4
 let runs = 1
 let point_limit = 3
@@ -112,6 +116,9 @@ while run < runs
         let solved = length(i(VVPWR))
         if solved > 0
           echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"
+          * a breakdown point runs once more for its instance quantities, which are those of the last Newton
+          * iterate and so need a tight reltol
+
           break
         end
       end

@@ -1,0 +1,336 @@
+// Powers by mechanism, Tellegen's sum and the breakdown rows of a session
+#include "leakage/mechanism.h"
+#include "leakage/store.h"
+#include "sim/session_output.h"
+#include "standby/characterise.h"
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <nlohmann/json.hpp>
+
+using namespace idle_nadir;
+using namespace idle_nadir::testing;
+
+namespace {
+
+// Every current distinct, so that a swapped terminal or quantity moves a power
+InstanceCurrents distinct_currents() {
+    InstanceCurrents current;
+    current.channel = 2.0e-13;
+    current.gidl = 3.0e-15;
+    current.gisl = 5.0e-16;
+    current.drain_junction = -1.1e-14;
+    current.source_junction = -7.0e-17;
+    current.impact = 1.3e-16;
+    return current;
+}
+
+void expect_power(const MechanismPower& power, double channel, double gidl, double gisl, double junction,
+                  double impact) {
+    const double tight = 1e-9;
+    EXPECT_NEAR(power.channel, channel, tight * std::fabs(channel) + 1e-30);
+    EXPECT_NEAR(power.gidl, gidl, tight * std::fabs(gidl) + 1e-30);
+    EXPECT_NEAR(power.gisl, gisl, tight * std::fabs(gisl) + 1e-30);
+    EXPECT_NEAR(power.junction, junction, tight * std::fabs(junction) + 1e-30);
+    EXPECT_NEAR(power.impact, impact, tight * std::fabs(impact) + 1e-30);
+    EXPECT_EQ(power.gate, 0.0);
+}
+
+// The breakdown session of a2111oi_1 at tt, 25 C and 1.80 V, states 31 and 0, as make_cases.py renders it
+SessionPlan breakdown_plan() {
+    SessionPlan plan;
+    plan.cell = "sky130_fd_sc_hd__a2111oi_1";
+    plan.netlist = "plain";
+    plan.process = "tt";
+    plan.models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+    plan.netlist_file = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    plan.ports = {"A1", "A2", "B1", "C1", "D1", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    plan.inputs = {"A1", "A2", "B1", "C1", "D1"};
+    plan.outputs = {"Y"};
+    const std::string n = "sky130_fd_pr__nfet_01v8", p = "sky130_fd_pr__pfet_01v8_hvt";
+    plan.devices = {{"X0", n, {"Y", "C1", "VGND", "VNB"}},
+                    {"X1", n, {"VGND", "B1", "Y", "VNB"}},
+                    {"X2", p, {"a_316_297#", "B1", "a_420_297#", "VPB"}},
+                    {"X3", n, {"Y", "A1", "a_568_47#", "VNB"}},
+                    {"X4", p, {"Y", "D1", "a_217_297#", "VPB"}},
+                    {"X5", p, {"a_420_297#", "A1", "VPWR", "VPB"}},
+                    {"X6", n, {"a_568_47#", "A2", "VGND", "VNB"}},
+                    {"X7", n, {"VGND", "D1", "Y", "VNB"}},
+                    {"X8", p, {"a_217_297#", "C1", "a_316_297#", "VPB"}},
+                    {"X9", p, {"VPWR", "A2", "a_420_297#", "VPB"}}};
+    plan.points = {{31, 25, 1.8}, {0, 25, 1.8}};
+    for (auto& point : plan.points) point.breakdown = true;
+    return ladder_session(plan, 0);
+}
+
+SessionReading parse_breakdown(const std::string& file) {
+    return parse_session_output(read_text(cases() / "ngspice" / file), breakdown_plan(), patterns());
+}
+
+Measurement measure_canned(const std::string& file) {
+    auto canned = read_text(cases() / "ngspice" / file);
+    return measure(breakdown_plan(), leakage_template(), patterns(),
+                   [&](const std::string&, const std::string&) { return canned; });
+}
+
+}  // namespace
+
+// one transistor, forward and reverse, against a hand calculation
+
+TEST(DevicePower, NmosForward) {
+    // drain 1.80 V, gate, source and bulk at 0 V
+    auto power = device_power(false, {1.8, 0.0, 0.0, 0.0}, distinct_currents());
+    expect_power(power, 2.0e-13 * 1.8, 3.0e-15 * 1.8, 0.0, 1.1e-14 * 1.8, 1.3e-16 * 1.8);
+}
+
+TEST(DevicePower, NmosReverse) {
+    // drain and source swapped: id keeps its sign, isub leaves at the source, the source junction is reversed
+    auto power = device_power(false, {0.0, 0.0, 1.8, 0.0}, distinct_currents());
+    expect_power(power, 2.0e-13 * 1.8, 0.0, 5.0e-16 * 1.8, 7.0e-17 * 1.8, 1.3e-16 * 1.8);
+}
+
+TEST(DevicePower, PmosForward) {
+    // source and bulk at 1.60 V, drain at 0.2 V, gate at 1.60 V
+    auto power = device_power(true, {0.2, 1.6, 1.6, 1.6}, distinct_currents());
+    expect_power(power, 2.0e-13 * 1.4, 3.0e-15 * 1.4, 0.0, 1.1e-14 * 1.4, 1.3e-16 * 1.4);
+}
+
+TEST(DevicePower, PmosReverse) {
+    // drain at the supply and source low: the effective drain is the source, the lower terminal
+    auto power = device_power(true, {1.6, 1.6, 0.2, 1.6}, distinct_currents());
+    expect_power(power, 2.0e-13 * 1.4, 0.0, 5.0e-16 * 1.4, 7.0e-17 * 1.4, 1.3e-16 * 1.4);
+}
+
+TEST(DevicePower, GateCurrentsCountFromTheGate) {
+    InstanceCurrents current;
+    current.gate_source = 1e-15;
+    current.gate_bulk = 2e-16;
+    auto power = device_power(false, {1.8, 1.8, 0.0, 0.0}, current);
+    EXPECT_NEAR(power.gate, 1e-15 * 1.8 + 2e-16 * 1.8, 1e-30);
+    EXPECT_NEAR(power.other(), power.gate, 1e-30);
+}
+
+TEST(DevicePower, QuantitiesInTheirPrintedOrder) {
+    std::vector<double> printed{1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11};
+    auto current = instance_currents(printed);
+    EXPECT_EQ(current.channel, 1);
+    EXPECT_EQ(current.gidl, 2);
+    EXPECT_EQ(current.gisl, 3);
+    EXPECT_EQ(current.drain_junction, 4);
+    EXPECT_EQ(current.source_junction, 5);
+    EXPECT_EQ(current.impact, 6);
+    EXPECT_EQ(current.gate_channel_drain, 11);
+    EXPECT_EQ(instance_quantities().size(), printed.size());
+    printed.pop_back();
+    EXPECT_THROW(instance_currents(printed), std::runtime_error);
+}
+
+TEST(DevicePower, PolarityFromTheModelName) {
+    EXPECT_FALSE(is_pmos_model("sky130_fd_pr__nfet_01v8"));
+    EXPECT_TRUE(is_pmos_model("sky130_fd_pr__pfet_01v8_hvt"));
+    EXPECT_TRUE(is_pmos_model("sky130_fd_pr__special_pfet_01v8_hvt"));
+    EXPECT_THROW(is_pmos_model("sky130_fd_pr__res_generic_po"), std::runtime_error);
+    EXPECT_THROW(is_pmos_model("nfet_pfet"), std::runtime_error);
+}
+
+// Tellegen's sum at 1e-14 A times the supply
+
+TEST(Tellegen, JustInsideAndJustPastTheBound) {
+    const double supply = 1.8, delivered = 7.2e-13, bound = 1e-14 * supply;
+    EXPECT_FALSE(check_tellegen(delivered + 0.99 * bound, delivered, supply));
+    EXPECT_FALSE(check_tellegen(delivered - 0.99 * bound, delivered, supply));
+    EXPECT_TRUE(check_tellegen(delivered + 1.01 * bound, delivered, supply));
+    EXPECT_TRUE(check_tellegen(delivered - 1.01 * bound, delivered, supply));
+}
+
+TEST(Tellegen, UnjudgeableSumFails) {
+    EXPECT_TRUE(check_tellegen(std::nan(""), 1e-12, 1.8));
+    EXPECT_TRUE(check_tellegen(1e-12, INFINITY, 1.8));
+    EXPECT_TRUE(check_tellegen(1e-12, 1e-12, 0.0));
+}
+
+// the dominant mechanism
+
+TEST(DominantMechanism, PicksTheLargestInEitherOrder) {
+    // channel against GIDL, where GIDL and GISL add up
+    MechanismPower power;
+    power.channel = 3e-13;
+    power.gidl = 1e-13;
+    power.gisl = 1.5e-13;
+    EXPECT_EQ(dominant_mechanism(power), Mechanism::channel);
+    power.channel = 2e-13;
+    EXPECT_EQ(dominant_mechanism(power), Mechanism::gate_induced);
+
+    // channel against the junctions
+    MechanismPower junction;
+    junction.channel = 1e-15;
+    junction.junction = 2e-15;
+    EXPECT_EQ(dominant_mechanism(junction), Mechanism::junction);
+    std::swap(junction.channel, junction.junction);
+    EXPECT_EQ(dominant_mechanism(junction), Mechanism::channel);
+
+    // GIDL against the rest, impact ionisation and gate current together
+    MechanismPower other;
+    other.gidl = 4.5e-15;
+    other.impact = 4e-15;
+    other.gate = 1e-15;
+    EXPECT_EQ(dominant_mechanism(other), Mechanism::other);
+    other.gidl = 5.5e-15;
+    EXPECT_EQ(dominant_mechanism(other), Mechanism::gate_induced);
+}
+
+// the breakdown row of a session
+
+TEST(BreakdownLayout, NamesPortsAtTheTopAndOtherNetsInsideTheInstance) {
+    auto layout = breakdown_layout(breakdown_plan());
+    EXPECT_EQ(layout.sources, 4u + 5u);
+    EXPECT_EQ(layout.vectors[0], "i(VVPWR)");
+    EXPECT_EQ(layout.vectors[4], "i(VA1)");
+    ASSERT_EQ(layout.nets.size(), 14u);
+    EXPECT_EQ(layout.vectors[layout.sources], "v(y)");
+    auto internal = std::find(layout.nets.begin(), layout.nets.end(), "a_316_297#") - layout.nets.begin();
+    EXPECT_EQ(layout.vectors[layout.sources + static_cast<std::size_t>(internal)], "v(xdut.a_316_297#)");
+    EXPECT_EQ(layout.vectors.size(), layout.sources + layout.nets.size() + 10 * instance_quantities().size());
+    EXPECT_EQ(layout.vectors.back(), "@m.xdut.x9.msky130_fd_pr__pfet_01v8_hvt[igcd]");
+
+    auto plan = breakdown_plan();
+    plan.devices[3].model = "sky130_fd_pr__res_generic_po";
+    EXPECT_THROW(breakdown_layout(plan), std::runtime_error);
+    plan = breakdown_plan();
+    plan.devices[3].nets[1] = "bad net";
+    EXPECT_THROW(breakdown_layout(plan), std::runtime_error);
+}
+
+TEST(BreakdownLayout, SourcesPowerCountsTheInputsAtTheirLevels) {
+    // one NMOS, drain on the output, its gate on A1 at the supply: every value but the sources at zero
+    auto plan = breakdown_plan();
+    plan.devices = {{"X0", "sky130_fd_pr__nfet_01v8", {"Y", "A1", "VGND", "VNB"}}};
+    auto layout = breakdown_layout(plan);
+    std::vector<double> parts(layout.vectors.size(), 0.0);
+    parts[0] = -1e-12;   // VPWR delivers 1 pA
+    parts[1] = -2e-13;   // VPB delivers 0.2 pA
+    parts[4] = -3e-14;   // A1 delivers 30 fA at its high level
+    parts[5] = -5e-14;   // A2 is low, so it delivers nothing
+    PlannedPoint point{1, 25, 1.8};
+    auto breakdown = breakdown_of(plan, point, parts);
+    EXPECT_NEAR(breakdown.delivered, 1.8 * (1e-12 + 2e-13 + 3e-14), 1e-27);
+    EXPECT_EQ(breakdown.power.total(), 0.0);
+
+    parts.pop_back();
+    EXPECT_THROW(breakdown_of(plan, point, parts), std::runtime_error);
+}
+
+TEST(BreakdownRows, RealSessionParsesAndCloses) {
+    auto reading = parse_breakdown("breakdown_tt.out");
+    auto count = breakdown_layout(breakdown_plan()).vectors.size();
+    for (const auto& point : reading.points) {
+        EXPECT_TRUE(point.has_breakdown);
+        EXPECT_TRUE(point.breakdown_convergence.empty());
+        EXPECT_EQ(point.parts.size(), count);
+    }
+
+    auto measurement = measure_canned("breakdown_tt.out");
+    ASSERT_TRUE(measurement.failures.empty()) << measurement.failures.front().describe();
+    ASSERT_EQ(measurement.points.size(), 2u);
+    for (const auto& point : measurement.points) {
+        ASSERT_TRUE(point.breakdown);
+        EXPECT_LT(std::fabs(point.breakdown->power.total() - point.breakdown->delivered), 1e-14 * 1.8);
+    }
+}
+
+TEST(BreakdownRows, MissingRowFails) { EXPECT_THROW(parse_breakdown("breakdown_missing_row.out"), SessionError); }
+TEST(BreakdownRows, GarbledRowFails) { EXPECT_THROW(parse_breakdown("breakdown_garbled_row.out"), SessionError); }
+TEST(BreakdownRows, ShortRowFails) { EXPECT_THROW(parse_breakdown("breakdown_short_row.out"), SessionError); }
+TEST(BreakdownRows, PointWithoutItsBreakdownFails) {
+    EXPECT_THROW(parse_breakdown("breakdown_left_out.out"), SessionError);
+}
+
+TEST(BreakdownRows, BreakdownOfAPointThatThePlanDoesNotBreakDownFails) {
+    auto plan = breakdown_plan();
+    plan.points[0].breakdown = false;
+    EXPECT_THROW(parse_session_output(read_text(cases() / "ngspice/breakdown_tt.out"), plan, patterns()),
+                 SessionError);
+}
+
+TEST(BreakdownRows, FailedBreakdownOpFailsItsStateByName) {
+    auto reading = parse_breakdown("breakdown_failed_op.out");
+    EXPECT_FALSE(reading.points[0].breakdown_convergence.empty());
+    EXPECT_TRUE(reading.points[0].parts.empty());
+    EXPECT_TRUE(reading.points[0].convergence.empty());
+
+    // the point keeps its value, and the cell fails by the state's name
+    auto measurement = measure_canned("breakdown_failed_op.out");
+    ASSERT_EQ(measurement.points.size(), 2u);
+    ASSERT_EQ(measurement.failures.size(), 1u);
+    EXPECT_EQ(measurement.failures[0].state, 31u);
+    EXPECT_NE(measurement.failures[0].reasons[0].find("breakdown at reltol 1e-06: no convergence"), std::string::npos)
+        << measurement.failures[0].describe();
+}
+
+TEST(BreakdownRows, SumOutsideTheBoundFailsItsState) {
+    // state 0 with a gate current of 2e-14 A added to its last device, X9, whose gate sits 1.80 V under its
+    // drain: 3.6e-14 W that no source delivers, past 1e-14 A times 1.80 V
+    auto text = read_text(cases() / "ngspice/breakdown_tt.out");
+    auto marker = text.find("@@parts 1");
+    ASSERT_NE(marker, std::string::npos);
+    auto close = text.find(")", marker);
+    auto last = text.find_last_of("\t ", text.find_last_not_of("\t ", close - 1)) + 1;
+    ASSERT_EQ(std::stod(text.substr(last, close - last)), 0.0);
+    text.replace(last, close - last, "2.000000000e-14\t");
+    auto measurement = measure(breakdown_plan(), leakage_template(), patterns(),
+                               [&](const std::string&, const std::string&) { return text; });
+    ASSERT_EQ(measurement.failures.size(), 1u);
+    EXPECT_EQ(measurement.failures[0].state, 0u);
+    EXPECT_NE(measurement.failures[0].reasons[0].find("Tellegen"), std::string::npos)
+        << measurement.failures[0].describe();
+}
+
+TEST(BreakdownDeck, RenderedDeckIsTheCannedOne) {
+    EXPECT_EQ(render_leakage_deck(leakage_template(), breakdown_plan()), read_text(cases() / "ngspice/breakdown_tt.sp"));
+}
+
+TEST(BreakdownDeck, PlanWithoutDevicesFails) {
+    auto plan = breakdown_plan();
+    plan.devices.clear();
+    EXPECT_THROW(render_leakage_deck(leakage_template(), plan), std::runtime_error);
+}
+
+// the breakdown corners of a session
+
+TEST(MarkBreakdown, MarksTheCornersOfItsProcessAndRefusesOneItDoesNotHold) {
+    auto plan = breakdown_plan();
+    plan.points = {{0, 25, 1.8}, {1, 25, 1.8}, {0, 125, 1.6}};
+    for (auto& point : plan.points) point.breakdown = false;
+    mark_breakdown(plan, {{"tt_025C_1v80", "tt", 25, 1.8}, {"ss_125C_1v60", "ss", 125, 1.6}});
+    EXPECT_TRUE(plan.points[0].breakdown);
+    EXPECT_TRUE(plan.points[1].breakdown);
+    EXPECT_FALSE(plan.points[2].breakdown);
+    EXPECT_THROW(mark_breakdown(plan, {{"tt_n40C_1v95", "tt", -40, 1.95}}), std::runtime_error);
+}
+
+// the store
+
+TEST(Store, KeepsTheBreakdownAndFailsAGarbledOne) {
+    auto measurement = measure_canned("breakdown_tt.out");
+    auto folder = run_folder();
+    auto file = folder / "tt.json";
+    save_measurement(file, measurement);
+    auto loaded = load_measurement(file);
+    ASSERT_EQ(loaded.points.size(), 2u);
+    for (std::size_t i = 0; i < 2; ++i) {
+        ASSERT_TRUE(loaded.points[i].breakdown);
+        EXPECT_EQ(loaded.points[i].breakdown->power.gidl, measurement.points[i].breakdown->power.gidl);
+        EXPECT_EQ(loaded.points[i].breakdown->power.junction, measurement.points[i].breakdown->power.junction);
+        EXPECT_EQ(loaded.points[i].breakdown->delivered, measurement.points[i].breakdown->delivered);
+    }
+
+    auto document = nlohmann::json::parse(read_text(file));
+    document["points"][0]["breakdown"]["gidl"] = "abc";
+    write_text(folder / "garbled.json", document.dump());
+    EXPECT_THROW(load_measurement(folder / "garbled.json"), std::runtime_error);
+    document["points"][0]["breakdown"].erase("gidl");
+    write_text(folder / "missing.json", document.dump());
+    EXPECT_THROW(load_measurement(folder / "missing.json"), std::runtime_error);
+}
