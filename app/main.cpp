@@ -290,7 +290,8 @@ int main(int argc, char** argv) {
 
         if (*report_command) {
             auto generated = leakage_report(paths, cells, options.netlists, corners,
-                                            "idle-nadir report-leakage --out " + report_file);
+                                            "idle-nadir report-leakage --out " + report_file,
+                                            read_corners(options.mechanism_corners));
             if (std::filesystem::exists(report_file))
                 generated = with_kept_section(generated, read_text(report_file), three_state_heading);
             write_text(report_file, generated);

@@ -5,6 +5,7 @@
 #include "leakage/store.h"
 #include "leakage/three_state.h"
 #include "liberty/writer.h"
+#include "report/mechanism_report.h"
 #include "report/netlist_comparison.h"
 #include "sim/deck.h"
 
@@ -235,7 +236,7 @@ NetlistSection netlist_section(const ProjectPaths& paths, const std::string& cel
 
 std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
                            const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                           const std::string& command) {
+                           const std::string& command, const std::vector<Corner>& breakdown) {
     std::set<std::string> simulators, finished;
     std::string body;
     const bool both = std::count(netlists.begin(), netlists.end(), "plain") &&
@@ -295,6 +296,14 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
     if (both)
         comparison = netlist_comparison_section(compare_netlists(pairs, corners),
                                                 parse_junction_output(read_text(paths.root / junction_output)));
+
+    // leakage by mechanism, with every state at the breakdown corners of tt
+    if (!breakdown.empty()) {
+        std::vector<Corner> typical;
+        for (const auto& corner : breakdown)
+            if (corner.process == "tt") typical.push_back(corner);
+        comparison += mechanism_section(paths, cells, netlists, breakdown, typical);
+    }
 
     auto join = [](const std::set<std::string>& items) {
         std::string text;

@@ -15,9 +15,11 @@ namespace idle_nadir {
 // With both netlists, a section ahead of the cells compares them over every cell at each corner and quotes
 // the junction deck's recorded output under paths.root. A cell without either store, or a state missing at
 // a corner, is then an error.
+// With breakdown corners, the section on leakage by mechanism follows, with every state's shares at the
+// breakdown corners of tt.
 std::string leakage_report(const ProjectPaths& paths, const std::vector<std::string>& cells,
                            const std::vector<std::string>& netlists, const std::vector<Corner>& corners,
-                           const std::string& command);
+                           const std::string& command, const std::vector<Corner>& breakdown = {});
 
 // Heading of the three-state section. Until ebufn_8 is characterised, its figures come from a bench
 // run of their own, and report-leakage carries the section over from the report it replaces.

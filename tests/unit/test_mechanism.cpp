@@ -1,6 +1,7 @@
 // Powers by mechanism, Tellegen's sum and the breakdown rows of a session
 #include "leakage/mechanism.h"
 #include "leakage/store.h"
+#include "report/mechanism_report.h"
 #include "sim/session_output.h"
 #include "standby/characterise.h"
 #include "test_support.h"
@@ -333,4 +334,98 @@ TEST(Store, KeepsTheBreakdownAndFailsAGarbledOne) {
     document["points"][0]["breakdown"].erase("gidl");
     write_text(folder / "missing.json", document.dump());
     EXPECT_THROW(load_measurement(folder / "missing.json"), std::runtime_error);
+}
+
+// the report's section
+
+namespace {
+
+MeasuredPoint stored_point(unsigned state, const std::string& condition, double hold, double power, double channel,
+                           double gidl) {
+    MeasuredPoint point;
+    point.cell = "sky130_fd_sc_hd__ebufn_8";
+    point.netlist = "plain";
+    point.process = "tt";
+    point.temperature = 125;
+    point.voltage = 1.6;
+    point.state = state;
+    point.inputs = {"A", "TE_B"};
+    point.levels = state_levels(state, 2);
+    point.condition = condition;
+    point.held = condition.empty() ? "" : "Z";
+    point.hold_voltage = hold;
+    point.power = power;
+    Breakdown breakdown;
+    breakdown.power.channel = channel;
+    breakdown.power.gidl = gidl;
+    breakdown.delivered = channel + gidl;
+    point.breakdown = breakdown;
+    return point;
+}
+
+}  // namespace
+
+TEST(MechanismReport, WrittenPointIsTheFreeOneOrTheLargerHeldOne) {
+    Measurement measurement;
+    measurement.points = {stored_point(0, "", 0, 3e-12, 3e-12, 0), stored_point(2, "", 0, 1e-12, 1e-12, 0),
+                          stored_point(2, "held", 0, 2e-12, 2e-12, 0), stored_point(2, "held", 1.6, 4e-12, 1e-12, 3e-12),
+                          stored_point(2, "forced", 0.8, 1e-12, 1e-12, 0)};
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}};
+    auto points = broken_down_points({{"tt", measurement}}, corners);
+    ASSERT_EQ(points.size(), 5u);
+    std::vector<bool> written;
+    for (const auto& point : points) written.push_back(point.written);
+    EXPECT_EQ(written, (std::vector<bool>{true, false, false, true, false}));
+
+    // the held points in the other order
+    std::swap(measurement.points[2], measurement.points[3]);
+    points = broken_down_points({{"tt", measurement}}, corners);
+    written.clear();
+    for (const auto& point : points) written.push_back(point.written);
+    EXPECT_EQ(written, (std::vector<bool>{true, false, true, false, false}));
+
+    // a point without its breakdown, or a corner with no point
+    measurement.points[1].breakdown.reset();
+    EXPECT_THROW(broken_down_points({{"tt", measurement}}, corners), std::runtime_error);
+    EXPECT_THROW(broken_down_points({{"tt", measurement}}, {{"tt_n40C_1v95", "tt", -40, 1.95}}), std::runtime_error);
+    EXPECT_THROW(broken_down_points({{"ss", measurement}}, corners), std::runtime_error);
+}
+
+TEST(MechanismReport, SummaryTakesTheWorstMissInEitherOrder) {
+    std::vector<BrokenDownPoint> points(2);
+    for (auto& point : points) {
+        point.cell = "sky130_fd_sc_hd__a2111oi_1";
+        point.netlist = "plain";
+        point.corner = "tt_125C_1v60";
+        point.voltage = 1.6;
+        point.written = true;
+        point.breakdown.power.channel = 1e-12;
+    }
+    points[0].state = "A1";
+    points[0].breakdown.delivered = 1e-12 + 0.4e-14 * 1.6;
+    points[1].state = "!A1";
+    points[1].breakdown.delivered = 1e-12 - 0.7e-14 * 1.6;
+    points[1].breakdown.power.gidl = 2e-12;
+    points[1].breakdown.delivered += 2e-12;
+    std::vector<Corner> corners{{"tt_125C_1v60", "tt", 125, 1.6}};
+
+    for (int order = 0; order < 2; ++order) {
+        auto summaries = summarise_mechanisms(points, corners, {"plain"});
+        ASSERT_EQ(summaries.size(), 1u);
+        EXPECT_NEAR(summaries[0].worst_miss, 0.7, 1e-6);
+        EXPECT_EQ(summaries[0].worst_state, "sky130_fd_sc_hd__a2111oi_1 `!A1`");
+        EXPECT_EQ(summaries[0].states, 2u);
+        EXPECT_EQ(summaries[0].dominant[0], 1u);
+        EXPECT_EQ(summaries[0].dominant[1], 1u);
+        EXPECT_NEAR(summaries[0].total.channel, 2e-12, 1e-24);
+        std::swap(points[0], points[1]);
+    }
+    EXPECT_THROW(summarise_mechanisms(points, corners, {"extracted"}), std::runtime_error);
+}
+
+TEST(MechanismReport, ShareOfATotalThatIsNotPositiveFails) {
+    EXPECT_EQ(mechanism_share(0.25, 1.0), "25.0");
+    EXPECT_EQ(mechanism_share(0.0004, 1.0), "0.0");
+    EXPECT_THROW(mechanism_share(1.0, 0.0), std::runtime_error);
+    EXPECT_THROW(mechanism_share(std::nan(""), 1.0), std::runtime_error);
 }
