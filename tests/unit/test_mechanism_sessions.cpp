@@ -10,6 +10,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <sstream>
 
 using namespace idle_nadir;
 using namespace idle_nadir::testing;
@@ -134,4 +135,26 @@ TEST(MechanismSession, AnInstancePathThatDoesNotAnswerFailsTheSession) {
         return run_ngspice(folder, kit.spinit(), name, deck);
     };
     EXPECT_THROW(measure(ladder_session(plan, 0), leakage_template(), patterns(), runner), SessionError);
+}
+
+// One deck shows that the kit computes no gate current in either flavour, on or off, so the breakdown's
+// gate term is zero and its sign convention is never exercised here.
+TEST(MechanismSession, GateCurrentsAreZeroInBothFlavoursOnAndOff) {
+    auto kit = open_kit("sky130");
+    auto output = run_ngspice(run_folder(), kit.spinit(), "gate_currents.sp",
+                              read_text(cases() / "mechanism/gate_currents.sp"));
+    std::size_t rows = 0;
+    std::istringstream stream(output);
+    for (std::string line; std::getline(stream, line);) {
+        auto words = split_words(line);
+        if (words.empty() || words[0] != "@@gate") continue;
+        ASSERT_EQ(words.size(), 8u) << line;
+        for (std::size_t i = 2; i < words.size(); ++i) {
+            double value = 1.0;
+            ASSERT_TRUE(parse_number(words[i], value)) << line;
+            EXPECT_EQ(value, 0.0) << line;
+        }
+        ++rows;
+    }
+    EXPECT_EQ(rows, 4u) << output;
 }
