@@ -346,14 +346,17 @@ Findings
        fails. The fit report gives GIDL, junction and impact ionisation
        columns in place of the bulk column. The leakage report and the
        README say that the extracted library is the one for a standby
-       budget. The breakdown of each state and the state model's terms
-       follow.
-     - Fixed for the devices and the reports.
+       budget. Every state at the standby corners and at tt, 25 C and
+       1.80 V is split into channel, GIDL, junction and other power from
+       the instance currents of every transistor, held to the sources'
+       power by Tellegen's theorem, and the leakage report gives each
+       state's shares. The state model's terms follow.
+     - Fixed for the devices, the breakdown and the reports.
        ``DeviceOutputTest.InstanceCurrentsAddUpToTheBulkCurrent``,
-       ``DeviceOutputTest.PartsThatMissTheBulkCurrentFailThePoint`` and
-       ``DeviceParts.UndrawnJunctionDoesNotScaleWithWidth``. The breakdown
-       is ``idle-nadir:unbuilt:mechanism`` and the terms are
-       ``idle-nadir:unbuilt:state-model``.
+       ``DeviceOutputTest.PartsThatMissTheBulkCurrentFailThePoint``,
+       ``DeviceParts.UndrawnJunctionDoesNotScaleWithWidth`` and
+       ``MechanismSession.A2111oi1SplitsIntoGidlAndChannelAndClosesTellegen``.
+       The terms are ``idle-nadir:unbuilt:state-model``.
    * - J2
      - The fit report printed the PMOS channel at -40 C and -15 C as
        8.674e-19 and 1.735e-18 A, one and two steps of 2^-60 A, where a
@@ -399,13 +402,13 @@ Findings
        terminal signs with extra ``gmin`` shunts, a2111oi_1 misses
        Tellegen's sum by 8.1e-13 W against 1.8e-14 W.
      - high
-     - The plan states the conventions, and the device sessions read the
-       parts by them. Unit cases in forward and reverse conduction for both
-       polarities come with the breakdown.
-     - The off points of both polarities close within 1e-14 A times the
-       supply (``DeviceOutputTest.InstanceCurrentsAddUpToTheBulkCurrent``,
-       and every point of the fit run). Reverse conduction is
-       ``idle-nadir:unbuilt:mechanism``.
+     - The plan states the conventions, and the device sessions and the
+       breakdown read the parts by them. Unit cases in forward and reverse
+       conduction for both polarities.
+     - Fixed. ``DevicePower.NmosForward``, ``DevicePower.NmosReverse``,
+       ``DevicePower.PmosForward`` and ``DevicePower.PmosReverse`` against
+       hand values, and ``MechanismSession.Ebufn8HeldAndFloatingCloseTellegenAtBothStandbyCorners``
+       on a real session.
    * - M4
      - Every bin sets ``permod`` 1 and ``jswgs`` 0, so the sidewall runs
        along P - W nf. A junction solve in (A, P) predicted -0.17 to -2.3
@@ -422,4 +425,7 @@ Findings
      - Solve the breakdown points again at ``reltol`` 1e-6 with the same
        convergence checks and print nine digits. The bound stays 1e-14 A
        times the supply.
-     - ``idle-nadir:unbuilt:mechanism``.
+     - Fixed. ``MechanismSession.O32ai4AtFfHotClosesAtTheBreakdownReltolAndMissesAtTheDefault``
+       closes all 32 states at 1e-6 and finds states that miss on a copy of
+       the deck patched back to 1e-3 (6 of 32 in the output of the test).
+       ``Tellegen.JustInsideAndJustPastTheBound``.
