@@ -85,6 +85,7 @@ while run < runs
 {{level_lets}}
         echo "@@row $&point $&state $&temperature $&supply {{row_vectors}}"
 {{level_store}}
+{{first_parts}}
         let step_gmin = attempt_gmin[attempt] * 10
         option gmin = $&step_gmin
         op
@@ -92,8 +93,9 @@ while run < runs
         let solved = length(i(VVPWR))
         if solved > 0
           echo "@@check $&point {{supply_vectors}}"
-          * a breakdown point runs once more for its instance quantities, which are those of the last Newton
-          * iterate and so need a tight reltol
+          * A breakdown point runs once more for its instance quantities at a tight reltol, since they are those
+          * of the last Newton iterate. Extracted cells at -40 C find no operating point there, and then the
+          * quantities printed after the point's own op stand.
 {{breakdown}}
           break
         end

@@ -188,27 +188,30 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
             measured.power_at_ten_gmin =
                 leakage_power(point.supply_check, planned.voltage, point.held_check, measured.hold_voltage);
 
-            // the breakdown, with the point's own convergence checks and then Tellegen's sum
+            // the breakdown at the tight reltol, or from the point's own op where that finds no operating point,
+            // with the point's convergence checks and then Tellegen's sum
             if (planned.breakdown) {
+                bool tight = point.breakdown_convergence.empty() && !point.parts.empty();
+                const auto& parts = tight ? point.parts : point.first_parts;
                 std::optional<std::string> why;
-                if (!point.breakdown_convergence.empty()) why = "no convergence: " + point.breakdown_convergence;
-                else if (point.parts.empty()) why = "no operating point";
                 std::vector<double> parts_sources, parts_inputs;
+                if (parts.empty()) why = "no breakdown row";
                 if (!why) {
-                    parts_sources.assign(point.parts.begin(), point.parts.begin() + 4);
-                    if (holds) parts_sources.push_back(point.parts[4]);
-                    auto first_input = point.parts.begin() + static_cast<long>(holds ? 6 : 4);
+                    parts_sources.assign(parts.begin(), parts.begin() + 4);
+                    if (holds) parts_sources.push_back(parts[4]);
+                    auto first_input = parts.begin() + static_cast<long>(holds ? 6 : 4);
                     parts_inputs.assign(first_input, first_input + static_cast<long>(plan.inputs.size()));
                     why = check_current_sum(parts_sources);
                 }
                 if (!why) why = check_input_currents(parts_sources, parts_inputs, plan.inputs);
                 if (!why) {
-                    auto breakdown = breakdown_of(plan, planned, point.parts);
+                    auto breakdown = breakdown_of(plan, planned, parts);
+                    breakdown.reltol = tight ? breakdown_reltol : default_reltol;
                     why = check_tellegen(breakdown.power.total(), breakdown.delivered, planned.voltage);
                     measured.breakdown = breakdown;
                 }
                 if (why) breakdown_failed[k] = fmt::format("gmin {:g}, breakdown at reltol {:g}: {}", gmin,
-                                                           breakdown_reltol, *why);
+                                                           tight ? breakdown_reltol : default_reltol, *why);
             }
             solved[k] = measured;
         }

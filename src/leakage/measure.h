@@ -14,10 +14,12 @@
 
 namespace idle_nadir {
 
-// A breakdown point solved again at breakdown_reltol, its devices' powers summed by mechanism
+// A breakdown point's devices' powers summed by mechanism, from its op at breakdown_reltol, or from its own op
+// at ngspice's default where the tight one finds no operating point
 struct Breakdown {
     MechanismPower power;
     double delivered = 0.0;              // by every source at that solve, the input sources included
+    double reltol = 0.0;                 // of that solve
 };
 
 struct MeasuredPoint {

@@ -76,8 +76,10 @@ Mechanism dominant_mechanism(const MechanismPower& power);
 constexpr double tellegen_ampere = 1e-14;
 
 // The breakdown points are solved again at this reltol, since the instance quantities are those of the
-// last Newton iterate (design review M5)
+// last Newton iterate (design review M5). A point that finds no operating point there keeps the quantities
+// of its own op at ngspice's default reltol, and Tellegen's sum judges either.
 constexpr double breakdown_reltol = 1e-6;
+constexpr double default_reltol = 1e-3;
 
 std::optional<std::string> check_tellegen(double devices, double delivered, double supply);
 

@@ -31,7 +31,7 @@ void save_measurement(const fs::path& file, const Measurement& measurement) {
             const auto& power = point.breakdown->power;
             breakdown = {{"channel", power.channel}, {"gidl", power.gidl}, {"gisl", power.gisl},
                          {"junction", power.junction}, {"impact", power.impact}, {"gate", power.gate},
-                         {"delivered", point.breakdown->delivered}};
+                         {"delivered", point.breakdown->delivered}, {"reltol", point.breakdown->reltol}};
         }
         points.push_back({
             {"cell", point.cell}, {"netlist", point.netlist}, {"process", point.process},
@@ -98,6 +98,7 @@ Measurement load_measurement(const fs::path& file) {
                 parts.power.impact = breakdown.at("impact");
                 parts.power.gate = breakdown.at("gate");
                 parts.delivered = breakdown.at("delivered");
+                parts.reltol = breakdown.at("reltol");
                 point.breakdown = parts;
             }
             measurement.points.push_back(point);

@@ -216,13 +216,24 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
     supply_vectors.pop_back();
     row_vectors.pop_back();
 
-    // breakdown at reltol 1e-6, printed by print, which gives nine digits where echo gives six
-    std::string breakdown;
+    // The breakdown prints its row after the point's own op, and again after an op at breakdown_reltol where
+    // that finds an operating point. print gives nine digits where echo gives six.
+    std::string first_parts, breakdown;
     bool any_breakdown = std::any_of(runs.begin(), runs.end(), [](const Run& run) { return run.breakdown; });
     if (any_breakdown) {
         if (plan.devices.empty())
             throw std::runtime_error(fmt::format("{}: breakdown points in a plan without its devices", plan.cell));
         auto layout = breakdown_layout(plan);
+        std::string lets = fmt::format("  let parts = vector({})\n", layout.vectors.size());
+        for (std::size_t k = 0; k < layout.vectors.size(); ++k)
+            lets += fmt::format("  let parts[{}] = {}\n", k, layout.vectors[k]);
+        first_parts = "let parts_run = run_parts[run]\n"
+                      "if parts_run > 0\n" + lets +
+                      "  echo \"@@parts $&point\"\n"
+                      "  print line parts\n"
+                      "end\n";
+
+        // each op opens a plot of its own, and parts_run of the first one is not seen from the next
         breakdown += "let parts_run = run_parts[run]\n"
                      "if parts_run > 0\n"
                      "  let step_gmin = attempt_gmin[attempt]\n"
@@ -233,10 +244,14 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
                      "  let solved = 0\n"
                      "  let solved = length(i(VVPWR))\n"
                      "  if solved > 0\n";
-        breakdown += fmt::format("    let parts = vector({})\n", layout.vectors.size());
-        for (std::size_t k = 0; k < layout.vectors.size(); ++k)
-            breakdown += fmt::format("    let parts[{}] = {}\n", k, layout.vectors[k]);
-        breakdown += "    echo \"@@parts $&point\"\n"
+        std::string indented;
+        for (std::size_t begin = 0; begin < lets.size();) {
+            auto end = lets.find('\n', begin);
+            indented += "  " + lets.substr(begin, end + 1 - begin);
+            begin = end + 1;
+        }
+        breakdown += indented +
+                     "    echo \"@@tight $&point\"\n"
                      "    print line parts\n"
                      "  else\n"
                      "    let dirty = 1\n"
@@ -282,6 +297,7 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
         {"retry_alters", indent(point_alters, 8)},
         {"level_lets", indent(level_lets, 8)},
         {"level_store", indent(level_store, 8)},
+        {"first_parts", indent(first_parts, 8)},
         {"breakdown", indent(breakdown, 10)},
         {"row_vectors", row_vectors},
         {"supply_vectors", supply_vectors},

@@ -62,6 +62,7 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
             if (current < 0 || index != double(current)) fail("marker outside its point", line);
             auto& point = reading.points[static_cast<std::size_t>(current)];
             const auto& planned = plan.points[static_cast<std::size_t>(current)];
+            if (point.parts_next) fail("marker where the breakdown row belongs", line);
 
             if (marker == "@@retry") {
                 // the script retries only after an op that left no vectors
@@ -76,20 +77,28 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
                 point.has_row = point.has_check = false;
                 point.input_current.clear();
                 point.output_voltage.clear();
+                point.first_parts.clear();
                 ++point.attempt;
                 continue;
             }
             if (marker == "@@solve") {
                 if (!planned.breakdown) fail("breakdown of a point that the plan does not break down", line);
-                if (!point.has_check || point.breakdown_open || point.has_breakdown)
+                if (!point.has_check || point.breakdown_open || point.has_breakdown || point.first_parts.empty())
                     fail("breakdown marker out of order", line);
                 point.breakdown_open = true;
                 continue;
             }
             if (marker == "@@parts") {
+                if (!planned.breakdown) fail("breakdown of a point that the plan does not break down", line);
+                if (!point.has_row || point.has_check || point.parts_next || !point.first_parts.empty())
+                    fail("breakdown row marker out of order", line);
+                point.parts_next = 1;
+                continue;
+            }
+            if (marker == "@@tight") {
                 if (!point.breakdown_open || point.parts_next || !point.parts.empty())
                     fail("breakdown row marker out of order", line);
-                point.parts_next = true;
+                point.parts_next = 2;
                 continue;
             }
             if (marker == "@@solved") {
@@ -101,7 +110,9 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
             if (marker == "@@end") {
                 if (point.convergence.empty() && (!point.has_row || !point.has_check))
                     fail("point ended without its rows", line);
-                if (point.breakdown_open || (planned.breakdown && point.has_check && !point.has_breakdown))
+                if (point.parts_next || point.breakdown_open ||
+                    (planned.breakdown && point.convergence.empty() &&
+                     (point.first_parts.empty() || (point.has_check && !point.has_breakdown))))
                     fail("point ended without its breakdown", line);
                 if (!point.has_row && point.attempt + 1 < attempts)
                     fail("point ended after an op that found no operating point, without its retries", line);
@@ -157,25 +168,25 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
             fail("unknown marker", line);
         }
 
+        if (current >= 0 && reading.points[static_cast<std::size_t>(current)].parts_next) {
+            // print line gives "parts = ( v0 v1 ... )"
+            auto& point = reading.points[static_cast<std::size_t>(current)];
+            auto& target = point.parts_next == 1 ? point.first_parts : point.parts;
+            auto fields = split_words(line);
+            if (fields.size() < 4 || fields[0] != "parts" || fields[1] != "=" || fields[2] != "(" || fields.back() != ")")
+                fail("breakdown row that is not the parts vector", line);
+            for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
+                double value = 0;
+                if (!parse_number(fields[i], value)) fail("breakdown value that does not parse", line);
+                target.push_back(value);
+            }
+            if (target.size() != part_count)
+                fail(fmt::format("breakdown row of {} values where the plan prints {}", target.size(), part_count), line);
+            point.parts_next = 0;
+            continue;
+        }
         if (current >= 0 && reading.points[static_cast<std::size_t>(current)].breakdown_open) {
             auto& point = reading.points[static_cast<std::size_t>(current)];
-            if (point.parts_next) {
-                // print line gives "parts = ( v0 v1 ... )"
-                auto fields = split_words(line);
-                if (fields.size() < 4 || fields[0] != "parts" || fields[1] != "=" || fields[2] != "(" ||
-                    fields.back() != ")")
-                    fail("breakdown row that is not the parts vector", line);
-                for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
-                    double value = 0;
-                    if (!parse_number(fields[i], value)) fail("breakdown value that does not parse", line);
-                    point.parts.push_back(value);
-                }
-                if (point.parts.size() != part_count)
-                    fail(fmt::format("breakdown row of {} values where the plan prints {}", point.parts.size(),
-                                     part_count), line);
-                point.parts_next = false;
-                continue;
-            }
             if (!point.breakdown_convergence.empty()) continue;
             auto* known = classify(patterns, line);
             if (!known) fail("message that no known pattern matches", line);

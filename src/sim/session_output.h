@@ -29,11 +29,12 @@ struct PointReading {
     bool has_check = false;
     std::array<double, 4> supply_check{};  // the same at ten times gmin
     double held_check = 0.0;
+    std::vector<double> first_parts;     // the breakdown row after the point's own op
     bool breakdown_open = false;         // between its @@solve and @@solved markers
     bool has_breakdown = false;          // the breakdown's markers came and closed
-    std::string breakdown_convergence;   // first convergence message of the breakdown's op, if any
-    std::vector<double> parts;           // the breakdown row, empty where its op found no operating point
-    bool parts_next = false;             // the next line is the breakdown row
+    std::string breakdown_convergence;   // first convergence message of the op at breakdown reltol, if any
+    std::vector<double> parts;           // the row after that op, empty where it found no operating point
+    int parts_next = 0;                  // the next line is the first row (1) or the tight one (2)
 };
 
 struct SessionReading {
@@ -43,7 +44,8 @@ struct SessionReading {
 
 // Every line must be a marker, a row, or a known message; rows come in the planned order. A point may
 // make further attempts at the plan's retries, each after an op that found no operating point. A breakdown
-// point that printed its check row must then print its breakdown, with breakdown_layout's count of values.
+// point that printed its row must print its breakdown row after it, and after its check row the markers of
+// the op at breakdown reltol, each row with breakdown_layout's count of values.
 SessionReading parse_session_output(const std::string& text, const SessionPlan& plan,
                                     const std::vector<MessagePattern>& patterns);
 

@@ -8,8 +8,11 @@
 
 #include <gtest/gtest.h>
 
-#include <cmath>
+#include <fmt/format.h>
 #include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cmath>
 
 using namespace idle_nadir;
 using namespace idle_nadir::testing;
@@ -229,6 +232,7 @@ TEST(BreakdownRows, RealSessionParsesAndCloses) {
     for (const auto& point : reading.points) {
         EXPECT_TRUE(point.has_breakdown);
         EXPECT_TRUE(point.breakdown_convergence.empty());
+        EXPECT_EQ(point.first_parts.size(), count);
         EXPECT_EQ(point.parts.size(), count);
     }
 
@@ -237,11 +241,15 @@ TEST(BreakdownRows, RealSessionParsesAndCloses) {
     ASSERT_EQ(measurement.points.size(), 2u);
     for (const auto& point : measurement.points) {
         ASSERT_TRUE(point.breakdown);
+        EXPECT_EQ(point.breakdown->reltol, breakdown_reltol);
         EXPECT_LT(std::fabs(point.breakdown->power.total() - point.breakdown->delivered), 1e-14 * 1.8);
     }
 }
 
 TEST(BreakdownRows, MissingRowFails) { EXPECT_THROW(parse_breakdown("breakdown_missing_row.out"), SessionError); }
+TEST(BreakdownRows, MissingFirstRowFails) {
+    EXPECT_THROW(parse_breakdown("breakdown_missing_first_row.out"), SessionError);
+}
 TEST(BreakdownRows, GarbledRowFails) { EXPECT_THROW(parse_breakdown("breakdown_garbled_row.out"), SessionError); }
 TEST(BreakdownRows, ShortRowFails) { EXPECT_THROW(parse_breakdown("breakdown_short_row.out"), SessionError); }
 TEST(BreakdownRows, PointWithoutItsBreakdownFails) {
@@ -255,31 +263,69 @@ TEST(BreakdownRows, BreakdownOfAPointThatThePlanDoesNotBreakDownFails) {
                  SessionError);
 }
 
-TEST(BreakdownRows, FailedBreakdownOpFailsItsStateByName) {
+TEST(BreakdownRows, TightOpWithoutAnOperatingPointKeepsTheRowOfThePointsOwnOp) {
     auto reading = parse_breakdown("breakdown_failed_op.out");
     EXPECT_FALSE(reading.points[0].breakdown_convergence.empty());
     EXPECT_TRUE(reading.points[0].parts.empty());
+    EXPECT_FALSE(reading.points[0].first_parts.empty());
     EXPECT_TRUE(reading.points[0].convergence.empty());
 
-    // the point keeps its value, and the cell fails by the state's name
     auto measurement = measure_canned("breakdown_failed_op.out");
+    ASSERT_TRUE(measurement.failures.empty()) << measurement.failures.front().describe();
     ASSERT_EQ(measurement.points.size(), 2u);
+    ASSERT_TRUE(measurement.points[0].breakdown && measurement.points[1].breakdown);
+    EXPECT_EQ(measurement.points[0].breakdown->reltol, default_reltol);
+    EXPECT_EQ(measurement.points[1].breakdown->reltol, breakdown_reltol);
+}
+
+namespace {
+
+// The output with a gate current of 2e-14 A in place of one device's igcd in the row after the marker:
+// X0's, whose gate C1 sits 1.80 V over its drain Y in state 31, or X9's, whose gate A2 sits 1.80 V under
+// its drain VPWR in state 0. Either adds 3.6e-14 W that no source delivers, past 1e-14 A times 1.80 V.
+std::string with_gate_current(std::string text, const std::string& marker, const std::string& device) {
+    auto layout = breakdown_layout(breakdown_plan());
+    auto expression = fmt::format("@m.xdut.{}.m{}[igcd]", device,
+                                  device == "x0" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt");
+    auto index = static_cast<std::size_t>(std::find(layout.vectors.begin(), layout.vectors.end(), expression) -
+                                          layout.vectors.begin());
+    if (index == layout.vectors.size()) throw std::runtime_error("no " + expression);
+
+    auto at = text.find(marker + "\n");
+    if (at == std::string::npos) throw std::runtime_error("no " + marker);
+    auto begin = text.find('\n', at) + 1;
+    auto end = text.find('\n', begin);
+    auto fields = split_words(text.substr(begin, end - begin));
+    if (fields.size() != layout.vectors.size() + 4 || std::stod(fields[3 + index]) != 0.0)
+        throw std::runtime_error("a row that is not the plan's");
+    fields[3 + index] = "2.000000000e-14";
+    std::string row;
+    for (const auto& field : fields) row += (row.empty() ? "" : " ") + field;
+    text.replace(begin, end - begin, row);
+    return text;
+}
+
+}  // namespace
+
+TEST(BreakdownRows, FirstRowStandsOnlyWhereTheTightOpFoundNoOperatingPoint) {
+    // the first row of state 0 spoilt: its tight row stands, so it passes
+    auto text = with_gate_current(read_text(cases() / "ngspice/breakdown_tt.out"), "@@parts 1", "x9");
+    auto measurement = measure(breakdown_plan(), leakage_template(), patterns(),
+                               [&](const std::string&, const std::string&) { return text; });
+    EXPECT_TRUE(measurement.failures.empty());
+
+    // state 31's tight op failed, so its spoilt first row stands and fails Tellegen's sum
+    text = with_gate_current(read_text(cases() / "ngspice/breakdown_failed_op.out"), "@@parts 0", "x0");
+    measurement = measure(breakdown_plan(), leakage_template(), patterns(),
+                          [&](const std::string&, const std::string&) { return text; });
     ASSERT_EQ(measurement.failures.size(), 1u);
     EXPECT_EQ(measurement.failures[0].state, 31u);
-    EXPECT_NE(measurement.failures[0].reasons[0].find("breakdown at reltol 1e-06: no convergence"), std::string::npos)
+    EXPECT_NE(measurement.failures[0].reasons[0].find("breakdown at reltol 0.001: Tellegen"), std::string::npos)
         << measurement.failures[0].describe();
 }
 
 TEST(BreakdownRows, SumOutsideTheBoundFailsItsState) {
-    // state 0 with a gate current of 2e-14 A added to its last device, X9, whose gate sits 1.80 V under its
-    // drain: 3.6e-14 W that no source delivers, past 1e-14 A times 1.80 V
-    auto text = read_text(cases() / "ngspice/breakdown_tt.out");
-    auto marker = text.find("@@parts 1");
-    ASSERT_NE(marker, std::string::npos);
-    auto close = text.find(")", marker);
-    auto last = text.find_last_of("\t ", text.find_last_not_of("\t ", close - 1)) + 1;
-    ASSERT_EQ(std::stod(text.substr(last, close - last)), 0.0);
-    text.replace(last, close - last, "2.000000000e-14\t");
+    auto text = with_gate_current(read_text(cases() / "ngspice/breakdown_tt.out"), "@@tight 1", "x9");
     auto measurement = measure(breakdown_plan(), leakage_template(), patterns(),
                                [&](const std::string&, const std::string&) { return text; });
     ASSERT_EQ(measurement.failures.size(), 1u);

@@ -124,12 +124,14 @@ save("eta0_ff.out", ff[:first] + ["Warning: Eta0 = -0.0328 is negative."] * 6 + 
 breakdown = session("tt", "breakdown_tt", ("31", "0"), "25", "1.8", ("--breakdown",))
 (here / "breakdown_tt.out").write_text(breakdown)
 lines = breakdown.split("\n")
-parts0 = lines[lines.index("@@parts 0") + 1]
-values = parts0.split()
-save("breakdown_missing_row.out", [line for line in lines if line != parts0])
-save("breakdown_garbled_row.out", [line.replace(values[5], values[5][:-1] + "l") if line == parts0 else line
+tight0 = lines[lines.index("@@tight 0") + 1]
+first0 = lines[lines.index("@@parts 0") + 1]
+values = tight0.split()
+save("breakdown_missing_row.out", [line for line in lines if line != tight0])
+save("breakdown_missing_first_row.out", [line for line in lines if line != first0 and line != "@@parts 0"])
+save("breakdown_garbled_row.out", [line.replace(values[5], values[5][:-1] + "l") if line == tight0 else line
                                    for line in lines])
-save("breakdown_short_row.out", [" ".join(values[:-2] + [values[-1]]) if line == parts0 else line for line in lines])
+save("breakdown_short_row.out", [" ".join(values[:-2] + [values[-1]]) if line == tight0 else line for line in lines])
 solve, solved = lines.index("@@solve 0"), lines.index("@@solved 0")
 save("breakdown_left_out.out", lines[:solve] + lines[solved + 1:])
 save("breakdown_failed_op.out", lines[:solve + 1] + [line.replace("125.000000", "25.000000") for line in failed_op] +

@@ -109,6 +109,7 @@ while run < runs
         let level_rest0 = v(y) * 1000 - level_mv0
         echo "@@row $&point $&state $&temperature $&supply $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VA1) $&i(VA2) $&i(VB1) $&i(VC1) $&i(VD1) $&level_mv0 $&level_rest0"
 
+
         let step_gmin = attempt_gmin[attempt] * 10
         option gmin = $&step_gmin
         op
@@ -116,8 +117,9 @@ while run < runs
         let solved = length(i(VVPWR))
         if solved > 0
           echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB)"
-          * a breakdown point runs once more for its instance quantities, which are those of the last Newton
-          * iterate and so need a tight reltol
+          * A breakdown point runs once more for its instance quantities at a tight reltol, since they are those
+          * of the last Newton iterate. Extracted cells at -40 C find no operating point there, and then the
+          * quantities printed after the point's own op stand.
 
           break
         end

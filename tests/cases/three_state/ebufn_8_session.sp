@@ -22,6 +22,9 @@ Xdut a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_8
 
 .control
 set num_threads=1
+* print gives nine digits and one line a vector, for the breakdown rows
+set numdgt=9
+set width=100000
 * End an op at a failed dynamic gmin stepping, which fails its point anyway, so that it leaves no vectors and the
 * script can retry it. dyngmin drops the true gmin stepping, and optran drops source stepping and the transient
 * fallback.
@@ -35,6 +38,7 @@ compose run_temp values (125) (-40) (125) (125) (125) (-40) (-40) (-40) (-40)
 compose run_vdd values (1.6) (1.95) (1.6) (1.6) (1.6) (1.95) (1.95) (1.95) (1.95)
 compose run_first values (0) (0) (2) (2) (2) (2) (2) (2) (2)
 compose run_last values (3) (3) (3) (3) (3) (3) (3) (3) (3)
+compose run_parts values (0) (0) (0) (0) (0) (0) (0) (0) (0)
 compose run_mode values (0) (0) (1) (1) (2) (1) (1) (2) (2)
 compose run_hold values (0) (0) (0) (1.6) (0) (0) (1.95) (0) (0)
 compose run_source values (-1) (-1) (-1) (-1) (2) (-1) (-1) (6) (6)
@@ -123,6 +127,7 @@ while run < runs
         if hold_mode = 0
           let floating_level[point] = v(z)
         end
+
         let step_gmin = attempt_gmin[attempt] * 10
         option gmin = $&step_gmin
         op
@@ -130,6 +135,10 @@ while run < runs
         let solved = length(i(VVPWR))
         if solved > 0
           echo "@@check $&point $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) $&i(VHOLD)"
+          * A breakdown point runs once more for its instance quantities at a tight reltol, since they are those
+          * of the last Newton iterate. Extracted cells at -40 C find no operating point there, and then the
+          * quantities printed after the point's own op stand.
+
           break
         end
       end

@@ -21,8 +21,9 @@ These files feed the parser tests of the leakage session. `make_cases.py` genera
 | `missing_retry.out` | `session_tt.out` where point 1 ends after a failed op without its retries |
 | `retry_after_rows.out` | `session_tt.out` with a retry of point 1 after it printed both its rows |
 | `breakdown_tt.sp`, `breakdown_tt.out` | A real session of a2111oi_1 at tt, 25 C and 1.80 V, states 31 and 0, with both points broken down by mechanism (`idle-nadir deck --breakdown`) |
-| `breakdown_missing_row.out` | `breakdown_tt.out` without the breakdown row of point 0 |
-| `breakdown_garbled_row.out` | `breakdown_tt.out` with one value of point 0's breakdown row spoilt |
-| `breakdown_short_row.out` | `breakdown_tt.out` with the last value of point 0's breakdown row dropped |
-| `breakdown_left_out.out` | `breakdown_tt.out` where point 0 ends without its breakdown |
-| `breakdown_failed_op.out` | `breakdown_tt.out` where the breakdown's op of point 0 finds no operating point |
+| `breakdown_missing_row.out` | `breakdown_tt.out` without the row of point 0 after its op at the breakdown reltol |
+| `breakdown_missing_first_row.out` | `breakdown_tt.out` without the row of point 0 after its own op, and its marker |
+| `breakdown_garbled_row.out` | `breakdown_tt.out` with one value of point 0's row at the breakdown reltol spoilt |
+| `breakdown_short_row.out` | `breakdown_tt.out` with the last value of that row dropped |
+| `breakdown_left_out.out` | `breakdown_tt.out` where point 0 ends without its op at the breakdown reltol |
+| `breakdown_failed_op.out` | `breakdown_tt.out` where point 0's op at the breakdown reltol finds no operating point |
