@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -19,11 +20,7 @@ std::string lower(std::string text) {
     return text;
 }
 
-// SPICE number with scale suffix
-double spice_number(const std::string& text) {
-    std::size_t used = 0;
-    double value = std::stod(text, &used);
-    std::string suffix = lower(text.substr(used));
+double scaled(double value, const std::string& suffix) {
     if (suffix.rfind("meg", 0) == 0) return value * 1e6;
     if (suffix.empty()) return value;
     switch (suffix[0]) {
@@ -37,6 +34,23 @@ double spice_number(const std::string& text) {
         case 'f': return value * 1e-15;
         default: return value;
     }
+}
+
+// SPICE number with scale suffix; false on text that is no number, or a suffix of other than letters
+bool parse_spice_number(const std::string& text, double& result) {
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        return false;
+    }
+    std::string suffix = lower(text.substr(used));
+    if (!std::isfinite(value) ||
+        !std::all_of(suffix.begin(), suffix.end(), [](unsigned char c) { return std::isalpha(c); }))
+        return false;
+    result = scaled(value, suffix);
+    return true;
 }
 
 }  // namespace
@@ -86,9 +100,21 @@ Subckt read_subckt(const std::filesystem::path& netlist, const std::string& cell
         for (std::size_t i = first_parameter; i < fields.size(); ++i) {
             auto equal = fields[i].find('=');
             auto key = lower(fields[i].substr(0, equal));
-            auto value = fields[i].substr(equal + 1);
-            if (key == "w") device.width_um = spice_number(value);
-            if (key == "l") device.length_um = spice_number(value);
+            auto text = fields[i].substr(equal + 1);
+            double* target = key == "w"    ? &device.width_um
+                             : key == "l"  ? &device.length_um
+                             : key == "ad" ? &device.drain_area_um2
+                             : key == "as" ? &device.source_area_um2
+                             : key == "pd" ? &device.drain_perimeter_um
+                             : key == "ps" ? &device.source_perimeter_um
+                             : key == "nf" ? &device.fingers
+                                           : nullptr;
+            if (!target) continue;
+            double value = 0.0;
+            if (!parse_spice_number(text, value) || value < 0 || (key == "nf" && value < 1))
+                throw std::runtime_error(fmt::format("{}: device {} of {} has {} = '{}', which is no size", netlist.string(),
+                                                     device.name, cell, key, text));
+            *target = value;
         }
         subckt.devices.push_back(device);
     }

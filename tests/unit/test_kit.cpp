@@ -82,6 +82,57 @@ TEST(Subckt, CellTheNetlistLacksIsAClearError) {
     }
 }
 
+// ad, as, pd and ps as Magic writes them, in the kit's units, and none in the plain lines
+TEST(Subckt, ReadsJunctionGeometryWhereTheNetlistDrawsIt) {
+    auto cell = read_subckt(cases() / "device/drawn_geometry.spice", "drawn_geometry");
+    ASSERT_EQ(cell.devices.size(), 5u);
+    const auto& magic = cell.devices[0];
+    EXPECT_DOUBLE_EQ(magic.drain_area_um2, 0.12513);
+    EXPECT_DOUBLE_EQ(magic.drain_perimeter_um, 1.035);
+    EXPECT_DOUBLE_EQ(magic.source_area_um2, 0.481);
+    EXPECT_DOUBLE_EQ(magic.source_perimeter_um, 2.78);
+    EXPECT_DOUBLE_EQ(magic.fingers, 1.0);
+    EXPECT_DOUBLE_EQ(magic.width_um, 0.65);
+
+    for (const auto* plain : {&cell.devices[1], &cell.devices[2]}) {
+        EXPECT_EQ(plain->drain_area_um2, 0.0) << plain->name;
+        EXPECT_EQ(plain->source_area_um2, 0.0) << plain->name;
+        EXPECT_EQ(plain->drain_perimeter_um, 0.0) << plain->name;
+        EXPECT_EQ(plain->source_perimeter_um, 0.0) << plain->name;
+        EXPECT_EQ(plain->fingers, 1.0) << plain->name;
+    }
+    EXPECT_NEAR(cell.devices[1].width_um, 1.0, 1e-12);
+
+    // two fingers, with the geometry on a continuation line
+    const auto& folded = cell.devices[3];
+    EXPECT_DOUBLE_EQ(folded.fingers, 2.0);
+    EXPECT_DOUBLE_EQ(folded.drain_area_um2, 0.2268);
+    EXPECT_DOUBLE_EQ(folded.source_perimeter_um, 1.11);
+}
+
+TEST(Subckt, GarbledJunctionGeometryFails) {
+    auto text = read_text(cases() / "device/drawn_geometry.spice");
+    auto folder = run_folder();
+    auto fails = [&](const std::string& from, const std::string& to) {
+        auto changed = text;
+        auto at = changed.find(from);
+        ASSERT_NE(at, std::string::npos) << from;
+        write_text(folder / "garbled.spice", changed.replace(at, from.size(), to));
+        try {
+            read_subckt(folder / "garbled.spice", "drawn_geometry");
+            ADD_FAILURE() << "no error for " << to;
+        } catch (const std::runtime_error& error) {
+            EXPECT_NE(std::string(error.what()).find("device X"), std::string::npos) << error.what();
+        }
+    };
+    fails("ad=0.12513", "ad=0.12.513");
+    fails("pd=1.035", "pd=");
+    fails("as=0.481", "as=-0.481");
+    fails("ps=2.78", "ps=2.78*");
+    fails("nf=2", "nf=0");
+    fails("nf=2", "nf=two");
+}
+
 TEST(Subckt, SubcktWithoutEndsFails) {
     auto file = run_folder() / "open.spice";
     write_text(file, ".subckt open_cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n");
