@@ -2,6 +2,7 @@
 #include "audit/audit_step.h"
 #include "audit/shipped.h"
 #include "device/fit_step.h"
+#include "device/units.h"
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "report/leakage_report.h"
@@ -185,7 +186,8 @@ int main(int argc, char** argv) {
                                         [&](const Flavour& f) { return f.name == deck_flavour; });
             if (flavour == config.flavours.end())
                 throw std::runtime_error(fmt::format("deck: no flavour {} in config/devices.toml", deck_flavour));
-            auto plan = plan_device(config, *flavour, deck_process, kit.deck_path(kit.models()));
+            auto drawn = drawn_sizes(kit.hd_netlist(), read_cell_list(paths.config() / "cells.toml"));
+            auto plan = plan_device(config, *flavour, deck_process, kit.deck_path(kit.models()), drawn[flavour->name]);
             plan.temperatures = deck_temperatures;
             plan.voltages = deck_voltages;
             plan.drives = deck_drives;

@@ -9,8 +9,20 @@ VSOURCE ns 0 0
 VBULK nb 0 0
 XDEVICE nd ng ns nb sky130_fd_pr__{{flavour}} w={{width}} l={{length}}
 
+* Unit instances on four sources of their own, biased as XDEVICE at every off point: one for each size that
+* the cells draw, with no junction geometry, then two drawn junctions for the area and sidewall solve and a
+* third for the check.
+VUNIT_DRAIN unit_drain 0 0
+VUNIT_GATE unit_gate 0 0
+VUNIT_SOURCE unit_source 0 0
+VUNIT_BULK unit_bulk 0 0
+{{unit_instances}}
+
 .control
 set num_threads=1
+* echo keeps six digits, and `print line` prints nine or ten on one line with these
+set numdgt=9
+set width=100000
 setplot const
 
 * Each list ends with one spare entry: compose of a single value gives a scalar, which cannot be indexed.
@@ -43,6 +55,10 @@ while t < temperature_count
     let solved = length(i(VSOURCE))
     if solved > 0
       echo "@@off $&point $&temperature $&supply $&i(VDRAIN) $&i(VGATE) $&i(VSOURCE) $&i(VBULK) $&@{{instance}}[id] $&@{{instance}}[igidl] $&@{{instance}}[igisl] $&@{{instance}}[ibd] $&@{{instance}}[ibs] $&@{{instance}}[isub]"
+      * unit row: id igidl igisl ibd ibs isub of each unit instance
+      let units = vector({{unit_count}})
+{{unit_lets}}
+      print line units
     else
       echo "@@unsolved $&point"
     end

@@ -1,5 +1,6 @@
 #include "device/fit_step.h"
 
+#include "device/units.h"
 #include "sim/cache.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
@@ -51,6 +52,8 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
 
     // clear old results, so a failed session leaves no stale file behind
     for (const auto& flavour : config.flavours) fs::remove_all(paths.store() / "devices" / flavour.name);
+    auto drawn = drawn_sizes(kit.hd_netlist(), read_cell_list(paths.config() / "cells.toml"));
+    const auto rules = fit_rules(config);
 
     DeviceFitsRun result;
     std::mutex lock;
@@ -58,13 +61,14 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
     std::vector<Job> jobs;
     for (const auto& flavour : config.flavours) {
         for (const auto& process : config.processes) {
-            auto plan = plan_device(config, flavour, process, kit.deck_path(kit.models()));
+            auto plan = plan_device(config, flavour, process, kit.deck_path(kit.models()), drawn[flavour.name]);
             auto name = fmt::format("{} {}", flavour.name, process);
             jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &cache, &result, &lock](const fs::path& folder) {
                 auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
                     return run_ngspice_cached(cache, folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure_device(plan, template_text, patterns, runner);
+                measurement.unit_terms = unit_terms(measurement, rules);
                 measurement.simulator = simulator;
                 measurement.finished_utc = utc_now();
                 auto file = device_store_file(paths.store(), plan.flavour.name, plan.process);
@@ -84,7 +88,6 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
     result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());
 
     // fits, from the store only
-    const auto rules = fit_rules(config);
     for (const auto& flavour : config.flavours) {
         for (const auto& process : config.processes) {
             FittedFlavour entry;

@@ -1,5 +1,6 @@
 #include "device/session.h"
 
+#include "device/units.h"
 #include "sim/text.h"
 
 #include <fmt/format.h>
@@ -9,6 +10,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -69,17 +71,37 @@ DeviceParts device_parts(const std::vector<double>& printed) {
 }
 
 // An NMOS has its source and bulk at 0 V, a PMOS at the supply. `level` is the gate's move from off toward on.
-std::string terminal_alters(Polarity polarity) {
-    if (polarity == Polarity::nmos)
-        return "    alter VDRAIN dc = supply\n"
-               "    alter VGATE dc = level\n"
-               "    alter VSOURCE dc = 0\n"
-               "    alter VBULK dc = 0";
-    return "    let gate_level = supply - level\n"
-           "    alter VDRAIN dc = 0\n"
-           "    alter VGATE dc = gate_level\n"
-           "    alter VSOURCE dc = supply\n"
-           "    alter VBULK dc = supply";
+// Each prefix names a set of four sources, VDRAIN, VGATE, VSOURCE and VBULK after it.
+std::string terminal_alters(Polarity polarity, const std::vector<std::string>& prefixes) {
+    std::string text;
+    if (polarity == Polarity::pmos) text += "    let gate_level = supply - level\n";
+    for (const auto& prefix : prefixes) {
+        if (polarity == Polarity::nmos)
+            text += fmt::format("    alter {0}DRAIN dc = supply\n"
+                                "    alter {0}GATE dc = level\n"
+                                "    alter {0}SOURCE dc = 0\n"
+                                "    alter {0}BULK dc = 0\n",
+                                prefix);
+        else
+            text += fmt::format("    alter {0}DRAIN dc = 0\n"
+                                "    alter {0}GATE dc = gate_level\n"
+                                "    alter {0}SOURCE dc = supply\n"
+                                "    alter {0}BULK dc = supply\n",
+                                prefix);
+    }
+    text.pop_back();
+    return text;
+}
+
+// The quantities of each instance in the unit row, in the order of DeviceParts
+const std::vector<std::string> part_quantities{"id", "igidl", "igisl", "ibd", "ibs", "isub"};
+
+// The unit instances of a plan, as the deck names them: each drawn size, then the three junctions
+std::vector<std::string> unit_names(const DevicePlan& plan) {
+    std::vector<std::string> names;
+    for (std::size_t i = 0; i < plan.drawn.size(); ++i) names.push_back(fmt::format("XDRAWN{}", i + 1));
+    for (std::size_t i = 0; i < plan.flavour.junctions.size(); ++i) names.push_back(fmt::format("XJUNCTION{}", i + 1));
+    return names;
 }
 
 // i(V...) is the current into a source's + terminal. An off NMOS draws it out of VDRAIN and VGATE and into
@@ -92,6 +114,36 @@ TerminalCurrents terminal_currents(Polarity polarity, const std::vector<double>&
     current.source = sign * printed[2];
     current.bulk = sign * printed[3];
     return current;
+}
+
+// Two junctions for the solve and a third for the check, of another width
+std::array<JunctionGeometry, 3> junction_list(const toml::table& entry, const std::string& where) {
+    auto* list = entry["junctions"].as_array();
+    if (!list || list->size() != 3)
+        throw std::runtime_error(where + ": needs 'junctions', two for the solve and one for the check");
+    std::array<JunctionGeometry, 3> junctions;
+    for (std::size_t i = 0; i < 3; ++i) {
+        auto* table = list->get(i)->as_table();
+        const auto junction_where = fmt::format("{} junction {}", where, i + 1);
+        if (!table) throw std::runtime_error(junction_where + ": not a table");
+        refuse_unknown_keys(*table, {"width", "area", "perimeter"}, junction_where);
+        auto& junction = junctions[i];
+        junction.width_um = number(*table, "width", junction_where);
+        junction.area_um2 = number(*table, "area", junction_where);
+        junction.perimeter_um = number(*table, "perimeter", junction_where);
+        if (!positive(junction.width_um) || !positive(junction.area_um2) || !positive(junction.sidewall_um()))
+            throw std::runtime_error(junction_where + ": width and area must be above 0, and the perimeter above the width");
+    }
+    try {
+        check_junction_pair(junctions[0], junctions[1]);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(where + ": " + error.what());
+    }
+    for (std::size_t i = 0; i < 2; ++i)
+        if (std::fabs(junctions[2].width_um - junctions[i].width_um) < 1e-9)
+            throw std::runtime_error(fmt::format("{}: the check junction has the width of solve junction {}, {:g} um",
+                                                 where, i + 1, junctions[i].width_um));
+    return junctions;
 }
 
 }  // namespace
@@ -148,7 +200,7 @@ DeviceConfig read_device_config(const fs::path& devices_file, const fs::path& gr
         auto* entry = node.as_table();
         if (!entry) throw std::runtime_error(devices_file.string() + ": a [[flavour]] that is not a table");
         const auto where = devices_file.string() + " [[flavour]]";
-        refuse_unknown_keys(*entry, {"name", "polarity", "width", "length"}, where);
+        refuse_unknown_keys(*entry, {"name", "polarity", "width", "length", "junctions"}, where);
         Flavour flavour;
         auto name = (*entry)["name"].value<std::string>();
         if (!name || !is_word(*name)) throw std::runtime_error(where + ": no name, or one that is not a model name");
@@ -162,6 +214,7 @@ DeviceConfig read_device_config(const fs::path& devices_file, const fs::path& gr
         flavour.length_um = number(*entry, "length", named);
         if (!positive(flavour.width_um) || !positive(flavour.length_um))
             throw std::runtime_error(named + ": width and length must be above 0");
+        flavour.junctions = junction_list(*entry, named);
         for (const auto& other : config.flavours)
             if (other.name == flavour.name) throw std::runtime_error(named + ": named twice");
         config.flavours.push_back(flavour);
@@ -169,7 +222,11 @@ DeviceConfig read_device_config(const fs::path& devices_file, const fs::path& gr
     return config;
 }
 
-std::string device_instance(const std::string& flavour) { return "m.xdevice.msky130_fd_pr__" + flavour; }
+std::string device_instance(const std::string& flavour, const std::string& instance) {
+    std::string name = instance;
+    std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+    return "m." + name + ".msky130_fd_pr__" + flavour;
+}
 
 std::vector<double> sweep_drives(const DeviceConfig& config) {
     std::vector<double> drives;
@@ -179,8 +236,9 @@ std::vector<double> sweep_drives(const DeviceConfig& config) {
 }
 
 DevicePlan plan_device(const DeviceConfig& config, const Flavour& flavour, const std::string& process,
-                       const std::string& models) {
+                       const std::string& models, const std::vector<DrawnSize>& drawn) {
     DevicePlan plan;
+    plan.drawn = drawn;
     plan.flavour = flavour;
     plan.process = process;
     plan.models = models;
@@ -217,7 +275,34 @@ std::string render_device_deck(const std::string& template_text, const DevicePla
         if (!std::isfinite(drive) || drive < 0 || drive > plan.sweep_drain)
             throw fail(fmt::format("gate drive {:g} V lies outside 0 to {:g} V", drive, plan.sweep_drain));
 
-    auto alters = terminal_alters(plan.flavour.polarity);
+    for (const auto& size : plan.drawn)
+        if (!positive(size.width_um) || !positive(size.length_um)) throw fail("a drawn size that is not above 0");
+    for (const auto& junction : plan.flavour.junctions)
+        if (!positive(junction.width_um) || !positive(junction.area_um2) || !positive(junction.sidewall_um()))
+            throw fail("a junction without width, area and sidewall above 0");
+
+    // unit instances, then the row that prints their quantities
+    auto names = unit_names(plan);
+    std::string instances, lets;
+    auto device = "sky130_fd_pr__" + plan.flavour.name;
+    for (std::size_t i = 0; i < plan.drawn.size(); ++i)
+        instances += fmt::format("{} unit_drain unit_gate unit_source unit_bulk {} w={} l={}\n", names[i], device,
+                                 deck_number(plan.drawn[i].width_um), deck_number(plan.drawn[i].length_um));
+    for (std::size_t i = 0; i < plan.flavour.junctions.size(); ++i) {
+        const auto& junction = plan.flavour.junctions[i];
+        auto area = deck_number(junction.area_um2);
+        auto perimeter = deck_number(junction.perimeter_um);
+        instances += fmt::format("{} unit_drain unit_gate unit_source unit_bulk {} w={} l={} ad={} as={} pd={} ps={}\n",
+                                 names[plan.drawn.size() + i], device, deck_number(junction.width_um),
+                                 deck_number(plan.flavour.length_um), area, area, perimeter, perimeter);
+    }
+    std::size_t slot = 0;
+    for (const auto& name : names)
+        for (const auto& quantity : part_quantities)
+            lets += fmt::format("      let units[{}] = @{}[{}]\n", slot++, device_instance(plan.flavour.name, name), quantity);
+    instances.pop_back();
+    lets.pop_back();
+
     return fill_template(template_text, {
         {"flavour", plan.flavour.name},
         {"instance", device_instance(plan.flavour.name)},
@@ -234,8 +319,11 @@ std::string render_device_deck(const std::string& template_text, const DevicePla
         {"voltage_count", std::to_string(plan.voltages.size())},
         {"drive_count", std::to_string(plan.drives.size())},
         {"sweep_drain", deck_number(plan.sweep_drain)},
-        {"off_alters", alters},
-        {"sweep_alters", alters},
+        {"off_alters", terminal_alters(plan.flavour.polarity, {"V", "VUNIT_"})},
+        {"sweep_alters", terminal_alters(plan.flavour.polarity, {"V"})},
+        {"unit_instances", instances},
+        {"unit_count", std::to_string(slot)},
+        {"unit_lets", lets},
     });
 }
 
@@ -249,6 +337,7 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
     measurement.flavour = plan.flavour;
     measurement.process = plan.process;
     measurement.gmin = plan.gmin;
+    measurement.drawn = plan.drawn;
 
     // the planned point: temperature, drain voltage and drive, and whether it is an off point
     struct Planned {
@@ -267,6 +356,10 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
         return fmt::format("sweep point {} at {:g} C, drain {:g} V, drive {:g} V", point, p.temperature, p.drain, p.drive);
     };
 
+    // the off point whose unit row must come next, if any
+    const std::size_t unit_values = part_quantities.size() * unit_names(plan).size();
+    std::optional<std::size_t> awaiting_units;
+
     std::size_t next = 0;
     bool done = false;
     int line_number = 0;
@@ -279,6 +372,34 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
     for (std::string line; std::getline(stream, line);) {
         ++line_number;
         if (!line.empty() && line.back() == '\r') line.pop_back();
+
+        // units = ( id igidl igisl ibd ibs isub of each unit instance )
+        bool unit_row = line.rfind("units = (", 0) == 0;
+        if (awaiting_units) {
+            const auto point = *awaiting_units;
+            if (!unit_row) throw fail(fmt::format("the {} has no unit row after it", point_name(point)), line);
+            auto fields = split_words(line);
+            if (fields.size() < 4 || fields.back() != ")")
+                throw fail(fmt::format("the unit row of the {} is cut short", point_name(point)), line);
+            std::vector<double> values;
+            for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
+                double value = 0;
+                if (!parse_number(fields[i], value))
+                    throw fail(fmt::format("the unit row of the {} has a value that does not parse", point_name(point)), line);
+                values.push_back(value);
+            }
+            if (values.size() != unit_values)
+                throw fail(fmt::format("the unit row of the {} has {} values, where {} are planned", point_name(point),
+                                       values.size(), unit_values),
+                           line);
+            auto& units = measurement.off.back().units;
+            for (std::size_t i = 0; i < values.size(); i += part_quantities.size())
+                units.push_back(device_parts({values.begin() + i, values.begin() + i + part_quantities.size()}));
+            awaiting_units.reset();
+            continue;
+        }
+        if (unit_row) throw fail("a unit row without its off row", line);
+
         if (done) {
             auto* known = classify(patterns, line);
             if (!known || known->kind != MessageKind::Quiet) throw fail("line after the deck's end", line);
@@ -340,10 +461,12 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
             throw fail(fmt::format("the {} sends {:.6g} A into its bulk, where its parts add up to {:.6g} A",
                                    point_name(next), current.bulk, parts.bulk()),
                        line);
-        measurement.off.push_back({due.temperature, due.drain, current, parts});
+        measurement.off.push_back({due.temperature, due.drain, current, parts, {}});
+        if (unit_values > 0) awaiting_units = next;
         ++next;
     }
 
+    if (awaiting_units) throw fail(fmt::format("output ends before the unit row of the {}", point_name(*awaiting_units)), "");
     if (!done) {
         if (next < points) throw fail("output ends before the " + point_name(next), "");
         throw fail("output ends without the deck's end marker", "");
@@ -378,6 +501,36 @@ DeviceParts parts_from(const json& entry) {
             entry.at("ibd").get<double>(), entry.at("ibs").get<double>(), entry.at("isub").get<double>()};
 }
 
+json junction_json(const JunctionGeometry& junction) {
+    return {{"width_um", junction.width_um}, {"area_um2", junction.area_um2}, {"perimeter_um", junction.perimeter_um}};
+}
+
+json unit_json(const UnitPoint& point) {
+    return {{"temperature", point.temperature}, {"voltage", point.voltage}, {"gidl", point.gidl},
+            {"undrawn_junction", point.undrawn_junction}, {"junctions", point.junctions}, {"solved", point.solved},
+            {"area_current", point.area_current}, {"sidewall_current", point.sidewall_current},
+            {"judged", point.judged}, {"predicted_check", point.predicted_check}};
+}
+
+UnitPoint unit_from(const json& entry, const fs::path& file) {
+    UnitPoint point;
+    point.temperature = entry.at("temperature").get<double>();
+    point.voltage = entry.at("voltage").get<double>();
+    point.gidl = entry.at("gidl").get<std::vector<double>>();
+    point.undrawn_junction = entry.at("undrawn_junction").get<double>();
+    auto junctions = entry.at("junctions").get<std::vector<double>>();
+    if (junctions.size() != 3)
+        throw std::runtime_error(fmt::format("{}: a unit point at {:g} C and {:g} V with {} junction currents, not 3",
+                                             file.string(), point.temperature, point.voltage, junctions.size()));
+    std::copy(junctions.begin(), junctions.end(), point.junctions.begin());
+    point.solved = entry.at("solved").get<bool>();
+    point.area_current = entry.at("area_current").get<double>();
+    point.sidewall_current = entry.at("sidewall_current").get<double>();
+    point.judged = entry.at("judged").get<bool>();
+    point.predicted_check = entry.at("predicted_check").get<double>();
+    return point;
+}
+
 TerminalCurrents currents_from(const json& entry) {
     return {entry.at("drain").get<double>(), entry.at("gate").get<double>(), entry.at("source").get<double>(),
             entry.at("bulk").get<double>()};
@@ -386,10 +539,22 @@ TerminalCurrents currents_from(const json& entry) {
 }  // namespace
 
 void save_device_measurement(const fs::path& file, const DeviceMeasurement& measurement) {
+    if (measurement.unit_terms.size() != measurement.off.size())
+        throw std::runtime_error(fmt::format("{}: {} unit points for {} off points", file.string(),
+                                             measurement.unit_terms.size(), measurement.off.size()));
     json off = json::array();
-    for (const auto& point : measurement.off)
+    for (const auto& point : measurement.off) {
+        json units = json::array();
+        for (const auto& parts : point.units) units.push_back(parts_json(parts));
         off.push_back({{"temperature", point.temperature}, {"voltage", point.voltage},
-                       {"current", currents_json(point.current)}, {"parts", parts_json(point.parts)}});
+                       {"current", currents_json(point.current)}, {"parts", parts_json(point.parts)}, {"units", units}});
+    }
+    json drawn = json::array();
+    for (const auto& size : measurement.drawn) drawn.push_back({{"width_um", size.width_um}, {"length_um", size.length_um}});
+    json junctions = json::array();
+    for (const auto& junction : measurement.flavour.junctions) junctions.push_back(junction_json(junction));
+    json unit_terms = json::array();
+    for (const auto& point : measurement.unit_terms) unit_terms.push_back(unit_json(point));
     json sweep = json::array();
     for (const auto& point : measurement.sweep)
         sweep.push_back({{"temperature", point.temperature}, {"drain_voltage", point.drain_voltage},
@@ -397,9 +562,9 @@ void save_device_measurement(const fs::path& file, const DeviceMeasurement& meas
     const auto& flavour = measurement.flavour;
     json document = {
         {"flavour", {{"name", flavour.name}, {"polarity", polarity_name(flavour.polarity)},
-                     {"width_um", flavour.width_um}, {"length_um", flavour.length_um}}},
-        {"process", measurement.process}, {"gmin", measurement.gmin},
-        {"off", off}, {"sweep", sweep},
+                     {"width_um", flavour.width_um}, {"length_um", flavour.length_um}, {"junctions", junctions}}},
+        {"process", measurement.process}, {"gmin", measurement.gmin}, {"drawn", drawn},
+        {"off", off}, {"sweep", sweep}, {"unit_terms", unit_terms},
         {"simulator", measurement.simulator}, {"finished_utc", measurement.finished_utc},
     };
 
@@ -423,14 +588,39 @@ DeviceMeasurement load_device_measurement(const fs::path& file) {
         measurement.flavour.polarity = polarity == "nmos" ? Polarity::nmos : Polarity::pmos;
         measurement.flavour.width_um = flavour.at("width_um");
         measurement.flavour.length_um = flavour.at("length_um");
+        const auto& junctions = flavour.at("junctions");
+        if (!junctions.is_array() || junctions.size() != 3)
+            throw std::runtime_error(fmt::format("{}: the flavour has no three junctions", file.string()));
+        for (std::size_t i = 0; i < 3; ++i)
+            measurement.flavour.junctions[i] = {junctions[i].at("width_um").get<double>(),
+                                                junctions[i].at("area_um2").get<double>(),
+                                                junctions[i].at("perimeter_um").get<double>()};
         measurement.process = document.at("process");
         measurement.gmin = document.at("gmin");
-        for (const auto& entry : document.at("off"))
+        for (const auto& entry : document.at("drawn"))
+            measurement.drawn.push_back({entry.at("width_um").get<double>(), entry.at("length_um").get<double>()});
+        for (const auto& entry : document.at("off")) {
+            std::vector<DeviceParts> units;
+            for (const auto& parts : entry.at("units")) units.push_back(parts_from(parts));
+            if (units.size() != measurement.drawn.size() + 3)
+                throw std::runtime_error(fmt::format("{}: an off point with {} unit instances, where {} drawn sizes and "
+                                                     "3 junctions are stored",
+                                                     file.string(), units.size(), measurement.drawn.size()));
             measurement.off.push_back({entry.at("temperature"), entry.at("voltage"), currents_from(entry.at("current")),
-                                       parts_from(entry.at("parts"))});
+                                       parts_from(entry.at("parts")), units});
+        }
         for (const auto& entry : document.at("sweep"))
             measurement.sweep.push_back({entry.at("temperature"), entry.at("drain_voltage"), entry.at("gate_drive"),
                                          currents_from(entry.at("current"))});
+        for (const auto& entry : document.at("unit_terms")) {
+            measurement.unit_terms.push_back(unit_from(entry, file));
+            if (measurement.unit_terms.back().gidl.size() != measurement.drawn.size())
+                throw std::runtime_error(fmt::format("{}: a unit point with {} GIDL values for {} drawn sizes", file.string(),
+                                                     measurement.unit_terms.back().gidl.size(), measurement.drawn.size()));
+        }
+        if (measurement.unit_terms.size() != measurement.off.size())
+            throw std::runtime_error(fmt::format("{}: {} unit points for {} off points", file.string(),
+                                                 measurement.unit_terms.size(), measurement.off.size()));
         measurement.simulator = document.at("simulator");
         measurement.finished_utc = document.at("finished_utc");
     } catch (const json::exception& error) {

@@ -2,6 +2,7 @@
 #include "device/fit_step.h"
 #include "device/fits.h"
 #include "device/session.h"
+#include "device/units.h"
 #include "kit/kit.h"
 #include "sim/ngspice.h"
 #include "sim/text.h"
@@ -26,10 +27,17 @@ DeviceConfig project_config() {
     return read_device_config(source_dir() / "config/devices.toml", source_dir() / "config/grid.toml");
 }
 
+// The sizes that the standby cells draw, by flavour
+const std::map<std::string, std::vector<DrawnSize>>& project_sizes() {
+    static const auto sizes = drawn_sizes(open_kit("sky130").hd_netlist(), read_cell_list(source_dir() / "config/cells.toml"));
+    return sizes;
+}
+
 // The plan of the canned session, as make_cases.py renders it
 DevicePlan small_plan() {
     auto config = project_config();
-    DevicePlan plan = plan_device(config, config.flavours[1], "tt", "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
+    DevicePlan plan = plan_device(config, config.flavours[1], "tt", "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+                                  project_sizes().at("pfet_01v8_hvt"));
     plan.temperatures = {25, 50};
     plan.voltages = {1.6, 1.8};
     plan.drives = {0, 0.3, 0.6};
@@ -56,6 +64,14 @@ std::string replace_line(const std::string& text, const std::string& starting, c
     }
     if (!done) throw std::logic_error("no line starts with " + starting);
     return result;
+}
+
+// The line after the first line that starts with `starting`, the unit row of an off row
+std::string unit_row_after(const std::string& text, const std::string& starting) {
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);)
+        if (line.rfind(starting, 0) == 0 && std::getline(in, line)) return line;
+    throw std::logic_error("no line after " + starting);
 }
 
 std::string parse_error(const std::string& output) {
@@ -112,6 +128,12 @@ DeviceMeasurement committed_measurement() {
 
 TEST(DeviceConfigTest, ProjectConfigurationHoldsTheFourFlavoursAndTheGrid) {
     auto config = project_config();
+    const auto& junctions = config.flavours[0].junctions;
+    EXPECT_DOUBLE_EQ(junctions[0].area_um2, 0.26);
+    EXPECT_DOUBLE_EQ(junctions[1].perimeter_um, 4.0);
+    EXPECT_DOUBLE_EQ(junctions[2].width_um, 0.42);
+    for (const auto& flavour : config.flavours)
+        EXPECT_GE(relative_determinant(flavour.junctions[0], flavour.junctions[1]), least_junction_determinant) << flavour.name;
     ASSERT_EQ(config.flavours.size(), 4u);
     EXPECT_EQ(config.flavours[1].name, "pfet_01v8_hvt");
     EXPECT_EQ(config.flavours[1].polarity, Polarity::pmos);
@@ -153,6 +175,15 @@ TEST(DeviceConfigTest, GarbledConfigurationsFail) {
     fails(replaced(devices, "width = 0.36", "width = 0"), grid, "above 0");
     fails(devices, replaced(grid, "10, 25", "25, 10"), "ascending");
     fails(devices, replaced(grid, "voltages = [1.40", "voltages = [\"1.40\""), "not a number");
+
+    // junctions: one missing, a singular pair, a check of a solve width, no sidewall, an unknown key
+    const std::string check = "  { width = 0.42, area = 0.1218, perimeter = 1.42 },\n";
+    fails(replaced(devices, check, ""), grid, "needs 'junctions'");
+    fails(replaced(devices, "{ width = 1.0, area = 1.0, perimeter = 4.0 }", "{ width = 1.0, area = 0.52, perimeter = 4.04 }"),
+          grid, "singular");
+    fails(replaced(devices, check, "  { width = 1.0, area = 0.29, perimeter = 2.58 },\n"), grid, "the width of solve junction 1");
+    fails(replaced(devices, check, "  { width = 0.42, area = 0.1218, perimeter = 0.42 },\n"), grid, "perimeter above the width");
+    fails(replaced(devices, check, "  { width = 0.42, area = 0.1218, perimeter = 1.42, nf = 2 },\n"), grid, "unknown key");
     EXPECT_THROW(read_device_config(folder / "none.toml", folder / "grid.toml"), std::runtime_error);
 }
 
@@ -166,10 +197,29 @@ TEST(DeviceDeckTest, EachPolarityHasItsOwnTerminalLevels) {
     EXPECT_NE(pmos.find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"), std::string::npos);
 
     plan.flavour = project_config().flavours[2];
+    plan.drawn = {};
     auto nmos = render_device_deck(read_text(source_dir() / "templates/device.sp"), plan);
     EXPECT_NE(nmos.find("alter VSOURCE dc = 0"), std::string::npos);
     EXPECT_NE(nmos.find("alter VGATE dc = level"), std::string::npos);
     EXPECT_NE(nmos.find("sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"), std::string::npos);
+
+    // the unit instances on their own sources, biased alike at the off points
+    EXPECT_NE(pmos.find("XDRAWN1 unit_drain unit_gate unit_source unit_bulk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"),
+              std::string::npos);
+    EXPECT_NE(pmos.find("XDRAWN6 unit_drain unit_gate unit_source unit_bulk sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"),
+              std::string::npos);
+    EXPECT_NE(pmos.find("XJUNCTION2 unit_drain unit_gate unit_source unit_bulk sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 "
+                        "ad=1 as=1 pd=4 ps=4\n"),
+              std::string::npos);
+    EXPECT_NE(pmos.find("alter VUNIT_GATE dc = gate_level"), std::string::npos);
+    EXPECT_NE(pmos.find("let units = vector(54)"), std::string::npos);
+    EXPECT_NE(pmos.find("let units[53] = @m.xjunction3.msky130_fd_pr__pfet_01v8_hvt[isub]"), std::string::npos);
+    EXPECT_EQ(nmos.find("XDRAWN"), std::string::npos);
+    EXPECT_NE(nmos.find("XJUNCTION3 unit_drain unit_gate unit_source unit_bulk sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 "
+                        "ad=0.1044 as=0.1044 pd=1.3 ps=1.3\n"),
+              std::string::npos);
+    EXPECT_NE(nmos.find("alter VUNIT_DRAIN dc = supply"), std::string::npos);
+    EXPECT_NE(nmos.find("let units = vector(18)"), std::string::npos);
 
     // the committed session is this rendering
     EXPECT_EQ(render_device_deck(read_text(source_dir() / "templates/device.sp"), small_plan()),
@@ -192,6 +242,12 @@ TEST(DeviceDeckTest, PlansOutsideTheirLimitsFail) {
     EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
     plan = small_plan();
     plan.gmin = 0;
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.drawn[2].width_um = 0;
+    EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
+    plan = small_plan();
+    plan.flavour.junctions[1].perimeter_um = plan.flavour.junctions[1].width_um;
     EXPECT_THROW(render_device_deck(text, plan), std::runtime_error);
 }
 
@@ -237,6 +293,65 @@ TEST(DeviceOutputTest, InstanceCurrentsAddUpToTheBulkCurrent) {
     // every off point closes
     for (const auto& off : measurement.off)
         EXPECT_NEAR(off.parts.bulk(), off.current.bulk, part_tolerance * off.voltage) << off.temperature;
+}
+
+// pfet_01v8_hvt at tt, 25 C and 1.80 V: GIDL of each drawn width, and the drawn junctions (design review M1)
+TEST(DeviceOutputTest, UnitRowGivesEveryUnitInstance) {
+    auto measurement = parse_device_output(canned_output(), small_plan(), testing::patterns());
+    ASSERT_EQ(measurement.drawn.size(), 6u);
+    const auto& point = measurement.off[1];
+    ASSERT_DOUBLE_EQ(point.temperature, 25);
+    ASSERT_DOUBLE_EQ(point.voltage, 1.8);
+    ASSERT_EQ(point.units.size(), 9u);
+    EXPECT_DOUBLE_EQ(point.units[0].gidl, 2.248617433e-12);
+    EXPECT_DOUBLE_EQ(point.units[2].gidl, 1.428224994e-12);
+    EXPECT_DOUBLE_EQ(point.units[5].gidl, 1.499078302e-12);
+    EXPECT_DOUBLE_EQ(point.units[0].drain_junction, -1.00018e-14);
+    EXPECT_DOUBLE_EQ(point.units[6].drain_junction, -6.63512445e-16);
+    EXPECT_DOUBLE_EQ(point.units[8].drain_junction, -4.36572276e-16);
+
+    // the 1 um instance is the main device again, to its printed digits
+    EXPECT_NEAR(point.units[5].gidl, point.parts.gidl, 1e-5 * point.parts.gidl);
+    EXPECT_NEAR(point.units[5].channel, point.parts.channel, 1e-5 * point.parts.channel);
+    for (const auto& off : measurement.off) EXPECT_EQ(off.units.size(), 9u) << off.temperature;
+
+    // and the unit terms, with the check junction judged at every point
+    auto terms = unit_terms(measurement, fit_rules(project_config()));
+    ASSERT_EQ(terms.size(), 4u);
+    for (const auto& unit : terms) {
+        EXPECT_TRUE(unit.judged) << unit.temperature << " " << unit.voltage;
+        EXPECT_NEAR(unit.check_ratio(), 1.0, junction_check_tolerance) << unit.temperature << " " << unit.voltage;
+    }
+    EXPECT_DOUBLE_EQ(terms[1].gidl[0], 2.248617433e-12);
+    EXPECT_DOUBLE_EQ(terms[1].undrawn_junction, 1.00018e-14);
+}
+
+TEST(DeviceOutputTest, MissingOrGarbledUnitRowFailsThePoint) {
+    auto output = canned_output();
+    auto units = unit_row_after(output, "@@off 5 ");
+
+    auto missing = parse_error(replace_line(output, units, ""));
+    EXPECT_NE(missing.find("the off point 5 at 50 C and 1.6 V has no unit row after it"), std::string::npos) << missing;
+
+    auto garbled = units;
+    garbled.replace(garbled.find("e-"), 2, "x-");
+    auto text = parse_error(replace_line(output, units, garbled));
+    EXPECT_NE(text.find("the unit row of the off point 5 at 50 C and 1.6 V has a value that does not parse"), std::string::npos)
+        << text;
+
+    auto short_row = units;
+    short_row.erase(short_row.find('\t'), short_row.find('\t', short_row.find('\t') + 1) - short_row.find('\t'));
+    text = parse_error(replace_line(output, units, short_row));
+    EXPECT_NE(text.find("has 53 values, where 54 are planned"), std::string::npos) << text;
+
+    auto cut = units.substr(0, units.rfind(')'));
+    EXPECT_NE(parse_error(replace_line(output, units, cut)).find("cut short"), std::string::npos);
+
+    // a unit row out of its place, and output that ends before one
+    auto twice = parse_error(replace_line(output, units, units, true));
+    EXPECT_NE(twice.find("a unit row without its off row"), std::string::npos) << twice;
+    auto last = output.substr(0, output.find(unit_row_after(output, "@@off 6 ")));
+    EXPECT_NE(parse_error(last).find("output ends before the unit row of the off point 6 at 50 C and 1.8 V"), std::string::npos);
 }
 
 TEST(DeviceOutputTest, PartsThatMissTheBulkCurrentFailThePoint) {
@@ -290,15 +405,19 @@ TEST(DeviceOutputTest, BrokenOutputsFailNamingThePoint) {
     moved.replace(moved.find(" 50 "), 4, " 25 ");
     EXPECT_NE(parse_error(replace_line(output, "@@off 5 ", moved)).find("another point"), std::string::npos);
 
-    // a row twice
+    // a row twice, with its unit row and without
     auto twice = row("@@off 1 ");
-    EXPECT_NE(parse_error(replace_line(output, "@@off 1 ", twice, true)).find("sweep point 2"), std::string::npos);
+    auto with_units = twice + "\n" + unit_row_after(output, "@@off 1 ");
+    EXPECT_NE(parse_error(replace_line(output, "@@off 1 ", with_units, true)).find("sweep point 2"), std::string::npos);
+    EXPECT_NE(parse_error(replace_line(output, "@@off 1 ", twice, true)).find("the off point 1 at 25 C and 1.8 V has no unit row"),
+              std::string::npos);
 }
 
 // store
 
 TEST(DeviceStoreTest, RoundTripKeepsEveryValue) {
     auto measurement = parse_device_output(canned_output(), small_plan(), testing::patterns());
+    measurement.unit_terms = unit_terms(measurement, fit_rules(project_config()));
     measurement.simulator = "ngspice-45";
     measurement.finished_utc = "now";
     auto file = run_folder() / "tt.json";
@@ -310,6 +429,46 @@ TEST(DeviceStoreTest, RoundTripKeepsEveryValue) {
     EXPECT_EQ(loaded.sweep[4].current.bulk, measurement.sweep[4].current.bulk);
     EXPECT_EQ(loaded.off[3].current.source, measurement.off[3].current.source);
 
+    // the unit instances, the drawn sizes and junctions, and the unit terms
+    ASSERT_EQ(loaded.drawn.size(), 6u);
+    EXPECT_EQ(loaded.drawn[3].width_um, 0.84);
+    EXPECT_EQ(loaded.flavour.junctions[2].area_um2, measurement.flavour.junctions[2].area_um2);
+    ASSERT_EQ(loaded.off[1].units.size(), 9u);
+    EXPECT_EQ(loaded.off[1].units[7].drain_junction, measurement.off[1].units[7].drain_junction);
+    EXPECT_EQ(loaded.off[1].units[0].impact, measurement.off[1].units[0].impact);
+    ASSERT_EQ(loaded.unit_terms.size(), measurement.unit_terms.size());
+    const auto& kept = loaded.unit_terms[1];
+    const auto& made = measurement.unit_terms[1];
+    ASSERT_TRUE(made.solved && made.judged);
+    EXPECT_EQ(kept.gidl, made.gidl);
+    EXPECT_EQ(kept.junctions, made.junctions);
+    EXPECT_EQ(kept.undrawn_junction, made.undrawn_junction);
+    EXPECT_EQ(kept.area_current, made.area_current);
+    EXPECT_EQ(kept.sidewall_current, made.sidewall_current);
+    EXPECT_EQ(kept.predicted_check, made.predicted_check);
+    EXPECT_TRUE(kept.solved && kept.judged);
+
+    // garbled unit fields
+    const auto good = read_text(file);
+    auto garbled = [&](const std::string& from, const std::string& to) {
+        auto text = good;
+        auto at = text.find(from);
+        if (at == std::string::npos) throw std::logic_error("no " + from);
+        write_text(file, text.replace(at, from.size(), to));
+        EXPECT_THROW(load_device_measurement(file), std::runtime_error) << to;
+    };
+    garbled("\"solved\": true", "\"solved\": \"yes\"");
+    garbled("\"area_current\":", "\"area_currents\":");
+    garbled("\"undrawn_junction\":", "\"undrawn_junction\": \"a\", \"spare\":");
+    garbled("\"units\": [", "\"units\": [{\"id\": 0},");
+    garbled("\"drawn\": [", "\"drawn\": [{\"width_um\": 2.0, \"length_um\": 0.15},");
+    garbled("\"junctions\": [", "\"junctions\": [1e-15,");
+
+    // a measurement without its unit terms is not stored
+    measurement.unit_terms.pop_back();
+    EXPECT_THROW(save_device_measurement(file, measurement), std::runtime_error);
+
+    write_text(file, good);
     write_text(file, read_text(file).replace(read_text(file).find("\"pmos\""), 6, "\"cmos\""));
     EXPECT_THROW(load_device_measurement(file), std::runtime_error);
     write_text(file, "{\"flavour\": {}}");
@@ -324,7 +483,7 @@ TEST(DeviceSecondSimulation, OffCurrentsAgreeWithASecondDeck) {
     auto kit = open_kit("sky130");
     auto folder = run_folder();
     auto config = project_config();
-    auto plan = plan_device(config, config.flavours[0], "tt", kit.deck_path(kit.models()));
+    auto plan = plan_device(config, config.flavours[0], "tt", kit.deck_path(kit.models()), {});
     plan.temperatures = {25};
     plan.voltages = {1.8};
     plan.drives = {0};
@@ -352,7 +511,7 @@ DeviceParts parts_at(const std::string& flavour_name, double width, double tempe
     auto flavour = *std::find_if(config.flavours.begin(), config.flavours.end(),
                                  [&](const Flavour& item) { return item.name == flavour_name; });
     flavour.width_um = width;
-    auto plan = plan_device(config, flavour, "tt", kit.deck_path(kit.models()));
+    auto plan = plan_device(config, flavour, "tt", kit.deck_path(kit.models()), {});
     plan.temperatures = {temperature};
     plan.voltages = {1.8};
     plan.drives = {0};
@@ -381,6 +540,41 @@ TEST(DeviceParts, GidlIsNoCurrentPerMicron) {
     EXPECT_NEAR(wide.gidl, 1.241e-12, 2e-15);
     EXPECT_GT(narrow.gidl / 0.42, 4 * wide.gidl / 2.0);
     EXPECT_NEAR(wide.junctions(), narrow.junctions(), 1e-4 * narrow.junctions());
+}
+
+// The unit instances of a session of our deck: GIDL of the drawn widths, the undrawn junction, and the solve
+// and its check at another width
+TEST(DeviceUnits, SessionMeasuresGidlByWidthAndTheJunctionUnits) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    auto config = project_config();
+    auto plan = plan_device(config, config.flavours[1], "tt", kit.deck_path(kit.models()), project_sizes().at("pfet_01v8_hvt"));
+    plan.temperatures = {25, 125};
+    plan.voltages = {1.8};
+    plan.drives = {0};
+    auto runner = [&](const std::string& name, const std::string& deck) { return run_ngspice(folder, kit.spinit(), name, deck); };
+    auto measurement = measure_device(plan, read_text(source_dir() / "templates/device.sp"), testing::patterns(), runner);
+    auto terms = unit_terms(measurement, fit_rules(config));
+    ASSERT_EQ(terms.size(), 2u);
+
+    // at 0.42, 0.64 and 1 um (design review M1), and flat in temperature
+    const auto& room = terms[0];
+    EXPECT_NEAR(room.gidl[0], 2.249e-12, 1e-15);
+    EXPECT_NEAR(room.gidl[2], 1.428e-12, 1e-15);
+    EXPECT_NEAR(room.gidl[5], 1.499e-12, 1e-15);
+    for (std::size_t i = 0; i < room.gidl.size(); ++i) EXPECT_NEAR(terms[1].gidl[i], room.gidl[i], 1e-6 * room.gidl[i]);
+    EXPECT_DOUBLE_EQ(room.undrawn_junction, 1.00018e-14);
+    EXPECT_DOUBLE_EQ(terms[1].undrawn_junction, 1.00018e-14);
+
+    // the drawn junctions grow with temperature, and the check junction follows the pair at both points
+    EXPECT_GT(terms[1].junctions[0], 1e4 * room.junctions[0]);
+    for (const auto& point : terms) {
+        ASSERT_TRUE(point.judged) << point.temperature;
+        EXPECT_GT(point.area_current, 0) << point.temperature;
+        EXPECT_GT(point.sidewall_current, 0) << point.temperature;
+        EXPECT_NEAR(point.check_ratio(), 1.0, junction_check_tolerance) << point.temperature;
+    }
+    EXPECT_NO_THROW(check_unit_terms(terms, "pfet_01v8_hvt", "tt"));
 }
 
 // hand check
