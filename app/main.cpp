@@ -238,7 +238,7 @@ int main(int argc, char** argv) {
             // gnuplot works under build/fits, and only the PNGs go beside the report
             const auto work = paths.root / "build/fits";
             write_text(work / "fits.csv", fits_csv(result.entries, rules));
-            auto pngs = plot_fits(result.entries, work / "plots", paths.templates());
+            auto pngs = plot_fits(result.entries, work / "plots", paths.templates(), rules);
             std::filesystem::create_directories(plots);
             for (const auto& png : pngs)
                 std::filesystem::copy_file(png, plots / png.filename(), std::filesystem::copy_options::overwrite_existing);
@@ -252,6 +252,15 @@ int main(int argc, char** argv) {
                            fit.thermal_range.temperature_low, fit.thermal_range.temperature_high,
                            100 * fit.voltage.worst_error, used.temperature_low, used.temperature_high, used.voltage_low,
                            used.voltage_high, used.used, used.under_floor);
+            }
+            for (const auto& entry : result.entries) {
+                if (!entry.units) continue;
+                std::size_t judged = 0;
+                for (const auto& point : entry.units->points) judged += point.judged;
+                if (const auto* worst = worst_check(entry.units->points))
+                    fmt::print("{} {}: junction check worst {:.5f} at {:g} C and {:g} V, {} of {} points judged\n",
+                               entry.flavour, entry.process, worst->check_ratio(), worst->temperature, worst->voltage,
+                               judged, entry.units->points.size());
             }
             fmt::print("wrote {}, {} plots under {}\n", out.string(), pngs.size(), plots.string());
             fmt::print("{}\n", result.pool);

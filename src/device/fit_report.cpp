@@ -1,6 +1,7 @@
 #include "device/fit_report.h"
 
 #include "device/session.h"
+#include "device/units.h"
 #include "report/gnuplot.h"
 #include "sim/text.h"
 
@@ -9,7 +10,9 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <functional>
 #include <limits>
+#include <optional>
 #include <stdexcept>
 
 namespace idle_nadir {
@@ -146,6 +149,32 @@ void check_fit(const FittedFlavour& entry) {
         throw std::runtime_error(fmt::format("{}: a worst error is not the largest of its errors", where));
 }
 
+void check_units(const FittedFlavour& entry) {
+    auto where = owner(entry);
+    if (!entry.units) {
+        if (!entry.units_failure.empty()) throw std::runtime_error(fmt::format("{}: a unit failure without unit terms", where));
+        return;
+    }
+    const auto& units = *entry.units;
+    if (units.flavour.name != entry.flavour)
+        throw std::runtime_error(fmt::format("{}: the unit terms are of {}", where, units.flavour.name));
+    if (units.points.empty()) throw std::runtime_error(fmt::format("{}: unit terms without points", where));
+    for (const auto& point : units.points) {
+        if (point.gidl.size() != units.drawn.size())
+            throw std::runtime_error(fmt::format("{}: a unit point with {} GIDL values for {} drawn sizes", where,
+                                                 point.gidl.size(), units.drawn.size()));
+        std::vector<double> values(point.gidl);
+        values.insert(values.end(), point.junctions.begin(), point.junctions.end());
+        values.insert(values.end(), {point.temperature, point.voltage, point.undrawn_junction, point.area_current,
+                                     point.sidewall_current, point.predicted_check});
+        if (!std::all_of(values.begin(), values.end(), [](double value) { return std::isfinite(value); }))
+            throw std::runtime_error(fmt::format("{}: a unit term at {} and {} is not finite", where,
+                                                 celsius_text(point.temperature), volt_text(point.voltage)));
+        if (point.judged && !(point.junctions[2] > 0))
+            throw std::runtime_error(fmt::format("{}: a judged check junction without a current above 0", where));
+    }
+}
+
 void check_entries(const std::vector<FittedFlavour>& entries) {
     if (entries.empty()) throw std::runtime_error("fit report of no flavours");
     for (std::size_t i = 0; i < entries.size(); ++i) {
@@ -156,6 +185,7 @@ void check_entries(const std::vector<FittedFlavour>& entries) {
             if (entries[j].flavour == entry.flavour && entries[j].process == entry.process)
                 throw std::runtime_error(fmt::format("{}: given twice", owner(entry)));
         if (entry.fit) check_fit(entry);
+        check_units(entry);
     }
 }
 
@@ -393,6 +423,180 @@ std::string bulk_parts_text(const std::vector<FittedFlavour>& entries) {
         impact_owner->flavour, impact_owner->process, celsius_text(impact->temperature));
 }
 
+
+// Unit terms
+
+std::string unit_current_text(double ampere, double floor) {
+    return ampere <= floor ? fmt::format("under {:.2g}", floor) : fmt::format("{:.4e}", ampere);
+}
+
+std::string size_text(const DrawnSize& size) { return fmt::format("{:g}/{:g} um", size.width_um, size.length_um); }
+
+std::string ratio_of_check(double ratio) { return fmt::format("{:.5f}", ratio); }
+
+// The unit points at V*, by temperature
+std::vector<UnitPoint> units_at_reference(const FittedUnits& units, const FitRules& rules) {
+    std::vector<UnitPoint> points;
+    for (const auto& point : units.points)
+        if (std::fabs(point.voltage - rules.reference_voltage) < 1e-9) points.push_back(point);
+    std::stable_sort(points.begin(), points.end(),
+                     [](const UnitPoint& left, const UnitPoint& right) { return left.temperature < right.temperature; });
+    return points;
+}
+
+std::string junction_geometry_table(const Flavour& flavour) {
+    Table table{{"Junction", "W (um)", "A (um^2)", "P (um)", "P - W (um)"}, {}};
+    const char* names[] = {"first of the solve", "second of the solve", "check"};
+    for (std::size_t i = 0; i < flavour.junctions.size(); ++i) {
+        const auto& junction = flavour.junctions[i];
+        table.rows.push_back({names[i], fmt::format("{:g}", junction.width_um), fmt::format("{:g}", junction.area_um2),
+                              fmt::format("{:g}", junction.perimeter_um), fmt::format("{:g}", junction.sidewall_um())});
+    }
+    return markdown(table);
+}
+
+// How far the GIDL of any one size moves over temperature at V*, as a share of its least value above the floor
+std::string gidl_spread_text(const FittedFlavour& entry, const std::vector<UnitPoint>& points, double floor) {
+    double spread = -1.0;
+    for (std::size_t size = 0; size < entry.units->drawn.size(); ++size) {
+        double low = std::numeric_limits<double>::infinity(), high = -low;
+        for (const auto& point : points)
+            if (point.gidl[size] > floor) {
+                low = std::min(low, point.gidl[size]);
+                high = std::max(high, point.gidl[size]);
+            }
+        if (high >= low) spread = std::max(spread, (high - low) / low);
+    }
+    if (spread < 0)
+        return fmt::format("No drawn size of {} carries GIDL above the floor at V*.\n\n", entry.flavour);
+    return fmt::format("From {} to {} the GIDL of each size moves by at most {:.3g}% at V*.\n\n",
+                       celsius_text(points.front().temperature), celsius_text(points.back().temperature), 100.0 * spread);
+}
+
+std::string check_text(const FittedFlavour& entry) {
+    const auto& points = entry.units->points;
+    std::size_t judged = 0;
+    for (const auto& point : points) judged += point.judged;
+    const auto* worst = worst_check(points);
+    if (!worst)
+        return fmt::format("No point of the grid has its solve and check currents above the floor, so the check "
+                           "junction is never judged, and {} fails.\n\n", owner(entry));
+    auto text = fmt::format("The check junction is judged at {} of the grid's {} points. Its current from Ja and Jsw "
+                            "over its simulated current lies farthest from 1 at {} and {}, at {}.",
+                            judged, points.size(), celsius_text(worst->temperature), volt_text(worst->voltage),
+                            ratio_of_check(worst->check_ratio()));
+    if (!entry.units_failure.empty())
+        text += fmt::format(" That is more than {:g}% apart, so the unit terms of {} fail.", 100.0 * junction_check_tolerance,
+                            owner(entry));
+    return text + "\n\n";
+}
+
+std::string unit_process_section(const FittedFlavour& entry, const FitRules& rules) {
+    std::string text = fmt::format("#### Unit terms of {}\n\n", owner(entry));
+    const auto& units = *entry.units;
+    auto points = units_at_reference(units, rules);
+    const double floor = channel_floor(rules, rules.reference_voltage);
+    text += fmt::format("From the {} session whose store file was written at {}, at V* = {}.\n\n", entry.simulator,
+                        entry.finished_utc, volt_text(rules.reference_voltage));
+
+    // GIDL of each drawn size
+    if (units.drawn.empty()) {
+        text += fmt::format("The standby cells draw no {}, so it has no GIDL table.\n\n", entry.flavour);
+    } else {
+        Table gidl{{"T (C)"}, {}};
+        for (const auto& size : units.drawn) gidl.header.push_back(fmt::format("GIDL at {} (A)", size_text(size)));
+        for (const auto& point : points) {
+            std::vector<std::string> row{fmt::format("{:g}", point.temperature)};
+            for (double current : point.gidl) row.push_back(unit_current_text(current, floor));
+            gidl.rows.push_back(row);
+        }
+        text += markdown(gidl) + gidl_spread_text(entry, points, floor);
+    }
+
+    // junctions
+    Table junctions{{"T (C)", "undrawn junction (A)", "first of the solve (A)", "second of the solve (A)", "check (A)",
+                     "Ja (A/um^2)", "Jsw (A/um)", "check from Ja and Jsw over simulated"},
+                    {}};
+    for (const auto& point : points)
+        junctions.rows.push_back({fmt::format("{:g}", point.temperature),
+                                  point.undrawn_junction <= floor ? unit_current_text(point.undrawn_junction, floor)
+                                                                  : fmt::format("{:.5e}", point.undrawn_junction),
+                                  unit_current_text(point.junctions[0], floor), unit_current_text(point.junctions[1], floor),
+                                  unit_current_text(point.junctions[2], floor),
+                                  point.solved ? fmt::format("{:.4e}", point.area_current) : "not solved",
+                                  point.solved ? fmt::format("{:.4e}", point.sidewall_current) : "not solved",
+                                  point.judged ? ratio_of_check(point.check_ratio()) : "not judged"});
+    text += markdown(junctions) + check_text(entry);
+    return text;
+}
+
+// The unit terms at V* as rows of fits_csv, a current at or under the floor as its bound
+std::string unit_rows(const FittedFlavour& entry, const FitRules& rules) {
+    std::string text;
+    auto row = [&](const std::string& figure, double temperature, double voltage, double value, const std::string& unit) {
+        text += fmt::format("{},{},{},{:g},{:g},{:.9g},{}\n", entry.flavour, entry.process, figure, temperature, voltage,
+                            value, unit);
+    };
+    auto current = [&](const std::string& figure, const UnitPoint& point, double value) {
+        double floor = channel_floor(rules, point.voltage);
+        if (value <= floor) row(figure + "_under", point.temperature, point.voltage, floor, "A");
+        else row(figure, point.temperature, point.voltage, value, "A");
+    };
+    const auto& units = *entry.units;
+    for (const auto& point : units_at_reference(units, rules)) {
+        for (std::size_t i = 0; i < units.drawn.size(); ++i)
+            current(fmt::format("gidl_w{:g}_l{:g}", units.drawn[i].width_um, units.drawn[i].length_um), point, point.gidl[i]);
+        current("undrawn_junction", point, point.undrawn_junction);
+        if (point.solved) {
+            row("junction_area_current", point.temperature, point.voltage, point.area_current, "A/um^2");
+            row("junction_sidewall_current", point.temperature, point.voltage, point.sidewall_current, "A/um");
+        }
+        if (point.judged) row("junction_check_ratio", point.temperature, point.voltage, point.check_ratio(), "1");
+    }
+    if (const auto* worst = worst_check(units.points))
+        row("junction_check_worst", worst->temperature, worst->voltage, worst->check_ratio(), "1");
+    return text;
+}
+
+std::string unit_section(const std::vector<FittedFlavour>& entries, const FitRules& rules, const std::string& plot_folder) {
+    std::string text = fmt::format(
+        "## Unit terms\n\n"
+        "The unit terms are the parts from which the state model will build the current into the wells. Each session "
+        "measures them beside its main device. Its deck holds a unit instance for every channel size that the standby "
+        "cells draw, with no junction geometry, and three drawn junctions of the flavour. They share four sources of "
+        "their own and are biased as the main device at every off point. GIDL (`igidl`, with the drain at the supply) is "
+        "a table over the drawn sizes, because the kit's models are binned by width and give it no value per micron. The "
+        "undrawn junction current is the main device's `-ibd`, ngspice's fixed saturation current with its `gmin` share. "
+        "We solve the junction current per unit area, Ja, and per unit sidewall length, Jsw, from the first two drawn "
+        "junctions as -ibd = Ja A + Jsw (P - W) + gmin V. The sidewall runs along the perimeter less the gate edge, "
+        "because every bin sets `permod` 1 and `jswgs` 0. The third junction, of another width, checks the pair. Its "
+        "current from Ja and Jsw must lie within {:g}% of its simulated current at every point of the grid, or the "
+        "flavour and process fail. A current at or under the floor ({:.2g} A at V*) is printed as a bound, and no "
+        "solve or check is made from it. The tables give the values at V* = {} over temperature.\n\n",
+        100.0 * junction_check_tolerance, channel_floor(rules, rules.reference_voltage), volt_text(rules.reference_voltage));
+
+    for (const auto& flavour : flavour_order(entries)) {
+        const FittedFlavour* first = nullptr;
+        for (const auto& entry : entries)
+            if (entry.flavour == flavour && entry.units) {
+                first = &entry;
+                break;
+            }
+        text += fmt::format("### Unit terms of {}\n\n", flavour);
+        if (!first) {
+            text += fmt::format("We have no unit terms of {}, because its sessions failed.\n\n", flavour);
+            continue;
+        }
+        text += "The junctions are drawn with ad = as and pd = ps, in the kit's units.\n\n";
+        text += junction_geometry_table(first->units->flavour);
+        text += fmt::format("The plot of the unit terms at V* over temperature for every process of {} is {}.\n\n", flavour,
+                            plot_link(plot_folder, "unit_" + flavour + ".png"));
+        for (const auto& entry : entries)
+            if (entry.flavour == flavour && entry.units) text += unit_process_section(entry, rules);
+    }
+    return text;
+}
+
 }  // namespace
 
 const PaperValues& paper_values() {
@@ -403,12 +607,15 @@ const PaperValues& paper_values() {
 std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules& rules, const std::string& command,
                        const std::string& plot_folder) {
     check_entries(entries);
-    for (const auto& entry : entries)
+    for (const auto& entry : entries) {
         if (entry.fit)
             for (const auto& point : entry.fit->reference)
                 if (std::fabs(point.voltage - rules.reference_voltage) > 1e-9)
                     throw std::runtime_error(fmt::format("{}: a reference point at {} is not at V* = {}", owner(entry),
                                                          volt_text(point.voltage), volt_text(rules.reference_voltage)));
+        if (entry.units && units_at_reference(*entry.units, rules).empty())
+            throw std::runtime_error(fmt::format("{}: no unit terms at V* = {}", owner(entry), volt_text(rules.reference_voltage)));
+    }
 
     const auto& paper = paper_values();
 
@@ -464,12 +671,15 @@ std::string fit_report(const std::vector<FittedFlavour>& entries, const FitRules
             if (entry.flavour == flavour) text += process_section(entry, rules, plot_folder);
     }
 
+    text += unit_section(entries, rules, plot_folder);
     text += "## Where the paper's model does not describe sky130\n\n" + departures(entries, rules);
 
     // failed entries
     Table failed{{"Flavour", "Process", "Reason"}, {}, 3};
-    for (const auto& entry : entries)
+    for (const auto& entry : entries) {
         if (!entry.fit) failed.rows.push_back({entry.flavour, entry.process, one_line(entry.failure)});
+        if (!entry.units_failure.empty()) failed.rows.push_back({entry.flavour, entry.process, one_line(entry.units_failure)});
+    }
     if (!failed.rows.empty()) text += "## Failed\n\n" + markdown(failed);
 
     while (text.size() > 1 && text.compare(text.size() - 2, 2, "\n\n") == 0) text.pop_back();
@@ -526,6 +736,8 @@ std::string fits_csv(const std::vector<FittedFlavour>& entries, const FitRules& 
         for (const auto& error : fit.voltage.errors)
             row("fv_error", at(error.temperature), at(error.voltage), 100.0 * error.error, "%");
     }
+    for (const auto& entry : entries)
+        if (entry.units) text += unit_rows(entry, rules);
     return text;
 }
 
@@ -644,25 +856,112 @@ fs::path plot_voltage(const fs::path& folder, const std::string& template_text, 
                  {"yhigh", fmt::format("{:.9g}", yhigh)}});
 }
 
+// A block per process and term, each over temperature at V*. A term with no value above the floor in a
+// process is left out of its panel, since gnuplot refuses a block without points.
+fs::path plot_units(const fs::path& folder, const std::string& template_text, const std::string& flavour,
+                    const std::vector<const FittedFlavour*>& entries, const FitRules& rules) {
+    struct Term {
+        std::string title;
+        std::function<std::optional<double>(const UnitPoint&)> value;
+    };
+    const auto& drawn = entries.front()->units->drawn;
+    std::vector<Term> terms;
+    for (std::size_t i = 0; i < drawn.size(); ++i)
+        terms.push_back({fmt::format("GIDL {} (A)", size_text(drawn[i])), [i, &rules](const UnitPoint& point) {
+                             return point.gidl[i] > channel_floor(rules, point.voltage) ? std::optional<double>(point.gidl[i])
+                                                                                         : std::nullopt;
+                         }});
+    terms.push_back({"undrawn junction (A)", [&rules](const UnitPoint& point) {
+                         return point.undrawn_junction > channel_floor(rules, point.voltage)
+                                    ? std::optional<double>(point.undrawn_junction)
+                                    : std::nullopt;
+                     }});
+    terms.push_back({"Ja (A/um^2)", [](const UnitPoint& point) {
+                         return point.solved && point.area_current > 0 ? std::optional<double>(point.area_current)
+                                                                       : std::nullopt;
+                     }});
+    terms.push_back({"Jsw (A/um)", [](const UnitPoint& point) {
+                         return point.solved && point.sidewall_current > 0 ? std::optional<double>(point.sidewall_current)
+                                                                           : std::nullopt;
+                     }});
+
+    std::string data;
+    std::vector<std::string> processes, first_blocks, block_counts, titles, line_types;
+    std::vector<double> temperatures, values;
+    for (const auto* entry : entries) {
+        auto points = units_at_reference(*entry->units, rules);
+        processes.push_back(gnuplot_string(entry->process));
+        first_blocks.push_back(std::to_string(titles.size()));
+        auto before = titles.size();
+        for (std::size_t term = 0; term < terms.size(); ++term) {
+            std::string block;
+            bool any = false;
+            for (const auto& point : points) {
+                auto value = terms[term].value(point);
+                temperatures.push_back(point.temperature);
+                if (value) {
+                    any = true;
+                    values.push_back(*value);
+                    block += fmt::format("{:.9g} {:.9g}\n", point.temperature, *value);
+                } else {
+                    block += fmt::format("{:.9g} ?\n", point.temperature);
+                }
+            }
+            if (!any) continue;
+            data += block + "\n\n";
+            titles.push_back(gnuplot_string(terms[term].title));
+            line_types.push_back(std::to_string(term + 1));
+        }
+        block_counts.push_back(std::to_string(titles.size() - before));
+        if (titles.size() == before)
+            throw std::runtime_error(fmt::format("{} at {}: no unit term above the floor to plot", flavour, entry->process));
+    }
+
+    auto [xlow, xhigh] = padded(*std::min_element(temperatures.begin(), temperatures.end()),
+                                *std::max_element(temperatures.begin(), temperatures.end()));
+    double ylow = *std::min_element(values.begin(), values.end()) / 3.0;
+    double yhigh = *std::max_element(values.begin(), values.end()) * 3.0;
+    return plot(folder, "unit_" + flavour, data, template_text,
+                {{"title", gnuplot_string(flavour + ", unit terms at V* over temperature")},
+                 {"size", fmt::format("{},480", std::max<std::size_t>(640, 400 * entries.size()))},
+                 {"panels", std::to_string(entries.size())},
+                 {"blocks", std::to_string(titles.size())},
+                 {"processes", joined(processes)},
+                 {"first_blocks", joined(first_blocks)},
+                 {"block_counts", joined(block_counts)},
+                 {"titles", joined(titles)},
+                 {"line_types", joined(line_types)},
+                 {"xlow", fmt::format("{:.9g}", xlow)},
+                 {"xhigh", fmt::format("{:.9g}", xhigh)},
+                 {"ylow", fmt::format("{:.9g}", ylow)},
+                 {"yhigh", fmt::format("{:.9g}", yhigh)}});
+}
+
 }  // namespace
 
 std::vector<fs::path> plot_fits(const std::vector<FittedFlavour>& entries, const fs::path& folder,
-                                const fs::path& templates) {
+                                const fs::path& templates, const FitRules& rules) {
     auto thermal_template = read_text(templates / "fit_thermal.gp");
     auto voltage_template = read_text(templates / "fit_voltage.gp");
+    auto units_template = read_text(templates / "fit_units.gp");
     check_entries(entries);
 
     std::vector<fs::path> pngs;
     fs::create_directories(folder);
     for (const auto& flavour : flavour_order(entries)) {
         std::vector<const DeviceFit*> fits;
-        for (const auto& entry : entries)
+        std::vector<const FittedFlavour*> units;
+        for (const auto& entry : entries) {
             if (entry.flavour == flavour && entry.fit) fits.push_back(&*entry.fit);
-        if (fits.empty()) continue;
+            if (entry.flavour == flavour && entry.units) units.push_back(&entry);
+        }
 
         check_file_part(flavour);
-        pngs.push_back(plot_thermal(folder, thermal_template, flavour, fits));
-        pngs.push_back(plot_voltage(folder, voltage_template, flavour, fits));
+        if (!fits.empty()) {
+            pngs.push_back(plot_thermal(folder, thermal_template, flavour, fits));
+            pngs.push_back(plot_voltage(folder, voltage_template, flavour, fits));
+        }
+        if (!units.empty()) pngs.push_back(plot_units(folder, units_template, flavour, units, rules));
     }
     return pngs;
 }

@@ -87,7 +87,7 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
     std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
     result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());
 
-    // fits, from the store only
+    // fits and unit terms, from the store only
     for (const auto& flavour : config.flavours) {
         for (const auto& process : config.processes) {
             FittedFlavour entry;
@@ -98,16 +98,28 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
             if (failed != session_errors.end()) {
                 entry.failure = "session failed: " + failed->second;
             } else {
+                std::optional<DeviceMeasurement> measurement;
                 try {
-                    auto measurement = load_device_measurement(device_store_file(paths.store(), flavour.name, process));
-                    entry.simulator = measurement.simulator;
-                    entry.finished_utc = measurement.finished_utc;
-                    entry.fit = fit_device(measurement, rules);
+                    measurement = load_device_measurement(device_store_file(paths.store(), flavour.name, process));
+                    entry.simulator = measurement->simulator;
+                    entry.finished_utc = measurement->finished_utc;
+                    entry.fit = fit_device(*measurement, rules);
                 } catch (const std::exception& error) {
                     entry.failure = error.what();
                 }
+
+                // the unit terms are printed even where their check fails, which the failure then names
+                if (measurement) {
+                    entry.units = FittedUnits{measurement->flavour, measurement->drawn, measurement->unit_terms};
+                    try {
+                        check_unit_terms(measurement->unit_terms, flavour.name, process);
+                    } catch (const std::exception& error) {
+                        entry.units_failure = error.what();
+                    }
+                }
             }
             if (!entry.fit) result.errors.push_back(fmt::format("fits {}: {}", name, entry.failure));
+            if (!entry.units_failure.empty()) result.errors.push_back(fmt::format("units {}: {}", name, entry.units_failure));
             result.entries.push_back(entry);
         }
     }

@@ -92,6 +92,45 @@ std::string line_starting(const std::string& text, const std::string& start) {
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
+UnitPoint unit_point(double temperature, double voltage, std::vector<double> gidl, std::array<double, 3> junctions,
+                     bool solved, double area, double sidewall, bool judged, double ratio) {
+    UnitPoint point;
+    point.temperature = temperature;
+    point.voltage = voltage;
+    point.gidl = gidl;
+    point.undrawn_junction = 1.00018e-14;
+    point.junctions = junctions;
+    point.solved = solved;
+    point.area_current = area;
+    point.sidewall_current = sidewall;
+    point.judged = judged;
+    point.predicted_check = ratio * junctions[2];
+    return point;
+}
+
+// Unit terms written out in the test: at -40 C everything under the floor but GIDL, at 25 C solved with the check
+// under the floor, at 125 C judged at 1.80 V and 1.60 V
+FittedUnits hand_units(const std::string& name, Polarity polarity, std::vector<DrawnSize> drawn, double gidl_narrow,
+                       double gidl_wide) {
+    FittedUnits units;
+    units.flavour = {name, polarity, 1.0, 0.15, {{{1.0, 0.26, 2.52}, {1.0, 1.0, 4.0}, {0.42, 0.1218, 1.42}}}};
+    units.drawn = drawn;
+    std::vector<double> gidl{gidl_narrow, gidl_wide};
+    gidl.resize(drawn.size());
+    units.points = {unit_point(-40, 1.80, gidl, {2.8e-20, 7.8e-20, 1.6e-20}, false, 0, 0, false, 0),
+                    unit_point(25, 1.80, gidl, {8.758e-16, 2.449e-15, 1.7e-16}, true, 1.48e-15, 3.23e-16, false, 1.1),
+                    unit_point(125, 1.80, gidl, {1.229e-11, 3.436e-11, 7.06e-12}, true, 2.077e-11, 4.531e-12, true, 1.0003),
+                    unit_point(125, 1.60, gidl, {1.2e-11, 3.4e-11, 7.0e-12}, true, 2.0e-11, 4.5e-12, true, 0.999)};
+    return units;
+}
+
+FittedFlavour with_units(FittedFlavour entry, const FittedUnits& units) {
+    entry.units = units;
+    return entry;
+}
+
+const std::vector<DrawnSize> two_sizes{{0.42, 0.15}, {1.0, 0.15}};
+
 }  // namespace
 
 TEST(FitReport, TwoFlavoursEachOnTheirOwnRows) {
@@ -295,7 +334,7 @@ TEST(FitReportPlot, WritesBothPngsOfAFlavour) {
     auto folder = idle_nadir::testing::run_folder();
 
     auto pngs = plot_fits({fitted(tt), fitted(ss), failed("pfet_01v8_hvt", "tt", "no store file")}, folder,
-                          idle_nadir::testing::source_dir() / "templates");
+                          idle_nadir::testing::source_dir() / "templates", FitRules{});
     ASSERT_EQ(pngs.size(), 2u);
     EXPECT_EQ(pngs[0], folder / "thermal_nfet_01v8.png");
     EXPECT_EQ(pngs[1], folder / "voltage_nfet_01v8.png");
@@ -308,5 +347,142 @@ TEST(FitReportPlot, MissingTemplateThrows) {
     auto fit = hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference());
     auto templates = idle_nadir::testing::run_folder("templates");
     std::filesystem::copy_file(idle_nadir::testing::source_dir() / "templates/fit_thermal.gp", templates / "fit_thermal.gp");
-    EXPECT_THROW(plot_fits({fitted(fit)}, idle_nadir::testing::run_folder("plots"), templates), std::runtime_error);
+    EXPECT_THROW(plot_fits({fitted(fit)}, idle_nadir::testing::run_folder("plots"), templates, FitRules{}), std::runtime_error);
+}
+
+// unit terms
+
+TEST(FitReportUnits, TablesGiveBoundsUnderTheFloorAndNameTheirRun) {
+    auto fit = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference());
+    auto units = hand_units("pfet_01v8_hvt", Polarity::pmos, two_sizes, 2.2486e-12, 1.4991e-12);
+    auto text = report({with_units(fitted(fit), units)});
+    auto flavour = section(text, "### Unit terms of pfet_01v8_hvt");
+    auto process = section(text, "#### Unit terms of pfet_01v8_hvt at tt");
+    ASSERT_FALSE(process.empty()) << text;
+
+    EXPECT_TRUE(has(flavour, "| check | 0.42 | 0.1218 | 1.42 | 1 |")) << flavour;
+    EXPECT_TRUE(has(flavour, "| first of the solve | 1 | 0.26 | 2.52 | 1.52 |")) << flavour;
+    EXPECT_TRUE(has(flavour, "[unit_pfet_01v8_hvt.png](fits/unit_pfet_01v8_hvt.png)")) << flavour;
+    EXPECT_TRUE(has(process, "From the ngspice-45 session whose store file was written at 2026-12-23 13:10 UTC, at V* = 1.80 V."));
+
+    // GIDL by drawn size, at V* only
+    EXPECT_TRUE(has(process, "| T (C) | GIDL at 0.42/0.15 um (A) | GIDL at 1/0.15 um (A) |")) << process;
+    EXPECT_TRUE(has(process, "| 25 | 2.2486e-12 | 1.4991e-12 |")) << process;
+    EXPECT_TRUE(has(process, "From -40 C to 125 C the GIDL of each size moves by at most 0% at V*.")) << process;
+
+    // junctions, with bounds under the floor of 1.8e-16 A
+    EXPECT_TRUE(has(process, "| -40 | 1.00018e-14 | under 1.8e-16 | under 1.8e-16 | under 1.8e-16 | not solved | not solved | "
+                             "not judged |")) << process;
+    EXPECT_TRUE(has(process, "| 25 | 1.00018e-14 | 8.7580e-16 | 2.4490e-15 | under 1.8e-16 | 1.4800e-15 | 3.2300e-16 | "
+                             "not judged |")) << process;
+    EXPECT_TRUE(has(process, "| 125 | 1.00018e-14 | 1.2290e-11 | 3.4360e-11 | 7.0600e-12 | 2.0770e-11 | 4.5310e-12 | 1.00030 |"))
+        << process;
+    EXPECT_FALSE(has(process, "1.6000e-20"));
+    EXPECT_TRUE(has(process, "The check junction is judged at 2 of the grid's 4 points. Its current from Ja and Jsw over its "
+                             "simulated current lies farthest from 1 at 125 C and 1.60 V, at 0.99900.")) << process;
+    EXPECT_FALSE(has(text, "## Failed"));
+}
+
+TEST(FitReportUnits, WorstCheckAndGidlSpreadInEitherOrder) {
+    auto units = hand_units("pfet_01v8_hvt", Polarity::pmos, two_sizes, 2.2486e-12, 1.4991e-12);
+    units.points[0].gidl[1] = 1.4991e-12 * 1.002;
+    for (int order = 0; order < 2; ++order) {
+        auto text = report({with_units(fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference())),
+                                       units)});
+        EXPECT_TRUE(has(text, "farthest from 1 at 125 C and 1.60 V, at 0.99900.")) << text;
+        EXPECT_TRUE(has(text, "the GIDL of each size moves by at most 0.2% at V*.")) << text;
+        std::reverse(units.points.begin(), units.points.end());
+    }
+}
+
+TEST(FitReportUnits, FlavourThatTheCellsDoNotDrawHasNoGidlTable) {
+    auto fit = hand_fit("special_nfet_01v8", Polarity::nmos, "tt", 1.41, 9.8, quiet_reference());
+    auto text = report({with_units(fitted(fit), hand_units("special_nfet_01v8", Polarity::nmos, {}, 0, 0))});
+    auto process = section(text, "#### Unit terms of special_nfet_01v8 at tt");
+    EXPECT_TRUE(has(process, "The standby cells draw no special_nfet_01v8, so it has no GIDL table.")) << process;
+    EXPECT_FALSE(has(process, "GIDL at"));
+
+    // a flavour whose GIDL lies under the floor everywhere
+    auto none = report({with_units(fitted(hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.5, 10.7, quiet_reference())),
+                                   hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0))});
+    EXPECT_TRUE(has(none, "| 25 | under 1.8e-16 | under 1.8e-16 |")) << none;
+    EXPECT_TRUE(has(none, "No drawn size of nfet_01v8 carries GIDL above the floor at V*.")) << none;
+}
+
+TEST(FitReportUnits, FailedCheckIsReportedWithItsTable) {
+    auto fit = hand_fit("nfet_01v8", Polarity::nmos, "ss", 1.406, 9.5, quiet_reference());
+    auto entry = with_units(fitted(fit), hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0));
+    entry.units->points[2].predicted_check = 1.03 * entry.units->points[2].junctions[2];
+    entry.units_failure = "unit terms of nfet_01v8 ss: at 125 C and 1.8 V the check junction's current missed";
+    auto text = report({entry});
+    EXPECT_TRUE(has(text, "farthest from 1 at 125 C and 1.80 V, at 1.03000. That is more than 2% apart, so the unit terms of "
+                          "nfet_01v8 at ss fail.")) << text;
+    EXPECT_TRUE(has(section(text, "## Failed"), "| nfet_01v8 | ss | unit terms of nfet_01v8 ss: at 125 C")) << text;
+}
+
+TEST(FitReportUnits, GarbledUnitTermsThrow) {
+    auto fit = hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference());
+    auto good = hand_units("pfet_01v8_hvt", Polarity::pmos, two_sizes, 2.2486e-12, 1.4991e-12);
+    EXPECT_NO_THROW(report({with_units(fitted(fit), good)}));
+
+    auto other = good;
+    other.flavour.name = "nfet_01v8";
+    auto not_finite = good;
+    not_finite.points[2].area_current = NAN;
+    auto short_gidl = good;
+    short_gidl.points[1].gidl.pop_back();
+    auto off_reference = good;
+    for (auto& point : off_reference.points) point.voltage = 1.60;
+    auto failure_alone = fitted(fit);
+    failure_alone.units_failure = "check missed";
+
+    EXPECT_THROW(report({with_units(fitted(fit), other)}), std::runtime_error);
+    EXPECT_THROW(report({with_units(fitted(fit), not_finite)}), std::runtime_error);
+    EXPECT_THROW(report({with_units(fitted(fit), short_gidl)}), std::runtime_error);
+    EXPECT_THROW(report({with_units(fitted(fit), off_reference)}), std::runtime_error);
+    EXPECT_THROW(report({failure_alone}), std::runtime_error);
+    EXPECT_THROW(fits_csv({with_units(fitted(fit), short_gidl)}, FitRules{}), std::runtime_error);
+}
+
+TEST(FitReportUnits, CsvRowsAtVStarWithBounds) {
+    auto pmos = with_units(fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference())),
+                           hand_units("pfet_01v8_hvt", Polarity::pmos, two_sizes, 2.2486e-12, 1.4991e-12));
+    auto nmos = with_units(fitted(hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.5, 10.7, quiet_reference())),
+                           hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0));
+    auto csv = fits_csv({pmos, nmos}, FitRules{});
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,gidl_w0.42_l0.15,25,1.8,2.2486e-12,A\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,gidl_w1_l0.15,-40,1.8,1.4991e-12,A\n")) << csv;
+    EXPECT_TRUE(has(csv, "\nnfet_01v8,tt,gidl_w0.42_l0.15_under,25,1.8,1.8e-16,A\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,undrawn_junction,125,1.8,1.00018e-14,A\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,junction_area_current,25,1.8,1.48e-15,A/um^2\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,junction_sidewall_current,125,1.8,4.531e-12,A/um\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,junction_check_ratio,125,1.8,1.0003,1\n")) << csv;
+    EXPECT_TRUE(has(csv, "\npfet_01v8_hvt,tt,junction_check_worst,125,1.6,0.999,1\n")) << csv;
+    EXPECT_FALSE(has(csv, "junction_area_current,-40"));
+    EXPECT_FALSE(has(csv, "junction_check_ratio,25"));
+
+    // three points at V*, each with 2 GIDL values and the undrawn junction, two solved, one judged, and the worst
+    auto rows = std::count(csv.begin(), csv.end(), '\n');
+    EXPECT_EQ(rows, 1 + 2 * (14 + 4 + 16 + 6 + 4) + 2 * (3 * 3 + 2 * 2 + 1 + 1));
+}
+
+TEST(FitReportPlot, WritesTheUnitPlotOfEveryFlavourWithUnitTerms) {
+    auto folder = idle_nadir::testing::run_folder();
+    auto tt = with_units(fitted(hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.302, 21.4, quiet_reference())),
+                         hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0));
+    auto ss = with_units(failed("nfet_01v8", "ss", "no slope"), hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0));
+    auto pmos = with_units(failed("pfet_01v8_hvt", "tt", "no slope"),
+                           hand_units("pfet_01v8_hvt", Polarity::pmos, two_sizes, 2.2486e-12, 1.4991e-12));
+    auto pngs = plot_fits({tt, ss, pmos}, folder, idle_nadir::testing::source_dir() / "templates", FitRules{});
+    ASSERT_EQ(pngs.size(), 4u);
+    EXPECT_EQ(pngs[2], folder / "unit_nfet_01v8.png");
+    EXPECT_EQ(pngs[3], folder / "unit_pfet_01v8_hvt.png");
+    for (const auto* file : {"unit_nfet_01v8.png", "unit_nfet_01v8.gp", "unit_nfet_01v8.dat", "unit_pfet_01v8_hvt.png"})
+        EXPECT_TRUE(std::filesystem::exists(folder / file)) << file;
+
+    // nfet_01v8 has no GIDL above the floor, so its panels leave the GIDL lines out
+    auto data = read_text(folder / "unit_nfet_01v8.dat");
+    EXPECT_FALSE(has(read_text(folder / "unit_nfet_01v8.gp"), "GIDL"));
+    EXPECT_TRUE(has(read_text(folder / "unit_pfet_01v8_hvt.gp"), "'GIDL 0.42/0.15 um (A)'"));
+    EXPECT_TRUE(has(data, "-40 ?\n"));
 }
