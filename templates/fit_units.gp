@@ -15,7 +15,11 @@ set format y '%.0e'
 set xrange [{{xlow}}:{{xhigh}}]
 set yrange [{{ylow}}:{{yhigh}}]
 set grid
-set key below horizontal samplen 1
+set key below horizontal maxcols 2 samplen 1
+
+# gnuplot's own eight line types repeat from the ninth, and pfet_01v8_hvt draws nine terms
+set linetype 9 linecolor rgb '#000000' dashtype 2
+set linetype 10 linecolor rgb '#a0522d' dashtype 2
 
 # values at or under the floor are bounds, and not drawn
 set datafile missing '?'

@@ -83,6 +83,13 @@ std::string ratio_text(double ratio) {
     return ratio >= 100.0 ? fmt::format("{:.0f}", ratio) : fmt::format("{:.3g}", ratio);
 }
 
+// Names joined with commas and a last "and"
+std::string listed(const std::vector<std::string>& names) {
+    std::string text = names[0];
+    for (std::size_t i = 1; i < names.size(); ++i) text += (i + 1 == names.size() ? " and " : ", ") + names[i];
+    return text;
+}
+
 std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "NMOS" : "PMOS"; }
 
 double paper_doubling(Polarity polarity) {
@@ -330,11 +337,6 @@ std::string part_sentence(const FittedFlavour& entry, const FitRules& rules, con
     if (over.empty()) return "";
 
     // a run of neighbouring grid temperatures as a range, others one by one
-    auto listed = [](const std::vector<std::string>& names) {
-        std::string text = names[0];
-        for (std::size_t i = 1; i < names.size(); ++i) text += (i + 1 == names.size() ? " and " : ", ") + names[i];
-        return text;
-    };
     std::vector<std::string> names;
     for (auto i : over) names.push_back(celsius_text(points[i].temperature));
     auto where = "at " + listed(names);
@@ -414,8 +416,8 @@ std::string bulk_parts_text(const std::vector<FittedFlavour>& entries) {
         "the BSIM4 model at every off point, and a session fails at a point whose parts miss its bulk terminal current "
         "by more than {:g} A per volt of supply. Gate-induced drain and source leakage (GIDL, `igidl` and `igisl`) flows "
         "from the drain and source into the bulk, and the kit's GIDL equation has no temperature term. The junction "
-        "current (`ibd` and `ibs`) is the reverse current of both junctions, with their `gmin` conductance. Our devices "
-        "draw no junction geometry, as no device of the kit's plain netlist does, so ngspice gives each junction its "
+        "current (`ibd` and `ibs`) is the reverse current of both junctions, with their `gmin` conductance. The main "
+        "devices draw no junction geometry, as no device of the kit's plain netlist does, so ngspice gives each junction its "
         "fixed saturation current of 1e-14 A, whatever the width and temperature. At V* the junction current {} in "
         "every flavour, process and temperature below. Impact ionisation (`isub`) is the third part, at most {} A at "
         "V* ({} at {}, {}).\n\n",
@@ -455,10 +457,11 @@ std::string junction_geometry_table(const Flavour& flavour) {
     return markdown(table);
 }
 
-// How far the GIDL of any one size moves over temperature at V*, as a share of its least value above the floor
-std::string gidl_spread_text(const FittedFlavour& entry, const std::vector<UnitPoint>& points, double floor) {
+// How far the GIDL of any one size moves over temperature at V*, as a share of its least value above the floor,
+// or below 0 when no size carries GIDL above the floor
+double gidl_spread(const FittedUnits& units, const std::vector<UnitPoint>& points, double floor) {
     double spread = -1.0;
-    for (std::size_t size = 0; size < entry.units->drawn.size(); ++size) {
+    for (std::size_t size = 0; size < units.drawn.size(); ++size) {
         double low = std::numeric_limits<double>::infinity(), high = -low;
         for (const auto& point : points)
             if (point.gidl[size] > floor) {
@@ -467,10 +470,7 @@ std::string gidl_spread_text(const FittedFlavour& entry, const std::vector<UnitP
             }
         if (high >= low) spread = std::max(spread, (high - low) / low);
     }
-    if (spread < 0)
-        return fmt::format("No drawn size of {} carries GIDL above the floor at V*.\n\n", entry.flavour);
-    return fmt::format("From {} to {} the GIDL of each size moves by at most {:.3g}% at V*.\n\n",
-                       celsius_text(points.front().temperature), celsius_text(points.back().temperature), 100.0 * spread);
+    return spread;
 }
 
 std::string check_text(const FittedFlavour& entry) {
@@ -500,8 +500,15 @@ std::string unit_process_section(const FittedFlavour& entry, const FitRules& rul
                         entry.finished_utc, volt_text(rules.reference_voltage));
 
     // GIDL of each drawn size
+    double spread = gidl_spread(units, points, floor);
     if (units.drawn.empty()) {
         text += fmt::format("The standby cells draw no {}, so it has no GIDL table.\n\n", entry.flavour);
+    } else if (spread < 0) {
+        std::vector<std::string> sizes;
+        for (const auto& size : units.drawn) sizes.push_back(size_text(size));
+        text += fmt::format("The standby cells draw {} at {}. None of these carries GIDL above the floor at V* at any "
+                            "grid temperature, so we give no table of bounds.\n\n",
+                            entry.flavour, listed(sizes));
     } else {
         Table gidl{{"T (C)"}, {}};
         for (const auto& size : units.drawn) gidl.header.push_back(fmt::format("GIDL at {} (A)", size_text(size)));
@@ -510,7 +517,9 @@ std::string unit_process_section(const FittedFlavour& entry, const FitRules& rul
             for (double current : point.gidl) row.push_back(unit_current_text(current, floor));
             gidl.rows.push_back(row);
         }
-        text += markdown(gidl) + gidl_spread_text(entry, points, floor);
+        text += markdown(gidl);
+        text += fmt::format("From {} to {} the GIDL of each size moves by at most {:.1e} of its value at V*.\n\n",
+                            celsius_text(points.front().temperature), celsius_text(points.back().temperature), spread);
     }
 
     // junctions
@@ -923,7 +932,7 @@ fs::path plot_units(const fs::path& folder, const std::string& template_text, co
     double yhigh = *std::max_element(values.begin(), values.end()) * 3.0;
     return plot(folder, "unit_" + flavour, data, template_text,
                 {{"title", gnuplot_string(flavour + ", unit terms at V* over temperature")},
-                 {"size", fmt::format("{},480", std::max<std::size_t>(640, 400 * entries.size()))},
+                 {"size", fmt::format("{},560", std::max<std::size_t>(640, 420 * entries.size()))},
                  {"panels", std::to_string(entries.size())},
                  {"blocks", std::to_string(titles.size())},
                  {"processes", joined(processes)},

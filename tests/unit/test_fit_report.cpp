@@ -368,7 +368,7 @@ TEST(FitReportUnits, TablesGiveBoundsUnderTheFloorAndNameTheirRun) {
     // GIDL by drawn size, at V* only
     EXPECT_TRUE(has(process, "| T (C) | GIDL at 0.42/0.15 um (A) | GIDL at 1/0.15 um (A) |")) << process;
     EXPECT_TRUE(has(process, "| 25 | 2.2486e-12 | 1.4991e-12 |")) << process;
-    EXPECT_TRUE(has(process, "From -40 C to 125 C the GIDL of each size moves by at most 0% at V*.")) << process;
+    EXPECT_TRUE(has(process, "From -40 C to 125 C the GIDL of each size moves by at most 0.0e+00 of its value at V*.")) << process;
 
     // junctions, with bounds under the floor of 1.8e-16 A
     EXPECT_TRUE(has(process, "| -40 | 1.00018e-14 | under 1.8e-16 | under 1.8e-16 | under 1.8e-16 | not solved | not solved | "
@@ -390,7 +390,7 @@ TEST(FitReportUnits, WorstCheckAndGidlSpreadInEitherOrder) {
         auto text = report({with_units(fitted(hand_fit("pfet_01v8_hvt", Polarity::pmos, "tt", 1.417, 17.6, quiet_reference())),
                                        units)});
         EXPECT_TRUE(has(text, "farthest from 1 at 125 C and 1.60 V, at 0.99900.")) << text;
-        EXPECT_TRUE(has(text, "the GIDL of each size moves by at most 0.2% at V*.")) << text;
+        EXPECT_TRUE(has(text, "the GIDL of each size moves by at most 2.0e-03 of its value at V*.")) << text;
         std::reverse(units.points.begin(), units.points.end());
     }
 }
@@ -405,8 +405,9 @@ TEST(FitReportUnits, FlavourThatTheCellsDoNotDrawHasNoGidlTable) {
     // a flavour whose GIDL lies under the floor everywhere
     auto none = report({with_units(fitted(hand_fit("nfet_01v8", Polarity::nmos, "tt", 1.5, 10.7, quiet_reference())),
                                    hand_units("nfet_01v8", Polarity::nmos, two_sizes, 0, 0))});
-    EXPECT_TRUE(has(none, "| 25 | under 1.8e-16 | under 1.8e-16 |")) << none;
-    EXPECT_TRUE(has(none, "No drawn size of nfet_01v8 carries GIDL above the floor at V*.")) << none;
+    EXPECT_TRUE(has(none, "The standby cells draw nfet_01v8 at 0.42/0.15 um and 1/0.15 um. None of these carries GIDL above "
+                          "the floor at V* at any grid temperature, so we give no table of bounds.")) << none;
+    EXPECT_FALSE(has(none, "| 25 | under 1.8e-16 | under 1.8e-16 |")) << none;
 }
 
 TEST(FitReportUnits, FailedCheckIsReportedWithItsTable) {
