@@ -108,6 +108,14 @@ TEST(Subckt, ReadsJunctionGeometryWhereTheNetlistDrawsIt) {
     EXPECT_DOUBLE_EQ(folded.fingers, 2.0);
     EXPECT_DOUBLE_EQ(folded.drain_area_um2, 0.2268);
     EXPECT_DOUBLE_EQ(folded.source_perimeter_um, 1.11);
+    // every device of a real extraction draws its junctions
+    auto extracted = read_subckt(cases() / "extraction/sky130_fd_sc_hd__a2111oi_1.spice", "sky130_fd_sc_hd__a2111oi_1");
+    ASSERT_EQ(extracted.devices.size(), 10u);
+    EXPECT_DOUBLE_EQ(extracted.devices[1].source_perimeter_um, 2.78);
+    for (const auto& device : extracted.devices) {
+        EXPECT_GT(device.drain_area_um2, 0) << device.name;
+        EXPECT_GT(device.source_perimeter_um, device.width_um) << device.name;
+    }
 }
 
 TEST(Subckt, GarbledJunctionGeometryFails) {
