@@ -2,6 +2,7 @@
 #include "audit/audit_step.h"
 #include "audit/shipped.h"
 #include "device/fit_step.h"
+#include "device/units.h"
 #include "kit/kit.h"
 #include "leakage/corner.h"
 #include "report/leakage_report.h"
@@ -191,7 +192,8 @@ int main(int argc, char** argv) {
                                         [&](const Flavour& f) { return f.name == deck_flavour; });
             if (flavour == config.flavours.end())
                 throw std::runtime_error(fmt::format("deck: no flavour {} in config/devices.toml", deck_flavour));
-            auto plan = plan_device(config, *flavour, deck_process, kit.deck_path(kit.models()));
+            auto drawn = drawn_sizes(kit.hd_netlist(), read_cell_list(paths.config() / "cells.toml"));
+            auto plan = plan_device(config, *flavour, deck_process, kit.deck_path(kit.models()), drawn[flavour->name]);
             plan.temperatures = deck_temperatures;
             plan.voltages = deck_voltages;
             plan.drives = deck_drives;
@@ -243,7 +245,7 @@ int main(int argc, char** argv) {
             // gnuplot works under build/fits, and only the PNGs go beside the report
             const auto work = paths.root / "build/fits";
             write_text(work / "fits.csv", fits_csv(result.entries, rules));
-            auto pngs = plot_fits(result.entries, work / "plots", paths.templates());
+            auto pngs = plot_fits(result.entries, work / "plots", paths.templates(), rules);
             std::filesystem::create_directories(plots);
             for (const auto& png : pngs)
                 std::filesystem::copy_file(png, plots / png.filename(), std::filesystem::copy_options::overwrite_existing);
@@ -257,6 +259,15 @@ int main(int argc, char** argv) {
                            fit.thermal_range.temperature_low, fit.thermal_range.temperature_high,
                            100 * fit.voltage.worst_error, used.temperature_low, used.temperature_high, used.voltage_low,
                            used.voltage_high, used.used, used.under_floor);
+            }
+            for (const auto& entry : result.entries) {
+                if (!entry.units) continue;
+                std::size_t judged = 0;
+                for (const auto& point : entry.units->points) judged += point.judged;
+                if (const auto* worst = worst_check(entry.units->points))
+                    fmt::print("{} {}: junction check worst {:.5f} at {:g} C and {:g} V, {} of {} points judged\n",
+                               entry.flavour, entry.process, worst->check_ratio(), worst->temperature, worst->voltage,
+                               judged, entry.units->points.size());
             }
             fmt::print("wrote {}, {} plots under {}\n", out.string(), pngs.size(), plots.string());
             fmt::print("{}\n", result.pool);

@@ -1,5 +1,6 @@
 #include "device/fit_step.h"
 
+#include "device/units.h"
 #include "sim/cache.h"
 #include "sim/ngspice.h"
 #include "sim/pool.h"
@@ -51,6 +52,8 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
 
     // clear old results, so a failed session leaves no stale file behind
     for (const auto& flavour : config.flavours) fs::remove_all(paths.store() / "devices" / flavour.name);
+    auto drawn = drawn_sizes(kit.hd_netlist(), read_cell_list(paths.config() / "cells.toml"));
+    const auto rules = fit_rules(config);
 
     DeviceFitsRun result;
     std::mutex lock;
@@ -58,13 +61,14 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
     std::vector<Job> jobs;
     for (const auto& flavour : config.flavours) {
         for (const auto& process : config.processes) {
-            auto plan = plan_device(config, flavour, process, kit.deck_path(kit.models()));
+            auto plan = plan_device(config, flavour, process, kit.deck_path(kit.models()), drawn[flavour.name]);
             auto name = fmt::format("{} {}", flavour.name, process);
             jobs.push_back({name, [=, &paths, &kit, &patterns, &template_text, &cache, &result, &lock](const fs::path& folder) {
                 auto runner = [&](const std::string& deck_name, const std::string& deck_text) {
                     return run_ngspice_cached(cache, folder, kit.spinit(), deck_name, deck_text);
                 };
                 auto measurement = measure_device(plan, template_text, patterns, runner);
+                measurement.unit_terms = unit_terms(measurement, rules);
                 measurement.simulator = simulator;
                 measurement.finished_utc = utc_now();
                 auto file = device_store_file(paths.store(), plan.flavour.name, plan.process);
@@ -83,8 +87,7 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
     std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
     result.pool = pool_summary(jobs.size(), cache.counts(), wall.count());
 
-    // fits, from the store only
-    const auto rules = fit_rules(config);
+    // fits and unit terms, from the store only
     for (const auto& flavour : config.flavours) {
         for (const auto& process : config.processes) {
             FittedFlavour entry;
@@ -95,16 +98,28 @@ DeviceFitsRun run_device_fits(const ProjectPaths& paths, const Kit& kit, const D
             if (failed != session_errors.end()) {
                 entry.failure = "session failed: " + failed->second;
             } else {
+                std::optional<DeviceMeasurement> measurement;
                 try {
-                    auto measurement = load_device_measurement(device_store_file(paths.store(), flavour.name, process));
-                    entry.simulator = measurement.simulator;
-                    entry.finished_utc = measurement.finished_utc;
-                    entry.fit = fit_device(measurement, rules);
+                    measurement = load_device_measurement(device_store_file(paths.store(), flavour.name, process));
+                    entry.simulator = measurement->simulator;
+                    entry.finished_utc = measurement->finished_utc;
+                    entry.fit = fit_device(*measurement, rules);
                 } catch (const std::exception& error) {
                     entry.failure = error.what();
                 }
+
+                // the unit terms are printed even where their check fails, which the failure then names
+                if (measurement) {
+                    entry.units = FittedUnits{measurement->flavour, measurement->drawn, measurement->unit_terms};
+                    try {
+                        check_unit_terms(measurement->unit_terms, flavour.name, process);
+                    } catch (const std::exception& error) {
+                        entry.units_failure = error.what();
+                    }
+                }
             }
             if (!entry.fit) result.errors.push_back(fmt::format("fits {}: {}", name, entry.failure));
+            if (!entry.units_failure.empty()) result.errors.push_back(fmt::format("units {}: {}", name, entry.units_failure));
             result.entries.push_back(entry);
         }
     }
