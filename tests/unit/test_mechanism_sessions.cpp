@@ -1,4 +1,7 @@
 // Leakage by mechanism in real sessions: Tellegen's sum, the breakdown's reltol and its instance paths
+#include "device/fit_step.h"
+#include "device/session.h"
+#include "device/units.h"
 #include "kit/kit.h"
 #include "leakage/mechanism.h"
 #include "leakage/three_state.h"
@@ -157,4 +160,58 @@ TEST(MechanismSession, GateCurrentsAreZeroInBothFlavoursOnAndOff) {
         ++rows;
     }
     EXPECT_EQ(rows, 4u) << output;
+}
+
+// Two states against a hand calculation from the unit GIDL table of the device session. Every PMOS is off
+// in both states, with its gate and bulk at the supply, so a terminal at a strong 0 sees the unit's bias of
+// 1.80 V from drain to bulk and from gate to drain, and carries the unit GIDL of its drawn size.
+TEST(MechanismSession, GidlOfTwoStatesFromTheUnitTable) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+
+    // the unit GIDL of pfet_01v8_hvt at tt, 25 C and 1.80 V
+    auto config = read_device_config(source_dir() / "config/devices.toml", source_dir() / "config/grid.toml");
+    auto flavour = *std::find_if(config.flavours.begin(), config.flavours.end(),
+                                 [](const Flavour& f) { return f.name == "pfet_01v8_hvt"; });
+    auto cells = read_cell_list(source_dir() / "config/cells.toml");
+    auto sizes = drawn_sizes(kit.hd_netlist(), cells).at("pfet_01v8_hvt");
+    auto device_plan = plan_device(config, flavour, "tt", kit.deck_path(kit.models()), sizes);
+    device_plan.temperatures = {25};
+    device_plan.voltages = {1.8};
+    device_plan.drives = {0.0};
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        return run_ngspice(folder, kit.spinit(), name, deck);
+    };
+    auto device = measure_device(device_plan, read_text(source_dir() / "templates/device.sp"), patterns(), runner);
+    auto units = unit_terms(device, fit_rules(config));
+    ASSERT_EQ(units.size(), 1u);
+    auto gidl_of = [&](double width) {
+        for (std::size_t i = 0; i < sizes.size(); ++i)
+            if (std::fabs(sizes[i].width_um - width) < 1e-6 && std::fabs(sizes[i].length_um - 0.15) < 1e-6)
+                return units[0].gidl[i];
+        throw std::runtime_error(fmt::format("no drawn size {:g} um", width));
+    };
+
+    // a2111oi_1, every input high: X4's drain sits on Y at 0 V
+    auto a2111oi = breakdown_plan(kit, "sky130_fd_sc_hd__a2111oi_1", "tt", 25, 1.8, {31}, folder);
+    auto a2111oi_measured = measure(ladder_session(a2111oi, 0), leakage_template(), patterns(), runner);
+    ASSERT_TRUE(a2111oi_measured.failures.empty()) << a2111oi_measured.failures.front().describe();
+    const auto& a2111oi_power = point_of(a2111oi_measured, 31).breakdown->power;
+    const double a2111oi_hand = gidl_of(1.0) * 1.8;
+
+    // mux4_1, every input high: six PMOS terminals at a strong 0, all 0.42 um, on X0's drain and source, X1's
+    // source, X7's drain, X18's drain and X20's source. X8 and X15 see a weak 0 at 0.41 V and are left out.
+    auto mux = breakdown_plan(kit, "sky130_fd_sc_hd__mux4_1", "tt", 25, 1.8, {63}, folder);
+    auto mux_measured = measure(ladder_session(mux, 0), leakage_template(), patterns(), runner);
+    ASSERT_TRUE(mux_measured.failures.empty()) << mux_measured.failures.front().describe();
+    const auto& mux_power = point_of(mux_measured, 63).breakdown->power;
+    const double mux_hand = 6 * gidl_of(0.42) * 1.8;
+
+    EXPECT_NEAR(a2111oi_power.gate_induced(), a2111oi_hand, 0.02 * a2111oi_hand);
+    EXPECT_NEAR(mux_power.gate_induced(), mux_hand, 0.02 * mux_hand);
+    EXPECT_GT(mux_power.gisl, 0.3 * mux_power.gate_induced());
+    std::cout << fmt::format("unit GIDL {:.5g} A at 1 um, {:.5g} A at 0.42 um; a2111oi_1 {:.5g} W against {:.5g} W, "
+                             "mux4_1 {:.5g} W against {:.5g} W\n",
+                             gidl_of(1.0), gidl_of(0.42), a2111oi_power.gate_induced(), a2111oi_hand,
+                             mux_power.gate_induced(), mux_hand);
 }
