@@ -89,7 +89,7 @@ The definition study measures again under the definitions that a characteriser m
 
 `idle-nadir report-fits` runs one transistor of each flavour that the hd netlist uses (`nfet_01v8`, `pfet_01v8_hvt`, `special_nfet_01v8` and `special_pfet_01v8_hvt`) at tt, ss and ff, one session per flavour and process from `templates/device.sp`, through the same pool, cache and message rules as the cells. Each terminal has its own source. At every point of the fit grid (`config/grid.toml`, 8 temperatures by 6 supplies) the device is off, with its gate at its off level and the drain at the supply, and at every grid temperature its gate is swept from off toward on in 10 mV steps with the drain at 1.80 V. The store keeps the drain, gate, source and bulk currents of every point under `build/store/devices`. At the off points it also keeps the instance currents of the BSIM4 device inside the kit's subcircuit (`@m.xdevice.msky130_fd_pr__FLAVOUR[...]`, as ngspice's `show` names it): the channel `id`, the gate-induced drain and source leakage `igidl` and `igisl`, the junctions `ibd` and `ibs`, and impact ionisation `isub`. They add up to the bulk terminal current, with ngspice's conventions (a PMOS's values are normalised by type, and a reverse-biased junction reads negative), and a point whose parts miss it by more than 1e-14 A times the supply fails its session.
 
-The fits follow section 4 of the reference. n comes from the sweep where the channel (source) current lies between 1e-4 and 1e-2 times 0.1 uA W/L, fT with one n, the one at 25 C, as the paper's equation 8 takes one characterised n, the doubling temperature from the channel currents at 25 C and 50 C, and alpha_V and beta_V of fV over the grid. The bulk current is reported by its parts beside the channel current and never fitted. The main devices draw no junction geometry, as no device of the kit's plain netlist does, so each junction carries ngspice's fixed 1e-14 A at any width and temperature, and GIDL is binned by width rather than a current per micron. A point whose channel current is at or under 100 times `gmin` times its supply is left out, and each fit states the range it used. The special flavours run at 0.36 um, the width that the hd netlist draws, because their model bins hold 0.36 to 0.42 um only (`config/devices.toml`). `doc/fits.md` is the report of a full run with its residual plots under `doc/fits/`. It gives the paper's 70 nm values beside ours and says where the paper's model does not describe sky130.
+The fits follow section 4 of the reference. n comes from the sweep where the channel (source) current lies between 1e-4 and 1e-2 times 0.1 uA W/L, fT with one n, the one at 25 C, as the paper's equation 8 takes one characterised n, the doubling temperature from the channel currents at 25 C and 50 C, and alpha_V and beta_V of fV over the grid. The bulk current is reported by its parts beside the channel current and never fitted. The main devices draw no junction geometry, as no device of the kit's plain netlist does, so each junction carries ngspice's fixed 1e-14 A at any width and temperature, and GIDL is binned by width rather than a current per micron. A point whose channel current is at or under 100 times `gmin` times its supply is left out, and each fit states the range it used. The special flavours run at 0.36 um, the width that the hd netlist draws, because their model bins hold widths from 0.36 um to about 0.42 um only, and special_pfet_01v8_hvt finds no bin at 0.42 um itself (`config/devices.toml`). `doc/fits.md` is the report of a full run with its residual plots under `doc/fits/`. It gives the paper's 70 nm values beside ours and says where the paper's model does not describe sky130.
 
 Beside its main device each session holds unit instances on four sources of their own, biased alike at every off point. There is one for each channel size that the standby cells of `config/cells.toml` draw in the kit's plain netlist, with no junction geometry, and three drawn junctions of the flavour, which `config/devices.toml` gives in the kit's units. Each off point prints their BSIM4 quantities with nine digits in a second row. From them the store keeps the unit terms of every grid point: the GIDL of each drawn size, the junction current of the undrawn main device, and the junction currents per unit area (Ja) and per unit sidewall length (Jsw). We solve Ja and Jsw from the first two junctions, with the sidewall taken as the perimeter less the gate edge, and a pair whose solve is singular is refused by name when the configuration is read. The third junction, of another width, must follow Ja and Jsw within 2% wherever its currents lie above the floor, or the flavour and process fail by name with both currents. The fit report gives the unit terms at 1.80 V over temperature with a plot per flavour. The netlist reader also takes each device's `ad`, `as`, `pd`, `ps` and `nf` from Magic's netlist, for the junction terms of the state model.
 
