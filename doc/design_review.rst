@@ -385,8 +385,13 @@ Findings
      - The unit GIDL is a table over the drawn widths and lengths of the
        cells, each measured as its own instance, with a hand check at
        0.42 um.
-     - ``DeviceParts.GidlIsNoCurrentPerMicron`` shows the binning. The
-       table is ``idle-nadir:unbuilt:state-model``.
+     - The device sessions measure the table, a unit instance for each
+       drawn size of the six cells, and the fit report prints it.
+       ``DeviceParts.GidlIsNoCurrentPerMicron`` shows the binning, and
+       ``MechanismSession.GidlOfTwoStatesFromTheUnitTable`` checks the
+       GIDL of a2111oi_1 and mux4_1 with every input high against a hand
+       calculation from the table within 2%. Its use in the state model is
+       ``idle-nadir:unbuilt:state-model``.
    * - M2
      - In a2111oi_1 with A1 and A2 high, a 0 passed through PMOS sits at
        0.443 V and its two PMOS carry 34.6 fA of GIDL each, where a strong
@@ -416,7 +421,11 @@ Findings
      - high
      - Solve the junction currents in (A, P - W nf) on two drawn geometries
        and check them on a third of another width.
-     - ``idle-nadir:unbuilt:state-model``.
+     - Fixed in the device sessions. ``JunctionSolve.TwoSyntheticGeometriesGiveTheKnownAnswer``,
+       ``JunctionSolve.SingularPairIsRefusedByName`` and
+       ``JunctionCheck.JustInsideAndJustPastTwoPercentInBothDirections``.
+       The terms' use in the state model is
+       ``idle-nadir:unbuilt:state-model``.
    * - M5
      - At ``reltol`` 1e-3 the instance currents of the last Newton iterate
        missed Tellegen's bound in 6 of 32 states of o32ai_4 at ff, 125 C and

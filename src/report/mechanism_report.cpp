@@ -13,11 +13,13 @@ namespace idle_nadir {
 
 namespace {
 
-std::string table_text(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows) {
+// Columns named in `text` are left-aligned, the others right-aligned
+std::string table_text(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows,
+                       const std::set<std::size_t>& text_columns = {0}) {
     std::string text = "|";
     for (const auto& column : header) text += " " + column + " |";
     text += "\n|";
-    for (std::size_t i = 0; i < header.size(); ++i) text += i ? "---:|" : "---|";
+    for (std::size_t i = 0; i < header.size(); ++i) text += text_columns.count(i) ? "---|" : "---:|";
     text += "\n";
     for (const auto& row : rows) {
         text += "|";
@@ -94,6 +96,8 @@ std::vector<MechanismSummary> summarise_mechanisms(const std::vector<BrokenDownP
             for (const auto& point : points) {
                 if (point.corner != corner.name || point.netlist != netlist) continue;
                 any = true;
+                ++summary.points;
+                summary.loose += point.breakdown.reltol != breakdown_reltol;
                 const auto& power = point.breakdown.power;
                 double miss = std::fabs(power.total() - point.breakdown.delivered) / (tellegen_ampere * point.voltage);
                 if (!std::isfinite(miss))
@@ -135,10 +139,15 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
             points.insert(points.end(), more.begin(), more.end());
         }
 
+    // the text names both tolerances as people write them, where {:g} would print 1e-06
+    static_assert(breakdown_reltol == 1e-6 && default_reltol == 1e-3, "renew the section's text");
     std::string text = fmt::format(
         "## Leakage by mechanism\n\n"
-        "At every standby corner and at tt, 25 C and 1.80 V, each state is solved once more in its own session at "
-        "reltol {:g}, and ngspice prints the BSIM4 instance quantities of every transistor. The power of a "
+        "At every standby corner and at tt, 25 C and 1.80 V, each state of a cell's session prints the BSIM4 "
+        "instance quantities of every transistor after its own op and after one more op at reltol {}. The "
+        "second row stands, since the quantities are those of the last Newton iterate. Where that op finds no "
+        "operating point, as at -40 C in most states of the extracted cells, the first row stands, at "
+        "ngspice's default of {}. The power of a "
         "mechanism is each device's current times the voltage across the terminals that it joins, taken with "
         "ngspice's conventions. The channel carries `id` across |Vds|, GIDL is `igidl` and `igisl` between drain "
         "or source and bulk, the junction power is `ibd` and `ibs` with the `gmin` conductance that they already "
@@ -147,7 +156,7 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
         "(Tellegen's theorem), or the state fails by name. The tables give the written value of each state, so "
         "a disabled three-state state is the larger held one. The stores were written by `idle-nadir standby` "
         "at {}.\n\n",
-        breakdown_reltol, tellegen_ampere, [&] {
+        "1e-6", "1e-3", tellegen_ampere, [&] {
             std::string joined;
             for (const auto& item : finished) joined += (joined.empty() ? "" : ", ") + item;
             return joined;
@@ -164,17 +173,19 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
                         liberty::format_picowatt(sum), percent(total.channel, sum), percent(total.gate_induced(), sum),
                         percent(total.junction, sum), percent(total.other(), sum),
                         fmt::format("{} / {} / {}", summary.dominant[0], summary.dominant[1], summary.dominant[2]),
-                        fmt::format("{:.3f}", summary.worst_miss), summary.worst_state});
+                        fmt::format("{} of {}", summary.loose, summary.points), fmt::format("{:.3f}", summary.worst_miss),
+                        summary.worst_state});
         largest_gate = std::max(largest_gate, summary.largest_gate);
     }
     text += "### Six cells together\n\n"
             "Each row sums the written value of every state of the six cells at one corner. The shares are those "
             "of that sum, and the counts give the states whose largest mechanism is the channel, GIDL or the "
-            "junctions. The worst miss of Tellegen's sum is over every point of the corner, floating and forced "
-            "ones included, as a share of its bound.\n\n";
+            "junctions. The points at reltol 1e-3 and the worst miss of Tellegen's sum count every point of the "
+            "corner, floating and forced ones included, and the miss is a share of its bound.\n\n";
     text += table_text({"Corner", "Netlist", "States", "Sum, pW", "Channel", "GIDL", "Junction", "Other",
-                        "States led by channel / GIDL / junction", "Worst miss of the bound", "At"},
-                       rows);
+                        "States led by channel / GIDL / junction", "Points at reltol 1e-3", "Worst miss of the bound",
+                        "At"},
+                       rows, {0, 1, 11});
     text += largest_gate == 0.0
                 ? "The gate currents are zero at every point, since the kit sets `igcmod` and `igbmod` to 0.\n\n"
                 : fmt::format("The largest gate current power of any point is {:.3g} W.\n\n", largest_gate);

@@ -40,6 +40,8 @@ struct MechanismSummary {
     double worst_miss = 0.0;                   // of every point, as a share of the Tellegen bound
     std::string worst_state;                   // cell and state of that miss
     double largest_gate = 0.0;                 // the largest |gate current power| of every point
+    std::size_t points = 0;                    // every point, floating and forced ones included
+    std::size_t loose = 0;                     // points whose op at breakdown reltol found no operating point
 };
 
 // One summary per corner and netlist in the corners' order, netlists in their order. The worst miss is

@@ -38,6 +38,31 @@ We write a Liberty library from each netlist, and the extracted one is the one f
 
 The Liberty writer reads only the store. The standby libraries take each state's leakage from the state-resolved model, which returns the measurement at the standby corners since they lie on its grid, and the audit's corrected libraries take the measurement at their corners. Each output's `function` comes from its measured level in every state, which must lie within 10% of a rail, and it must equal the truth table of the kit's Verilog model run in Icarus Verilog. A three-state output's disabled states are no care in its `function`, and its `three_state` condition is the set of states in which the model floats it. Each file holds one library for one netlist, corner and cell, with `leakage_power_unit : "1pW"`, one `leakage_power` group per input state with `related_pg_pin : "VPWR"`, and `cell_leakage_power` as the mean of the states. A state whose solve comes out at or below zero lies within the 1e-14 A floor of zero, where no current is more than a bound (design review B2), so the writer gives it the floor, 1e-14 A times the supply, and names it in the file's comment. Playback judges such a value as an upper bound: the direct run must lie no higher than it. Of the written files, only o32ai_4 extracted at ss_n40C_1v60 has such states, 11 of its 32. Every input and three-state output carries `capacitance`, the mean of its rise and fall, and also `rise_capacitance` and `fall_capacitance` where those differ by more than 1%.
 
+## Leakage by mechanism
+
+At the standby corners of every process and at tt, 25 C and 1.80 V (`config/mechanism.toml`), which the sessions hold already, every state is split into the power of each leakage mechanism. After the point's own `op`, and again after one more `op` at `reltol` 1e-6, the session prints the BSIM4 instance quantities of every transistor of the cell and the voltage of every net, with `print`, which gives nine digits where `echo` gives six. The quantities are `id`, `igidl`, `igisl`, `ibd`, `ibs`, `isub` and the five gate currents, and their instance paths come from the netlist that we read, so a path that does not answer fails the session. The power of a mechanism is the sum over the devices of its current times the voltage across the terminals that it joins, with ngspice's conventions rather than terminal signs. `id` flows from the effective drain and keeps its sign in reverse conduction, so its power is `id` times |Vds|, `isub` leaves at the effective drain, a PMOS's values are normalised by type, and the junction currents already hold their `gmin` conductance. The mechanism powers must add up to the power that all sources deliver, the inputs included, within 1e-14 A times the supply (Tellegen's theorem), or the state fails by name. The store keeps each state's channel, GIDL, GISL, junction, impact ionisation and gate power, the sources' power and the `reltol` of the row it used.
+
+The row after the tight `op` stands, because the instance quantities are those of the last Newton iterate. At ngspice's default `reltol` of 1e-3, o32ai_4 at ff, 125 C and 1.60 V misses the bound in 6 of its 32 states (design review M5, `MechanismSession.O32ai4AtFfHotClosesAtTheBreakdownReltolAndMissesAtTheDefault`). At -40 C the extracted cells find no operating point at 1e-6 in most states (the table below counts them), and there the row of the point's own `op` stands and meets the same bound. The gate currents are zero, since the kit sets `igcmod` and `igbmod` to 0 (`tests/cases/mechanism/gate_currents.sp`).
+
+`doc/leakage.md` gives every state's shares of channel, GIDL and junction power at the three tt points, and the six cells' sum at every corner. In the run whose `idle-nadir standby` store finished between 01:58 and 02:05 UTC on 2026-12-24, the six cells' standby leakage split as follows.
+
+| Corner | Netlist | Channel | GIDL | Junction | Points at reltol 1e-3 | Worst miss of the bound |
+|---|---|---:|---:|---:|---:|---:|
+| tt_125C_1v60 | plain | 98.6% | 1.3% | 0.1% | 0 of 154 | 0.190 |
+| tt_125C_1v60 | extracted | 62.0% | 0.8% | 37.2% | 0 of 154 | 0.144 |
+| tt_n40C_1v95 | plain | 0.2% | 99.0% | 0.8% | 0 of 154 | 0.158 |
+| tt_n40C_1v95 | extracted | 0.1% | 99.9% | 0.0% | 108 of 154 | 0.173 |
+| ss_125C_1v60 | plain | 93.0% | 6.4% | 0.6% | 0 of 154 | 0.121 |
+| ss_125C_1v60 | extracted | 27.4% | 1.4% | 71.2% | 0 of 154 | 0.155 |
+| ss_n40C_1v95 | plain | 0.1% | 99.0% | 0.8% | 1 of 154 | 0.180 |
+| ss_n40C_1v95 | extracted | 0.1% | 99.9% | 0.0% | 81 of 154 | 0.190 |
+| ff_125C_1v60 | plain | 99.9% | 0.1% | 0.0% | 0 of 154 | 0.168 |
+| ff_125C_1v60 | extracted | 94.8% | 0.1% | 5.1% | 0 of 154 | 0.155 |
+| ff_n40C_1v95 | plain | 0.3% | 98.9% | 0.8% | 0 of 154 | 0.168 |
+| ff_n40C_1v95 | extracted | 0.3% | 99.7% | 0.0% | 96 of 154 | 0.240 |
+
+At the cold corner nearly all of it is GIDL of off PMOS devices, on both netlists. At the hot corner the channel carries most of it, and the extracted junctions carry 37% at tt and 71% at ss. `doc/fits.md` gives the unit GIDL of every drawn width and length of the six cells and the junction currents per unit area and sidewall, which the device sessions measure for the state model.
+
 ## The state-resolved model
 
 The written corners come from a model of each cell, netlist and process that holds between the measured points. For every state we fit ln of the leakage power over the grid of `config/grid.toml` (-40 to 125 C in eight steps, 1.40 to 1.95 V in six) on the separation terms of the reference (section 4): a constant, 1/T, ln T, (V - V*)/T and its square, with T in kelvin and V* = 1.80 V. We fit the total power of the supplies, never a single supply's current, because a supply at the noise floor can read zero or the wrong sign (design review L1 and B3). The fit's residual at each grid point is kept as a table over 1/T and V and interpolated by a tensor-product natural cubic spline, so the model returns the measurement at every grid point. A disabled three-state state is fitted with its output held at 0 V and at the supply, and the larger model value is written (design review S2). Outside the grid the residual is held at its edge, and the value is labelled extrapolated in the library's `comment`, its file name and the report.
