@@ -112,23 +112,23 @@ Most of that time goes into reading the kit's whole GDS, since a run that only s
 
 ## CI
 
-The plan's budget for CI is 60 minutes, and the table below is the plan's time table with the measured time of each step. The times come from seven runs of `.ci/run` on clean clones of main with an empty HOME, on 8 cores, with one ctest job per core and the simulations on the two workers of the job pool, four in run Q. Run J ran at the commit "Session cost bench renewed for both steps; performance, review and leakage report updated", from 05:43 to 06:00 UTC on 2026-12-23, on an otherwise quiet machine. Run K ran at the commit "Time table as the plan has it, with run J; the budget row is met; N5 in the review; forced points follow their free point on the ladder", from 06:00 to 06:19 UTC. During its playback step we ran a few ngspice sessions of our own on the same machine, so its playback time is an upper bound. Run L ran at the commit "Budget row kept for the standby step with runs J and K; both runs in the time table", from 06:22 to 06:39 UTC, on an otherwise quiet machine. The three commits run the same code and differ in tests and documents only. Run N ran with the audit, at the commit "Audit documents, histogram overview, audit timing bench and four signoff runs in CI", from 08:50 to 09:11 UTC, on an otherwise quiet machine. Its standby step also measures the audit's 16 shipped corners, and its playback and `signoff run`s cover the audit's three written corners too. Run O ran with the device fits, at the commit "Fit report of a full run with its plots, the Celsius VT fault on the n_hand row, hand checks of fV and fT at one point, the bulk ratio only above the floor, and the README, review table and pending list for the device fits", from 13:13 to 13:34 UTC, on an otherwise quiet machine. Run P ran with the repairs of the fourth review, at the commit "The two uncommitted deck variants named as such in the audit's cold-corner section", from 18:04 to 18:44 UTC, on the machine of this session with no other work of ours running. Right after it, a one-point deck of one nfet_01v8 took 8.1 s from start to exit, twice, where the session cost bench above measured a model load of 3.82 s on the machine of the earlier runs, and each step of run P took about 1.5 to 2 times as long as in run O. Run Q ran with the state-resolved model, at the commit "Writer tests from the model, the L1 finding on the extracted floor, CI on four simulation workers, benches that read both pools of characterise", from 22:50 to 23:23 UTC, on the same machine with no other work of ours running. From run Q on, CI runs the job pool on four workers, since the sessions of the model's grid alone took about 20 minutes on two (section The model's grid in the sessions).
+The plan's budget for CI is 60 minutes, and the table below is the plan's time table with the measured time of each step. The times come from eight runs of `.ci/run` on clean clones of main with an empty HOME, on 8 cores, with one ctest job per core and the simulations on the two workers of the job pool, four in runs Q and S. Run J ran at the commit "Session cost bench renewed for both steps; performance, review and leakage report updated", from 05:43 to 06:00 UTC on 2026-12-23, on an otherwise quiet machine. Run K ran at the commit "Time table as the plan has it, with run J; the budget row is met; N5 in the review; forced points follow their free point on the ladder", from 06:00 to 06:19 UTC. During its playback step we ran a few ngspice sessions of our own on the same machine, so its playback time is an upper bound. Run L ran at the commit "Budget row kept for the standby step with runs J and K; both runs in the time table", from 06:22 to 06:39 UTC, on an otherwise quiet machine. The three commits run the same code and differ in tests and documents only. Run N ran with the audit, at the commit "Audit documents, histogram overview, audit timing bench and four signoff runs in CI", from 08:50 to 09:11 UTC, on an otherwise quiet machine. Its standby step also measures the audit's 16 shipped corners, and its playback and `signoff run`s cover the audit's three written corners too. Run O ran with the device fits, at the commit "Fit report of a full run with its plots, the Celsius VT fault on the n_hand row, hand checks of fV and fT at one point, the bulk ratio only above the floor, and the README, review table and pending list for the device fits", from 13:13 to 13:34 UTC, on an otherwise quiet machine. Run P ran with the repairs of the fourth review, at the commit "The two uncommitted deck variants named as such in the audit's cold-corner section", from 18:04 to 18:44 UTC, on the machine of this session with no other work of ours running. Right after it, a one-point deck of one nfet_01v8 took 8.1 s from start to exit, twice, where the session cost bench above measured a model load of 3.82 s on the machine of the earlier runs, and each step of run P took about 1.5 to 2 times as long as in run O. Run Q ran with the state-resolved model, at the commit "Writer tests from the model, the L1 finding on the extracted floor, CI on four simulation workers, benches that read both pools of characterise", from 22:50 to 23:23 UTC, on the same machine with no other work of ours running. From run Q on, CI runs the job pool on four workers, since the sessions of the model's grid alone took about 20 minutes on two (section The model's grid in the sessions). Run S ran with leakage by mechanism, whose breakdown points solve every state at the standby corners and at tt, 25 C and 1.80 V once more at `reltol` 1e-6 and print every transistor's instance quantities twice, at the commit "Leakage by mechanism in the leakage report and the README, from the standby run of 01:58 to 02:05 UTC; review rows M1 and M4 name their tests", from 02:09 to 02:41 UTC on 2026-12-24, on the same machine with no other simulation of ours running.
 
-| Step | Plan's budget | Run J | Run K | Run L | Run N | Run O | Run P | Run Q |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| packages | 3 min | 140 s with the next line (`make test`, 260 tests) | 169 s with the next line (262 tests) | 141 s with the next line (262 tests) | 179 s with the next line (333 tests) | 168 s with the next line (380 tests) | 340 s with the next line (398 tests) | 375 s with the next line (446 tests) |
-| build and unit tests | 5 min | (the same) | (the same) | (the same) | (the same) | (the same) | (the same) | (the same) |
-| characterisation of the CI sample, cold cache (`make standby`, with extraction and Liberty), 72 model loads | 6 min | 349 s | 374 s | 331 s | 415 s, with the audit's corners | 363 s, with the audit's corners | 613 s, with the audit's corners | 691 s on four workers, with the audit's corners, the model's grid and its refinement |
-| playback of every written file, cold cache, 72 model loads | 6 min | 312 s (72 files, 2,336 values) | 359 s | 315 s | 339 s (96 files, 3,108 values) | 317 s (96 files, 3,108 values) | 664 s (96 files, 3,108 values) | 283 s on four workers (108 files, 3,500 values) |
-| audit of the sample's corners and the definition study | 4 min | not built yet | not built yet | not built yet | 93 s (`make audit`), 39 model loads | 87 s, 39 model loads | 166 s, 39 model loads | 86 s on four workers |
-| fits and the Monte Carlo decks | 3 min | not built yet | not built yet | not built yet | not built yet | 26 s for the fits (`make fits`, 12 sessions of 1,016 points, 12 model loads), Monte Carlo not built yet | 46 s for the fits, with the instance currents at every off point | 22 s for the fits on four workers, and 17 s for the model report and its unseen-point gate |
-| block standby (Yosys, OpenSTA, ngspice) | 3 min | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet |
-| four `signoff run`s without faults | 6 min | two built, 35 s | two built, 38 s | two built, 31 s | four, 49 s | four, 50 s | four, 102 s | four, 84 s |
-| five planted faults | 10 min | three built, 167 s | three built, 185 s | three built, 175 s | three built, 178 s | four built, 206 s | four built, 456 s | four built, 390 s |
-| margin | 14 min | | | | | | | |
-| whole run | 60 min | 1,003 s | 1,125 s | 993 s | 1,253 s | 1,217 s | 2,387 s | 1,948 s |
+| Step | Plan's budget | Run J | Run K | Run L | Run N | Run O | Run P | Run Q | Run S |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| packages | 3 min | 140 s with the next line (`make test`, 260 tests) | 169 s with the next line (262 tests) | 141 s with the next line (262 tests) | 179 s with the next line (333 tests) | 168 s with the next line (380 tests) | 340 s with the next line (398 tests) | 375 s with the next line (446 tests) | 332 s with the next line (506 tests) |
+| build and unit tests | 5 min | (the same) | (the same) | (the same) | (the same) | (the same) | (the same) | (the same) | (the same) |
+| characterisation of the CI sample, cold cache (`make standby`, with extraction and Liberty), 72 model loads | 6 min | 349 s | 374 s | 331 s | 415 s, with the audit's corners | 363 s, with the audit's corners | 613 s, with the audit's corners | 691 s on four workers, with the audit's corners, the model's grid and its refinement | 706 s on four workers, with the audit's corners, the model's grid, its refinement and the breakdown |
+| playback of every written file, cold cache, 72 model loads | 6 min | 312 s (72 files, 2,336 values) | 359 s | 315 s | 339 s (96 files, 3,108 values) | 317 s (96 files, 3,108 values) | 664 s (96 files, 3,108 values) | 283 s on four workers (108 files, 3,500 values) | 287 s on four workers (108 files, 3,500 values) |
+| audit of the sample's corners and the definition study | 4 min | not built yet | not built yet | not built yet | 93 s (`make audit`), 39 model loads | 87 s, 39 model loads | 166 s, 39 model loads | 86 s on four workers | 86 s on four workers |
+| fits and the Monte Carlo decks | 3 min | not built yet | not built yet | not built yet | not built yet | 26 s for the fits (`make fits`, 12 sessions of 1,016 points, 12 model loads), Monte Carlo not built yet | 46 s for the fits, with the instance currents at every off point | 22 s for the fits on four workers, and 17 s for the model report and its unseen-point gate | 24 s for the fits on four workers, with the unit terms, and 7 s for the model report and its unseen-point gate |
+| block standby (Yosys, OpenSTA, ngspice) | 3 min | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet | not built yet |
+| four `signoff run`s without faults | 6 min | two built, 35 s | two built, 38 s | two built, 31 s | four, 49 s | four, 50 s | four, 102 s | four, 84 s | four, 86 s |
+| five planted faults | 10 min | three built, 167 s | three built, 185 s | three built, 175 s | three built, 178 s | four built, 206 s | four built, 456 s | four built, 390 s | four built, 406 s |
+| margin | 14 min | | | | | | | | |
+| whole run | 60 min | 1,003 s | 1,125 s | 993 s | 1,253 s | 1,217 s | 2,387 s | 1,948 s | 1,934 s |
 
-The signoff lines are the two `signoff run`s less their faults. In run J, `signoff/standby_plain.toml` took 117 s, its two planted faults 98 s of it, and `signoff/standby_extracted.toml` 85 s, its planted fault 69 s of it. In run K the same took 134 s with 113 s of faults and 89 s with 72 s, and in run L 117 s with 104 s and 89 s with 71 s. In run N they took 109 s with 96 s and 98 s with 82 s, and `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` took 10 s each. In run O `signoff/standby_plain.toml` took 130 s with 119 s of faults, the Celsius fault of the device fits now among them, and `signoff/standby_extracted.toml` 104 s with 87 s, and the two audit configurations 10 s and 12 s. In run P `signoff/standby_plain.toml` took 296 s with 265 s of faults and `signoff/standby_extracted.toml` 223 s with 191 s, and the two audit configurations 16 s and 23 s. In run Q, where both standby configurations also judge `tt_085C_1v72`, they took 251 s with 226 s of faults and 190 s with 164 s, and the two audit configurations 15 s and 18 s.
+The signoff lines are the two `signoff run`s less their faults. In run J, `signoff/standby_plain.toml` took 117 s, its two planted faults 98 s of it, and `signoff/standby_extracted.toml` 85 s, its planted fault 69 s of it. In run K the same took 134 s with 113 s of faults and 89 s with 72 s, and in run L 117 s with 104 s and 89 s with 71 s. In run N they took 109 s with 96 s and 98 s with 82 s, and `signoff/audit_plain.toml` and `signoff/audit_extracted.toml` took 10 s each. In run O `signoff/standby_plain.toml` took 130 s with 119 s of faults, the Celsius fault of the device fits now among them, and `signoff/standby_extracted.toml` 104 s with 87 s, and the two audit configurations 10 s and 12 s. In run P `signoff/standby_plain.toml` took 296 s with 265 s of faults and `signoff/standby_extracted.toml` 223 s with 191 s, and the two audit configurations 16 s and 23 s. In run Q, where both standby configurations also judge `tt_085C_1v72`, they took 251 s with 226 s of faults and 190 s with 164 s, and the two audit configurations 15 s and 18 s. In run S they took 251 s with 229 s of faults and 207 s with 177 s, and the two audit configurations 17 s each.
 
 Before this change, run G (`.ci/run` on a clean clone of main at the commit "Signoff configurations solve at gmin 1e-18 S", from 00:52 to 01:16 UTC on 2026-12-23) loaded the model 107 times in the standby step, which took 448 s, and 183 times in playback, which took 585 s. Its `signoff run`s took about 1.5 minutes each with their faults. Each step now loads the model once for each cell, netlist and process, 36 leakage and 36 capacitance sessions, and in all three runs no point or case needed a fresh session of the ladder.
 
