@@ -354,8 +354,11 @@ Findings
      - Fixed for the devices, the breakdown and the reports.
        ``DeviceOutputTest.InstanceCurrentsAddUpToTheBulkCurrent``,
        ``DeviceOutputTest.PartsThatMissTheBulkCurrentFailThePoint``,
-       ``DeviceParts.UndrawnJunctionDoesNotScaleWithWidth`` and
-       ``MechanismSession.A2111oi1SplitsIntoGidlAndChannelAndClosesTellegen``.
+       ``DeviceParts.UndrawnJunctionDoesNotScaleWithWidth``,
+       ``MechanismSession.A2111oi1SplitsIntoGidlAndChannelAndClosesTellegen``
+       and ``MechanismSession.JunctionPowerOfOneStateFromTheUndrawnJunction``,
+       which finds the failing case's junction power equal to four undrawn
+       junctions.
        The terms are ``idle-nadir:unbuilt:state-model``.
    * - J2
      - The fit report printed the PMOS channel at -40 C and -15 C as

@@ -215,3 +215,36 @@ TEST(MechanismSession, GidlOfTwoStatesFromTheUnitTable) {
                              gidl_of(1.0), gidl_of(0.42), a2111oi_power.gate_induced(), a2111oi_hand,
                              mux_power.gate_induced(), mux_hand);
 }
+
+// The junction power of one state against a hand calculation from the undrawn junction of the device session.
+// a2111oi_1 plain at ss, -40 C and 1.60 V with every input low holds Y at the supply, and four NMOS junctions sit
+// on Y in reverse (X0's and X3's drains, X1's and X7's sources), each at ngspice's fixed current.
+TEST(MechanismSession, JunctionPowerOfOneStateFromTheUndrawnJunction) {
+    auto kit = open_kit("sky130");
+    auto folder = run_folder();
+    auto runner = [&](const std::string& name, const std::string& deck) {
+        return run_ngspice(folder, kit.spinit(), name, deck);
+    };
+
+    auto config = read_device_config(source_dir() / "config/devices.toml", source_dir() / "config/grid.toml");
+    auto flavour = *std::find_if(config.flavours.begin(), config.flavours.end(),
+                                 [](const Flavour& f) { return f.name == "nfet_01v8"; });
+    auto sizes = drawn_sizes(kit.hd_netlist(), read_cell_list(source_dir() / "config/cells.toml")).at("nfet_01v8");
+    auto device_plan = plan_device(config, flavour, "ss", kit.deck_path(kit.models()), sizes);
+    device_plan.temperatures = {-40};
+    device_plan.voltages = {1.6};
+    device_plan.drives = {0.0};
+    auto device = measure_device(device_plan, read_text(source_dir() / "templates/device.sp"), patterns(), runner);
+    auto units = unit_terms(device, fit_rules(config));
+    ASSERT_EQ(units.size(), 1u);
+    const double hand = 4 * units[0].undrawn_junction * 1.6;
+
+    auto plan = breakdown_plan(kit, "sky130_fd_sc_hd__a2111oi_1", "ss", -40, 1.6, {0}, folder);
+    auto measurement = measure(ladder_session(plan, 0), leakage_template(), patterns(), runner);
+    ASSERT_TRUE(measurement.failures.empty()) << measurement.failures.front().describe();
+    const auto& point = point_of(measurement, 0);
+    EXPECT_NEAR(point.breakdown->power.junction, hand, 0.02 * hand);
+    EXPECT_EQ(dominant_mechanism(point.breakdown->power), Mechanism::junction);
+    std::cout << fmt::format("undrawn junction {:.6g} A; junction power {:.6g} W against {:.6g} W, of {:.6g} W\n",
+                             units[0].undrawn_junction, point.breakdown->power.junction, hand, point.power);
+}
