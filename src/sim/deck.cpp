@@ -255,9 +255,9 @@ std::string render_leakage_deck(const std::string& template_text, const SessionP
                      "    print line parts\n"
                      "  else\n"
                      "    let dirty = 1\n"
-                     "  end\n"
-                     "  option reltol = 0.001\n"
-                     "  echo \"@@solved $&point\"\n"
+                     "  end\n";
+        breakdown += fmt::format("  option reltol = {:g}\n", default_reltol);
+        breakdown += "  echo \"@@solved $&point\"\n"
                      "end\n";
     }
 
