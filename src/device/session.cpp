@@ -378,16 +378,9 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
         if (awaiting_units) {
             const auto point = *awaiting_units;
             if (!unit_row) throw fail(fmt::format("the {} has no unit row after it", point_name(point)), line);
-            auto fields = split_words(line);
-            if (fields.size() < 4 || fields.back() != ")")
-                throw fail(fmt::format("the unit row of the {} is cut short", point_name(point)), line);
             std::vector<double> values;
-            for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
-                double value = 0;
-                if (!parse_number(fields[i], value))
-                    throw fail(fmt::format("the unit row of the {} has a value that does not parse", point_name(point)), line);
-                values.push_back(value);
-            }
+            if (auto why = parse_printed_vector(line, "units", values))
+                throw fail(fmt::format("the unit row of the {} has {}", point_name(point), *why), line);
             if (values.size() != unit_values)
                 throw fail(fmt::format("the unit row of the {} has {} values, where {} are planned", point_name(point),
                                        values.size(), unit_values),

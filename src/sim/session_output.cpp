@@ -169,17 +169,9 @@ SessionReading parse_session_output(const std::string& text, const SessionPlan& 
         }
 
         if (current >= 0 && reading.points[static_cast<std::size_t>(current)].parts_next) {
-            // print line gives "parts = ( v0 v1 ... )"
             auto& point = reading.points[static_cast<std::size_t>(current)];
             auto& target = point.parts_next == 1 ? point.first_parts : point.parts;
-            auto fields = split_words(line);
-            if (fields.size() < 4 || fields[0] != "parts" || fields[1] != "=" || fields[2] != "(" || fields.back() != ")")
-                fail("breakdown row that is not the parts vector", line);
-            for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
-                double value = 0;
-                if (!parse_number(fields[i], value)) fail("breakdown value that does not parse", line);
-                target.push_back(value);
-            }
+            if (auto why = parse_printed_vector(line, "parts", target)) fail("breakdown row: " + *why, line);
             if (target.size() != part_count)
                 fail(fmt::format("breakdown row of {} values where the plan prints {}", target.size(), part_count), line);
             point.parts_next = 0;

@@ -95,6 +95,20 @@ std::vector<std::string> split_words(const std::string& line) {
     return result;
 }
 
+std::optional<std::string> parse_printed_vector(const std::string& line, const std::string& name,
+                                                std::vector<double>& values) {
+    auto fields = split_words(line);
+    if (fields.size() < 4 || fields[0] != name || fields[1] != "=" || fields[2] != "(" || fields.back() != ")")
+        return "no " + name + " vector, or one cut short";
+    values.clear();
+    for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
+        double value = 0;
+        if (!parse_number(fields[i], value)) return "a value that does not parse";
+        values.push_back(value);
+    }
+    return std::nullopt;
+}
+
 bool parse_number(const std::string& text, double& value) {
     if (text.empty()) return false;
     try {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -41,6 +42,11 @@ std::vector<std::string> split_words(const std::string& line);
 
 // The whole text as one finite number
 bool parse_number(const std::string& text, double& value);
+
+// One vector as ngspice's `print line` gives it, "NAME = ( v0 v1 ... )", into values. Returns the reason where
+// the line is not that vector or a value does not parse.
+std::optional<std::string> parse_printed_vector(const std::string& line, const std::string& name,
+                                                std::vector<double>& values);
 
 // A value that ngspice printed with six digits, against the one the plan set
 bool printed_equal(double printed, double planned);

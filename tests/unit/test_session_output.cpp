@@ -145,3 +145,13 @@ TEST(Messages, GarbledPatternFileFails) {
     EXPECT_THROW(read_message_patterns(file), std::runtime_error);
     EXPECT_THROW(read_message_patterns(file.parent_path() / "none.toml"), std::runtime_error);
 }
+
+TEST(PrintedVector, ReadsPrintLineAndRefusesAnythingElse) {
+    std::vector<double> values;
+    EXPECT_FALSE(parse_printed_vector("parts = (  -1.5e-12\t2.000000000e+00\t)", "parts", values));
+    EXPECT_EQ(values, (std::vector<double>{-1.5e-12, 2.0}));
+    EXPECT_TRUE(parse_printed_vector("units = (  1e-12\t)", "parts", values));
+    EXPECT_TRUE(parse_printed_vector("parts = (  1e-12\t2e-12", "parts", values));
+    EXPECT_TRUE(parse_printed_vector("parts = (  1e-12\t2x-12\t)", "parts", values));
+    EXPECT_TRUE(parse_printed_vector("parts = ( )", "parts", values));
+}
