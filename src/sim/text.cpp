@@ -98,8 +98,8 @@ std::vector<std::string> split_words(const std::string& line) {
 std::optional<std::string> parse_printed_vector(const std::string& line, const std::string& name,
                                                 std::vector<double>& values) {
     auto fields = split_words(line);
-    if (fields.size() < 4 || fields[0] != name || fields[1] != "=" || fields[2] != "(" || fields.back() != ")")
-        return "no " + name + " vector, or one cut short";
+    if (fields.size() < 5 || fields[0] != name || fields[1] != "=" || fields[2] != "(" || fields.back() != ")")
+        return "no " + name + " vector, or one cut short or empty";
     values.clear();
     for (std::size_t i = 3; i + 1 < fields.size(); ++i) {
         double value = 0;

@@ -44,7 +44,7 @@ std::vector<std::string> split_words(const std::string& line);
 bool parse_number(const std::string& text, double& value);
 
 // One vector as ngspice's `print line` gives it, "NAME = ( v0 v1 ... )", into values. Returns the reason where
-// the line is not that vector or a value does not parse.
+// the line is not that vector, holds no value, or a value does not parse.
 std::optional<std::string> parse_printed_vector(const std::string& line, const std::string& name,
                                                 std::vector<double>& values);
 
