@@ -69,6 +69,17 @@ struct DeviceParts {
     double bulk() const { return gate_induced() + junctions() + impact; }
 };
 
+// The instance quantities of DeviceParts, in its order, as decks print them
+inline const std::vector<std::string>& part_quantities() {
+    static const std::vector<std::string> names{"id", "igidl", "igisl", "ibd", "ibs", "isub"};
+    return names;
+}
+
+// From values printed in part_quantities() order; the caller checks the count
+inline DeviceParts device_parts(const std::vector<double>& printed) {
+    return {printed[0], printed[1], printed[2], printed[3], printed[4], printed[5]};
+}
+
 // The off device: gate at its off level, drain at the supply, source and bulk at the other rail
 struct OffPoint {
     double temperature = 0.0;    // Celsius

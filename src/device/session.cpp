@@ -66,10 +66,6 @@ std::vector<double> ascending_list(const toml::table& table, const std::string& 
 
 std::string polarity_name(Polarity polarity) { return polarity == Polarity::nmos ? "nmos" : "pmos"; }
 
-DeviceParts device_parts(const std::vector<double>& printed) {
-    return {printed[0], printed[1], printed[2], printed[3], printed[4], printed[5]};
-}
-
 // An NMOS has its source and bulk at 0 V, a PMOS at the supply. `level` is the gate's move from off toward on.
 // Each prefix names a set of four sources, VDRAIN, VGATE, VSOURCE and VBULK after it.
 std::string terminal_alters(Polarity polarity, const std::vector<std::string>& prefixes) {
@@ -92,9 +88,6 @@ std::string terminal_alters(Polarity polarity, const std::vector<std::string>& p
     text.pop_back();
     return text;
 }
-
-// The quantities of each instance in the unit row, in the order of DeviceParts
-const std::vector<std::string> part_quantities{"id", "igidl", "igisl", "ibd", "ibs", "isub"};
 
 // The unit instances of a plan, as the deck names them: each drawn size, then the three junctions
 std::vector<std::string> unit_names(const DevicePlan& plan) {
@@ -298,7 +291,7 @@ std::string render_device_deck(const std::string& template_text, const DevicePla
     }
     std::size_t slot = 0;
     for (const auto& name : names)
-        for (const auto& quantity : part_quantities)
+        for (const auto& quantity : part_quantities())
             lets += fmt::format("      let units[{}] = @{}[{}]\n", slot++, device_instance(plan.flavour.name, name), quantity);
     instances.pop_back();
     lets.pop_back();
@@ -357,7 +350,7 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
     };
 
     // the off point whose unit row must come next, if any
-    const std::size_t unit_values = part_quantities.size() * unit_names(plan).size();
+    const std::size_t unit_values = part_quantities().size() * unit_names(plan).size();
     std::optional<std::size_t> awaiting_units;
 
     std::size_t next = 0;
@@ -386,8 +379,8 @@ DeviceMeasurement parse_device_output(const std::string& output, const DevicePla
                                        values.size(), unit_values),
                            line);
             auto& units = measurement.off.back().units;
-            for (std::size_t i = 0; i < values.size(); i += part_quantities.size())
-                units.push_back(device_parts({values.begin() + i, values.begin() + i + part_quantities.size()}));
+            for (std::size_t i = 0; i < values.size(); i += part_quantities().size())
+                units.push_back(device_parts({values.begin() + i, values.begin() + i + part_quantities().size()}));
             awaiting_units.reset();
             continue;
         }

@@ -35,8 +35,8 @@ std::string PointFailure::describe() const {
     return text;
 }
 
-Breakdown breakdown_of(const SessionPlan& plan, const PlannedPoint& point, const std::vector<double>& parts) {
-    auto layout = breakdown_layout(plan);
+Breakdown breakdown_of(const SessionPlan& plan, const BreakdownLayout& layout, const PlannedPoint& point,
+                       const std::vector<double>& parts) {
     if (parts.size() != layout.vectors.size())
         throw std::runtime_error(fmt::format("{}: a breakdown row of {} values where the plan prints {}", plan.cell,
                                              parts.size(), layout.vectors.size()));
@@ -83,6 +83,9 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
     std::vector<std::vector<std::string>> reasons(count);
     std::vector<std::optional<MeasuredPoint>> accepted(count);
     std::vector<std::optional<std::string>> breakdown_failure(count);
+    std::optional<BreakdownLayout> layout;
+    if (std::any_of(plan.points.begin(), plan.points.end(), [](const PlannedPoint& point) { return point.breakdown; }))
+        layout = breakdown_layout(plan);
 
     auto source_of = [&](std::size_t index) -> std::optional<std::size_t> {
         const auto& point = plan.points[index];
@@ -205,7 +208,7 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
                 }
                 if (!why) why = check_input_currents(parts_sources, parts_inputs, plan.inputs);
                 if (!why) {
-                    auto breakdown = breakdown_of(plan, planned, parts);
+                    auto breakdown = breakdown_of(plan, *layout, planned, parts);
                     breakdown.reltol = tight ? breakdown_reltol : default_reltol;
                     why = check_tellegen(breakdown.power.total(), breakdown.delivered, planned.voltage);
                     measured.breakdown = breakdown;

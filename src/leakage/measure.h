@@ -73,7 +73,8 @@ struct Measurement {
 
 // The breakdown of one point from its printed row in breakdown_layout order. The sources' power uses the
 // planned supply and input levels and the printed hold voltage. Throws on a row of another length.
-Breakdown breakdown_of(const SessionPlan& plan, const PlannedPoint& point, const std::vector<double>& parts);
+Breakdown breakdown_of(const SessionPlan& plan, const BreakdownLayout& layout, const PlannedPoint& point,
+                       const std::vector<double>& parts);
 
 // Points, failures, messages and sessions of `more` added to `into`
 void append_measurement(Measurement& into, const Measurement& more);

@@ -8,8 +8,11 @@
 namespace idle_nadir {
 
 const std::vector<std::string>& instance_quantities() {
-    static const std::vector<std::string> names{"id", "igidl", "igisl", "ibd", "ibs", "isub",
-                                                "igs", "igd", "igb", "igcs", "igcd"};
+    static const std::vector<std::string> names = [] {
+        auto all = part_quantities();
+        all.insert(all.end(), {"igs", "igd", "igb", "igcs", "igcd"});
+        return all;
+    }();
     return names;
 }
 
@@ -17,18 +20,14 @@ InstanceCurrents instance_currents(const std::vector<double>& printed) {
     if (printed.size() != instance_quantities().size())
         throw std::runtime_error(fmt::format("{} instance quantities where a device prints {}", printed.size(),
                                              instance_quantities().size()));
+    const auto gate = printed.begin() + static_cast<long>(part_quantities().size());
     InstanceCurrents current;
-    current.channel = printed[0];
-    current.gidl = printed[1];
-    current.gisl = printed[2];
-    current.drain_junction = printed[3];
-    current.source_junction = printed[4];
-    current.impact = printed[5];
-    current.gate_source = printed[6];
-    current.gate_drain = printed[7];
-    current.gate_bulk = printed[8];
-    current.gate_channel_source = printed[9];
-    current.gate_channel_drain = printed[10];
+    current.parts = device_parts({printed.begin(), gate});
+    current.gate_source = gate[0];
+    current.gate_drain = gate[1];
+    current.gate_bulk = gate[2];
+    current.gate_channel_source = gate[3];
+    current.gate_channel_drain = gate[4];
     return current;
 }
 
@@ -42,7 +41,8 @@ MechanismPower& MechanismPower::operator+=(const MechanismPower& more) {
     return *this;
 }
 
-MechanismPower device_power(bool pmos, const TerminalVoltages& v, const InstanceCurrents& i) {
+MechanismPower device_power(bool pmos, const TerminalVoltages& v, const InstanceCurrents& current) {
+    const auto& i = current.parts;
     // type times a terminal difference gives the NMOS sense for either polarity
     const double type = pmos ? -1.0 : 1.0;
     const double forward = type * (v.drain - v.source);
@@ -54,9 +54,9 @@ MechanismPower device_power(bool pmos, const TerminalVoltages& v, const Instance
     power.gisl = i.gisl * type * (v.source - v.bulk);
     power.junction = i.drain_junction * type * (v.bulk - v.drain) + i.source_junction * type * (v.bulk - v.source);
     power.impact = i.impact * type * (effective_drain - v.bulk);
-    power.gate = type * (i.gate_source * (v.gate - v.source) + i.gate_drain * (v.gate - v.drain) +
-                         i.gate_bulk * (v.gate - v.bulk) + i.gate_channel_source * (v.gate - v.source) +
-                         i.gate_channel_drain * (v.gate - v.drain));
+    power.gate = type * (current.gate_source * (v.gate - v.source) + current.gate_drain * (v.gate - v.drain) +
+                         current.gate_bulk * (v.gate - v.bulk) + current.gate_channel_source * (v.gate - v.source) +
+                         current.gate_channel_drain * (v.gate - v.drain));
     return power;
 }
 

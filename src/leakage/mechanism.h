@@ -1,28 +1,22 @@
 // Leakage of one state by mechanism, from the BSIM4 instance currents of every transistor
 #pragma once
 
+#include "device/device.h"
+
 #include <optional>
 #include <string>
 #include <vector>
 
 namespace idle_nadir {
 
-// The instance quantities of one transistor as ngspice prints them after an op. ngspice normalises a PMOS's
-// values by type, so neither polarity follows terminal signs. `id` flows from the effective drain (the
-// higher terminal of an NMOS, the lower of a PMOS) and keeps its sign in reverse conduction. `isub` leaves
-// at the effective drain into the bulk. A positive `igidl` flows from drain to bulk of an NMOS and from
-// bulk to drain of a PMOS, `igisl` likewise at the source, and a reverse-biased junction reads negative.
-// `ibd` and `ibs` already hold the junction's gmin conductance.
+// The instance quantities of one transistor as ngspice prints them after an op: the parts that the device
+// sessions read, with DeviceParts' conventions, and the gate currents. `id` keeps its sign in reverse
+// conduction, and `isub` leaves at the effective drain.
 struct InstanceCurrents {
-    double channel = 0.0;          // id
-    double gidl = 0.0;             // igidl
-    double gisl = 0.0;             // igisl
-    double drain_junction = 0.0;   // ibd
-    double source_junction = 0.0;  // ibs
-    double impact = 0.0;           // isub
-    double gate_source = 0.0;      // igs
-    double gate_drain = 0.0;       // igd
-    double gate_bulk = 0.0;        // igb
+    DeviceParts parts;                 // id igidl igisl ibd ibs isub
+    double gate_source = 0.0;          // igs
+    double gate_drain = 0.0;           // igd
+    double gate_bulk = 0.0;            // igb
     double gate_channel_source = 0.0;  // igcs
     double gate_channel_drain = 0.0;   // igcd
 };

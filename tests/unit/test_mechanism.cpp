@@ -1,6 +1,8 @@
 // Powers by mechanism, Tellegen's sum and the breakdown rows of a session
+#include "kit/kit.h"
 #include "leakage/mechanism.h"
 #include "leakage/store.h"
+#include "netlist/subckt.h"
 #include "report/mechanism_report.h"
 #include "sim/session_output.h"
 #include "standby/characterise.h"
@@ -22,12 +24,12 @@ namespace {
 // Every current distinct, so that a swapped terminal or quantity moves a power
 InstanceCurrents distinct_currents() {
     InstanceCurrents current;
-    current.channel = 2.0e-13;
-    current.gidl = 3.0e-15;
-    current.gisl = 5.0e-16;
-    current.drain_junction = -1.1e-14;
-    current.source_junction = -7.0e-17;
-    current.impact = 1.3e-16;
+    current.parts.channel = 2.0e-13;
+    current.parts.gidl = 3.0e-15;
+    current.parts.gisl = 5.0e-16;
+    current.parts.drain_junction = -1.1e-14;
+    current.parts.source_junction = -7.0e-17;
+    current.parts.impact = 1.3e-16;
     return current;
 }
 
@@ -42,31 +44,15 @@ void expect_power(const MechanismPower& power, double channel, double gidl, doub
     EXPECT_EQ(power.gate, 0.0);
 }
 
-// The breakdown session of a2111oi_1 at tt, 25 C and 1.80 V, states 31 and 0, as make_cases.py renders it
+// The breakdown session of a2111oi_1 at tt, 25 C and 1.80 V, states 31 and 0, as make_cases.py renders it,
+// with the devices of the kit's plain netlist
 SessionPlan breakdown_plan() {
-    SessionPlan plan;
-    plan.cell = "sky130_fd_sc_hd__a2111oi_1";
-    plan.netlist = "plain";
-    plan.process = "tt";
-    plan.models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-    plan.netlist_file = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-    plan.ports = {"A1", "A2", "B1", "C1", "D1", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    plan.inputs = {"A1", "A2", "B1", "C1", "D1"};
-    plan.outputs = {"Y"};
-    const std::string n = "sky130_fd_pr__nfet_01v8", p = "sky130_fd_pr__pfet_01v8_hvt";
-    plan.devices = {{"X0", n, {"Y", "C1", "VGND", "VNB"}},
-                    {"X1", n, {"VGND", "B1", "Y", "VNB"}},
-                    {"X2", p, {"a_316_297#", "B1", "a_420_297#", "VPB"}},
-                    {"X3", n, {"Y", "A1", "a_568_47#", "VNB"}},
-                    {"X4", p, {"Y", "D1", "a_217_297#", "VPB"}},
-                    {"X5", p, {"a_420_297#", "A1", "VPWR", "VPB"}},
-                    {"X6", n, {"a_568_47#", "A2", "VGND", "VNB"}},
-                    {"X7", n, {"VGND", "D1", "Y", "VNB"}},
-                    {"X8", p, {"a_217_297#", "C1", "a_316_297#", "VPB"}},
-                    {"X9", p, {"VPWR", "A2", "a_420_297#", "VPB"}}};
+    auto plan = canned_plan();
+    for (const auto& device : read_subckt(open_kit("sky130").hd_netlist(), plan.cell).devices)
+        plan.devices.push_back({device.name, device.model, {device.nodes[0], device.nodes[1], device.nodes[2], device.nodes[3]}});
     plan.points = {{31, 25, 1.8}, {0, 25, 1.8}};
     for (auto& point : plan.points) point.breakdown = true;
-    return ladder_session(plan, 0);
+    return plan;
 }
 
 SessionReading parse_breakdown(const std::string& file) {
@@ -119,12 +105,12 @@ TEST(DevicePower, GateCurrentsCountFromTheGate) {
 TEST(DevicePower, QuantitiesInTheirPrintedOrder) {
     std::vector<double> printed{1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11};
     auto current = instance_currents(printed);
-    EXPECT_EQ(current.channel, 1);
-    EXPECT_EQ(current.gidl, 2);
-    EXPECT_EQ(current.gisl, 3);
-    EXPECT_EQ(current.drain_junction, 4);
-    EXPECT_EQ(current.source_junction, 5);
-    EXPECT_EQ(current.impact, 6);
+    EXPECT_EQ(current.parts.channel, 1);
+    EXPECT_EQ(current.parts.gidl, 2);
+    EXPECT_EQ(current.parts.gisl, 3);
+    EXPECT_EQ(current.parts.drain_junction, 4);
+    EXPECT_EQ(current.parts.source_junction, 5);
+    EXPECT_EQ(current.parts.impact, 6);
     EXPECT_EQ(current.gate_channel_drain, 11);
     EXPECT_EQ(instance_quantities().size(), printed.size());
     printed.pop_back();
@@ -218,12 +204,12 @@ TEST(BreakdownLayout, SourcesPowerCountsTheInputsAtTheirLevels) {
     parts[4] = -3e-14;   // A1 delivers 30 fA at its high level
     parts[5] = -5e-14;   // A2 is low, so it delivers nothing
     PlannedPoint point{1, 25, 1.8};
-    auto breakdown = breakdown_of(plan, point, parts);
+    auto breakdown = breakdown_of(plan, layout, point, parts);
     EXPECT_NEAR(breakdown.delivered, 1.8 * (1e-12 + 2e-13 + 3e-14), 1e-27);
     EXPECT_EQ(breakdown.power.total(), 0.0);
 
     parts.pop_back();
-    EXPECT_THROW(breakdown_of(plan, point, parts), std::runtime_error);
+    EXPECT_THROW(breakdown_of(plan, layout, point, parts), std::runtime_error);
 }
 
 TEST(BreakdownRows, RealSessionParsesAndCloses) {
