@@ -1,6 +1,7 @@
 #include "audit/findings.h"
 
 #include "liberty/boolean.h"
+#include "report/markdown.h"
 #include "sim/deck.h"
 #include "sim/text.h"
 
@@ -227,22 +228,6 @@ std::string code(const std::string& text) {
     return "`" + escaped + "`";
 }
 
-// Names in the first text_columns, left-aligned, and numbers after them
-std::string markdown_table(const std::vector<std::string>& header, std::size_t text_columns,
-                           const std::vector<std::vector<std::string>>& rows) {
-    std::string text = "|";
-    for (const auto& column : header) text += " " + column + " |";
-    text += "\n|";
-    for (std::size_t i = 0; i < header.size(); ++i) text += i < text_columns ? "---|" : "---:|";
-    text += "\n";
-    for (const auto& row : rows) {
-        text += "|";
-        for (const auto& entry : row) text += " " + entry + " |";
-        text += "\n";
-    }
-    return text + "\n";
-}
-
 // The first `largest` indices by descending size, ties in input order
 std::vector<std::size_t> largest_first(const std::vector<double>& sizes, std::size_t largest) {
     std::vector<std::size_t> order(sizes.size());
@@ -364,8 +349,8 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
     text += "Each row is the median of `|shipped/measured - 1|` over the state values of one corner and netlist, "
             "against the specification's limit. States whose measured value lies under 1e-14 A times the supply "
             "are only bounds, so they have no ratio and are counted apart.\n\n";
-    text += markdown_table({"Corner", "Netlist", "Values", "Under the floor", "Median error", "Limit", "Result"}, 2,
-                           median_table);
+    text += markdown_table({"Corner", "Netlist", "Values", "Under the floor", "Median error", "Limit", "Result"},
+                           median_table, 2);
 
     text += "## State values\n\n";
     text += "Each row is one shipped `when` against the mean of our measured states that it covers, largest "
@@ -379,7 +364,7 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
                         short_picowatt(value.measured), fmt::format("{:.4g}", value.ratio())});
     }
     if (!rows.empty())
-        text += markdown_table({"Cell", "Corner", "Netlist", "When", "Shipped (pW)", "Measured (pW)", "Ratio"}, 4, rows);
+        text += markdown_table({"Cell", "Corner", "Netlist", "When", "Shipped (pW)", "Measured (pW)", "Ratio"}, rows, 4);
 
     text += "## Coverage\n\n";
     text += "Each row is a cell whose `when` strings miss an input state or cover one twice, most such states first, "
@@ -391,7 +376,7 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
         rows.push_back({findings.coverage[i].cell, findings.coverage[i].corner, coverage_rows[i][2],
                         coverage_rows[i][3].empty() ? "none" : coverage_rows[i][3],
                         coverage_rows[i][4].empty() ? "none" : coverage_rows[i][4]});
-    if (!rows.empty()) text += markdown_table({"Cell", "Corner", "Inputs", "Missing", "Overlapping"}, 5, rows);
+    if (!rows.empty()) text += markdown_table({"Cell", "Corner", "Inputs", "Missing", "Overlapping"}, rows, 5);
 
     text += "## Cell leakage against the mean of the whens\n\n";
     text += fmt::format("Each row is a `cell_leakage_power` that differs from the plain mean of the cell's `when` "
@@ -406,7 +391,7 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
                         fmt::format("{:+.3f}%", 100.0 * (mean_ratio(finding) - 1.0))});
     }
     if (!rows.empty())
-        text += markdown_table({"Cell", "Corner", "cell_leakage_power (pW)", "Mean of whens (pW)", "Difference"}, 2, rows);
+        text += markdown_table({"Cell", "Corner", "cell_leakage_power (pW)", "Mean of whens (pW)", "Difference"}, rows, 2);
 
     text += "## Order of corners\n\n";
     text += "Each row is a pair of corners where the shipped value of a `when` rises while our measured value falls, "
@@ -423,7 +408,7 @@ void write_findings(const fs::path& folder, const Findings& findings, const std:
     if (!rows.empty())
         text += markdown_table({"Cell", "Netlist", "When", "First", "Second", "Shipped first/second",
                                 "Measured first/second"},
-                               5, rows);
+                               rows, 5);
     while (text.size() > 1 && text.compare(text.size() - 2, 2, "\n\n") == 0) text.pop_back();
 
     // files

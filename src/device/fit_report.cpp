@@ -1,5 +1,7 @@
 #include "device/fit_report.h"
 
+#include "report/markdown.h"
+
 #include "device/session.h"
 #include "device/units.h"
 #include "report/gnuplot.h"
@@ -30,19 +32,7 @@ struct Table {
     std::size_t text_columns = 1;
 };
 
-std::string markdown(const Table& table) {
-    std::string text = "|";
-    for (const auto& column : table.header) text += " " + column + " |";
-    text += "\n|";
-    for (std::size_t i = 0; i < table.header.size(); ++i) text += i < table.text_columns ? "---|" : "---:|";
-    text += "\n";
-    for (const auto& row : table.rows) {
-        text += "|";
-        for (const auto& entry : row) text += " " + entry + " |";
-        text += "\n";
-    }
-    return text + "\n";
-}
+std::string markdown(const Table& table) { return markdown_table(table.header, table.rows, table.text_columns); }
 
 // Failure reasons often carry simulator output over several lines, which would break a table or a paragraph
 std::string one_line(const std::string& text) {

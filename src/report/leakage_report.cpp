@@ -5,6 +5,7 @@
 #include "leakage/store.h"
 #include "leakage/three_state.h"
 #include "liberty/writer.h"
+#include "report/markdown.h"
 #include "report/mechanism_report.h"
 #include "report/netlist_comparison.h"
 #include "sim/deck.h"
@@ -28,17 +29,7 @@ struct Table {
 };
 
 std::string markdown(const Table& table) {
-    std::string text = "### " + table.title + "\n\n|";
-    for (const auto& column : table.header) text += " " + column + " |";
-    text += "\n|";
-    for (std::size_t i = 0; i < table.header.size(); ++i) text += i ? "---:|" : "---|";
-    text += "\n";
-    for (const auto& row : table.rows) {
-        text += "|";
-        for (const auto& entry : row) text += " " + entry + " |";
-        text += "\n";
-    }
-    return text + "\n";
+    return "### " + table.title + "\n\n" + markdown_table(table.header, table.rows);
 }
 
 }  // namespace
@@ -84,13 +75,14 @@ struct NetlistSection {
     std::vector<std::vector<std::string>> gmin_rows;             // points solved above the ladder's first step
 };
 
-NetlistSection netlist_section(const ProjectPaths& paths, const std::string& cell, const std::string& netlist,
+NetlistSection netlist_section(const ProjectPaths& paths, const StoreReader& read, const std::string& cell,
+                               const std::string& netlist,
                                const std::vector<Corner>& corners, std::set<std::string>& simulators,
                                std::set<std::string>& finished) {
     NetlistSection section;
     std::map<std::string, Measurement> by_process;
     for (const auto& process : processes_of(corners)) {
-        by_process[process] = load_measurement(store_file(paths.store(), netlist, cell, process));
+        by_process[process] = read(store_file(paths.store(), netlist, cell, process));
         simulators.insert(by_process[process].simulator);
         finished.insert(by_process[process].finished_utc);
     }
@@ -243,11 +235,19 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
                       std::count(netlists.begin(), netlists.end(), "extracted");
     std::vector<StatePair> pairs;
 
+    // each store file once, for the cell sections and the mechanism section alike
+    std::map<std::filesystem::path, Measurement> stores;
+    StoreReader read = [&stores](const std::filesystem::path& file) -> const Measurement& {
+        auto found = stores.find(file);
+        if (found == stores.end()) found = stores.emplace(file, load_measurement(file)).first;
+        return found->second;
+    };
+
     for (const auto& cell : cells) {
         body += fmt::format("## {}\n\n", cell);
         std::map<std::string, NetlistSection> sections;
         for (const auto& netlist : netlists) {
-            sections[netlist] = netlist_section(paths, cell, netlist, corners, simulators, finished);
+            sections[netlist] = netlist_section(paths, read, cell, netlist, corners, simulators, finished);
             body += sections[netlist].text;
         }
 
@@ -302,7 +302,7 @@ std::string leakage_report(const ProjectPaths& paths, const std::vector<std::str
         std::vector<Corner> typical;
         for (const auto& corner : breakdown)
             if (corner.process == "tt") typical.push_back(corner);
-        comparison += mechanism_section(paths, cells, netlists, breakdown, typical);
+        comparison += mechanism_section(paths, read, cells, netlists, breakdown, typical);
     }
 
     auto join = [](const std::set<std::string>& items) {

@@ -2,6 +2,7 @@
 
 #include "leakage/store.h"
 #include "liberty/writer.h"
+#include "report/markdown.h"
 
 #include <fmt/format.h>
 
@@ -12,22 +13,6 @@
 namespace idle_nadir {
 
 namespace {
-
-// Columns named in `text` are left-aligned, the others right-aligned
-std::string table_text(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows,
-                       const std::set<std::size_t>& text_columns = {0}) {
-    std::string text = "|";
-    for (const auto& column : header) text += " " + column + " |";
-    text += "\n|";
-    for (std::size_t i = 0; i < header.size(); ++i) text += text_columns.count(i) ? "---|" : "---:|";
-    text += "\n";
-    for (const auto& row : rows) {
-        text += "|";
-        for (const auto& entry : row) text += " " + entry + " |";
-        text += "\n";
-    }
-    return text + "\n";
-}
 
 std::string percent(double part, double total) { return fmt::format("{:.1f}%", 100.0 * part / total); }
 
@@ -118,7 +103,7 @@ std::vector<MechanismSummary> summarise_mechanisms(const std::vector<BrokenDownP
     return summaries;
 }
 
-std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::string>& cells,
+std::string mechanism_section(const ProjectPaths& paths, const StoreReader& read, const std::vector<std::string>& cells,
                               const std::vector<std::string>& netlists, const std::vector<Corner>& breakdown,
                               const std::vector<Corner>& state_corners) {
     for (const auto& corner : state_corners)
@@ -132,7 +117,7 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
         for (const auto& cell : cells) {
             std::map<std::string, Measurement> by_process;
             for (const auto& process : processes_of(breakdown)) {
-                by_process[process] = load_measurement(store_file(paths.store(), netlist, cell, process));
+                by_process[process] = read(store_file(paths.store(), netlist, cell, process));
                 finished.insert(by_process[process].finished_utc);
             }
             auto more = broken_down_points(by_process, breakdown);
@@ -182,7 +167,7 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
             "of that sum, and the counts give the states whose largest mechanism is the channel, GIDL or the "
             "junctions. The points at reltol 1e-3 and the worst miss of Tellegen's sum count every point of the "
             "corner, floating and forced ones included, and the miss is a share of its bound.\n\n";
-    text += table_text({"Corner", "Netlist", "States", "Sum, pW", "Channel", "GIDL", "Junction", "Other",
+    text += markdown_table({"Corner", "Netlist", "States", "Sum, pW", "Channel", "GIDL", "Junction", "Other",
                         "States led by channel / GIDL / junction", "Points at reltol 1e-3", "Worst miss of the bound",
                         "At"},
                        rows, {0, 1, 11});
@@ -219,7 +204,7 @@ std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::
             }
             text += fmt::format("### {}, {} netlist\n\nShares of channel / GIDL / junction power, in percent.\n\n",
                                 cell, netlist);
-            text += table_text(header, state_rows);
+            text += markdown_table(header, state_rows);
         }
     return text;
 }

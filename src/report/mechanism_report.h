@@ -6,6 +6,8 @@
 #include "standby/characterise.h"
 
 #include <array>
+#include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -55,9 +57,12 @@ std::vector<MechanismSummary> summarise_mechanisms(const std::vector<BrokenDownP
 // a total that is not finite and positive throws.
 std::string mechanism_share(double part, double total);
 
+// A store file's measurement, loaded once for every section of a report that reads it
+using StoreReader = std::function<const Measurement&(const std::filesystem::path& file)>;
+
 // "## Leakage by mechanism" with its summary at every breakdown corner and, for every cell and netlist,
 // each written state's shares of channel, GIDL and junction power at the state corners
-std::string mechanism_section(const ProjectPaths& paths, const std::vector<std::string>& cells,
+std::string mechanism_section(const ProjectPaths& paths, const StoreReader& read, const std::vector<std::string>& cells,
                               const std::vector<std::string>& netlists, const std::vector<Corner>& breakdown,
                               const std::vector<Corner>& state_corners);
 
