@@ -779,6 +779,29 @@ fs::path plot(const fs::path& folder, const std::string& stem, const std::string
     return folder / (stem + ".png");
 }
 
+// The blocks of a plot with a panel per process, as fit_voltage.gp and fit_units.gp read them
+struct PanelBlocks {
+    std::vector<std::string> processes, first_blocks, block_counts, titles, line_types;
+};
+
+std::vector<std::pair<std::string, std::string>> panel_values(const std::string& title, const std::string& size,
+                                                              const PanelBlocks& blocks, std::pair<double, double> x,
+                                                              std::pair<double, double> y) {
+    return {{"title", gnuplot_string(title)},
+            {"size", size},
+            {"panels", std::to_string(blocks.processes.size())},
+            {"blocks", std::to_string(blocks.titles.size())},
+            {"processes", joined(blocks.processes)},
+            {"first_blocks", joined(blocks.first_blocks)},
+            {"block_counts", joined(blocks.block_counts)},
+            {"titles", joined(blocks.titles)},
+            {"line_types", joined(blocks.line_types)},
+            {"xlow", fmt::format("{:.9g}", x.first)},
+            {"xhigh", fmt::format("{:.9g}", x.second)},
+            {"ylow", fmt::format("{:.9g}", y.first)},
+            {"yhigh", fmt::format("{:.9g}", y.second)}};
+}
+
 fs::path plot_thermal(const fs::path& folder, const std::string& template_text, const std::string& flavour,
                       const std::vector<const DeviceFit*>& fits) {
     std::string data;
@@ -812,7 +835,8 @@ fs::path plot_voltage(const fs::path& folder, const std::string& template_text, 
 
     // a block per process and temperature
     std::string data;
-    std::vector<std::string> processes, first_blocks, block_counts, titles, line_types;
+    PanelBlocks blocks;
+    auto& [processes, first_blocks, block_counts, titles, line_types] = blocks;
     for (const auto* fit : fits) {
         auto points = fit->voltage.errors;
         std::sort(points.begin(), points.end(), [](const auto& left, const auto& right) {
@@ -835,24 +859,13 @@ fs::path plot_voltage(const fs::path& folder, const std::string& template_text, 
         block_counts.push_back(std::to_string(titles.size() - before));
     }
 
-    auto [xlow, xhigh] = padded(*std::min_element(voltages.begin(), voltages.end()),
-                                *std::max_element(voltages.begin(), voltages.end()));
-    auto [ylow, yhigh] = padded(*std::min_element(errors.begin(), errors.end()),
-                                *std::max_element(errors.begin(), errors.end()));
     return plot(folder, "voltage_" + flavour, data, template_text,
-                {{"title", gnuplot_string(flavour + ", fV error over supply")},
-                 {"size", fmt::format("{},400", std::max<std::size_t>(640, 320 * fits.size()))},
-                 {"panels", std::to_string(fits.size())},
-                 {"blocks", std::to_string(titles.size())},
-                 {"processes", joined(processes)},
-                 {"first_blocks", joined(first_blocks)},
-                 {"block_counts", joined(block_counts)},
-                 {"titles", joined(titles)},
-                 {"line_types", joined(line_types)},
-                 {"xlow", fmt::format("{:.9g}", xlow)},
-                 {"xhigh", fmt::format("{:.9g}", xhigh)},
-                 {"ylow", fmt::format("{:.9g}", ylow)},
-                 {"yhigh", fmt::format("{:.9g}", yhigh)}});
+                panel_values(flavour + ", fV error over supply",
+                             fmt::format("{},400", std::max<std::size_t>(640, 320 * fits.size())), blocks,
+                             padded(*std::min_element(voltages.begin(), voltages.end()),
+                                    *std::max_element(voltages.begin(), voltages.end())),
+                             padded(*std::min_element(errors.begin(), errors.end()),
+                                    *std::max_element(errors.begin(), errors.end()))));
 }
 
 // A block per process and term, each over temperature at V*. A term with no value above the floor in a
@@ -885,7 +898,8 @@ fs::path plot_units(const fs::path& folder, const std::string& template_text, co
                      }});
 
     std::string data;
-    std::vector<std::string> processes, first_blocks, block_counts, titles, line_types;
+    PanelBlocks blocks;
+    auto& [processes, first_blocks, block_counts, titles, line_types] = blocks;
     std::vector<double> temperatures, values;
     for (const auto* entry : entries) {
         auto points = units_at_reference(*entry->units, rules);
@@ -916,24 +930,14 @@ fs::path plot_units(const fs::path& folder, const std::string& template_text, co
             throw std::runtime_error(fmt::format("{} at {}: no unit term above the floor to plot", flavour, entry->process));
     }
 
-    auto [xlow, xhigh] = padded(*std::min_element(temperatures.begin(), temperatures.end()),
-                                *std::max_element(temperatures.begin(), temperatures.end()));
-    double ylow = *std::min_element(values.begin(), values.end()) / 3.0;
-    double yhigh = *std::max_element(values.begin(), values.end()) * 3.0;
+    // a log axis, so a factor of 3 either side
     return plot(folder, "unit_" + flavour, data, template_text,
-                {{"title", gnuplot_string(flavour + ", unit terms at V* over temperature")},
-                 {"size", fmt::format("{},560", std::max<std::size_t>(640, 420 * entries.size()))},
-                 {"panels", std::to_string(entries.size())},
-                 {"blocks", std::to_string(titles.size())},
-                 {"processes", joined(processes)},
-                 {"first_blocks", joined(first_blocks)},
-                 {"block_counts", joined(block_counts)},
-                 {"titles", joined(titles)},
-                 {"line_types", joined(line_types)},
-                 {"xlow", fmt::format("{:.9g}", xlow)},
-                 {"xhigh", fmt::format("{:.9g}", xhigh)},
-                 {"ylow", fmt::format("{:.9g}", ylow)},
-                 {"yhigh", fmt::format("{:.9g}", yhigh)}});
+                panel_values(flavour + ", unit terms at V* over temperature",
+                             fmt::format("{},560", std::max<std::size_t>(640, 420 * entries.size())), blocks,
+                             padded(*std::min_element(temperatures.begin(), temperatures.end()),
+                                    *std::max_element(temperatures.begin(), temperatures.end())),
+                             {*std::min_element(values.begin(), values.end()) / 3.0,
+                              *std::max_element(values.begin(), values.end()) * 3.0}));
 }
 
 }  // namespace
