@@ -35,24 +35,48 @@ std::string PointFailure::describe() const {
     return text;
 }
 
+namespace {
+
+// The sources at the head of a breakdown row: the supplies with VHOLD, the voltage behind VHOLD, and the inputs
+struct RowSources {
+    std::vector<double> supplies;
+    double hold_voltage = 0.0;
+    std::vector<double> inputs;
+    std::size_t end = 0;      // index of the first net voltage
+};
+
+RowSources row_sources(const SessionPlan& plan, const std::vector<double>& parts) {
+    RowSources sources;
+    std::size_t at = supply_names().size();
+    sources.supplies.assign(parts.begin(), parts.begin() + static_cast<long>(at));
+    if (!plan.held.empty()) {
+        sources.supplies.push_back(parts[at]);
+        sources.hold_voltage = parts[at + 1];
+        at += 2;
+    }
+    sources.inputs.assign(parts.begin() + static_cast<long>(at),
+                          parts.begin() + static_cast<long>(at + plan.inputs.size()));
+    sources.end = at + plan.inputs.size();
+    return sources;
+}
+
+}  // namespace
+
 Breakdown breakdown_of(const SessionPlan& plan, const BreakdownLayout& layout, const PlannedPoint& point,
                        const std::vector<double>& parts) {
     if (parts.size() != layout.vectors.size())
         throw std::runtime_error(fmt::format("{}: a breakdown row of {} values where the plan prints {}", plan.cell,
                                              parts.size(), layout.vectors.size()));
 
-    // sources: VPWR and VPB at the supply, VGND and VNB at 0 V, then VHOLD, then the inputs
+    // VPWR and VPB at the supply, VGND and VNB at 0 V, VHOLD at its printed voltage, each input at its level
+    auto sources = row_sources(plan, parts);
     Breakdown breakdown;
-    double delivered = -point.voltage * (parts[0] + parts[1]);
-    std::size_t at = supply_names().size();
-    if (!plan.held.empty()) {
-        delivered -= parts[at + 1] * parts[at];
-        at += 2;
-    }
-    for (std::size_t i = 0; i < plan.inputs.size(); ++i, ++at)
-        delivered -= ((point.state >> i) & 1u ? point.voltage : 0.0) * parts[at];
-    breakdown.delivered = delivered;
+    breakdown.delivered = -point.voltage * (sources.supplies[0] + sources.supplies[1]);
+    if (!plan.held.empty()) breakdown.delivered -= sources.hold_voltage * sources.supplies[4];
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i)
+        breakdown.delivered -= ((point.state >> i) & 1u ? point.voltage : 0.0) * sources.inputs[i];
 
+    std::size_t at = sources.end;
     std::map<std::string, double> voltage;
     for (const auto& net : layout.nets) voltage[net] = parts[at++];
     const auto quantities = instance_quantities().size();
@@ -197,16 +221,12 @@ Measurement measure(const SessionPlan& plan, const std::string& template_text,
                 bool tight = point.breakdown_convergence.empty() && !point.parts.empty();
                 const auto& parts = tight ? point.parts : point.first_parts;
                 std::optional<std::string> why;
-                std::vector<double> parts_sources, parts_inputs;
-                if (parts.empty()) why = "no breakdown row";
+                if (parts.size() != layout->vectors.size()) why = "no breakdown row";
                 if (!why) {
-                    parts_sources.assign(parts.begin(), parts.begin() + 4);
-                    if (holds) parts_sources.push_back(parts[4]);
-                    auto first_input = parts.begin() + static_cast<long>(holds ? 6 : 4);
-                    parts_inputs.assign(first_input, first_input + static_cast<long>(plan.inputs.size()));
-                    why = check_current_sum(parts_sources);
+                    auto sources = row_sources(plan, parts);
+                    why = check_current_sum(sources.supplies);
+                    if (!why) why = check_input_currents(sources.supplies, sources.inputs, plan.inputs);
                 }
-                if (!why) why = check_input_currents(parts_sources, parts_inputs, plan.inputs);
                 if (!why) {
                     auto breakdown = breakdown_of(plan, *layout, planned, parts);
                     breakdown.reltol = tight ? breakdown_reltol : default_reltol;
